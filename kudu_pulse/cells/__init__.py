@@ -1,0 +1,55 @@
+"""The library's standard cells: hand-written schematics plus one line of spec each."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..circuit import Circuit, read_cdl
+from ..rules import RuleError
+
+HERE = Path(__file__).parent
+SUPPLIES = {"nmos": "VSS", "pmos": "VDD"}
+
+
+@dataclass(frozen=True)
+class CellEntry:
+    name: str
+    frame: str
+
+    @property
+    def schematic(self) -> Path:
+        return HERE / "schematics" / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return HERE / "verilog" / f"{self.name}.v"
+
+    @property
+    def placement(self) -> Path:
+        return HERE / "placement" / f"{self.name}.placement.json"
+
+    @property
+    def description(self) -> str:
+        first = self.schematic.read_text().splitlines()[0]
+        return first.lstrip("* ").split(":", 1)[-1].split("; sizes")[0].strip()
+
+    def circuit(self) -> Circuit:
+        circuit = read_cdl(self.schematic)
+        if circuit.name != self.name:
+            raise RuleError(f"{self.schematic}: subcircuit is {circuit.name}, expected {self.name}")
+        circuit.supplies = dict(SUPPLIES)
+        return circuit
+
+
+def catalog() -> list[CellEntry]:
+    with (HERE / "cells.toml").open("rb") as f:
+        table = tomllib.load(f)
+    return [CellEntry(name, spec["frame"]) for name, spec in table.items()]
+
+
+def entry(name: str) -> CellEntry:
+    for e in catalog():
+        if e.name == name:
+            return e
+    raise RuleError(f"unknown cell {name!r}; known: {', '.join(e.name for e in catalog())}")

@@ -1,0 +1,240 @@
+"""ngspice deck writer and parallel runner for the SG13G2 kit models."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Iterable
+
+from .netlist import REPO, load_cell, to_ngspice
+
+BUILD = REPO / "build" / "char"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0),
+    # skewed corners (slow NMOS / fast PMOS and the reverse) at the slow
+    # supply and temperature: used for the ratioed latch write
+    "sf": Corner("sf", "mos_sf", 1.08, 125.0),
+    "fs": Corner("fs", "mos_fs", 1.08, 125.0),
+}
+
+
+def pdk_root() -> Path | None:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        return None
+    p = Path(root)
+    return p if (p / "ihp-sg13g2").is_dir() else None
+
+
+def ngspice_exe() -> str | None:
+    return shutil.which("ngspice")
+
+
+def tools_missing() -> str | None:
+    """Reason string if ngspice or the kit is missing, else None."""
+    if ngspice_exe() is None:
+        return "ngspice not on PATH"
+    if pdk_root() is None:
+        return "PDK_ROOT not set or has no ihp-sg13g2"
+    return None
+
+
+def models_dir() -> Path:
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit() -> Path:
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def fmt(x: float) -> str:
+    """Compact SPICE number (seconds, volts, farads in plain SI)."""
+    return f"{x:.6g}"
+
+
+def pwl(points: Iterable[tuple[float, float]]) -> str:
+    pts = list(points)
+    return "PWL(" + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts) + ")"
+
+
+def digital_pwl(events: list[tuple[float, int]], vdd: float, slew: float) -> str:
+    """PWL for a logic signal.  ``events`` is a list of (time, level); the
+    first entry gives the level at t=0.  Each change is a ramp of ``slew``
+    seconds (0-100 %) centred on its time, so the 50 % point is exact."""
+    events = sorted(events)
+    level = events[0][1]
+    pts = [(0.0, level * vdd)]
+    for t, v in events[1:]:
+        if v == level:
+            continue
+        t0 = max(t - slew / 2, pts[-1][0] + 1e-15)
+        pts.append((t0, level * vdd))
+        pts.append((t0 + slew, v * vdd))
+        level = v
+    return pwl(pts)
+
+
+@dataclass
+class Deck:
+    """One transient deck.  ``body`` holds sources/instances using the
+    nets VDD/VSS (driven by the deck) and any cell subcircuits listed in
+    ``cells`` (CDL names) or given as text in ``extra_subckts``."""
+
+    name: str
+    corner: Corner
+    body: str
+    tstop: float
+    probes: list[str]
+    cells: list[str] = field(default_factory=list)
+    extra_subckts: str = ""
+    tstep: float = 10e-12
+    ic: dict[str, float] = field(default_factory=dict)
+    subdir: str = "misc"
+
+    @property
+    def dir(self) -> Path:
+        return BUILD / self.subdir / self.name
+
+    def text(self) -> str:
+        c = self.corner
+        parts = [f"* kudu_pulse.char deck {self.name} corner {c.name}",
+                 f".lib {models_dir() / 'cornerMOSlv.lib'} {c.lib}",
+                 f".temp {fmt(c.temp)}",
+                 f".param vdd={fmt(c.vdd)}",
+                 ".option method=gear",
+                 ]
+        for cell in dict.fromkeys(self.cells):
+            parts.append(to_ngspice(load_cell(cell)))
+        if self.extra_subckts:
+            parts.append(self.extra_subckts)
+        parts.append(f"VDD VDD 0 {fmt(c.vdd)}")
+        parts.append("VSS VSS 0 0")
+        parts.append(self.body)
+        if self.ic:
+            parts.append(".ic " + " ".join(f"v({n})={fmt(v)}" for n, v in self.ic.items()))
+        vecs = " ".join(f"v({p})" for p in self.probes)
+        parts.append(f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {fmt(self.tstep)} {fmt(self.tstop)} 0 {fmt(self.tstep)}
+wrdata {self.name}.dat {vecs}
+quit
+.endc
+.end
+""")
+        return "\n".join(parts)
+
+    def write(self) -> Path:
+        d = self.dir
+        d.mkdir(parents=True, exist_ok=True)
+        # the kit's .spiceinit (OSDI models), plus one OpenMP thread: ngspice
+        # defaults to 2 spinning threads, which crawl when the CPUs are shared
+        # with the other decks we run side by side
+        init = spiceinit().read_text()
+        (d / ".spiceinit").write_text(init + "\n* added by kudu_pulse.char\nset num_threads=1\n")
+        p = d / f"{self.name}.sp"
+        p.write_text(self.text())
+        return p
+
+
+@dataclass
+class Result:
+    deck: Deck
+    ok: bool
+    seconds: float
+    log: str
+    time: list[float] = field(default_factory=list)
+    data: dict[str, list[float]] = field(default_factory=dict)
+
+    def wave(self, probe: str) -> "Wave":
+        from .measure import Wave
+        return Wave(self.time, self.data[probe.lower()])
+
+
+def _env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = str(pdk_root())
+    # one thread per ngspice: parallelism comes from running decks side by side
+    env["OMP_NUM_THREADS"] = "1"
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
+    return env
+
+
+def parse_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
+    with open(path) as f:
+        header = f.readline().split()
+        cols: list[list[float]] = [[] for _ in header]
+        for line in f:
+            vals = line.split()
+            if len(vals) != len(header):
+                continue
+            for i, v in enumerate(vals):
+                cols[i].append(float(v))
+    names = [re.sub(r"^v\((.*)\)$", r"\1", h).lower() for h in header]
+    return cols[0], {n: c for n, c in zip(names[1:], cols[1:])}
+
+
+def run_deck(deck: Deck, timeout: float = 600) -> Result:
+    p = deck.write()
+    t0 = time.time()
+    proc = subprocess.run([ngspice_exe(), "-b", p.name], cwd=p.parent, env=_env(),
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    dt = time.time() - t0
+    log = proc.stdout + proc.stderr
+    (p.parent / f"{deck.name}.log").write_text(log)
+    dat = p.parent / f"{deck.name}.dat"
+    if proc.returncode != 0 or not dat.exists():
+        return Result(deck, False, dt, log)
+    t, d = parse_wrdata(dat)
+    return Result(deck, bool(t), dt, log, t, d)
+
+
+def workers() -> int:
+    """Parallel ngspice processes: the CPUs this process may use."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, n)
+
+
+def run_many(decks: list[Deck], label: str = "", quiet: bool = False,
+             on_result: Callable[[Result], None] | None = None) -> list[Result]:
+    """Run decks in parallel (one ngspice process per CPU), printing progress."""
+    results: dict[int, Result] = {}
+    n = len(decks)
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
+        futs = {ex.submit(run_deck, d): i for i, d in enumerate(decks)}
+        for k, fut in enumerate(as_completed(futs), 1):
+            i = futs[fut]
+            r = fut.result()
+            results[i] = r
+            if on_result:
+                on_result(r)
+            if not quiet:
+                print(f"  [{label}] {k}/{n} {r.deck.name} {'ok' if r.ok else 'FAILED'} "
+                      f"{r.seconds:.1f}s (elapsed {time.time() - t0:.0f}s)", file=sys.stderr, flush=True)
+    return [results[i] for i in range(n)]

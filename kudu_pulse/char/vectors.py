@@ -1,0 +1,246 @@
+"""Stimulus vector files: drive a cell's schematic in ngspice and its
+behavioural Verilog model in Icarus with the same events and compare the
+sampled outputs.
+
+Vector file format (one directive a line, '#' starts a comment, times take
+SPICE suffixes n/p, e.g. 1.5n, 250p):
+
+    cell  kp_plat_x1            cell under test (schematic and model)
+    out   Q QB                  outputs to sample, in this order
+    load  Q 4f                  capacitor on an output (spice only)
+    slew  30p                   input edge time 0-100 %, centred on the event
+    tstop 20n                   end of the transient
+    ic    Q 0                   spice initial condition (0/1 = VSS/VDD); a
+                                name starting with '.' is a node inside the
+                                cell (e.g. '.qbi' -> v(xdut.qbi))
+    vinit q 0                   Verilog: dut.q = 0 at time 0
+    set   0 D=1 DB=0 P=0        input levels from a time on
+    pulse P 1n 250p             P goes 1 at 1n and back to 0 at 1n+250p
+    clock CLK 1n 800p 48        CLK rises at 1n + k*800p (k < 48), falls half a
+                                period later
+    sample 3n                   sample all outputs at 3n
+    samples 1.7n 800p 48        48 samples starting at 1.7n, 800p apart
+
+A sample is '1' above 0.7 VDD, '0' below 0.3 VDD and 'x' in between (an
+'x' never matches the model).
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .measure import logic
+from .netlist import VERILOG_DIR, load_cell, to_ngspice
+from .spice import BUILD, CORNERS, Deck, digital_pwl, run_deck
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", s.strip())
+    if not m:
+        raise ValueError(f"bad number {s!r}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
+
+
+@dataclass
+class Vectors:
+    path: Path
+    cell: str = ""
+    outputs: list[str] = field(default_factory=list)
+    loads: dict[str, float] = field(default_factory=dict)
+    slew: float = 30e-12
+    tstop: float = 0.0
+    ic: dict[str, int] = field(default_factory=dict)
+    vinit: dict[str, int] = field(default_factory=dict)
+    events: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
+    samples: list[float] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.path.stem
+
+    def _add(self, sig: str, t: float, v: int) -> None:
+        self.events.setdefault(sig, []).append((t, v))
+
+
+def parse(path: Path | str) -> Vectors:
+    path = Path(path)
+    vec = Vectors(path)
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        key, args = tok[0].lower(), tok[1:]
+        try:
+            if key == "cell":
+                vec.cell = args[0]
+            elif key == "out":
+                vec.outputs = args
+            elif key == "load":
+                vec.loads[args[0]] = value(args[1])
+            elif key == "slew":
+                vec.slew = value(args[0])
+            elif key == "tstop":
+                vec.tstop = value(args[0])
+            elif key == "ic":
+                vec.ic[args[0]] = int(args[1])
+            elif key == "vinit":
+                vec.vinit[args[0]] = int(args[1])
+            elif key == "set":
+                t = value(args[0])
+                for a in args[1:]:
+                    sig, _, v = a.partition("=")
+                    vec._add(sig, t, int(v))
+            elif key == "pulse":
+                sig, t, w = args[0], value(args[1]), value(args[2])
+                vec._add(sig, t, 1)
+                vec._add(sig, t + w, 0)
+            elif key == "clock":
+                sig, t0, per, n_ = args[0], value(args[1]), value(args[2]), int(args[3])
+                if not any(t == 0 for t, _ in vec.events.get(sig, [])):
+                    vec._add(sig, 0.0, 0)
+                for k in range(n_):
+                    vec._add(sig, t0 + k * per, 1)
+                    vec._add(sig, t0 + k * per + per / 2, 0)
+            elif key == "sample":
+                vec.samples.append(value(args[0]))
+            elif key == "samples":
+                t0, step, n_ = value(args[0]), value(args[1]), int(args[2])
+                vec.samples += [t0 + k * step for k in range(n_)]
+            else:
+                raise ValueError(f"unknown directive {key}")
+        except (IndexError, ValueError) as e:
+            raise ValueError(f"{path}:{n}: {e}") from None
+    for sig, ev in vec.events.items():
+        ev.sort()
+        if ev[0][0] != 0:
+            raise ValueError(f"{path}: {sig} has no level at time 0")
+    vec.samples.sort()
+    if not vec.tstop:
+        vec.tstop = max(vec.samples) + 1e-9
+    return vec
+
+
+# ---------------------------------------------------------------- spice side
+
+def spice_deck(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
+               tag: str = "") -> Deck:
+    """Deck driving the schematic.  ``swap`` renames nets inside a copy of
+    the cell (negative test)."""
+    c = CORNERS[corner]
+    sub = load_cell(vec.cell)
+    subname = vec.cell + ("_swapped" if swap else "")
+    body = []
+    conn = []
+    for pin in sub.pins:
+        conn.append(pin if pin in ("VDD", "VSS") else pin.lower())
+    body.append(f"Xdut {' '.join(conn)} {subname}")
+    for sig, ev in vec.events.items():
+        body.append(f"V_{sig.lower()} {sig.lower()} 0 {digital_pwl(ev, c.vdd, vec.slew)}")
+    for pin in sub.pins:
+        if pin in ("VDD", "VSS") or pin in vec.events:
+            continue
+        if sub.pininfo.get(pin, "O").startswith("I"):
+            raise ValueError(f"{vec.path}: input {pin} is not driven")
+    for out, cap in vec.loads.items():
+        body.append(f"C_{out.lower()} {out.lower()} 0 {cap:.6g}")
+    ic = {}
+    for node, v in vec.ic.items():
+        name = f"xdut.{node[1:]}" if node.startswith(".") else node.lower()
+        ic[name] = v * c.vdd
+    return Deck(name=f"{vec.name}{tag}_{corner}", corner=c, body="\n".join(body),
+                tstop=vec.tstop, probes=[o.lower() for o in vec.outputs],
+                extra_subckts=to_ngspice(sub, name=subname, swap=swap), ic=ic,
+                subdir="vectors", tstep=10e-12)
+
+
+def spice_samples(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
+                  tag: str = "") -> list[str]:
+    deck = spice_deck(vec, corner, swap, tag)
+    res = run_deck(deck)
+    if not res.ok:
+        raise RuntimeError(f"ngspice failed for {deck.name}: see {deck.dir}")
+    vdd = deck.corner.vdd
+    waves = [res.wave(o) for o in vec.outputs]
+    return ["".join(logic(w.at(t), vdd) for w in waves) for t in vec.samples]
+
+
+# -------------------------------------------------------------- verilog side
+
+def testbench(vec: Vectors, ports: list[str]) -> str:
+    """Icarus testbench text (timescale 1ps) for the model of vec.cell."""
+    lines = ["`timescale 1ps / 1ps", "module tb;"]
+    inputs = list(vec.events)
+    for s in inputs:
+        lines.append(f"    reg {s};")
+    for p in ports:
+        if p not in inputs and p not in ("VDD", "VSS"):
+            lines.append(f"    wire {p};")
+    lines.append("    supply1 VDD;\n    supply0 VSS;")
+    conn = ", ".join(f".{p}({p})" for p in ports)
+    lines.append(f"    {vec.cell} dut ({conn});")
+    # stimulus: all events merged in time order
+    allev = sorted((round(t * 1e12), s, v) for s, ev in vec.events.items() for t, v in ev)
+    lines.append("    initial begin")
+    for r, v in vec.vinit.items():
+        lines.append(f"        dut.{r} = 1'b{v};")
+    now = 0
+    for t, s, v in allev:
+        if t > now:
+            lines.append(f"        #{t - now};")
+            now = t
+        lines.append(f"        {s} = 1'b{v};")
+    lines.append("    end")
+    lines.append("    initial begin")
+    now = 0
+    fmt_ = "".join("%b" for _ in vec.outputs)
+    for t in vec.samples:
+        tp = round(t * 1e12)
+        lines.append(f"        #{tp - now} $display(\"S {fmt_}\", {', '.join(vec.outputs)});")
+        now = tp
+    lines.append("        $finish;")
+    lines.append("    end")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def model_ports(cell: str) -> list[str]:
+    text = (VERILOG_DIR / f"{cell}.v").read_text()
+    m = re.search(r"module\s+" + re.escape(cell) + r"\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);",
+                  text, re.S)
+    if not m:
+        raise ValueError(f"no module {cell} in its model")
+    names = []
+    for decl in m.group(1).split(","):
+        decl = re.sub(r"//.*", "", decl).strip()
+        if decl:
+            names.append(decl.split()[-1])
+    return names
+
+
+def verilog_samples(vec: Vectors) -> list[str]:
+    d = BUILD / "vectors" / f"{vec.name}_verilog"
+    d.mkdir(parents=True, exist_ok=True)
+    ports = model_ports(vec.cell)
+    (d / "tb.v").write_text(testbench(vec, ports))
+    model = VERILOG_DIR / f"{vec.cell}.v"
+    comp = subprocess.run(["iverilog", "-g2012", "-o", str(d / "sim.vvp"), str(d / "tb.v"), str(model)],
+                          capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{comp.stderr}")
+    run = subprocess.run(["vvp", "-n", str(d / "sim.vvp")], capture_output=True, text=True, cwd=d)
+    out = [ln.split()[1] if len(ln.split()) > 1 else "" for ln in run.stdout.splitlines()
+           if ln.startswith("S ")]
+    return [s.lower().replace("z", "x") for s in out]
+
+
+def iverilog_missing() -> str | None:
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        return "iverilog/vvp not on PATH"
+    return None

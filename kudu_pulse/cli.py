@@ -1,0 +1,171 @@
+"""kudu-pulse: build PCells and cells, run the kit's DRC and LVS on them.
+
+  kudu-pulse pcell NAME key=value ... -o OUT.gds --netlist OUT.cdl [--rules TABLE]
+  kudu-pulse pcell --list
+  kudu-pulse drc FILE.gds [--cell NAME]
+  kudu-pulse lvs FILE.gds NETLIST.cdl [--cell NAME]
+  kudu-pulse sweep CASES.toml -o DIR [--rules TABLE]
+  kudu-pulse cells [--list] [NAME ...] [-o DIR]
+  kudu-pulse build              every cell and view into build/ (what `make cells` runs)
+
+Exit status: 0 success, 1 a check failed (DRC errors, LVS mismatch), 2 bad input.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from .rules import RuleError, load
+
+BUILD = Path("build")
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = _parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except RuleError as e:            # bad parameters, rules or tables: say why, write nothing
+        print(f"kudu-pulse: error: {e}", file=sys.stderr)
+        return 2
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="kudu-pulse", description=__doc__.split("\n")[0])
+    sub = p.add_subparsers(required=True, metavar="COMMAND")
+
+    pc = sub.add_parser("pcell", help="build one PCell instance (or --list them)")
+    pc.add_argument("name", nargs="?")
+    pc.add_argument("params", nargs="*", metavar="key=value")
+    pc.add_argument("-o", "--output", type=Path)
+    pc.add_argument("--netlist", type=Path)
+    pc.add_argument("--cell", help="cell name in the GDS (default: the PCell name)")
+    pc.add_argument("--placement", type=Path, help="where to write the placement file "
+                                                   "(default: beside the GDS)")
+    pc.add_argument("--rules", type=Path)
+    pc.add_argument("--list", action="store_true", help="print each PCell with its parameters")
+    pc.set_defaults(run=_pcell)
+
+    drc = sub.add_parser("drc", help="the kit's DRC (run_drc.py --no_density), counted per rule")
+    drc.add_argument("gds", type=Path)
+    drc.add_argument("--cell")
+    drc.add_argument("--run-dir", type=Path)
+    drc.set_defaults(run=_drc)
+
+    lvs = sub.add_parser("lvs", help="the kit's KLayout LVS; exit 1 on mismatch")
+    lvs.add_argument("gds", type=Path)
+    lvs.add_argument("netlist", type=Path)
+    lvs.add_argument("--cell")
+    lvs.add_argument("--run-dir", type=Path)
+    lvs.set_defaults(run=_lvs)
+
+    sw = sub.add_parser("sweep", help="build a list of PCell instances into one GDS")
+    sw.add_argument("cases", type=Path)
+    sw.add_argument("-o", "--output", type=Path, default=BUILD / "pcells")
+    sw.add_argument("--rules", type=Path)
+    sw.add_argument("-j", "--jobs", type=int)
+    sw.set_defaults(run=_sweep)
+
+    cl = sub.add_parser("cells", help="build the row cells (or --list them)")
+    cl.add_argument("names", nargs="*")
+    cl.add_argument("-o", "--output", type=Path, default=BUILD / "cells")
+    cl.add_argument("--placement-dir", type=Path, help="where placement files go "
+                                                       "(default: beside each cell's source)")
+    cl.add_argument("--rules", type=Path)
+    cl.add_argument("-j", "--jobs", type=int)
+    cl.add_argument("--list", action="store_true")
+    cl.set_defaults(run=_cells)
+
+    b = sub.add_parser("build", help="build every cell and view (make cells)")
+    b.add_argument("-j", "--jobs", type=int)
+    b.set_defaults(run=_build)
+    return p
+
+
+def _pcell(args) -> int:
+    from .pcells import SPECS, build_pcell
+    from .views.gds import add_cell, new_layout, write_gds, write_json, write_text
+    if args.list:
+        for spec in SPECS.values():
+            print(json.dumps({"name": spec.name, "description": spec.description,
+                              "params": spec.defaults()}))
+        return 0
+    if not args.name or not args.output or not args.netlist:
+        raise RuleError("pcell needs NAME, -o OUT.gds and --netlist OUT.cdl (or --list)")
+    params = {}
+    for item in args.params:
+        key, eq, value = item.partition("=")
+        if not eq:
+            raise RuleError(f"parameter {item!r} is not key=value")
+        params[key] = value
+    rules = load(args.rules)
+    circuit, cell = build_pcell(args.name, args.cell or args.name, params, rules)
+    layout = new_layout(rules)
+    add_cell(layout, cell)
+    write_gds(layout, args.output)
+    write_text(args.netlist, circuit.cdl())
+    write_json(args.placement or args.output.with_suffix(".placement.json"), cell.record())
+    print(f"{args.output}: {circuit.name} {cell.frame.width / 1000:g} x "
+          f"{(cell.frame.y_top - cell.frame.y_bottom) / 1000:g} um")
+    return 0
+
+
+def _drc(args) -> int:
+    from .signoff.drc import run_drc
+    run_dir = args.run_dir or BUILD / "drc" / args.gds.stem
+    result = run_drc(args.gds, run_dir, args.cell)
+    for rule, count in sorted(result.counts.items()):
+        print(f"{rule}: {count}")
+    print(f"{args.gds}: {result.total} DRC error(s) (report in {run_dir})")
+    return 0 if result.clean else 1
+
+
+def _lvs(args) -> int:
+    from .signoff.lvs import run_lvs
+    run_dir = args.run_dir or BUILD / "lvs" / (args.cell or args.gds.stem)
+    result = run_lvs(args.gds, args.netlist, run_dir, args.cell)
+    print(f"{result.cell}: {'match' if result.match else 'MISMATCH'} ({result.message}; report in {run_dir})")
+    return 0 if result.match else 1
+
+
+def _sweep(args) -> int:
+    from .jobs import build_sweep
+    start = time.monotonic()
+    gds = build_sweep(args.cases, args.output, args.rules, args.jobs)
+    print(f"{gds} built in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def _cells(args) -> int:
+    from .cells import catalog
+    from .jobs import build_row_cells
+    if args.list:
+        for e in catalog():
+            print(json.dumps(_cell_listing(e, args.output)))
+        return 0
+    start = time.monotonic()
+    build_row_cells(args.output, args.names or None, args.rules, args.jobs, args.placement_dir)
+    print(f"{len(args.names) or len(catalog())} cells built into {args.output} "
+          f"in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def _build(args) -> int:
+    from .views.all import build_all
+    build_all(BUILD, args.jobs)
+    return 0
+
+
+def _cell_listing(e, out_dir: Path) -> dict:
+    record = json.loads(e.placement.read_text()) if e.placement.exists() else {}
+    width, height = record.get("size_um", [None, None])
+    return {"name": e.name, "height": height, "width": width,
+            "gds": str(out_dir / f"{e.name}.gds"), "schematic": str(e.schematic),
+            "lef": str(Path("lib") / "lef" / f"{e.name}.lef"), "verilog": str(e.verilog),
+            "placement": str(e.placement)}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

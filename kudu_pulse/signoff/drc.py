@@ -1,0 +1,56 @@
+"""The kit's KLayout DRC (run_drc.py --no_density), errors counted per rule from the lyrdb files.
+
+The log's summary line covers only the second deck, so it is not trusted: the
+result is read from every *.lyrdb the run leaves.
+"""
+from __future__ import annotations
+
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import drc_runner, kit_python
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    run_dir: Path
+    counts: Counter = field(default_factory=Counter)
+    returncode: int = 0
+
+    @property
+    def clean(self) -> bool:
+        return not self.counts and self.returncode == 0
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+
+def run_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> DrcResult:
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"DRC needs {gds}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [kit_python(), str(drc_runner()), f"--path={gds}", "--no_density", f"--run_dir={run_dir}"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    with (run_dir / "drc.log").open("w") as log:
+        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    result = DrcResult(gds, run_dir, count_lyrdb(run_dir), proc.returncode)
+    if proc.returncode not in (0, 1) or not list(run_dir.glob("*.lyrdb")):
+        result.counts["<run failed: see drc.log>"] += 1
+    return result
+
+
+def count_lyrdb(run_dir: Path) -> Counter:
+    counts: Counter = Counter()
+    for db in sorted(Path(run_dir).glob("*.lyrdb")):
+        root = ET.parse(db).getroot()
+        for item in root.iter("item"):
+            cat = item.findtext("category", "").strip().strip("'")
+            counts[cat] += 1
+    return counts

@@ -1,0 +1,636 @@
+"""Metal1/Metal2/GatPoly routing as one CP-SAT problem.
+
+The routing graph has a node per layer at every (column, track) of the frame,
+edges between neighbouring nodes and vias (Cont poly->Metal1, Via1
+Metal1->Metal2) where layers meet.  Every node, edge and via is a resource
+with the exact shapes it would draw.  Spacing and enclosure are constraints
+computed from those shapes and the rule table:
+
+  * shapes of two resources that touch may only carry the same net;
+  * shapes closer than the layer's spacing may both be used only when an
+    edge between them is used and fills the gap (no notch is left);
+  * shapes too close to fixed geometry of another layer (Activ, Cont) may
+    not be used at all.
+
+Connectivity is a single-commodity flow per net from one terminal to all
+others.  The objective is the weighted wire length.  Nothing is fixed up after
+the solve: what the solver returns is what is drawn.
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from ..layout.frame import Dims, Frame
+from ..layout.geom import Box, gap_region, relation
+from ..rules import RuleError
+from . import solver_params
+
+ROUTE_LAYERS = ("GatPoly", "Metal1", "Metal2")
+# cost per nm of wire on each layer, and per via; Metal2 is kept for when Metal1
+# cannot do it (it blocks the block router's tracks)
+WIRE_COST = {"GatPoly": 3, "Metal1": 1, "Metal2": 2}
+VIA_COST = {"Cont": 400, "Via1": 1500}
+COST_UNIT = 10          # nm per cost unit
+
+
+@dataclass
+class Res:
+    id: int
+    kind: str                     # 'node', 'edge' or 'via'
+    layer: str                    # routing layer, or the cut layer of a via
+    nodes: tuple[int, ...]        # node ids it connects (a node lists itself)
+    shapes: list[tuple[str, Box]]
+    x: int
+    y: int
+    cost: int = 0
+    length: int = 0
+    fixed: str | None = None      # net of the fixed geometry the node sits on
+    blocked: bool = False
+
+
+@dataclass
+class Terminal:
+    name: str
+    nodes: list[int]              # any of these reaches the terminal
+    optional_nodes: bool = False  # a pin: the net must reach one of these Metal1 nodes
+
+
+@dataclass
+class Routing:
+    nets: dict[str, list[Res]]
+    status: str
+    objective: int
+    tracks: int
+    summary: dict = field(default_factory=dict)
+
+
+class Grid:
+    """Nodes, edges and vias of a frame, with the shapes each one draws."""
+
+    def __init__(self, frame: Frame, dims: Dims):
+        self.frame, self.d = frame, dims
+        self.res: list[Res] = []
+        self.node_at: dict[tuple[str, int, int], int] = {}
+        self.edges_of: dict[int, list[int]] = defaultdict(list)
+        self.vias_of: dict[int, list[int]] = defaultdict(list)
+        self._build()
+
+    # -- construction -------------------------------------------------------
+    def _width(self, layer: str) -> int:
+        return {"GatPoly": self.d.poly_width, "Metal1": self.d.m1_width, "Metal2": self.d.m2_width}[layer]
+
+    def _add(self, **kw) -> Res:
+        r = Res(id=len(self.res), **kw)
+        self.res.append(r)
+        return r
+
+    def _node(self, layer: str, x: int, y: int) -> int:
+        key = (layer, x, y)
+        if key not in self.node_at:
+            w = self._width(layer)
+            r = self._add(kind="node", layer=layer, nodes=(), shapes=[(layer, Box.centred(x, y, w, w))], x=x, y=y)
+            r.nodes = (r.id,)
+            self.node_at[key] = r.id
+        return self.node_at[key]
+
+    def _edge(self, layer: str, a: int, b: int) -> None:
+        ra, rb = self.res[a], self.res[b]
+        w = self._width(layer)
+        if ra.x == rb.x:     # centre to centre; the node pads cover the ends
+            box = Box(ra.x - w // 2, min(ra.y, rb.y), ra.x - w // 2 + w, max(ra.y, rb.y))
+        else:
+            box = Box(min(ra.x, rb.x), ra.y - w // 2, max(ra.x, rb.x), ra.y - w // 2 + w)
+        length = abs(ra.x - rb.x) + abs(ra.y - rb.y)
+        cost = max(1, WIRE_COST[layer] * length // COST_UNIT)
+        if layer == "Metal2" and ra.y == rb.y:   # buses over a row keep to its outer tracks
+            f = self.frame
+            cost += min(ra.y - f.y_bottom, f.y_top - ra.y) // (10 * COST_UNIT)
+        e = self._add(kind="edge", layer=layer, nodes=(a, b), shapes=[(layer, box)],
+                      x=(ra.x + rb.x) // 2, y=(ra.y + rb.y) // 2, cost=cost, length=length)
+        self.edges_of[a].append(e.id)
+        self.edges_of[b].append(e.id)
+
+    def _via(self, cut: str, lower: int, upper: int, x: int | None = None, pads: str = "hv") -> None:
+        """A via joining two nodes.  `x` moves the cut off the lower node (a side contact);
+        `pads` orients the lower and upper landing ('h' long in x, 'v' long in y)."""
+        d = self.d
+        r = self.res[lower]
+        x, y = (r.x if x is None else x), r.y
+
+        def landing(width: int, endcap: int, way: str) -> Box:
+            long, short = d_cut + 2 * endcap, width
+            return Box.centred(x, y, long, short) if way == "h" else Box.centred(x, y, short, long)
+
+        if cut == "Cont":
+            d_cut = d.cont
+            shapes = [("Cont", Box.centred(x, y, d.cont, d.cont)),
+                      ("GatPoly", Box.centred(x, y, d.poly_pad, d.poly_pad)),
+                      ("Metal1", landing(d.m1_width, d.m1_cont_endcap, "h"))]
+        else:
+            d_cut = d.via
+            shapes = [("Via1", Box.centred(x, y, d.via, d.via)),
+                      ("Metal1", landing(d.m1_width, d.via_m1_endcap, pads[0])),
+                      ("Metal2", landing(d.m2_width, d.via_m2_endcap, pads[1]))]
+        # landings across a row track stick out of a bus along it: prefer the flat one
+        cost = VIA_COST[cut] + (VIA_COST[cut] // 30 if pads == "vv" and self._on_row(y) else 0)
+        v = self._add(kind="via", layer=cut, nodes=(lower, upper), shapes=shapes, x=x, y=y, cost=cost)
+        self.vias_of[lower].append(v.id)
+        self.vias_of[upper].append(v.id)
+
+    def _on_row(self, y: int) -> bool:
+        return any(t.y == y and t.kind == "row" for t in self.frame.tracks)
+
+    def _build(self) -> None:
+        f = self.frame
+        xs = f.xs
+        for t in f.tracks:
+            for x in xs:
+                for layer in ("Metal1", "Metal2"):
+                    self._node(layer, x, t.y)
+                if t.kind == "channel":
+                    self._node("GatPoly", x, t.y)
+        for layer in ROUTE_LAYERS:
+            ys = [t.y for t in f.tracks if layer != "GatPoly" or t.kind == "channel"]
+            # Metal2 runs vertically, as the block router's, but for short runs along the
+            # tracks over a diffusion row (where the straps own Metal1)
+            rows = {t.y for t in f.tracks if t.kind == "row"}
+            for y in (ys if layer != "Metal2" else [y for y in ys if y in rows]):
+                for x0, x1 in zip(xs, xs[1:]):
+                    self._edge(layer, self.node_at[(layer, x0, y)], self.node_at[(layer, x1, y)])
+            for x in xs:
+                for y0, y1 in zip(ys, ys[1:]):
+                    self._edge(layer, self.node_at[(layer, x, y0)], self.node_at[(layer, x, y1)])
+        channel = [t.y for t in f.tracks if t.kind == "channel"]
+        for x, y, toward, net in f.gate_ends:
+            ahead = [c for c in channel if (c - y) * toward > 0]
+            end = self._node("GatPoly", x, y)
+            if ahead:
+                nearest = min(ahead, key=lambda c: abs(c - y))
+                self._edge("GatPoly", end, self.node_at[("GatPoly", x, nearest)])
+        for t in f.tracks:
+            for x in xs:
+                m1, m2 = self.node_at[("Metal1", x, t.y)], self.node_at[("Metal2", x, t.y)]
+                # landings along the wires the via meets: horizontal Metal1 in a channel,
+                # a vertical strap over a row (whose Metal2 may run either way)
+                for pads in {"channel": ("hv",), "row": ("vv", "vh")}.get(t.kind, ("vv",)):
+                    self._via("Via1", m1, m2, pads=pads)
+                if t.kind == "channel":
+                    self._via("Cont", self.node_at[("GatPoly", x, t.y)], m1)
+            if t.kind == "channel":
+                self._side_contacts(t.y)
+
+    def _side_contacts(self, y: int) -> None:
+        """Gate contacts whose poly pad sits against the gate's poly, landing on the Metal1
+        node of the diffusion column beside it (as hand layouts put them)."""
+        d, xs = self.d, self.frame.xs
+        offset = d.poly_width // 2 + d.cont_in_poly + d.cont // 2
+        reach = (d.cont + 2 * d.m1_cont_endcap + d.m1_width) // 2
+        for i, x in enumerate(xs):
+            if x not in self.frame.info["gate_x"]:
+                continue
+            for j, side in ((i - 1, -1), (i + 1, 1)):
+                if 0 <= j < len(xs) and abs(x + side * offset - xs[j]) < reach:
+                    self._via("Cont", self.node_at[("GatPoly", x, y)], self.node_at[("Metal1", xs[j], y)],
+                              x + side * offset)
+
+    def too_small_alone(self, edge: "Res") -> bool:
+        """An edge whose wire and two end pads alone fall short of the layer's min area."""
+        rule = {"Metal1": "M1_d", "Metal2": "M2_d", "GatPoly": "Gat_e"}.get(edge.layer)
+        if rule is None:
+            return False
+        w = self._width(edge.layer)
+        return (edge.length + w) * w < self.d.rules.area(rule)
+
+    def incident(self, a: "Res", b: "Res") -> bool:
+        return bool(set(a.nodes) & set(b.nodes))
+
+    def layer_nodes(self, r: Res, layer: str) -> list[int]:
+        return [n for n in r.nodes if self.res[n].layer == layer]
+
+
+# ----------------------------------------------------------------------------
+# Spacing relations
+# ----------------------------------------------------------------------------
+
+class Spacing:
+    """Which layer pairs the router must keep apart, and by how much (from the table)."""
+
+    def __init__(self, rules):
+        r = rules
+        self.same = {"GatPoly": r.nm("Gat_b"), "Metal1": r.nm("M1_b"), "Metal2": r.nm("M2_b"),
+                     "Cont": r.nm("Cnt_b"), "Via1": r.nm("V1_b")}
+        # routing shape layer -> fixed netless layer -> spacing (no bridging possible)
+        self.to_fixed = {("GatPoly", "Activ"): r.nm("Gat_d"), ("Cont", "Activ"): r.nm("Cnt_e"),
+                         ("GatPoly", "Cont"): r.nm("Cnt_f"), ("Cont", "Cont"): r.nm("Cnt_b")}
+
+    def reach(self) -> int:
+        return max(list(self.same.values()) + list(self.to_fixed.values()))
+
+
+BUCKET = 1000   # nm
+
+
+def _buckets(items, reach: int):
+    """Spatial hash of (key, layer, box) items by x; an item joins every bucket within
+    `reach` of it, so any two items closer than `reach` share a bucket."""
+    table = defaultdict(list)
+    for item in items:
+        box = item[2]
+        for bx in range((box.x0 - reach) // BUCKET, (box.x1 + reach) // BUCKET + 1):
+            table[bx].append(item)
+    return table
+
+
+@dataclass
+class Conflicts:
+    short: list[tuple[int, int]] = field(default_factory=list)          # may not carry two nets
+    forbid: list[tuple[int, int]] = field(default_factory=list)         # may not both be used
+    bridge: list[tuple[int, int, list[int]]] = field(default_factory=list)
+    only_net: dict[int, str] = field(default_factory=dict)              # resource -> the one net it may carry
+    banned: set[int] = field(default_factory=set)                       # may not be used at all
+    fixed_bridge: list[tuple[int, str, list[int]]] = field(default_factory=list)
+
+
+def find_conflicts(grid: Grid, spacing: Spacing) -> Conflicts:
+    c = Conflicts()
+    res = grid.res
+    reach = spacing.reach()
+    _fix_nodes(grid)
+    items = [(r.id, layer, box) for r in res if not r.blocked for layer, box in r.shapes]
+    fixed = [(i, s.layer, s.box, s.net) for i, s in enumerate(grid.frame.shapes)]
+    table = _buckets(items, reach)
+    seen = set()
+    pairs: dict[tuple[int, int], list] = defaultdict(list)
+    for bucket in table.values():
+        for i, (ra, la, ba) in enumerate(bucket):
+            for rb, lb, bb in bucket[i + 1:]:
+                if ra == rb or la != lb:
+                    continue
+                key = (min(ra, rb), max(ra, rb), la, ba, bb) if ra < rb else (rb, ra, la, bb, ba)
+                if key in seen:
+                    continue
+                seen.add(key)
+                rel = relation(ba, bb, spacing.same.get(la, 0))
+                if rel != "clear":
+                    pairs[(key[0], key[1])].append((la, rel, gap_region(ba, bb)))
+    for (a, b), rels in pairs.items():
+        _classify_pair(grid, c, res[a], res[b], rels)
+    _fixed_conflicts(grid, spacing, c, items, fixed, reach)
+    return c
+
+
+def _fix_nodes(grid: Grid) -> None:
+    """A node lying on fixed metal or gate poly belongs to that net (or is blocked by two)."""
+    by_layer = defaultdict(list)
+    for s in grid.frame.shapes:
+        if s.net is not None:
+            by_layer[s.layer].append(s)
+    for r in grid.res:
+        if r.kind != "node":
+            continue
+        nets = {s.net for s in by_layer[r.layer] if s.box.contains(r.shapes[0][1])}
+        if len(nets) == 1:
+            r.fixed = nets.pop()
+        elif len(nets) > 1:
+            r.blocked = True
+    for r in grid.res:
+        if r.kind != "node" and any(grid.res[n].blocked for n in r.nodes):
+            r.blocked = True
+        if r.kind != "node":
+            nets = {grid.res[n].fixed for n in r.nodes} - {None}
+            if len(nets) > 1:
+                r.blocked = True
+
+
+def _classify_pair(grid: Grid, c: Conflicts, a: Res, b: Res, rels) -> None:
+    if grid.incident(a, b) or (a.fixed and b.fixed):
+        return
+    net = a.fixed or b.fixed
+    near = [(layer, gap) for layer, rel, gap in rels
+            if rel == "near" and not (net and _covered(grid, layer, gap, net))]
+    if not near:
+        c.short.append((a.id, b.id))
+        return
+    layers = {layer for layer, _ in near}
+    if len(layers) > 1 or next(iter(layers)) not in ROUTE_LAYERS:
+        c.forbid.append((a.id, b.id))
+        return
+    layer = layers.pop()
+    bridges = [e for e in _edges_between(grid, a, b, layer)
+               if all(_fills(grid.res[e], gap) for _, gap in near)]
+    if bridges:
+        c.bridge.append((a.id, b.id, bridges))
+    else:
+        c.forbid.append((a.id, b.id))
+
+
+def _edges_between(grid: Grid, a: Res, b: Res, layer: str) -> list[int]:
+    na, nb = set(grid.layer_nodes(a, layer)), set(grid.layer_nodes(b, layer))
+    out = []
+    for n in na:
+        for e in grid.edges_of[n]:
+            other = set(grid.res[e].nodes) - {n}
+            if other & nb:
+                out.append(e)
+    return out
+
+
+def _fills(edge: Res, gap: Box) -> bool:
+    layer, box = edge.shapes[0]
+    w = min(box.width, box.height)
+    grown = box.grown(w // 2, 0) if box.width > box.height else box.grown(0, w // 2)
+    return grown.contains(gap)
+
+
+def _fixed_conflicts(grid: Grid, spacing: Spacing, c: Conflicts, items, fixed, reach) -> None:
+    table = _buckets([(i, l, b) for i, l, b, _ in fixed], reach)
+    nets = {i: n for i, _, _, n in fixed}
+    for rid, layer, box in items:
+        r = grid.res[rid]
+        if r.kind == "node" and r.fixed is not None:
+            continue        # lies inside its own fixed shape
+        found = set()
+        for bx in range(box.x0 // BUCKET, box.x1 // BUCKET + 1):
+            for fid, flayer, fbox in table.get(bx, ()):
+                if fid in found:
+                    continue
+                found.add(fid)
+                fnet = nets[fid]
+                if flayer == layer and fnet is not None:
+                    rel = relation(box, fbox, spacing.same.get(layer, 0))
+                    if rel == "merge" or (rel == "near" and _covered(grid, layer, gap_region(box, fbox), fnet)):
+                        _restrict(c, rid, fnet)
+                    elif rel == "near":
+                        bridges = _bridges_to_fixed(grid, r, layer, fnet, gap_region(box, fbox))
+                        if bridges:
+                            c.fixed_bridge.append((rid, fnet, bridges))
+                        else:
+                            c.banned.add(rid)
+                    continue
+                space = spacing.to_fixed.get((layer, flayer))
+                if flayer == layer and fnet is None:
+                    space = spacing.same.get(layer)
+                if space is not None and relation(box, fbox, space) != "clear":
+                    c.banned.add(rid)
+
+
+def _covered(grid: Grid, layer: str, gap: Box, net: str) -> bool:
+    """True when fixed geometry of `net` already fills the gap."""
+    return any(s.layer == layer and s.net == net and s.box.contains(gap) for s in grid.frame.shapes)
+
+
+def _restrict(c: Conflicts, rid: int, net: str) -> None:
+    if c.only_net.get(rid, net) != net:
+        c.banned.add(rid)
+    c.only_net[rid] = net
+
+
+def _bridges_to_fixed(grid: Grid, r: Res, layer: str, net: str, gap: Box) -> list[int]:
+    out = []
+    for n in grid.layer_nodes(r, layer):
+        for e in grid.edges_of[n]:
+            other = [m for m in grid.res[e].nodes if m != n]
+            if other and grid.res[other[0]].fixed == net and _fills(grid.res[e], gap):
+                out.append(e)
+    return out
+
+
+# ----------------------------------------------------------------------------
+# The CP-SAT model
+# ----------------------------------------------------------------------------
+
+class RouteModel:
+    """u[net][resource]: the resource carries the net.  Conflicts are clauses over these
+    literals; connectivity is one unit flow per sink terminal (multi-commodity)."""
+
+    def __init__(self, grid: Grid, conflicts: Conflicts, terminals: dict[str, list[Terminal]],
+                 windows: dict[str, tuple[int, int]], net_layers: dict[str, set[str]] | None = None):
+        self.g, self.c = grid, conflicts
+        self.net_layers = net_layers or {}
+        self.m = cp_model.CpModel()
+        self.terminals = terminals
+        self.u: dict[str, dict[int, object]] = {}
+        for net in sorted(terminals):
+            self.u[net] = self._variables(net, windows[net])
+        self.users: dict[int, list[tuple[str, object]]] = defaultdict(list)
+        for net, u in self.u.items():
+            for rid, var in u.items():
+                self.users[rid].append((net, var))
+
+    def _allowed(self, r: Res, net: str, window) -> bool:
+        if r.blocked or r.id in self.c.banned:
+            return False
+        layers = self.net_layers.get(net)
+        if layers and not (r.kind == "node" and r.fixed == net):
+            on = [r.layer] if r.kind != "via" else [self.g.res[n].layer for n in r.nodes
+                                                     if self.g.res[n].fixed != net]
+            if not set(on) <= layers:
+                return False
+        if self.c.only_net.get(r.id, net) != net:
+            return False
+        if any(self.g.res[n].fixed not in (None, net) for n in r.nodes):
+            return False
+        return all(window[0] <= self.g.res[n].x <= window[1] for n in r.nodes)
+
+    def _variables(self, net: str, window) -> dict[int, object]:
+        """Literals for the resources a net may use (edges and vias only between its nodes)."""
+        u: dict[int, object] = {}
+        for kind in ("node", "edge", "via"):
+            for r in self.g.res:
+                if r.kind != kind or not self._allowed(r, net, window):
+                    continue
+                if kind != "node" and not all(n in u for n in r.nodes):
+                    continue
+                u[r.id] = True if (kind == "node" and r.fixed == net) else self.m.NewBoolVar(f"u_{net}_{r.id}")
+        return u
+
+    def lits(self, rid: int) -> list[tuple[str, object]]:
+        """(net, literal) pairs that may use a resource; a fixed node counts for its net."""
+        r = self.g.res[rid]
+        if r.kind == "node" and r.fixed is not None:
+            return [(r.fixed, True)]
+        return self.users.get(rid, [])
+
+    def build(self) -> None:
+        m, g = self.m, self.g
+        for rid, users in self.users.items():
+            free = [v for _, v in users if v is not True]
+            if len(free) > 1:
+                m.AddAtMostOne(free)
+        for net, u in self.u.items():
+            self._implications(net, u)
+            self._degrees(net, u)
+            self._flows(net, u)
+        self._conflicts()
+        m.Minimize(sum(g.res[rid].cost * var for u in self.u.values() for rid, var in u.items()
+                       if g.res[rid].kind != "node" and var is not True))
+
+    def _clause(self, literals: list) -> None:
+        """Add a clause of (literal, polarity) items; constants simplify it away."""
+        out = []
+        for lit, positive in literals:
+            if lit is True:
+                if positive:
+                    return
+                continue
+            out.append(lit if positive else lit.Not())
+        self.m.AddBoolOr(out) if out else self.m.AddBoolOr([False])
+
+    def _implications(self, net, u) -> None:
+        for rid, var in u.items():
+            if self.g.res[rid].kind == "node":
+                continue
+            for n in self.g.res[rid].nodes:
+                if u[n] is not True:
+                    self.m.AddImplication(var, u[n])
+
+    def _degrees(self, net, u) -> None:
+        """No lone pads: a used Metal1, Metal2 or poly node has a wire or contact (min area);
+        a wire too short for its layer's min area alone needs a neighbour on one end."""
+        g, m = self.g, self.m
+        for rid, var in u.items():
+            r = g.res[rid]
+            if r.kind != "node" or var is True:
+                continue
+            wires = [u[e] for e in g.edges_of[rid] if e in u]
+            if r.layer == "GatPoly":
+                wires += [u[v] for v in g.vias_of[rid] if v in u]
+            m.AddBoolOr(wires + [var.Not()])
+        for rid, var in u.items():
+            r = g.res[rid]
+            if r.kind == "edge" and var is not True and self.g.too_small_alone(r):
+                ends = [g.res[n] for n in r.nodes]
+                if any(e.fixed == net for e in ends):
+                    continue
+                deg = [u[e] for n in r.nodes for e in g.edges_of[n] if e in u and e != rid]
+                if r.layer == "GatPoly":      # a contact's poly pad alone meets Gat_e
+                    deg += [u[v] for n in r.nodes for v in g.vias_of[n] if v in u]
+                m.AddBoolOr(deg + [var.Not()])
+
+    def _flows(self, net, u) -> None:
+        """One unit of flow from the first terminal to each other one, over used resources;
+        a terminal's fixed metal (a strap) passes flow between its nodes."""
+        m, g = self.m, self.g
+        terms = self.terminals[net]
+        arcs = [(g.res[rid].nodes, var) for rid, var in u.items() if g.res[rid].kind != "node"]
+        carried: list[list] = [[] for _ in arcs]
+        for sink in range(1, len(terms)):
+            inflow: dict = defaultdict(list)
+            outflow: dict = defaultdict(list)
+            for k, ((a, b), var) in enumerate(arcs):
+                fab, fba = m.NewBoolVar(""), m.NewBoolVar("")
+                m.AddAtMostOne([fab, fba])
+                m.AddImplication(fab, var)
+                m.AddImplication(fba, var)
+                carried[k] += [fab, fba]
+                outflow[a].append(fab), inflow[b].append(fab)
+                outflow[b].append(fba), inflow[a].append(fba)
+            for i, t in enumerate(terms):
+                hub = ("t", i)
+                for n in t.nodes:
+                    if n not in u:
+                        continue
+                    into = m.NewBoolVar("")
+                    inflow[hub].append(into), outflow[n].append(into)
+                    if t.optional_nodes:
+                        if u[n] is not True:
+                            m.AddImplication(into, u[n])
+                        continue
+                    out = m.NewBoolVar("")
+                    outflow[hub].append(out), inflow[n].append(out)
+                balance = -1 if i == 0 else (1 if i == sink else 0)
+                m.Add(sum(inflow[hub]) - sum(outflow[hub]) == balance)
+            for rid in u:
+                if g.res[rid].kind == "node":
+                    m.Add(sum(inflow[rid]) == sum(outflow[rid]))
+        for ((_, _), var), flows in zip(arcs, carried):      # no wire that carries nothing
+            m.AddBoolOr(flows + [var.Not()])
+
+    def _different_nets(self, a: int, b: int) -> None:
+        for na, la in self.lits(a):
+            for nb, lb in self.lits(b):
+                if na != nb:
+                    self._clause([(la, False), (lb, False)])
+
+    def _conflicts(self) -> None:
+        c = self.c
+        for a, b in c.short:
+            self._different_nets(a, b)
+        for a, b in c.forbid:
+            lits = [l for _, l in self.lits(a) + self.lits(b)]
+            fixed = sum(1 for l in lits if l is True)
+            if fixed > 1:
+                raise RuleError(f"fixed shapes of resources {a} and {b} violate spacing")
+            free = [l for l in lits if l is not True]
+            if fixed:
+                for l in free:
+                    self.m.Add(l == 0)
+            elif len(free) > 1:
+                self.m.AddAtMostOne(free)
+        for a, b, bridges in c.bridge:
+            self._different_nets(a, b)
+            for na, la in self.lits(a):
+                for nb, lb in self.lits(b):
+                    if na == nb:
+                        ways = [(self.u[na][e], True) for e in bridges if e in self.u.get(na, {})]
+                        self._clause([(la, False), (lb, False)] + ways)
+        for rid, net, bridges in c.fixed_bridge:
+            for n, lit in self.lits(rid):
+                ways = [(self.u[n][e], True) for e in bridges if n == net and e in self.u[n]]
+                self._clause([(lit, False)] + ways)
+
+
+def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 60.0,
+          net_layers: dict[str, set[str]] | None = None) -> Routing:
+    """Route a frame; `terminals_of(grid)` names each net's terminals on the built grid;
+    `net_layers` confines a net's wiring to the layers given."""
+    grid = Grid(frame, dims)
+    conflicts = find_conflicts(grid, Spacing(rules))
+    terminals = terminals_of(grid)
+    windows = {net: _window(grid, terms) for net, terms in terminals.items()}
+    model = RouteModel(grid, conflicts, terminals, windows, net_layers)
+    model.build()
+    solver = cp_model.CpSolver()
+    solver_params(solver, max_time)
+    status = solver.Solve(model.m)
+    channel = sum(1 for t in frame.tracks if t.kind == "channel")
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return Routing({}, solver.StatusName(status), 0, channel)
+    used = {net: _used(grid, solver, u) for net, u in model.u.items()}
+    return Routing(used, solver.StatusName(status), int(solver.ObjectiveValue()), channel,
+                   _summary(used))
+
+
+def _used(grid: Grid, solver, u) -> list[Res]:
+    """Resources a net uses; a fixed node counts when a used edge or via lands on it."""
+    chosen = [rid for rid, var in u.items() if not isinstance(var, int) and solver.Value(var)]
+    landed = {n for rid in chosen for n in grid.res[rid].nodes}
+    fixed = [rid for rid, var in u.items() if isinstance(var, int) and rid in landed]
+    return [grid.res[rid] for rid in sorted(chosen + fixed)]
+
+
+def _window(grid: Grid, terms: list[Terminal]) -> tuple[int, int]:
+    xs = grid.frame.xs
+    ids = [n for t in terms if not t.optional_nodes for n in t.nodes] or [n for t in terms for n in t.nodes]
+    lo = min(grid.res[n].x for n in ids)
+    hi = max(grid.res[n].x for n in ids)
+    i0 = max(0, xs.index(lo) - 3)
+    i1 = min(len(xs) - 1, xs.index(hi) + 3)
+    return xs[i0], xs[i1]
+
+
+def _summary(used: dict[str, list[Res]]) -> dict:
+    out = {}
+    for net, rs in sorted(used.items()):
+        count: dict[str, int] = defaultdict(int)
+        length: dict[str, int] = defaultdict(int)
+        for r in rs:
+            if r.kind != "node":
+                count[r.layer] += 1
+                length[r.layer] += r.length
+        out[net] = {"segments": dict(sorted(count.items())),
+                    "length_um": {k: v / 1000 for k, v in sorted(length.items()) if v}}
+    return out

@@ -1,0 +1,121 @@
+"""Schematic (ngspice, kit models) versus behavioural Verilog (Icarus).
+
+Every cell's hand-written CDL schematic and its Verilog model are driven
+with the same stimulus vectors (tests/cases/schematic_vectors/<cell>.vec);
+outputs are sampled at the times listed there and the sequences must be
+identical at the typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V,
+125 C) corners.  A copy of kp_plat_x1 with D and DB swapped must not match.
+
+All simulations run once, in parallel (one ngspice per CPU), in a
+module-scoped fixture; the tests then only compare.
+"""
+
+from __future__ import annotations
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from kudu_pulse.char import netlist, spice, vectors  # noqa: E402
+
+VEC_DIR = REPO / "tests" / "cases" / "schematic_vectors"
+CELLS = [
+    "kp_plat_x1", "kp_plat_x2", "kp_tlat_x1", "kp_cpg_n", "kp_cpg_w", "kp_pdly",
+    "kp_tspc_div2_x1", "kp_tspc_div2_x2", "kp_tspc_div2r_x1", "kp_tspc_div2r_x2",
+    "kp_tspc_div23", "kp_cntbit",
+]
+CORNERS = ["tt", "ss"]
+SWAP = {"D": "DB", "DB": "D"}
+
+_missing = spice.tools_missing()
+
+
+@pytest.fixture(scope="module")
+def results():
+    if _missing:
+        pytest.skip(_missing)
+    if vectors.iverilog_missing():
+        pytest.fail(vectors.iverilog_missing())
+    jobs = [("spice", c, k) for c in CELLS for k in CORNERS]
+    jobs += [("swapped", "kp_plat_x1", k) for k in CORNERS]
+    jobs += [("verilog", c, None) for c in CELLS]
+    vecs = {c: vectors.parse(VEC_DIR / f"{c}.vec") for c in CELLS}
+
+    def run(job):
+        kind, cell, corner = job
+        v = vecs[cell]
+        if kind == "spice":
+            return vectors.spice_samples(v, corner)
+        if kind == "swapped":
+            return vectors.spice_samples(v, corner, swap=SWAP, tag="_swapped")
+        return vectors.verilog_samples(v)
+
+    t0 = time.time()
+    out = {}
+    with ThreadPoolExecutor(max_workers=spice.workers()) as ex:
+        for job, res in zip(jobs, ex.map(run, jobs)):
+            out[job] = res
+    print(f"\n{len(jobs)} simulations in {time.time() - t0:.1f}s", file=sys.stderr)
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_rules(cell):
+    """CDL parses, has the interface pins last and respects the row limits."""
+    sub = netlist.load_cell(cell)
+    assert sub.name == cell
+    assert netlist.check_rules(sub) == []
+    ports = vectors.model_ports(cell)
+    assert ports == sub.pins, "model ports must equal schematic pins"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_matches_model(results, cell, corner):
+    sim = results[("spice", cell, corner)]
+    model = results[("verilog", cell, None)]
+    vec = vectors.parse(VEC_DIR / f"{cell}.vec")
+    assert len(model) == len(vec.samples), "model printed a wrong number of samples"
+    assert all("x" not in s for s in model), f"model has unknowns: {model}"
+    # the stimulus must exercise both values on every output
+    for i, out in enumerate(vec.outputs):
+        seen = {s[i] for s in model}
+        assert seen == {"0", "1"}, f"{out} never takes both values"
+    bad = [(f"{t * 1e9:.3f}ns", s, m) for t, s, m in zip(vec.samples, sim, model) if s != m]
+    assert not bad, f"{cell} {corner}: schematic != model at (time, spice, model): {bad[:8]}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swapped_latch_is_caught(results, corner):
+    """Negative test: kp_plat_x1 with D and DB swapped must not match."""
+    sim = results[("swapped", "kp_plat_x1", corner)]
+    good = results[("spice", "kp_plat_x1", corner)]
+    model = results[("verilog", "kp_plat_x1", None)]
+    assert good == model
+    assert sim != model
+    # the written values are inverted after every write
+    vec = vectors.parse(VEC_DIR / "kp_plat_x1.vec")
+    after_first_write = [i for i, t in enumerate(vec.samples) if t > 1.5e-9]
+    assert all(sim[i] != model[i] for i in after_first_write)
+
+
+def test_dividers_divide_exactly(results):
+    """Counting check independent of the model: Q of the dividers has the
+    expected period over all sampled cycles (tt and ss)."""
+    for corner in CORNERS:
+        for cell in ("kp_tspc_div2_x1", "kp_tspc_div2_x2"):
+            q = [s[0] for s in results[("spice", cell, corner)]]
+            assert q == ["1", "0"] * (len(q) // 2), (cell, corner, q)  # first sample after edge 1
+        q = "".join(s[0] for s in results[("spice", "kp_tspc_div23", corner)])
+        # MC=1 up to edge 24: period 3 (one cycle high); MC=0 up to edge 42:
+        # period 2; then period 3 again
+        assert q[:24] == "010" * 8, (corner, q)
+        assert q[26:40] == "01" * 7, (corner, q)
+        assert "100100100" in q[45:], (corner, q)
