@@ -49,49 +49,51 @@ class CellLayout:
             "columns_um": {"diffusion": [um(x) for x in f.info["diff_x"]],
                            "gate": [um(x) for x in f.info["gate_x"]]},
             "tracks_um": [[um(t.y), t.kind] for t in f.tracks],
-            "routing": {"status": self.routing.status, "objective": self.routing.objective,
+            "routing": {"status": self.routing.status, "method": self.routing.method,
+                        "objective": self.routing.objective,
                         "channel_tracks": self.routing.tracks, "nets": self.routing.summary},
         }
 
 
+ROW_SLACK = (0, 1, 2, 3, 5)     # extra slots a row cell may take when its routing is too tight
+ROUTE_TIME = 10.0               # CP-SAT deterministic time per routing attempt
+
+
 def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: bool = False,
                  net_layers: dict[str, set[str]] | None = None) -> CellLayout:
+    """Place, frame and route a circuit.  A row cell widens a slot at a time until it
+    routes; a free cell (PCell) adds channel tracks instead."""
     rules = load(rules)
     _check_devices(circuit, rules)
-    rails = set(rail_nets(circuit, _empty_placement(circuit), style).values())
-    placement = place(circuit, rails)
+    has = {k[0]: any(d.kind == k for d in circuit.devices) for k in ("nmos", "pmos")}
+    rails = set(rail_nets(circuit, has, style).values())
     dims = Dims(rules)
+    placements: dict[int, Placement] = {}
     if style == "row":
-        attempts = [None]
+        attempts = [(slack, None) for slack in ROW_SLACK]
     else:
-        first = _first_track_count(circuit, placement, rules, dims)
-        attempts = list(range(first, rules.value("max_tracks", "route") + 1))
-    routing = None
-    for tracks in attempts:
+        placements[0] = place(circuit, rails)
+        first = _first_track_count(circuit, placements[0], rules, rails)
+        attempts = [(0, n) for n in range(first, rules.value("max_tracks", "route") + 1)]
+    for slack, tracks in attempts:
+        if slack not in placements:
+            placements[slack] = place(circuit, rails, slack)
+        placement = placements[slack]
         frame = build_frame(circuit, placement, rules, style, tracks)
+        routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), ROUTE_TIME, net_layers)
         if verbose:
-            n = sum(1 for t in frame.tracks if t.kind == "channel")
-            print(f"  {circuit.name}: routing with {n} channel track(s)", file=sys.stderr, flush=True)
-        routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), max_time=10.0,
-                        net_layers=net_layers)
-        if routing.nets or routing.status in ("OPTIMAL", "FEASIBLE"):
-            break
-    if routing is None or routing.status not in ("OPTIMAL", "FEASIBLE"):
-        tracks = f"{attempts[-1]} channel tracks" if attempts[-1] else "the row's channel tracks"
-        raise RuleError(
-            f"{circuit.name}: routing is infeasible ({routing.status if routing else 'no attempt'}) "
-            f"with {tracks} at pitch "
-            f"{dims.track_pitch / 1000:g} um (V1_a + 2*V1_c + M1_b); poly contacts need Cnt_e/Gat_d "
-            f"clearance and vias V1_b spacing")
-    cell = CellLayout(circuit, style, rules, frame, placement, routing)
-    cell.labels = pin_labels(cell)
-    return cell
-
-
-def _empty_placement(circuit: Circuit) -> Placement:
-    rows = {r: [object()] if any(d.kind[0] == r for d in circuit.devices) else []
-            for r in ("n", "p")}
-    return Placement(0, rows, "", {})
+            print(f"  {circuit.name}: {placement.slots} slots, "
+                  f"{sum(t.kind == 'channel' for t in frame.tracks)} channel tracks: "
+                  f"routing {routing.status.lower()}", file=sys.stderr, flush=True)
+        if routing.status in ("OPTIMAL", "FEASIBLE"):
+            cell = CellLayout(circuit, style, rules, frame, placement, routing)
+            cell.labels = pin_labels(cell)
+            return cell
+    raise RuleError(
+        f"{circuit.name}: no routing found ({routing.status}) up to {placement.slots} slots wide and "
+        f"{sum(t.kind == 'channel' for t in frame.tracks)} channel tracks at pitch "
+        f"{dims.track_pitch / 1000:g} um (V1_a + 2*V1_c + M1_b); poly contacts need Cnt_e/Gat_d "
+        f"clearance, vias V1_b spacing")
 
 
 def _check_devices(circuit: Circuit, rules: Rules) -> None:
@@ -121,7 +123,7 @@ def _check_devices(circuit: Circuit, rules: Rules) -> None:
             raise ParameterError(f"{where}: w/ng = {dev.finger_w / 1000:g} um exceeds device.finger_w_max")
 
 
-def _first_track_count(circuit: Circuit, placement: Placement, rules: Rules, dims: Dims) -> int:
+def _first_track_count(circuit: Circuit, placement: Placement, rules: Rules, rails: set[str]) -> int:
     """The z3 channel-density bound: nets whose columns spread need their own track."""
     cols: dict[str, list[int]] = {}
     for row in placement.rows.values():
@@ -130,7 +132,6 @@ def _first_track_count(circuit: Circuit, placement: Placement, rules: Rules, dim
                 continue
             for net, col in ((slot.left, 2 * k), (slot.finger.g, 2 * k + 1), (slot.right, 2 * k + 2)):
                 cols.setdefault(net, []).append(col)
-    rails = set(rail_nets(circuit, placement, "free").values())
     spans = {n: (min(c), max(c)) for n, c in cols.items() if n not in rails and max(c) > min(c)}
     limit = rules.value("max_tracks", "route")
     return fewest_tracks(spans, limit) or limit

@@ -9,6 +9,7 @@ Every distance here is a named rule from the table; no rule value is written her
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from ..circuit import Circuit, ParameterError
@@ -34,7 +35,6 @@ class Frame:
     tracks: list[Track]
     shapes: list[Shape] = field(default_factory=list)     # everything drawn before routing
     gate_ends: list[tuple[int, int, int, str]] = field(default_factory=list)  # (x, y, toward_y, net)
-    rail_nets: dict[str, int] = field(default_factory=dict)                 # net -> rail y
     info: dict = field(default_factory=dict)
 
     def add(self, layer: str, box: Box, net: str | None = None) -> None:
@@ -74,7 +74,8 @@ class Dims:
         self.cont_pitch = self.cont + self.cont_space
         self.landing = self.cont + 2 * self.cont_in_activ          # contacted diffusion height
         self.poly_pad = self.cont + 2 * self.cont_in_poly
-        self.track_pitch = self.m1_width + self.m1_space
+        self.track_pitch = max(self.m1_width + self.m1_space,
+                               self.poly_pad // 2 + self.gate_space + self.poly_width // 2)
         # tracks over the diffusion rows carry Metal2 (Metal1 there is the fixed straps)
         self.row_pitch = self.m2_width + self.m2_space
         # a channel track holding a poly contact keeps it clear of Activ
@@ -83,6 +84,9 @@ class Dims:
         self.rail_width = r.nm("rail_width", "row")
         self.tie_height = r.nm("tie_height", "row")
         self.edge = {layer: r.nm(f"edge_{layer}", "row") for layer in ("Activ", "GatPoly", "Cont", "Metal1")}
+        # half the gap between series gates on an uncontacted strip; a row cell keeps them
+        # at the contacted pitch so each gate has room for its contact in the channel
+        self.series_half = (self.gate_space + 1) // 2
 
     def snap(self, v: float) -> int:
         return self.rules.snap_up(v)
@@ -143,7 +147,7 @@ def gate_to_column(d: Dims, col: DiffColumn, length: int, narrow: bool) -> int:
             reach = max(reach, d.landing // 2 + d.poly_to_activ)
         return length // 2 + reach
     if col.state == "shared":
-        return length // 2 + (d.gate_space + 1) // 2
+        return length // 2 + d.series_half
     return length // 2 + d.activ_ext       # uncontacted end: Activ stops at the column
 
 
@@ -216,29 +220,34 @@ class Rows:
 def build_frame(circuit: Circuit, placement: Placement, rules: Rules, style: str,
                 channel_tracks: int | None = None) -> Frame:
     d = Dims(rules)
-    rails = rail_nets(circuit, placement, style)
+    if style == "row":
+        d.series_half = d.cont // 2 + d.cont_to_gate
+    has = {r: any(s is not None for s in placement.rows[r]) for r in ("n", "p")}
+    rails = rail_nets(circuit, has, style)
     contacted = contacted_nets(circuit, placement, set(rails.values()))
     xd, xg, right = place_columns(d, placement, contacted)
     width = _cell_width(d, rules, style, right)
-    has = {r: any(s is not None for s in placement.rows[r]) for r in ("n", "p")}
     if style == "row":
         frame, rows = _row_frame(d, rules, circuit, placement, width)
     else:
         frame, rows = _free_frame(d, rules, circuit, placement, width, has, channel_tracks or 1)
     frame.xs = sorted(set(xd + xg))
     frame.info.update({"diff_x": xd, "gate_x": xg, "contacted": sorted(contacted)})
-    for r, y_rail in (("n", frame.y_bottom), ("p", frame.y_top)):
-        if r in rails:
-            frame.rail_nets[rails[r]] = y_rail if style == "free" or r == "p" else 0
     _draw_ties(d, rules, frame, rails, style)
+    contacts_per_um = None if style == "free" else 1 / rules.nm("contact_every", "route")
     for r in ("n", "p"):
         if has[r]:
-            _draw_row(d, frame, placement, r, rows, xd, xg, contacted, rails.get(r))
+            _draw_row(d, frame, placement, r, rows, xd, xg, contacted, rails.get(r), contacts_per_um)
+    tracks = frame.tracks + _contact_tracks(frame)
+    if style == "row":
+        tracks += _channel(d, circuit, *_channel_bounds(d, frame, rows), None)
+    frame.tracks = sorted(set(tracks), key=lambda t: (t.y, t.kind))
     return frame
 
 
-def rail_nets(circuit: Circuit, placement: Placement, style: str) -> dict[str, str]:
-    """The net of the rail beside each diffusion row: 'n' -> VSS-like, 'p' -> VDD-like."""
+def rail_nets(circuit: Circuit, has: dict[str, bool], style: str) -> dict[str, str]:
+    """The net of the rail beside each diffusion row: 'n' -> VSS-like, 'p' -> VDD-like.
+    `has` tells which rows hold devices."""
     rails = {}
     for kind in ("nmos", "pmos"):
         bulks = {dev.b for dev in circuit.devices if dev.kind == kind}
@@ -246,7 +255,7 @@ def rail_nets(circuit: Circuit, placement: Placement, style: str) -> dict[str, s
             raise ParameterError(f"{circuit.name}: {kind} devices have bulks {sorted(bulks)}; "
                                  f"one tie per row needs one bulk net")
         net = circuit.supplies.get(kind) or (bulks.pop() if bulks else None)
-        if net is not None and (style == "row" or any(s is not None for s in placement.rows[kind[0]])):
+        if net is not None and (style == "row" or has[kind[0]]):
             rails[kind[0]] = net
     return rails
 
@@ -279,10 +288,7 @@ def _row_frame(d: Dims, rules: Rules, circuit: Circuit, placement: Placement, wi
     rows.n_top = rows.n_base + _row_height(d, circuit, placement, "n", n_limit - rows.n_base,
                                            "nmos_top_max/NW_d/pSD_j")
     rows.p_bottom = rows.p_top - _row_height(d, circuit, placement, "p", rows.p_top - p_limit, "NW_c/pSD_i")
-    tracks = [Track(0, "rail"), Track(H, "rail")]
-    tracks += _row_tracks(d, rows, placement)
-    tracks += _channel(d, circuit, rows.n_top + d.track_offset, rows.p_bottom - d.track_offset, None)
-    frame = Frame(circuit.name, "row", width, 0, H, [], sorted(set(tracks), key=lambda t: t.y))
+    frame = Frame(circuit.name, "row", width, 0, H, [], [Track(0, "rail"), Track(H, "rail")])
     ovh = r.nm("psd_overhang", "row")
     nw_ovh = r.nm("nwell_overhang", "row")
     frame.add("pSD", Box(-ovh, r.pair_nm("psd_tie")[0], width + ovh, psd_tie_hi))
@@ -305,21 +311,22 @@ def _row_height(d: Dims, circuit: Circuit, placement: Placement, r: str, room: i
     return height
 
 
-def _row_tracks(d: Dims, rows: Rows, placement: Placement) -> list[Track]:
-    """Tracks over the diffusion rows, one per contact position of a strap."""
-    tracks = []
-    first = d.cont_in_activ + d.cont // 2
-    if rows.n_base is not None and rows.n_top > rows.n_base:
-        y = rows.n_base + first
-        while y + d.cont // 2 + d.cont_in_activ <= rows.n_top:
-            tracks.append(Track(y, "row"))
-            y += d.row_pitch
-    if rows.p_top is not None and rows.p_top > rows.p_bottom:
-        y = rows.p_top - first
-        while y - d.cont // 2 - d.cont_in_activ >= rows.p_bottom:
-            tracks.append(Track(y, "row"))
-            y -= d.row_pitch
-    return tracks
+def _contact_tracks(frame: Frame) -> list[Track]:
+    """A track through every row of diffusion contacts, for vias onto the straps."""
+    ties = (frame.y_bottom, frame.y_top)
+    ys = {(s.box.y0 + s.box.y1) // 2 for s in frame.shapes if s.layer == "Cont"}
+    return [Track(y, "row") for y in sorted(ys - set(ties))]
+
+
+def _channel_bounds(d: Dims, frame: Frame, rows: Rows) -> tuple[int, int]:
+    """Metal1 tracks may run anywhere clear of the straps: over the inner part of a
+    diffusion row too, where poly contacts are kept off by the Activ spacing rules."""
+    middle = (frame.y_bottom + frame.y_top) // 2
+    straps = [s.box for s in frame.shapes if s.layer == "Metal1" and s.box.width < frame.width]
+    clear = d.m1_space + d.m1_width // 2
+    lo = max([b.y1 for b in straps if b.y1 < middle] + [frame.y_bottom + d.rail_width // 2]) + clear
+    hi = min([b.y0 for b in straps if b.y0 > middle] + [frame.y_top - d.rail_width // 2]) - clear
+    return d.snap(lo), hi - hi % d.rules.grid
 
 
 def _channel(d: Dims, circuit: Circuit, lo: int, hi: int, count: int | None) -> list[Track]:
@@ -367,8 +374,7 @@ def _free_frame(d: Dims, rules: Rules, circuit, placement, width, has, channel_t
         rail_lo = rows.p_top - d.cont_in_activ + d.m1_cont_endcap + d.m1_space
         y_top = d.snap(max(tie_lo + tie_hi, rail_lo + rail_hi))
         tracks.append(Track(y_top, "rail"))
-    tracks += _row_tracks(d, rows, placement)
-    frame = Frame(circuit.name, "free", width, y_bottom, y_top, [], sorted(set(tracks), key=lambda t: t.y))
+    frame = Frame(circuit.name, "free", width, y_bottom, y_top, [], tracks)
     if has["n"]:
         frame.add("pSD", Box(-r.nm("pSD_c1"), -psd_tie_hi, width + r.nm("pSD_c1"), psd_tie_hi))
     if has["p"]:
@@ -425,14 +431,21 @@ def _tie_contacts(d: Dims, rules: Rules, width: int, style: str) -> list[int]:
 
 
 def _draw_row(d: Dims, frame: Frame, placement: Placement, r: str, rows: Rows,
-              xd: list[int], xg: list[int], contacted: set[str], rail_net: str | None) -> None:
-    """Activ, gates, contacts and straps of one diffusion row."""
+              xd: list[int], xg: list[int], contacted: set[str], rail_net: str | None,
+              contacts_per_um: float | None) -> None:
+    """Activ, gates, contacts and straps of one diffusion row.  A row cell contacts a
+    strip every `contact_every` of its width, from the rail side, leaving the inner part
+    of the row to Metal1 tracks; a PCell contacts the whole strip."""
     row = placement.rows[r]
     up = r == "n"                         # NMOS grows up from its base, PMOS down from its top
     base = rows.n_base if up else rows.p_top
 
     def span(lo: int, hi: int) -> tuple[int, int]:
         return (base + lo, base + hi) if up else (base - hi, base - lo)
+
+    # how far (negative: beyond the Activ) a strap may reach toward its rail
+    rail_edge = d.rail_width // 2 + d.m1_space
+    outer_limit = (frame.y_bottom + rail_edge - base) if up else (base - (frame.y_top - rail_edge))
 
     for k in range(placement.slots + 1):
         col = diff_column(d, row, k, contacted)
@@ -441,7 +454,8 @@ def _draw_row(d: Dims, frame: Frame, placement: Placement, r: str, rows: Rows,
         if col.contacted:
             y0, y1 = span(0, col.height)
             frame.add("Activ", Box(xd[k] - d.landing // 2, y0, xd[k] + d.landing // 2, y1))
-            _draw_strap(d, frame, xd[k], col, span, up, col.net == rail_net)
+            most = None if contacts_per_um is None else max(1, math.ceil(col.height * contacts_per_um))
+            _draw_strap(d, frame, xd[k], col, span, outer_limit, col.net == rail_net, most)
     for k, slot in enumerate(row):
         if slot is None:
             continue
@@ -458,17 +472,23 @@ def _draw_row(d: Dims, frame: Frame, placement: Placement, r: str, rows: Rows,
         frame.gate_ends.append((xg[k], end_y, 1 if up else -1, f.g))
 
 
-def _draw_strap(d: Dims, frame: Frame, x: int, col: DiffColumn, span, up: bool, to_rail: bool) -> None:
-    lo, _ = span(0, 0)
+def _draw_strap(d: Dims, frame: Frame, x: int, col: DiffColumn, span, outer_limit: int,
+                to_rail: bool, most: int | None) -> None:
+    """Contacts up the column and their Metal1 strap.  A strap too short for M1_d grows
+    toward the rail first (down to M1_b from it), then toward the channel."""
     n = (col.height - 2 * d.cont_in_activ - d.cont) // d.cont_pitch + 1
-    offsets = [d.cont_in_activ + i * d.cont_pitch for i in range(n)]
+    offsets = [d.cont_in_activ + i * d.cont_pitch for i in range(min(n, most or n))]
     for off in offsets:
         c0, c1 = span(off, off + d.cont)
         frame.add("Cont", Box(x - d.cont // 2, c0, x + d.cont // 2, c1))
-    top = max(offsets[-1] + d.cont + d.m1_cont_endcap,       # long enough for M1_d
-              offsets[0] - d.m1_cont_endcap + d.snap(d.rules.area("M1_d") / d.m1_width))
-    s0, s1 = span(offsets[0] - d.m1_cont_endcap, top)
-    if to_rail:
-        rail_y = frame.y_bottom if up else frame.y_top
-        s0, s1 = (rail_y, s1) if up else (s0, rail_y)
+    start = offsets[0] - d.m1_cont_endcap
+    end = offsets[-1] + d.cont + d.m1_cont_endcap
+    need = d.snap(d.rules.area("M1_d") / d.m1_width)
+    if end - start < need:
+        start = min(start, max(outer_limit, end - need))
+        end = max(end, start + need)
+    s0, s1 = span(start, end)
+    if to_rail:      # NMOS straps run down to the bottom rail, PMOS straps up to the top one
+        up = span(0, 1)[1] > span(0, 0)[1]
+        s0, s1 = (frame.y_bottom, s1) if up else (s0, frame.y_top)
     frame.add("Metal1", Box(x - d.m1_width // 2, s0, x + d.m1_width // 2, s1), col.net)

@@ -5,7 +5,8 @@ row, PMOS fingers to the upper one; both rows share one column grid (slot k
 holds a gate, diffusion columns k and k+1 its left and right terminals).  The
 solver picks each finger's slot and flip so that fingers in adjacent slots
 share their touching diffusion net (diffusion sharing), minimising the number
-of slots first and the half-perimeter wire length second.  Same-gate N/P
+of slots first, then the channel density (nets crossing a column) and the
+half-perimeter wire length.  Same-gate N/P
 fingers in one slot line up, which the wire-length term rewards.
 """
 from __future__ import annotations
@@ -18,7 +19,8 @@ from ..circuit import Circuit, Device
 from ..rules import RuleError
 from . import solver_params
 
-WIDTH_WEIGHT = 1000     # one slot of width outweighs any wire-length saving
+DENSITY_WEIGHT = 1000   # one track of channel density outweighs any wire-length saving
+ALIGN_WEIGHT = 20       # an N/P gate pair on one poly line saves a channel crossing
 
 
 @dataclass(frozen=True)
@@ -94,12 +96,20 @@ def fingers_of(circuit: Circuit) -> dict[str, list[Finger]]:
     return rows
 
 
-def place(circuit: Circuit, rail_nets: set[str], max_time: float = 20.0) -> Placement:
-    """Order and flip the fingers; rail nets do not count as wire length."""
+def place(circuit: Circuit, rail_nets: set[str], slack: int = 0, max_time: float = 10.0) -> Placement:
+    """Order and flip the fingers.  First the fewest slots; then, within that width plus
+    `slack` slots, the least channel density (nets crossing any column), then wire length."""
     rows = fingers_of(circuit)
     every = rows["n"] + rows["p"]
     if not every:
         return Placement(0, {"n": [], "p": []}, "EMPTY", {})
+    least = _solve(circuit, rows, rail_nets, None, max_time)[0]
+    slots, placed, status, objective = _solve(circuit, rows, rail_nets, least + slack, max_time)
+    return Placement(slots, placed, status, objective)
+
+
+def _solve(circuit: Circuit, rows, rail_nets, width_limit: int | None, max_time: float):
+    every = rows["n"] + rows["p"]
     horizon = 2 * max(len(rows["n"]), len(rows["p"])) + 1
     m = cp_model.CpModel()
     pos = {f: m.NewIntVar(0, horizon - 1, f"pos_{f.label}") for f in every}
@@ -110,8 +120,15 @@ def place(circuit: Circuit, rail_nets: set[str], max_time: float = 20.0) -> Plac
         _share_diffusion_when_adjacent(m, fingers, pos, flip)
     width = m.NewIntVar(1, horizon, "width")
     m.AddMaxEquality(width, [pos[f] + 1 for f in every])
-    wirelength = _half_perimeter(m, every, pos, flip, rail_nets, horizon)
-    m.Minimize(WIDTH_WEIGHT * width + wirelength)
+    spans = _spans(m, every, pos, flip, rail_nets, horizon)
+    wirelength = sum(hi - lo for lo, hi in spans) if spans else 0
+    if width_limit is None:
+        m.Minimize(width)
+    else:
+        m.Add(width <= width_limit)
+        density = _density(m, spans, 2 * width_limit)
+        aligned = _aligned_gates(m, rows, pos)
+        m.Minimize(DENSITY_WEIGHT * density + wirelength - ALIGN_WEIGHT * aligned)
     solver = cp_model.CpSolver()
     solver_params(solver, max_time)
     status = solver.Solve(m)
@@ -123,8 +140,41 @@ def place(circuit: Circuit, rail_nets: set[str], max_time: float = 20.0) -> Plac
     for r, fingers in rows.items():
         for f in fingers:
             placed[r][solver.Value(pos[f])] = Slot(f, bool(solver.Value(flip[f])))
-    return Placement(slots, placed, solver.StatusName(status),
-                     {"width_slots": slots, "half_perimeter": solver.Value(wirelength)})
+    objective = {"width_slots": slots}
+    if width_limit is not None:
+        objective.update(channel_density=solver.Value(density), half_perimeter=solver.Value(wirelength),
+                         aligned_gates=solver.Value(aligned))
+    return slots, placed, solver.StatusName(status), objective
+
+
+def _aligned_gates(m, rows, pos):
+    """How many NMOS/PMOS fingers share a slot with a same-gate finger (one poly line)."""
+    pairs = []
+    for f in rows["n"]:
+        for g in rows["p"]:
+            if f.g == g.g:
+                same = m.NewBoolVar(f"align_{f.label}_{g.label}")
+                m.Add(pos[f] == pos[g]).OnlyEnforceIf(same)
+                pairs.append(same)
+    return sum(pairs) if pairs else 0
+
+
+def _density(m, spans, positions: int):
+    """The most nets spanning any boundary between half-slot columns."""
+    density = m.NewIntVar(0, len(spans), "density")
+    for b in range(positions):
+        crossing = []
+        for i, (lo, hi) in enumerate(spans):
+            starts, ends = m.NewBoolVar(f"s{i}_{b}"), m.NewBoolVar(f"e{i}_{b}")
+            m.Add(lo <= b).OnlyEnforceIf(starts)
+            m.Add(lo > b).OnlyEnforceIf(starts.Not())
+            m.Add(hi > b).OnlyEnforceIf(ends)
+            m.Add(hi <= b).OnlyEnforceIf(ends.Not())
+            cross = m.NewBoolVar(f"c{i}_{b}")
+            m.AddBoolOr([starts.Not(), ends.Not(), cross])
+            crossing.append(cross)
+        m.Add(density >= sum(crossing))
+    return density
 
 
 def _share_diffusion_when_adjacent(m, fingers, pos, flip):
@@ -144,8 +194,8 @@ def _share_diffusion_when_adjacent(m, fingers, pos, flip):
                                      flip[g] if not gf else flip[g].Not()])
 
 
-def _half_perimeter(m, fingers, pos, flip, rail_nets, horizon):
-    """Sum over signal nets of the span of their columns (half-slot units)."""
+def _spans(m, fingers, pos, flip, rail_nets, horizon):
+    """(leftmost, rightmost) column of every signal net, in half-slot units."""
     columns: dict[str, list] = {}
     for f in fingers:
         columns.setdefault(f.g, []).append(2 * pos[f] + 1)
@@ -163,5 +213,5 @@ def _half_perimeter(m, fingers, pos, flip, rail_nets, horizon):
         hi = m.NewIntVar(0, 2 * horizon, f"hi_{net}")
         m.AddMinEquality(lo, cols)
         m.AddMaxEquality(hi, cols)
-        spans.append(hi - lo)
-    return sum(spans) if spans else m.NewConstant(0)
+        spans.append((lo, hi))
+    return spans

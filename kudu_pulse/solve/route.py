@@ -26,7 +26,7 @@ from ortools.sat.python import cp_model
 from ..layout.frame import Dims, Frame
 from ..layout.geom import Box, gap_region, relation
 from ..rules import RuleError
-from . import solver_params
+from . import maze, solver_params
 
 ROUTE_LAYERS = ("GatPoly", "Metal1", "Metal2")
 # cost per nm of wire on each layer, and per via; Metal2 is kept for when Metal1
@@ -34,6 +34,7 @@ ROUTE_LAYERS = ("GatPoly", "Metal1", "Metal2")
 WIRE_COST = {"GatPoly": 3, "Metal1": 1, "Metal2": 2}
 VIA_COST = {"Cont": 400, "Via1": 1500}
 COST_UNIT = 10          # nm per cost unit
+WINDOW = 6              # columns a net may stray beyond its terminals
 
 
 @dataclass
@@ -65,6 +66,7 @@ class Routing:
     objective: int
     tracks: int
     summary: dict = field(default_factory=dict)
+    method: str = ""
 
 
 class Grid:
@@ -195,6 +197,23 @@ class Grid:
                 if 0 <= j < len(xs) and abs(x + side * offset - xs[j]) < reach:
                     self._via("Cont", self.node_at[("GatPoly", x, y)], self.node_at[("Metal1", xs[j], y)],
                               x + side * offset)
+
+    def cell(self, node: int) -> tuple[int, int]:
+        """(column index, track index) of a node; gate-end nodes sit on their gate's column."""
+        r = self.res[node]
+        if not hasattr(self, "_xi"):
+            self._xi = {x: i for i, x in enumerate(self.frame.xs)}
+            self._yi = {t.y: i for i, t in enumerate(self.frame.tracks)}
+        y = self._yi.get(r.y)
+        if y is None:      # a gate end: between the tracks around it
+            y = sum(1 for t in self.frame.tracks if t.y < r.y) - 0.5
+        return self._xi[r.x], y
+
+    def corridor(self, rids, radius: int) -> set[tuple[int, float]]:
+        """Grid cells within `radius` columns and tracks of the given resources' nodes."""
+        cells = {self.cell(n) for rid in rids for n in self.res[rid].nodes}
+        steps = [i / 2 for i in range(-2 * radius, 2 * radius + 1)]
+        return {(x + dx, y + dy) for x, y in cells for dx in range(-radius, radius + 1) for dy in steps}
 
     def too_small_alone(self, edge: "Res") -> bool:
         """An edge whose wire and two end pads alone fall short of the layer's min area."""
@@ -402,14 +421,33 @@ def _bridges_to_fixed(grid: Grid, r: Res, layer: str, net: str, gap: Box) -> lis
 # The CP-SAT model
 # ----------------------------------------------------------------------------
 
+def allowed(grid: Grid, c: Conflicts, r: Res, net: str, window, layers: set[str] | None) -> bool:
+    """May `net` use resource `r` at all (before any other net is routed)?"""
+    if r.blocked or r.id in c.banned:
+        return False
+    if c.only_net.get(r.id, net) != net:
+        return False
+    if layers and not (r.kind == "node" and r.fixed == net):
+        on = [r.layer] if r.kind != "via" else [grid.res[n].layer for n in r.nodes
+                                                 if grid.res[n].fixed != net]
+        if not set(on) <= layers:
+            return False
+    if any(grid.res[n].fixed not in (None, net) for n in r.nodes):
+        return False
+    return all(window[0] <= grid.res[n].x <= window[1] for n in r.nodes)
+
+
 class RouteModel:
     """u[net][resource]: the resource carries the net.  Conflicts are clauses over these
     literals; connectivity is one unit flow per sink terminal (multi-commodity)."""
 
     def __init__(self, grid: Grid, conflicts: Conflicts, terminals: dict[str, list[Terminal]],
-                 windows: dict[str, tuple[int, int]], net_layers: dict[str, set[str]] | None = None):
+                 windows: dict[str, tuple[int, int]], net_layers: dict[str, set[str]] | None = None,
+                 corridors: dict[str, set[tuple[int, int]]] | None = None, blocked: set[int] = frozenset()):
         self.g, self.c = grid, conflicts
         self.net_layers = net_layers or {}
+        self.corridors = corridors or {}
+        self.blocked = blocked
         self.m = cp_model.CpModel()
         self.terminals = terminals
         self.u: dict[str, dict[int, object]] = {}
@@ -421,19 +459,12 @@ class RouteModel:
                 self.users[rid].append((net, var))
 
     def _allowed(self, r: Res, net: str, window) -> bool:
-        if r.blocked or r.id in self.c.banned:
+        if r.id in self.blocked:
             return False
-        layers = self.net_layers.get(net)
-        if layers and not (r.kind == "node" and r.fixed == net):
-            on = [r.layer] if r.kind != "via" else [self.g.res[n].layer for n in r.nodes
-                                                     if self.g.res[n].fixed != net]
-            if not set(on) <= layers:
-                return False
-        if self.c.only_net.get(r.id, net) != net:
+        corridor = self.corridors.get(net)
+        if corridor is not None and not all(self.g.cell(n) in corridor for n in r.nodes):
             return False
-        if any(self.g.res[n].fixed not in (None, net) for n in r.nodes):
-            return False
-        return all(window[0] <= self.g.res[n].x <= window[1] for n in r.nodes)
+        return allowed(self.g, self.c, r, net, window, self.net_layers.get(net))
 
     def _variables(self, net: str, window) -> dict[int, object]:
         """Literals for the resources a net may use (edges and vias only between its nodes)."""
@@ -454,7 +485,8 @@ class RouteModel:
             return [(r.fixed, True)]
         return self.users.get(rid, [])
 
-    def build(self) -> None:
+    def build(self, penalty: dict[int, int] | None = None) -> None:
+        """All constraints, and the wire-length objective plus `penalty` per resource used."""
         m, g = self.m, self.g
         for rid, users in self.users.items():
             free = [v for _, v in users if v is not True]
@@ -465,8 +497,25 @@ class RouteModel:
             self._degrees(net, u)
             self._flows(net, u)
         self._conflicts()
-        m.Minimize(sum(g.res[rid].cost * var for u in self.u.values() for rid, var in u.items()
-                       if g.res[rid].kind != "node" and var is not True))
+        penalty = penalty or {}
+        m.Minimize(sum((g.res[rid].cost + penalty.get(rid, 0)) * var
+                       for u in self.u.values() for rid, var in u.items() if var is not True))
+
+    def choose(self, chosen: dict[str, set[int]], fix: bool) -> None:
+        """Hint (or, with `fix`, impose) which resources each net uses."""
+        for net, u in self.u.items():
+            for rid, var in u.items():
+                if var is True:
+                    continue
+                value = int(rid in chosen.get(net, ()))
+                if fix:
+                    self.m.Add(var == value)
+                else:
+                    self.m.AddHint(var, value)
+
+    def chosen(self, solver) -> dict[str, set[int]]:
+        return {net: {rid for rid, var in u.items() if var is not True and solver.Value(var)}
+                for net, u in self.u.items()}
 
     def _clause(self, literals: list) -> None:
         """Add a clause of (literal, polarity) items; constants simplify it away."""
@@ -583,25 +632,106 @@ class RouteModel:
                 self._clause([(lit, False)] + ways)
 
 
-def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 60.0,
+NET_TIME = 2.0            # deterministic time per single-net solve
+GROUP_TIME = 10.0         # and at most this for a group of nets solved together
+CORRIDORS = (1, 2, None)  # how far a net may leave its first route, tried in turn
+PENDING_COST = 1000       # per resource another net's first route still needs
+
+
+def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 10.0,
           net_layers: dict[str, set[str]] | None = None) -> Routing:
     """Route a frame; `terminals_of(grid)` names each net's terminals on the built grid;
-    `net_layers` confines a net's wiring to the layers given."""
+    `net_layers` confines a net's wiring to the layers given.
+
+    1. maze.negotiate: shortest-path trees for all nets, negotiated until they stop
+       clashing (topology only);
+    2. legalize: each net in turn solved exactly by CP-SAT in a corridor around its
+       tree, with the nets already solved as hard obstacles;
+    3. the joint CP-SAT model of all nets checks the result (and, when legalizing
+       fails, is solved outright within `max_time`)."""
     grid = Grid(frame, dims)
     conflicts = find_conflicts(grid, Spacing(rules))
     terminals = terminals_of(grid)
     windows = {net: _window(grid, terms) for net, terms in terminals.items()}
+    channel = sum(1 for t in frame.tracks if t.kind == "channel")
+    if not terminals:
+        return Routing({}, "OPTIMAL", 0, channel)
+    trees = maze.negotiate(grid, conflicts, terminals, windows, net_layers, allowed)
+    legal = legalize(grid, conflicts, terminals, windows, net_layers, trees)
     model = RouteModel(grid, conflicts, terminals, windows, net_layers)
     model.build()
+    if legal is not None:
+        model.choose(legal, fix=True)
+    else:
+        model.choose(trees, fix=False)
     solver = cp_model.CpSolver()
     solver_params(solver, max_time)
     status = solver.Solve(model.m)
-    channel = sum(1 for t in frame.tracks if t.kind == "channel")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return Routing({}, solver.StatusName(status), 0, channel)
     used = {net: _used(grid, solver, u) for net, u in model.u.items()}
+    method = "negotiated, legalized net by net" if legal is not None else "joint model"
     return Routing(used, solver.StatusName(status), int(solver.ObjectiveValue()), channel,
-                   _summary(used))
+                   _summary(used), method)
+
+
+def legalize(grid: Grid, conflicts: Conflicts, terminals, windows, net_layers,
+             trees: dict[str, set[int]]) -> dict[str, set[int]] | None:
+    """Solve the nets exactly, one at a time, near their negotiated trees: nets already
+    solved are obstacles, trees of nets still to come are dear.  A net that cannot be
+    solved is solved again together with the solved nets in its way (a small joint
+    model), wider each time.  None if even that fails."""
+    partners = maze._partners(conflicts)
+    # nets with the least room first: the narrowest spans, then the fewest terminals
+    order = sorted(terminals, key=lambda n: (windows[n][1] - windows[n][0], len(terminals[n]), n))
+    final: dict[str, set[int]] = {}
+    for net in order:
+        if net in final:
+            continue
+        group = [net]
+        for radius in CORRIDORS:
+            others = {n: r for n, r in final.items() if n not in group}
+            pending = {n: trees[n] for n in order if n not in final and n not in group}
+            solved = _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group,
+                                  _occupied(grid, others, partners),
+                                  {rid: PENDING_COST for rid in _occupied(grid, pending, partners)}, radius)
+            if solved is not None:
+                for n in group:
+                    final[n] = solved[n]
+                break
+            reach = set().union(*(grid.corridor(trees.get(g, set()) | {x for t in terminals[g] for x in t.nodes},
+                                                (radius or 2) + 1) for g in group))
+            group += [n for n in final if n not in group
+                      and any(grid.cell(x) in reach for r in final[n] for x in grid.res[r].nodes)]
+            for n in group:
+                final.pop(n, None)
+        else:
+            return None
+    return final
+
+
+def _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group, blocked, penalty, radius):
+    corridors = None
+    if radius is not None:
+        corridors = {n: grid.corridor(trees.get(n, set()) | {x for t in terminals[n] for x in t.nodes}, radius)
+                     for n in group}
+    model = RouteModel(grid, conflicts, {n: terminals[n] for n in group}, {n: windows[n] for n in group},
+                       net_layers, corridors, blocked)
+    model.build(penalty)
+    model.choose({n: trees.get(n, set()) for n in group}, fix=False)
+    solver = cp_model.CpSolver()
+    solver_params(solver, min(GROUP_TIME, NET_TIME * len(group)))
+    if solver.Solve(model.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    return model.chosen(solver)
+
+
+def _occupied(grid: Grid, routes: dict[str, set[int]], partners) -> set[int]:
+    """Resources routes use, with everything that may not carry another net beside them."""
+    used = {rid for rids in routes.values() for rid in rids}
+    used |= {n for rid in used for n in grid.res[rid].nodes}
+    near = used | {b for rid in used for b in partners.get(rid, ())}
+    return {rid for rid in near if grid.res[rid].fixed is None}   # fixed nodes keep their own net
 
 
 def _used(grid: Grid, solver, u) -> list[Res]:
@@ -617,8 +747,8 @@ def _window(grid: Grid, terms: list[Terminal]) -> tuple[int, int]:
     ids = [n for t in terms if not t.optional_nodes for n in t.nodes] or [n for t in terms for n in t.nodes]
     lo = min(grid.res[n].x for n in ids)
     hi = max(grid.res[n].x for n in ids)
-    i0 = max(0, xs.index(lo) - 3)
-    i1 = min(len(xs) - 1, xs.index(hi) + 3)
+    i0 = max(0, xs.index(lo) - WINDOW)
+    i1 = min(len(xs) - 1, xs.index(hi) + WINDOW)
     return xs[i0], xs[i1]
 
 
