@@ -71,8 +71,8 @@ def _parser() -> argparse.ArgumentParser:
     cl = sub.add_parser("cells", help="build the row cells (or --list them)")
     cl.add_argument("names", nargs="*")
     cl.add_argument("-o", "--output", type=Path, default=BUILD / "cells")
-    cl.add_argument("--placement-dir", type=Path, help="where placement files go "
-                                                       "(default: beside each cell's source)")
+    cl.add_argument("--publish", action="store_true",
+                    help="also write the committed views (placement, LEF) beside each cell's source")
     cl.add_argument("--rules", type=Path)
     cl.add_argument("-j", "--jobs", type=int)
     cl.add_argument("--list", action="store_true")
@@ -139,15 +139,15 @@ def _sweep(args) -> int:
 
 
 def _cells(args) -> int:
-    from .cells import catalog
+    from .cells import catalog, laid_out
     from .jobs import build_row_cells
     if args.list:
         for e in catalog():
             print(json.dumps(_cell_listing(e, args.output)))
         return 0
     start = time.monotonic()
-    build_row_cells(args.output, args.names or None, args.rules, args.jobs, args.placement_dir)
-    print(f"{len(args.names) or len(catalog())} cells built into {args.output} "
+    build_row_cells(args.output, args.names or None, args.rules, args.jobs, args.publish)
+    print(f"{len(args.names) or len(laid_out())} cells built into {args.output} "
           f"in {time.monotonic() - start:.0f} s")
     return 0
 
@@ -159,12 +159,15 @@ def _build(args) -> int:
 
 
 def _cell_listing(e, out_dir: Path) -> dict:
-    record = json.loads(e.placement.read_text()) if e.placement.exists() else {}
+    """A cell's name, size and views; a cell without layout yet has no GDS, LEF or placement."""
+    from .views.lef import committed as committed_lef
+    record = json.loads(e.placement.read_text()) if e.layout and e.placement.exists() else {}
     width, height = record.get("size_um", [None, None])
+    drawn = lambda path: str(path) if e.layout else None
     return {"name": e.name, "height": height, "width": width,
-            "gds": str(out_dir / f"{e.name}.gds"), "schematic": str(e.schematic),
-            "lef": str(Path("lib") / "lef" / f"{e.name}.lef"), "verilog": str(e.verilog),
-            "placement": str(e.placement)}
+            "gds": drawn(out_dir / f"{e.name}.gds"), "schematic": str(e.schematic),
+            "lef": drawn(committed_lef(e.name)), "verilog": str(e.verilog),
+            "placement": drawn(e.placement)}
 
 
 if __name__ == "__main__":

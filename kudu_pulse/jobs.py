@@ -11,11 +11,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .cells import catalog, entry
+from .cells import entry, laid_out
 from .layout.build import CellLayout, build_layout
 from .pcells import build_pcell
 from .rules import load
 from .views.gds import add_cell, new_layout, write_gds, write_json, write_text
+from .views.lef import committed as committed_lef, write_lef
 
 SWEEP_TOP = "kudu_pcell_sweep"
 SWEEP_COLUMNS = 8
@@ -101,10 +102,11 @@ def build_sweep(cases_file: Path, out_dir: Path, rules=None, parallel: int | Non
 
 
 def build_row_cells(out_dir: Path, names: list[str] | None = None, rules=None,
-                    parallel: int | None = None, placement_dir: Path | None = None) -> list[CellLayout]:
-    """Each row cell to <out_dir>/<cell>.gds and its placement file (LVS reads the schematic)."""
+                    parallel: int | None = None, publish: bool = False) -> list[CellLayout]:
+    """Each row cell to <out_dir>/<cell>.gds with its placement file; `publish` also
+    writes the committed copies (placement, LEF) beside the cell's source."""
     rules = load(rules)
-    names = names or [e.name for e in catalog()]
+    names = names or [e.name for e in laid_out()]
     out_dir = Path(out_dir)
     log(f"building {len(names)} row cells")
     results = _run(_build_row_cell, [(n, str(rules.path)) for n in names], "cell", parallel)
@@ -112,8 +114,11 @@ def build_row_cells(out_dir: Path, names: list[str] | None = None, rules=None,
     for name, _, cell, _ in results:
         layout = new_layout(rules)
         add_cell(layout, cell, name)
-        write_gds(layout, out_dir / f"{name}.gds")
-        target = Path(placement_dir) / f"{name}.placement.json" if placement_dir else entry(name).placement
-        write_json(target, cell.record())
+        gds = write_gds(layout, out_dir / f"{name}.gds")
+        write_json(out_dir / f"{name}.placement.json", cell.record())
+        write_lef(gds, name, out_dir / f"{name}.lef", rules)
+        if publish:
+            write_json(entry(name).placement, cell.record())
+            write_lef(gds, name, committed_lef(name), rules)
         cells.append(cell)
     return cells

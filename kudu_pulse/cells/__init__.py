@@ -16,6 +16,7 @@ SUPPLIES = {"nmos": "VSS", "pmos": "VDD"}
 class CellEntry:
     name: str
     frame: str
+    layout: bool = True
 
     @property
     def schematic(self) -> Path:
@@ -45,7 +46,12 @@ class CellEntry:
 def catalog() -> list[CellEntry]:
     with (HERE / "cells.toml").open("rb") as f:
         table = tomllib.load(f)
-    return [CellEntry(name, spec["frame"]) for name, spec in table.items()]
+    return [CellEntry(name, spec["frame"], spec.get("layout", True)) for name, spec in table.items()]
+
+
+def laid_out() -> list[CellEntry]:
+    """The cells the generator draws (the others are schematic and model only)."""
+    return [e for e in catalog() if e.layout]
 
 
 def entry(name: str) -> CellEntry:

@@ -55,7 +55,7 @@ class CellLayout:
         }
 
 
-ROW_SLACK = (0, 1, 2, 3, 5)     # extra slots a row cell may take when its routing is too tight
+ROW_SLACK = (0, 1, 2, 3, 4, 6, 8)    # extra slots a row cell may take when its routing is too tight
 ROUTE_TIME = 10.0               # CP-SAT deterministic time per routing attempt
 
 
@@ -68,17 +68,24 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
     has = {k[0]: any(d.kind == k for d in circuit.devices) for k in ("nmos", "pmos")}
     rails = set(rail_nets(circuit, has, style).values())
     dims = Dims(rules)
-    placements: dict[int, Placement] = {}
+    placements: dict[int, Placement | None] = {}
+    cap = None
     if style == "row":
         attempts = [(slack, None) for slack in ROW_SLACK]
+        cap = _row_channel_tracks(circuit, rules, rails)
     else:
         placements[0] = place(circuit, rails)
         first = _first_track_count(circuit, placements[0], rules, rails)
         attempts = [(0, n) for n in range(first, rules.value("max_tracks", "route") + 1)]
     for slack, tracks in attempts:
         if slack not in placements:
-            placements[slack] = place(circuit, rails, slack)
+            placements[slack] = place(circuit, rails, slack, density_cap=cap)
         placement = placements[slack]
+        if placement is None:
+            if verbose:
+                print(f"  {circuit.name}: slack {slack}: no order keeps channel density <= {cap}",
+                      file=sys.stderr, flush=True)
+            continue
         frame = build_frame(circuit, placement, rules, style, tracks)
         routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), ROUTE_TIME, net_layers)
         if verbose:
@@ -90,10 +97,15 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
             cell.labels = pin_labels(cell)
             return cell
     raise RuleError(
-        f"{circuit.name}: no routing found ({routing.status}) up to {placement.slots} slots wide and "
-        f"{sum(t.kind == 'channel' for t in frame.tracks)} channel tracks at pitch "
-        f"{dims.track_pitch / 1000:g} um (V1_a + 2*V1_c + M1_b); poly contacts need Cnt_e/Gat_d "
-        f"clearance, vias V1_b spacing")
+        f"{circuit.name}: no routing found up to {ROW_SLACK[-1] if style == 'row' else 0} extra slots "
+        f"and {attempts[-1][1] or cap} channel tracks at pitch {dims.track_pitch / 1000:g} um "
+        f"(V1_a + 2*V1_c + M1_b); poly contacts need Cnt_e/Gat_d clearance, vias V1_b spacing")
+
+
+def _row_channel_tracks(circuit: Circuit, rules: Rules, rails: set[str]) -> int:
+    """Horizontal channel tracks a row cell offers: the bound its placement's density must meet."""
+    frame = build_frame(circuit, place(circuit, rails), rules, "row", None)
+    return sum(t.kind == "channel" for t in frame.tracks)
 
 
 def _check_devices(circuit: Circuit, rules: Rules) -> None:

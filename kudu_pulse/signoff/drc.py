@@ -30,6 +30,9 @@ class DrcResult:
         return sum(self.counts.values())
 
 
+CRASH_RETRIES = 1   # KLayout's threaded deep mode rarely segfaults (exit 11): run once more
+
+
 def run_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
@@ -38,8 +41,13 @@ def run_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> DrcResult:
     cmd = [kit_python(), str(drc_runner()), f"--path={gds}", "--no_density", f"--run_dir={run_dir}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    with (run_dir / "drc.log").open("w") as log:
-        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    for _ in range(CRASH_RETRIES + 1):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        with (run_dir / "drc.log").open("w") as log:
+            proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+        if proc.returncode in (0, 1):
+            break
     result = DrcResult(gds, run_dir, count_lyrdb(run_dir), proc.returncode)
     if proc.returncode not in (0, 1) or not list(run_dir.glob("*.lyrdb")):
         result.counts["<run failed: see drc.log>"] += 1

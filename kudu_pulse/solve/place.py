@@ -96,19 +96,26 @@ def fingers_of(circuit: Circuit) -> dict[str, list[Finger]]:
     return rows
 
 
-def place(circuit: Circuit, rail_nets: set[str], slack: int = 0, max_time: float = 10.0) -> Placement:
+def place(circuit: Circuit, rail_nets: set[str], slack: int = 0, max_time: float = 10.0,
+          density_cap: int | None = None) -> Placement | None:
     """Order and flip the fingers.  First the fewest slots; then, within that width plus
-    `slack` slots, the least channel density (nets crossing any column), then wire length."""
+    `slack` slots, the least channel density (nets crossing any column), then wire length.
+    With `density_cap` (the channel tracks a row offers) None when no order within that
+    width keeps the density under the cap."""
     rows = fingers_of(circuit)
     every = rows["n"] + rows["p"]
     if not every:
         return Placement(0, {"n": [], "p": []}, "EMPTY", {})
     least = _solve(circuit, rows, rail_nets, None, max_time)[0]
-    slots, placed, status, objective = _solve(circuit, rows, rail_nets, least + slack, max_time)
+    solved = _solve(circuit, rows, rail_nets, least + slack, max_time, density_cap)
+    if solved is None:
+        return None
+    slots, placed, status, objective = solved
     return Placement(slots, placed, status, objective)
 
 
-def _solve(circuit: Circuit, rows, rail_nets, width_limit: int | None, max_time: float):
+def _solve(circuit: Circuit, rows, rail_nets, width_limit: int | None, max_time: float,
+           density_cap: int | None = None):
     every = rows["n"] + rows["p"]
     horizon = 2 * max(len(rows["n"]), len(rows["p"])) + 1
     m = cp_model.CpModel()
@@ -127,12 +134,16 @@ def _solve(circuit: Circuit, rows, rail_nets, width_limit: int | None, max_time:
     else:
         m.Add(width <= width_limit)
         density = _density(m, spans, 2 * width_limit)
+        if density_cap is not None:
+            m.Add(density <= density_cap)
         aligned = _aligned_gates(m, rows, pos)
         m.Minimize(DENSITY_WEIGHT * density + wirelength - ALIGN_WEIGHT * aligned)
     solver = cp_model.CpSolver()
     solver_params(solver, max_time)
     status = solver.Solve(m)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        if density_cap is not None:
+            return None
         raise RuleError(f"{circuit.name}: placement found no ordering of the fingers "
                         f"({solver.StatusName(status)})")
     slots = solver.Value(width)

@@ -325,7 +325,12 @@ def _fix_nodes(grid: Grid) -> None:
 
 
 def _classify_pair(grid: Grid, c: Conflicts, a: Res, b: Res, rels) -> None:
-    if grid.incident(a, b) or (a.fixed and b.fixed):
+    if a.fixed and b.fixed:
+        return
+    if grid.incident(a, b):
+        # joined wires may touch, but two cuts on one node must still keep Cnt_b / V1_b
+        if any(layer not in ROUTE_LAYERS for layer, _, _ in rels):
+            c.forbid.append((a.id, b.id))
         return
     net = a.fixed or b.fixed
     near = [(layer, gap) for layer, rel, gap in rels
@@ -378,6 +383,13 @@ def _fixed_conflicts(grid: Grid, spacing: Spacing, c: Conflicts, items, fixed, r
                     continue
                 found.add(fid)
                 fnet = nets[fid]
+                if flayer == layer and fnet is not None and layer not in ROUTE_LAYERS:
+                    # cuts never merge or bridge: only the very same contact may touch
+                    if box == fbox:
+                        _restrict(c, rid, fnet)
+                    elif relation(box, fbox, spacing.same.get(layer, 0)) != "clear":
+                        c.banned.add(rid)
+                    continue
                 if flayer == layer and fnet is not None:
                     rel = relation(box, fbox, spacing.same.get(layer, 0))
                     if rel == "merge" or (rel == "near" and _covered(grid, layer, gap_region(box, fbox), fnet)):
@@ -633,8 +645,9 @@ class RouteModel:
 
 
 NET_TIME = 2.0            # deterministic time per single-net solve
-GROUP_TIME = 10.0         # and at most this for a group of nets solved together
+GROUP_TIME = 20.0         # and at most this for a group of nets solved together
 CORRIDORS = (1, 2, None)  # how far a net may leave its first route, tried in turn
+RESTARTS = 3              # passes of rip-up and reroute before the cell is widened
 PENDING_COST = 1000       # per resource another net's first route still needs
 
 
@@ -647,8 +660,8 @@ def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 10.0,
        clashing (topology only);
     2. legalize: each net in turn solved exactly by CP-SAT in a corridor around its
        tree, with the nets already solved as hard obstacles;
-    3. the joint CP-SAT model of all nets checks the result (and, when legalizing
-       fails, is solved outright within `max_time`)."""
+    3. the joint CP-SAT model of all nets checks the legal result within `max_time`.
+    UNKNOWN when legalizing fails: the caller widens the cell or adds tracks."""
     grid = Grid(frame, dims)
     conflicts = find_conflicts(grid, Spacing(rules))
     terminals = terminals_of(grid)
@@ -658,21 +671,20 @@ def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 10.0,
         return Routing({}, "OPTIMAL", 0, channel)
     trees = maze.negotiate(grid, conflicts, terminals, windows, net_layers, allowed)
     legal = legalize(grid, conflicts, terminals, windows, net_layers, trees)
+    if legal is None:
+        # the joint model is hopeless where the local solves fail: let the caller widen
+        return Routing({}, "UNKNOWN", 0, channel)
     model = RouteModel(grid, conflicts, terminals, windows, net_layers)
     model.build()
-    if legal is not None:
-        model.choose(legal, fix=True)
-    else:
-        model.choose(trees, fix=False)
+    model.choose(legal, fix=True)
     solver = cp_model.CpSolver()
     solver_params(solver, max_time)
     status = solver.Solve(model.m)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return Routing({}, solver.StatusName(status), 0, channel)
-    used = {net: _used(grid, solver, u) for net, u in model.u.items()}
-    method = "negotiated, legalized net by net" if legal is not None else "joint model"
+    used = {net: _attached(_used(grid, solver, u), terminals[net]) for net, u in model.u.items()}
     return Routing(used, solver.StatusName(status), int(solver.ObjectiveValue()), channel,
-                   _summary(used), method)
+                   _summary(used), "negotiated, legalized net by net")
 
 
 def legalize(grid: Grid, conflicts: Conflicts, terminals, windows, net_layers,
@@ -680,10 +692,21 @@ def legalize(grid: Grid, conflicts: Conflicts, terminals, windows, net_layers,
     """Solve the nets exactly, one at a time, near their negotiated trees: nets already
     solved are obstacles, trees of nets still to come are dear.  A net that cannot be
     solved is solved again together with the solved nets in its way (a small joint
-    model), wider each time.  None if even that fails."""
-    partners = maze._partners(conflicts)
+    model), wider each time; if even that fails, the pass starts over with that net
+    first (rip-up and reroute).  None when no order works."""
     # nets with the least room first: the narrowest spans, then the fewest terminals
     order = sorted(terminals, key=lambda n: (windows[n][1] - windows[n][0], len(terminals[n]), n))
+    for _ in range(RESTARTS):
+        final, failed = _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order)
+        if failed is None:
+            return final
+        order = [failed] + [n for n in order if n != failed]
+    return None
+
+
+def _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order):
+    """One pass in `order`: (routes, None), or (None, the net that could not be solved)."""
+    partners = maze._partners(conflicts)
     final: dict[str, set[int]] = {}
     for net in order:
         if net in final:
@@ -706,8 +729,8 @@ def legalize(grid: Grid, conflicts: Conflicts, terminals, windows, net_layers,
             for n in group:
                 final.pop(n, None)
         else:
-            return None
-    return final
+            return None, net
+    return final, None
 
 
 def _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group, blocked, penalty, radius):
@@ -740,6 +763,23 @@ def _used(grid: Grid, solver, u) -> list[Res]:
     landed = {n for rid in chosen for n in grid.res[rid].nodes}
     fixed = [rid for rid, var in u.items() if isinstance(var, int) and rid in landed]
     return [grid.res[rid] for rid in sorted(chosen + fixed)]
+
+
+def _attached(used: list[Res], terms: list[Terminal]) -> list[Res]:
+    """The resources joined to a terminal: a solution short of optimal may carry a
+    closed loop of wire that touches none (harmless to the rules, but floating metal)."""
+    parent: dict[int, int] = {}
+
+    def find(n: int) -> int:
+        while parent.setdefault(n, n) != n:
+            n = parent[n]
+        return n
+
+    for r in used:
+        for n in r.nodes[1:]:
+            parent[find(n)] = find(r.nodes[0])
+    anchors = {find(n) for t in terms if not t.optional_nodes for n in t.nodes if n in parent}
+    return [r for r in used if find(r.nodes[0]) in anchors]
 
 
 def _window(grid: Grid, terms: list[Terminal]) -> tuple[int, int]:

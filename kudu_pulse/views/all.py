@@ -15,7 +15,7 @@ PICTURES = REPO / "docs" / "img"
 def build_all(build: Path, jobs: int | None = None) -> None:
     stages = [
         ("PCell sweep", lambda: build_sweep(SWEEP_CASES, build / "pcells", parallel=jobs)),
-        ("row cells", lambda: build_row_cells(build / "cells", parallel=jobs)),
+        ("row cells", lambda: build_row_cells(build / "cells", parallel=jobs, publish=True)),
         ("pictures", lambda: _pictures(build)),
     ]
     total = time.monotonic()
