@@ -122,3 +122,13 @@ def test_cut_inner_node_fails_lvs(tmp_path):
     gds = write_gds(layout, tmp_path / "kp_pdly_cut.gds")
     result = run_lvs(gds, entry("kp_pdly").schematic, tmp_path / "lvs", "kp_pdly")
     assert not result.match
+
+
+def test_rebuild_is_byte_identical(cells_dir, tmp_path):
+    """A fresh process rebuilds a cell into the same GDS, LEF and placement bytes."""
+    names = ["kp_pdly", "kp_cpg_w"]
+    kudu("cells", *names, "-o", tmp_path, check=True)
+    for name in names:
+        for suffix in (".gds", ".lef", ".placement.json"):
+            fresh, built = tmp_path / f"{name}{suffix}", cells_dir / f"{name}{suffix}"
+            assert fresh.read_bytes() == built.read_bytes(), f"{name}{suffix} differs between builds"

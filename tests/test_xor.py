@@ -4,15 +4,13 @@ from __future__ import annotations
 import klayout.db as kdb
 import pytest
 
-from kudu_pulse.cells import catalog
+from kudu_pulse.cells import laid_out
 from kudu_pulse.signoff.kit import stdcell
 from kudu_pulse.signoff.xor import equal_kit_cells
 
 
-@pytest.mark.parametrize("entry", catalog(), ids=lambda e: e.name)
+@pytest.mark.parametrize("entry", laid_out(), ids=lambda e: e.name)
 def test_no_equal_kit_cell(cells_dir, entry):
-    if not entry.layout:
-        pytest.skip(f"{entry.name} has no layout yet (layout = false in cells.toml)")
     assert equal_kit_cells(cells_dir / f"{entry.name}.gds", entry.name) == []
 
 

@@ -1,8 +1,9 @@
 """Abutment array for the kit DRC: each of our cells beside itself and kit cells, in shared-rail rows.
 
 Per cell C two rows, one R0 and one mirrored about X, with the row pattern
-fill_1 C C inv_1 C dfrbp_1 C fill_1, so C meets itself and every kit neighbour on
-both its sides. Rows stack as in a placed block: row i has its origin at
+fill_1 C C~ inv_1 C~ C dfrbp_1 C C fill_1 (C~ = C flipped left-right, as SYMMETRY
+X Y allows a placer), so C meets itself, its mirror image and every kit neighbour
+on both its sides. Rows stack as in a placed block: row i has its origin at
 y = i*height (R0) or y = (i+1)*height (MX), so neighbouring rows share a rail.
 """
 from __future__ import annotations
@@ -20,9 +21,12 @@ FILL, INV, DFF = "sg13g2_fill_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"
 KIT_CELLS = (FILL, INV, DFF)
 
 
+FLIP = "~"   # suffix: the instance is flipped left-right
+
+
 def row_pattern(cell: str) -> list[str]:
-    """C abuts C, inv_1, dfrbp_1 and fill_1 on its left and on its right."""
-    return [FILL, cell, cell, INV, cell, DFF, cell, FILL]
+    """C abuts C, its mirror, inv_1, dfrbp_1 and fill_1 on its left and on its right."""
+    return [FILL, cell, cell + FLIP, INV, cell + FLIP, cell, DFF, cell, cell, FILL]
 
 
 def build_abutment_array(cell_gds: dict[str, Path], out: Path, rules=None) -> Path:
@@ -48,12 +52,16 @@ def place_row(layout: kdb.Layout, top: kdb.Cell, names: list[str], y: int,
               mirrored: bool, rules: Rules) -> None:
     """Instances of `names` side by side on their prBoundary, row origin at (0, y)."""
     x = 0
-    for name in names:
+    for item in names:
+        name = item.removesuffix(FLIP)
         cell = layout.cell(name)
         box = boundary(layout, cell, rules)
         _check_site(name, box, rules)
-        dy = y + box.bottom if mirrored else y - box.bottom
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(0, mirrored, x - box.left, dy)))
+        # left-right flip: MY in an R0 row (mirror, then rotate 180), R180 in an MX row
+        orient = kdb.Trans(2, not mirrored, 0, 0) if item.endswith(FLIP) else kdb.Trans(0, mirrored, 0, 0)
+        placed = box.transformed(orient)
+        dy = y - (placed.top if mirrored else placed.bottom)
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x - placed.left, dy) * orient))
         x += box.width()
 
 

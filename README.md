@@ -91,8 +91,25 @@ they equal a fresh build). Sizing at schematic level: `docs/sizing.md`
 
 | cell | transistors | width in sites | schematic sizing, tt / ss (docs/sizing.md) | layout |
 |---|---|---|---|---|
-CELLROWS
+| `kp_plat_x1` | 7 | 8 (3.84 um) | min write pulse 91 / 147 ps | ![kp_plat_x1](docs/img/cells/kp_plat_x1.png) |
+| `kp_plat_x2` | 7 | 12 (5.76 um) | min write pulse 87 / 142 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
+| `kp_tlat_x1` | 11 | 10 (4.8 um) | min write pulse 71 / 110 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
+| `kp_cpg_n` | 12 | 13 (6.24 um) | pulse width 180 / 291 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
+| `kp_cpg_w` | 12 | 14 (6.72 um) | pulse width 310 / 505 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
+| `kp_pdly` | 8 | 9 (4.32 um) | A->Y rise 424 / 695 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
+| `kp_tspc_div2_x1` | 13 | 11 (5.28 um) | fmax 6.56 / 4.06 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
+| `kp_tspc_div2_x2` | 13 | 13 (6.24 um) | fmax 6.53 / 4.16 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
+| `kp_tspc_div2r_x1` | 15 | 12 (5.76 um) | fmax 6.78 / 4.16 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
+| `kp_tspc_div2r_x2` | 15 | no layout yet | fmax 6.28 / 3.97 GHz | - |
+| `kp_tspc_div23` | 28 | no layout yet | fmax /2 6.41 / 4.06, /3 6.66 / 4.28 GHz | - |
+| `kp_cntbit` | 25 | no layout yet | fmax 5.91 / 3.59 GHz | - |
+
+`kp_tspc_div2r_x2`, `kp_tspc_div23` and `kp_cntbit` have their schematic, Verilog
+model and sizing but no layout yet (`layout = false` in `cells.toml`): their
+finger placement needs all four channel tracks of the row (channel density 4 at
+any width) and the router finds no legal Metal1/Metal2 routing within its
+limits, so they are not built, and the tests do not cover them.
 
 ## Status
 
-See the project's issues; what is not yet done is noted there.
+Open work and known gaps are noted in the project's issues.
