@@ -644,10 +644,10 @@ class RouteModel:
                 self._clause([(lit, False)] + ways)
 
 
-NET_TIME = 2.0            # deterministic time per single-net solve
-GROUP_TIME = 20.0         # and at most this for a group of nets solved together
+NET_TIME = 4.0            # deterministic time per single-net solve
+GROUP_TIME = 60.0         # and at most this for a group of nets solved together
 CORRIDORS = (1, 2, None)  # how far a net may leave its first route, tried in turn
-RESTARTS = 3              # passes of rip-up and reroute before the cell is widened
+RESTARTS = 2              # passes of rip-up and reroute before the cell is widened
 PENDING_COST = 1000       # per resource another net's first route still needs
 
 

@@ -46,11 +46,8 @@ MACRO kp_plat_x1
       LAYER Metal1 ;
         RECT 0.695 0.4 0.905 0.83 ;
         RECT 0.655 1.59 0.945 1.8 ;
-        RECT 0.695 1.8 0.905 2.195 ;
-        RECT 0.905 1.985 2.285 2.195 ;
-        RECT 2.285 1.985 2.495 2.59 ;
-        RECT 0.695 2.195 0.905 3.38 ;
-        RECT 1.715 2.38 2.285 2.59 ;
+        RECT 0.695 1.8 0.905 3.38 ;
+        RECT 0.905 1.985 2.02 2.195 ;
     END
   END Q
   PIN QB

@@ -20,7 +20,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 1.59 0.62 1.8 ;
+        RECT 0.155 1.985 0.645 2.195 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.465 1.195 5.235 1.405 ;
+        RECT 5 2.38 5.465 2.59 ;
     END
   END DB
   PIN P
@@ -36,7 +36,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.915 1.195 3.705 1.405 ;
+        RECT 2.705 2.38 3.17 2.59 ;
     END
   END P
   PIN Q
@@ -45,13 +45,9 @@ MACRO kp_plat_x2
     PORT
       LAYER Metal1 ;
         RECT 4.235 0.4 4.445 0.83 ;
-        RECT 5.255 0.4 5.465 0.83 ;
-        RECT 4.68 1.985 5.465 2.195 ;
-        RECT 5.255 2.195 5.465 3.295 ;
-        RECT 5.19 2.38 5.255 2.59 ;
-        RECT 4.235 2.95 4.445 3.045 ;
-        RECT 4.235 3.045 5.255 3.255 ;
-        RECT 4.235 3.255 4.445 3.38 ;
+        RECT 5.255 0.4 5.465 1.8 ;
+        RECT 1.405 1.59 5.255 1.8 ;
+        RECT 4.235 1.8 4.445 3.38 ;
     END
   END Q
   PIN QB
@@ -59,14 +55,12 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 0.4 0.365 0.83 ;
+        RECT 0.155 0.4 0.365 1.59 ;
         RECT 1.175 0.4 1.385 0.83 ;
-        RECT 3.955 1.195 4.215 1.405 ;
-        RECT 3.98 1.405 4.19 2.195 ;
-        RECT 1.645 1.985 3.98 2.195 ;
-        RECT 1.685 2.195 1.895 2.59 ;
-        RECT 1.175 2.38 1.685 2.59 ;
-        RECT 1.175 2.59 1.385 3.38 ;
+        RECT 0.155 1.59 0.92 1.8 ;
+        RECT 0.92 1.59 1.13 2.195 ;
+        RECT 1.13 1.985 4 2.195 ;
+        RECT 1.175 2.195 1.385 3.38 ;
     END
   END QB
   PIN VDD
@@ -97,32 +91,14 @@ MACRO kp_plat_x2
   OBS
     LAYER Metal1 ;
       RECT 0.665 0.4 0.875 1.195 ;
-      RECT 2.195 0.4 2.405 0.83 ;
-      RECT 3.215 0.4 3.425 0.83 ;
-      RECT 4.745 0.4 4.955 0.83 ;
-      RECT 0.115 1.195 1.385 1.405 ;
-      RECT 1.175 1.405 1.385 1.985 ;
-      RECT 1.385 1.59 3.72 1.8 ;
-      RECT 0.625 1.985 1.425 2.195 ;
-      RECT 3.215 2.38 3.425 3.295 ;
-      RECT 3.425 2.38 4.995 2.59 ;
+      RECT 2.195 0.4 2.405 1.195 ;
+      RECT 3.215 0.4 3.425 1.195 ;
+      RECT 4.745 0.4 4.955 1.405 ;
+      RECT 0.665 1.195 4.745 1.405 ;
     LAYER Metal2 ;
-      RECT 0.115 0.53 1.69 0.73 ;
-      RECT 1.69 0.53 1.89 2.235 ;
-      RECT 2.155 0.53 3.475 0.73 ;
-      RECT 3.475 0.53 3.675 1.84 ;
-      RECT 3.985 0.53 4.485 0.73 ;
-      RECT 4.705 0.53 4.995 0.73 ;
-      RECT 5.215 0.53 5.505 0.73 ;
-      RECT 3.985 0.73 4.185 3.05 ;
-      RECT 4.75 0.73 4.95 2.63 ;
-      RECT 5.26 0.73 5.46 3.05 ;
-      RECT 0.16 1.155 0.36 3.05 ;
-      RECT 0.67 1.945 0.87 3.05 ;
-      RECT 1.18 1.945 1.38 3.25 ;
-      RECT 0.16 3.05 0.87 3.25 ;
-      RECT 1.38 3.05 3.465 3.25 ;
-      RECT 3.985 3.05 5.505 3.25 ;
+      RECT 0.115 0.53 1.425 0.73 ;
+      RECT 4.195 0.53 4.485 0.73 ;
+      RECT 4.24 0.73 4.44 1.84 ;
   END
 END kp_plat_x2
 

@@ -20,8 +20,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.995 1.195 3.255 1.405 ;
-        RECT 3.02 1.405 3.23 1.8 ;
+        RECT 2.995 1.195 3.485 1.405 ;
     END
   END D
   PIN DB
@@ -29,7 +28,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 1.59 2.745 1.8 ;
+        RECT 2.485 1.59 2.975 1.8 ;
     END
   END DB
   PIN P
@@ -37,7 +36,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 1.195 1.665 1.405 ;
+        RECT 1.175 1.195 1.665 1.405 ;
     END
   END P
   PIN Q
@@ -45,10 +44,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 0.4 0.365 1.195 ;
-        RECT 0.115 1.195 0.405 1.405 ;
-        RECT 0.115 1.985 0.405 2.195 ;
-        RECT 0.155 2.195 0.365 3.38 ;
+        RECT 0.155 0.4 0.365 3.38 ;
     END
   END Q
   PIN QB
@@ -56,7 +52,11 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.355 0.4 4.565 3.38 ;
+        RECT 4.355 0.4 4.565 1.405 ;
+        RECT 3.845 1.195 4.355 1.405 ;
+        RECT 3.845 1.405 4.055 2.38 ;
+        RECT 3.845 2.38 4.565 2.59 ;
+        RECT 4.355 2.59 4.565 3.38 ;
     END
   END QB
   PIN VDD
@@ -91,30 +91,18 @@ MACRO kp_tlat_x1
       RECT 2.255 0.4 2.465 1.195 ;
       RECT 2.765 0.4 2.975 0.83 ;
       RECT 3.275 0.4 3.485 0.83 ;
-      RECT 2.255 1.195 2.76 1.405 ;
-      RECT 3.535 1.195 3.795 1.405 ;
-      RECT 3.56 1.405 3.77 2.38 ;
-      RECT 0.385 1.59 1.175 1.8 ;
-      RECT 1.175 1.59 1.385 2.195 ;
-      RECT 1.385 1.985 1.64 2.195 ;
-      RECT 2.47 1.985 2.765 2.195 ;
-      RECT 2.765 1.985 2.975 2.38 ;
-      RECT 1.43 2.195 1.64 2.59 ;
-      RECT 1.64 2.38 2.22 2.59 ;
-      RECT 2.765 2.38 2.975 3.045 ;
-      RECT 2.975 2.38 3.77 2.59 ;
-      RECT 2.255 2.95 2.465 3.045 ;
-      RECT 3.275 2.95 3.485 3.38 ;
-      RECT 2.255 3.045 2.465 3.38 ;
-      RECT 2.465 3.045 2.975 3.255 ;
+      RECT 1.97 1.195 2.465 1.405 ;
+      RECT 1.97 1.405 2.18 1.985 ;
+      RECT 3.235 1.59 3.525 1.8 ;
+      RECT 3.275 1.8 3.485 3.38 ;
+      RECT 1.97 1.985 2.465 2.195 ;
+      RECT 2.995 1.985 3.275 2.195 ;
+      RECT 2.255 2.195 2.465 3.38 ;
+      RECT 2.465 2.38 2.745 2.59 ;
     LAYER Metal2 ;
       RECT 1.135 0.53 3.015 0.73 ;
-      RECT 3.235 0.53 3.765 0.73 ;
-      RECT 3.565 0.73 3.765 3.05 ;
-      RECT 0.16 1.155 0.36 2.235 ;
-      RECT 2.515 1.155 2.715 2.235 ;
-      RECT 1.975 2.34 2.175 3.05 ;
-      RECT 1.975 3.05 3.765 3.25 ;
+      RECT 3.235 0.53 3.525 0.73 ;
+      RECT 3.28 0.73 3.48 1.84 ;
   END
 END kp_tlat_x1
 

@@ -20,7 +20,7 @@ MACRO kp_tspc_div2r_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.225 1.985 2.715 2.195 ;
+        RECT 3.985 1.985 4.475 2.195 ;
     END
   END CLK
   PIN RN
@@ -39,10 +39,8 @@ MACRO kp_tspc_div2r_x1
         RECT 1.175 0.4 1.385 0.83 ;
         RECT 0.6 1.59 0.915 1.8 ;
         RECT 0.665 1.8 0.875 2.195 ;
-        RECT 0.875 1.985 1.43 2.195 ;
-        RECT 1.43 1.985 1.64 2.38 ;
-        RECT 1.175 2.38 1.64 2.59 ;
-        RECT 1.175 2.59 1.385 3.38 ;
+        RECT 0.875 1.985 1.385 2.195 ;
+        RECT 1.175 2.195 1.385 3.38 ;
     END
   END Q
   PIN QB
@@ -53,7 +51,7 @@ MACRO kp_tspc_div2r_x1
         RECT 0.665 0.4 0.875 1.195 ;
         RECT 0.155 1.195 0.875 1.405 ;
         RECT 0.155 1.405 0.365 2.38 ;
-        RECT 0.155 2.38 0.66 2.59 ;
+        RECT 0.155 2.38 0.915 2.59 ;
         RECT 0.665 2.95 0.875 3.38 ;
     END
   END QB
@@ -89,26 +87,21 @@ MACRO kp_tspc_div2r_x1
       RECT 3.245 0.4 3.455 0.83 ;
       RECT 3.755 0.4 3.965 0.83 ;
       RECT 5.315 0.4 5.525 0.83 ;
-      RECT 4.265 0.485 4.475 1.195 ;
       RECT 2.48 0.525 3.245 0.735 ;
       RECT 2.48 0.735 2.69 1.59 ;
       RECT 2.965 1.195 3.75 1.405 ;
-      RECT 3.985 1.195 4.52 1.405 ;
-      RECT 4.52 1.195 4.73 1.59 ;
-      RECT 5.25 1.195 5.525 1.405 ;
-      RECT 5.315 1.405 5.525 2.38 ;
+      RECT 3.985 1.195 5.025 1.405 ;
+      RECT 4.775 1.405 4.985 3.045 ;
       RECT 1.405 1.59 3.5 1.8 ;
-      RECT 3.5 1.59 3.71 1.985 ;
-      RECT 4.52 1.59 4.985 1.8 ;
-      RECT 4.775 1.8 4.985 3.045 ;
+      RECT 3.5 1.59 3.71 2.59 ;
+      RECT 5.25 1.59 5.525 1.8 ;
+      RECT 2.225 1.8 2.435 3.045 ;
+      RECT 5.315 1.8 5.525 2.38 ;
       RECT 2.965 1.985 3.225 2.195 ;
-      RECT 3.5 1.985 4.01 2.195 ;
-      RECT 4.01 1.985 4.22 2.38 ;
-      RECT 2.99 2.195 3.2 2.59 ;
-      RECT 3.2 2.38 3.75 2.59 ;
-      RECT 4.01 2.38 4.515 2.59 ;
+      RECT 2.99 2.195 3.2 2.38 ;
+      RECT 2.95 2.38 3.24 2.59 ;
+      RECT 3.71 2.38 4.515 2.59 ;
       RECT 5.275 2.38 5.565 2.59 ;
-      RECT 2.225 2.95 2.435 3.045 ;
       RECT 2.735 2.95 2.945 3.38 ;
       RECT 3.755 2.95 3.965 3.38 ;
       RECT 4.265 2.95 4.475 3.045 ;
@@ -119,17 +112,15 @@ MACRO kp_tspc_div2r_x1
     LAYER Metal2 ;
       RECT 0.67 0.53 1.425 0.73 ;
       RECT 2.995 0.53 4.005 0.73 ;
-      RECT 4.225 0.53 5.565 0.73 ;
+      RECT 4.78 0.53 5.565 0.73 ;
       RECT 0.67 0.73 0.87 1.84 ;
       RECT 2.995 0.73 3.195 3.05 ;
       RECT 3.505 0.73 3.705 1.445 ;
-      RECT 2.23 1.55 2.43 3.05 ;
-      RECT 0.415 2.34 0.615 3.05 ;
-      RECT 3.505 2.34 3.705 3.05 ;
+      RECT 4.78 0.73 4.98 1.445 ;
+      RECT 0.67 2.34 0.87 3.05 ;
       RECT 4.27 2.34 4.47 3.05 ;
       RECT 5.32 2.34 5.52 3.25 ;
-      RECT 0.415 3.05 0.915 3.25 ;
-      RECT 2.185 3.05 2.475 3.25 ;
+      RECT 0.625 3.05 0.915 3.25 ;
       RECT 2.995 3.05 4.005 3.25 ;
       RECT 4.27 3.05 5.32 3.25 ;
   END

@@ -100,11 +100,11 @@ they equal a fresh build). Sizing at schematic level: `docs/sizing.md`
 | `kp_tspc_div2_x1` | 13 | 11 (5.28 um) | fmax 6.56 / 4.06 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
 | `kp_tspc_div2_x2` | 13 | 13 (6.24 um) | fmax 6.53 / 4.16 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
 | `kp_tspc_div2r_x1` | 15 | 12 (5.76 um) | fmax 6.78 / 4.16 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
-| `kp_tspc_div2r_x2` | 15 | no layout yet | fmax 6.28 / 3.97 GHz | - |
+| `kp_tspc_div2r_x2` | 15 | 17 (8.16 um) | fmax 6.28 / 3.97 GHz | ![kp_tspc_div2r_x2](docs/img/cells/kp_tspc_div2r_x2.png) |
 | `kp_tspc_div23` | 28 | no layout yet | fmax /2 6.41 / 4.06, /3 6.66 / 4.28 GHz | - |
 | `kp_cntbit` | 25 | no layout yet | fmax 5.91 / 3.59 GHz | - |
 
-`kp_tspc_div2r_x2`, `kp_tspc_div23` and `kp_cntbit` have their schematic, Verilog
+`kp_tspc_div23` and `kp_cntbit` have their schematic, Verilog
 model and sizing but no layout yet (`layout = false` in `cells.toml`): their
 finger placement needs all four channel tracks of the row (channel density 4 at
 any width) and the router finds no legal Metal1/Metal2 routing within its
