@@ -16,7 +16,7 @@ from .layout.build import CellLayout, build_layout
 from .pcells import build_pcell
 from .rules import load
 from .views.gds import add_cell, new_layout, write_gds, write_json, write_text
-from .views.lef import committed as committed_lef, write_lef
+from .views.lef import committed as committed_lef, lef_text
 
 SWEEP_TOP = "kudu_pcell_sweep"
 SWEEP_COLUMNS = 8
@@ -115,10 +115,11 @@ def build_row_cells(out_dir: Path, names: list[str] | None = None, rules=None,
         layout = new_layout(rules)
         add_cell(layout, cell, name)
         gds = write_gds(layout, out_dir / f"{name}.gds")
-        write_json(out_dir / f"{name}.placement.json", cell.record())
-        write_lef(gds, name, out_dir / f"{name}.lef", rules)
+        record, lef = cell.record(), lef_text(gds, name, rules)
+        write_json(out_dir / f"{name}.placement.json", record)
+        write_text(out_dir / f"{name}.lef", lef)
         if publish:
-            write_json(entry(name).placement, cell.record())
-            write_lef(gds, name, committed_lef(name), rules)
+            write_json(entry(name).placement, record)
+            write_text(committed_lef(name), lef)
         cells.append(cell)
     return cells

@@ -4,7 +4,7 @@ and contested resources grow dearer every round).
 
 It sees the same resources, costs and conflict pairs as the CP-SAT model but not
 its finer constraints (notch bridges, minimum areas), so its answer is only a
-hint: the joint CP-SAT model decides what is drawn.
+hint: route.legalize decides what is drawn, net by net in CP-SAT.
 """
 from __future__ import annotations
 

@@ -722,8 +722,8 @@ def _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order
                 for n in group:
                     final[n] = solved[n]
                 break
-            reach = set().union(*(grid.corridor(trees.get(g, set()) | {x for t in terminals[g] for x in t.nodes},
-                                                (radius or 2) + 1) for g in group))
+            reach = set().union(*(grid.corridor(_footprint(trees, terminals, g), (radius or 2) + 1)
+                                  for g in group))
             group += [n for n in final if n not in group
                       and any(grid.cell(x) in reach for r in final[n] for x in grid.res[r].nodes)]
             for n in group:
@@ -736,8 +736,7 @@ def _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order
 def _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group, blocked, penalty, radius):
     corridors = None
     if radius is not None:
-        corridors = {n: grid.corridor(trees.get(n, set()) | {x for t in terminals[n] for x in t.nodes}, radius)
-                     for n in group}
+        corridors = {n: grid.corridor(_footprint(trees, terminals, n), radius) for n in group}
     model = RouteModel(grid, conflicts, {n: terminals[n] for n in group}, {n: windows[n] for n in group},
                        net_layers, corridors, blocked)
     model.build(penalty)
@@ -747,6 +746,11 @@ def _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group, 
     if solver.Solve(model.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None
     return model.chosen(solver)
+
+
+def _footprint(trees, terminals, net: str) -> set[int]:
+    """A net's negotiated tree with all its terminal nodes: what its corridor grows around."""
+    return trees.get(net, set()) | {x for t in terminals[net] for x in t.nodes}
 
 
 def _occupied(grid: Grid, routes: dict[str, set[int]], partners) -> set[int]:
