@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from ..circuit import Circuit, ParameterError
 from ..rules import RuleError, Rules, load
 from ..solve.fit import fewest_tracks
-from ..solve.place import Placement, place
+from ..solve.place import Placement, narrowest, place
 from ..solve.route import Grid, Routing, Terminal, route
 from .frame import Dims, Frame, build_frame, rail_nets
 from .geom import Box, Shape, relation
@@ -35,6 +35,18 @@ class CellLayout:
             for r in used:
                 out += [Shape(layer, box, net) for layer, box in r.shapes]
         return out
+
+    def probes(self) -> dict[str, list]:
+        """One Metal1 point (um) on each internal net, so an extractor can name it
+        and a bench can set or watch it (pins are named by their labels already)."""
+        out = {}
+        for shape in self.shapes():
+            net = shape.net
+            if shape.layer != "Metal1" or net is None or net in out or net in self.circuit.pins:
+                continue
+            b = shape.box
+            out[net] = [(b.x0 + b.x1) / 2000, (b.y0 + b.y1) / 2000]
+        return dict(sorted(out.items()))
 
     def record(self) -> dict:
         """What the solvers chose, written beside the cell as <cell>.placement.json."""
@@ -69,17 +81,19 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
     rails = set(rail_nets(circuit, has, style).values())
     dims = Dims(rules)
     placements: dict[int, Placement | None] = {}
-    cap = None
+    cap = least = None
     if style == "row":
         attempts = [(slack, None) for slack in ROW_SLACK]
-        cap = _row_channel_tracks(circuit, rules, rails)
+        first = narrowest(circuit, rails)
+        least = first.slots
+        cap = _row_channel_tracks(circuit, rules, first)
     else:
         placements[0] = place(circuit, rails)
         first = _first_track_count(circuit, placements[0], rules, rails)
         attempts = [(0, n) for n in range(first, rules.value("max_tracks", "route") + 1)]
     for slack, tracks in attempts:
         if slack not in placements:
-            placements[slack] = place(circuit, rails, slack, density_cap=cap)
+            placements[slack] = place(circuit, rails, slack, density_cap=cap, least=least)
         placement = placements[slack]
         if placement is None:
             if verbose:
@@ -87,7 +101,10 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
                       file=sys.stderr, flush=True)
             continue
         frame = build_frame(circuit, placement, rules, style, tracks)
-        routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), ROUTE_TIME, net_layers)
+        # a row cell keeps every signal pin reachable by the block's router (Via1 access)
+        pins = [p for p in circuit.pins if p not in rails] if style == "row" else []
+        routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), ROUTE_TIME, net_layers,
+                        pins)
         if verbose:
             print(f"  {circuit.name}: {placement.slots} slots, "
                   f"{sum(t.kind == 'channel' for t in frame.tracks)} channel tracks: "
@@ -102,9 +119,10 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
         f"(V1_a + 2*V1_c + M1_b); poly contacts need Cnt_e/Gat_d clearance, vias V1_b spacing")
 
 
-def _row_channel_tracks(circuit: Circuit, rules: Rules, rails: set[str]) -> int:
-    """Horizontal channel tracks a row cell offers: the bound its placement's density must meet."""
-    frame = build_frame(circuit, place(circuit, rails), rules, "row", None)
+def _row_channel_tracks(circuit: Circuit, rules: Rules, placement: Placement) -> int:
+    """Horizontal channel tracks a row cell offers (the bound its placement's density must
+    meet): the frame's channel depends on the devices' widths, not on their order."""
+    frame = build_frame(circuit, placement, rules, "row", None)
     return sum(t.kind == "channel" for t in frame.tracks)
 
 

@@ -97,20 +97,30 @@ def fingers_of(circuit: Circuit) -> dict[str, list[Finger]]:
 
 
 def place(circuit: Circuit, rail_nets: set[str], slack: int = 0, max_time: float = 10.0,
-          density_cap: int | None = None) -> Placement | None:
-    """Order and flip the fingers.  First the fewest slots; then, within that width plus
-    `slack` slots, the least channel density (nets crossing any column), then wire length.
-    With `density_cap` (the channel tracks a row offers) None when no order within that
-    width keeps the density under the cap."""
+          density_cap: int | None = None, least: int | None = None) -> Placement | None:
+    """Order and flip the fingers.  First the fewest slots (`least`, when already known);
+    then, within that width plus `slack` slots, the least channel density (nets crossing
+    any column), then wire length.  With `density_cap` (the channel tracks a row offers)
+    None when no order within that width keeps the density under the cap."""
     rows = fingers_of(circuit)
     every = rows["n"] + rows["p"]
     if not every:
         return Placement(0, {"n": [], "p": []}, "EMPTY", {})
-    least = _solve(circuit, rows, rail_nets, None, max_time)[0]
+    if least is None:
+        least = _solve(circuit, rows, rail_nets, None, max_time)[0]
     solved = _solve(circuit, rows, rail_nets, least + slack, max_time, density_cap)
     if solved is None:
         return None
     slots, placed, status, objective = solved
+    return Placement(slots, placed, status, objective)
+
+
+def narrowest(circuit: Circuit, rail_nets: set[str], max_time: float = 10.0) -> Placement:
+    """The fewest slots any order takes (an order of that width, density not minimised)."""
+    rows = fingers_of(circuit)
+    if not rows["n"] + rows["p"]:
+        return Placement(0, {"n": [], "p": []}, "EMPTY", {})
+    slots, placed, status, objective = _solve(circuit, rows, rail_nets, None, max_time)
     return Placement(slots, placed, status, objective)
 
 

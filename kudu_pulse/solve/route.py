@@ -12,9 +12,11 @@ computed from those shapes and the rule table:
   * shapes too close to fixed geometry of another layer (Activ, Cont) may
     not be used at all.
 
-Connectivity is a single-commodity flow per net from one terminal to all
-others.  The objective is the weighted wire length.  Nothing is fixed up after
-the solve: what the solver returns is what is drawn.
+Connectivity: a net with few terminals carries one unit of flow from its first
+terminal to each other one; a net with more is a tree grown from its first
+terminal (a parent for every used node, depths growing away from the root), a
+far smaller model.  The objective is the weighted wire length.  Nothing is fixed up after the solve: what the
+solver returns is what is drawn.
 """
 from __future__ import annotations
 
@@ -430,6 +432,75 @@ def _bridges_to_fixed(grid: Grid, r: Res, layer: str, net: str, gap: Box) -> lis
 
 
 # ----------------------------------------------------------------------------
+# Pin access
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Landing:
+    """A Via1 the block's router could drop onto a pin: its cut on a Metal1 node of the
+    pin net, its Metal1 and Metal2 pads in one of the orientations a Via1 takes.  It is
+    free when no other net's Metal1 comes within M1_b of its Metal1 pad and no Metal2 at
+    all (the cell's Metal2 is an obstruction to the block, whatever its net) within M2_b
+    of its Metal2 pad; `m1` and `m2` are the resources that would."""
+    node: int
+    m1: frozenset[int]
+    m2: frozenset[int]
+
+
+def pin_landings(grid: Grid, spacing: Spacing, pins) -> dict[str, list[Landing]]:
+    """Each signal pin net -> the Via1 landings it could offer, on every Metal1 node it may
+    use (its fixed metal, or any free node), less those fixed geometry already spoils."""
+    d, res = grid.d, grid.res
+    m1_space, m2_space = spacing.same["Metal1"], spacing.same["Metal2"]
+    reach = max(m1_space, m2_space)
+    items = [(r.id, layer, box) for r in res if not r.blocked
+             for layer, box in r.shapes if layer in ("Metal1", "Metal2")]
+    table = _buckets(items, reach)
+    fixed = [s for s in grid.frame.shapes if s.layer in ("Metal1", "Metal2")]
+    m1_long, m2_long = d.via + 2 * d.via_m1_endcap, d.via + 2 * d.via_m2_endcap
+    out: dict[str, list[Landing]] = {net: [] for net in sorted(set(pins))}
+    for r in res:
+        if r.kind != "node" or r.layer != "Metal1" or r.blocked or not out:
+            continue
+        nets = [r.fixed] if r.fixed in out else ([] if r.fixed is not None else list(out))
+        if not nets:
+            continue
+        pads = {("m1", "h"): Box.centred(r.x, r.y, m1_long, d.m1_width),
+                ("m1", "v"): Box.centred(r.x, r.y, d.m1_width, m1_long),
+                ("m2", "h"): Box.centred(r.x, r.y, m2_long, d.m2_width),
+                ("m2", "v"): Box.centred(r.x, r.y, d.m2_width, m2_long)}
+        span = max(m1_long, m2_long) // 2 + reach
+        area = Box(r.x - span, r.y - span, r.x + span, r.y + span)
+        around = [(rid, layer, box) for bx in range((r.x - span) // BUCKET, (r.x + span) // BUCKET + 1)
+                  for rid, layer, box in table.get(bx, ()) if relation(area, box, 0) == "merge"]
+        around = sorted(set(around))
+        shapes = [s for s in fixed if relation(area, s.box, 0) == "merge"]
+        near = {}
+        for (layer, way), pad in pads.items():
+            metal, space = ("Metal1", m1_space) if layer == "m1" else ("Metal2", m2_space)
+            near[layer, way] = frozenset(rid for rid, lay, box in around if lay == metal
+                                         and (metal == "Metal2" or res[rid].fixed is None)
+                                         and relation(pad, box, space) != "clear")
+        for net in nets:
+            here: list[Landing] = []
+            for m1_way in "hv":
+                pad = pads["m1", m1_way]
+                if any(s.layer == "Metal1" and s.net != net and relation(pad, s.box, m1_space) != "clear"
+                       for s in shapes):
+                    continue
+                for m2_way in "hv":
+                    pad = pads["m2", m2_way]
+                    if any(s.layer == "Metal2" and relation(pad, s.box, m2_space) != "clear" for s in shapes):
+                        continue
+                    cand = Landing(r.id, near["m1", m1_way], near["m2", m2_way])
+                    if any(o.m1 <= cand.m1 and o.m2 <= cand.m2 for o in here):
+                        continue        # another orientation here asks no more
+                    here = [o for o in here if not (cand.m1 <= o.m1 and cand.m2 <= o.m2)] + [cand]
+            out[net] += here
+    return out
+
+
+# ----------------------------------------------------------------------------
 # The CP-SAT model
 # ----------------------------------------------------------------------------
 
@@ -449,14 +520,26 @@ def allowed(grid: Grid, c: Conflicts, r: Res, net: str, window, layers: set[str]
     return all(window[0] <= grid.res[n].x <= window[1] for n in r.nodes)
 
 
+# a net with few sinks is connected by one unit flow to each (tight, proves optimal
+# routes quickly); a net with more by a rooted tree (a far smaller model)
+FLOW_SINKS = 3
+
+
 class RouteModel:
     """u[net][resource]: the resource carries the net.  Conflicts are clauses over these
-    literals; connectivity is one unit flow per sink terminal (multi-commodity)."""
+    literals; connectivity is a unit flow per sink terminal (multi-commodity, _flows) or,
+    for a net with more than FLOW_SINKS sinks, a rooted tree (_tree)."""
 
     def __init__(self, grid: Grid, conflicts: Conflicts, terminals: dict[str, list[Terminal]],
                  windows: dict[str, tuple[int, int]], net_layers: dict[str, set[str]] | None = None,
-                 corridors: dict[str, set[tuple[int, int]]] | None = None, blocked: set[int] = frozenset()):
+                 corridors: dict[str, set[tuple[int, int]]] | None = None, blocked: set[int] = frozenset(),
+                 access: dict[str, list[Landing]] | None = None, others: dict[str, set[int]] | None = None):
+        """`access`: the pin nets whose Via1 access this model keeps (pin_landings);
+        `others`: routes of nets outside the model, fixed (they decide what is free)."""
         self.g, self.c = grid, conflicts
+        self.access = access or {}
+        self.others = others or {}
+        self.implied: list = []     # (variable, [(variable, value)]): set, it sets each of these
         self.net_layers = net_layers or {}
         self.corridors = corridors or {}
         self.blocked = blocked
@@ -507,14 +590,19 @@ class RouteModel:
         for net, u in self.u.items():
             self._implications(net, u)
             self._degrees(net, u)
-            self._flows(net, u)
+            if len(self.terminals[net]) - 1 <= FLOW_SINKS:
+                self._flows(net, u)
+            else:
+                self._tree(net, u)
         self._conflicts()
+        self._pin_access()
         penalty = penalty or {}
         m.Minimize(sum((g.res[rid].cost + penalty.get(rid, 0)) * var
                        for u in self.u.values() for rid, var in u.items() if var is not True))
 
     def choose(self, chosen: dict[str, set[int]], fix: bool) -> None:
         """Hint (or, with `fix`, impose) which resources each net uses."""
+        hint: dict[int, int] = {}
         for net, u in self.u.items():
             for rid, var in u.items():
                 if var is True:
@@ -524,6 +612,11 @@ class RouteModel:
                     self.m.Add(var == value)
                 else:
                     self.m.AddHint(var, value)
+                hint[var.Index()] = value
+        if not fix:     # the pin-access booleans the hinted routes make true
+            for var, need in self.implied:
+                hint[var.Index()] = int(all(hint.get(v.Index()) == value for v, value in need))
+                self.m.AddHint(var, hint[var.Index()])
 
     def chosen(self, solver) -> dict[str, set[int]]:
         return {net: {rid for rid, var in u.items() if var is not True and solver.Value(var)}
@@ -610,6 +703,139 @@ class RouteModel:
         for ((_, _), var), flows in zip(arcs, carried):      # no wire that carries nothing
             m.AddBoolOr(flows + [var.Not()])
 
+    def _tree(self, net, u) -> None:
+        """Connectivity as a tree grown from the first terminal: every used node, and every
+        other terminal, has exactly one parent (a used wire or via, or the terminal's fixed
+        metal for the nodes on it), and depths grow away from the root, so every used
+        resource hangs on a path to the first terminal.  A used wire is a tree link one way
+        or closes a loop between two nodes already on the tree (as a notch bridge may)."""
+        m, g = self.m, self.g
+        terms = self.terminals[net]
+        nodes = [rid for rid in u if g.res[rid].kind == "node"]
+        bound = len(nodes) + len(terms)
+        depth: dict = {n: m.NewIntVar(0, bound, "") for n in nodes}
+        parents: dict = defaultdict(list)
+        children: dict = defaultdict(list)
+
+        def link(a, b):
+            lit = m.NewBoolVar("")
+            parents[b].append(lit)
+            children[a].append(lit)
+            m.Add(depth[b] >= depth[a] + 1).OnlyEnforceIf(lit)
+            return lit
+
+        for rid, var in u.items():
+            r = g.res[rid]
+            if r.kind == "node":
+                continue
+            a, b = r.nodes
+            ab, ba = link(a, b), link(b, a)
+            if var is True:
+                m.AddAtMostOne([ab, ba])
+            else:
+                m.Add(ab + ba <= var)
+        on_terminal = set()
+        for i, t in enumerate(terms):
+            hub = ("t", i)
+            depth[hub] = m.NewConstant(0) if i == 0 else m.NewIntVar(0, bound, "")
+            for n in t.nodes:
+                if n not in u:
+                    continue
+                into = link(n, hub)
+                if t.optional_nodes:        # a pin: the net reaches one of these nodes
+                    if u[n] is not True:
+                        m.AddImplication(into, u[n])
+                    continue
+                on_terminal.add(n)
+                link(hub, n)
+            if i == 0:
+                for lit in parents[hub]:
+                    m.Add(lit == 0)
+            else:
+                m.AddExactlyOne(parents[hub])
+        for n in nodes:
+            var = u[n]
+            if var is True and n not in on_terminal:
+                # fixed geometry of the net off its terminals: on the tree only if used
+                var = m.NewBoolVar("")
+                for lit in children[n]:
+                    m.AddImplication(lit, var)
+            if var is True:
+                m.AddExactlyOne(parents[n])
+            else:
+                m.Add(sum(parents[n]) == var)
+
+    def _pin_access(self) -> None:
+        """Every pin net keeps at least one free Via1 landing (a boolean per candidate,
+        their sum at least one): the block's router must be able to reach each pin from
+        Metal2.  A landing needs its node on the pin net, no other net's Metal1 near its
+        Metal1 pad and no Metal2 of any net near its Metal2 pad."""
+        m, g = self.m, self.g
+        taken: dict[int, set[str]] = defaultdict(set)
+        for net, rids in self.others.items():
+            for rid in rids:
+                taken[rid].add(net)
+        clear: dict[tuple[int, str | None], object] = {}
+
+        def unused(rid: int, but: str | None):
+            """A literal true when no net (but `but`) uses the resource: True, False or a variable."""
+            key = (rid, but)
+            if key not in clear:
+                if taken.get(rid, set()) - {but}:
+                    clear[key] = False
+                else:
+                    lits = [lit for n, lit in self.lits(rid) if n != but]
+                    if any(lit is True for lit in lits):
+                        clear[key] = False
+                    elif not lits:
+                        clear[key] = True
+                    elif len(lits) == 1:
+                        clear[key] = (lits[0], 0)
+                    else:
+                        free = m.NewBoolVar("")
+                        for lit in lits:
+                            m.AddImplication(free, lit.Not())
+                        self.implied.append((free, [(lit, 0) for lit in lits]))
+                        clear[key] = (free, 1)
+            return clear[key]
+
+        for net, landings in sorted(self.access.items()):
+            options = []
+            for c in landings:
+                if g.res[c.node].fixed == net or c.node in self.others.get(net, ()):
+                    host = True
+                else:
+                    host = self.u.get(net, {}).get(c.node)
+                    if host is None:
+                        continue
+                need = [] if host is True else [(host, 1)]
+                for near, but in ((c.m1, net), (c.m2, None)):
+                    for rid in sorted(near):
+                        lit = unused(rid, but)
+                        if lit is False:
+                            need = None
+                            break
+                        if lit is not True:
+                            need.append(lit)
+                    if need is None:
+                        break
+                if need is None:
+                    continue
+                if not need:
+                    options = None          # a landing no choice of the model can spoil
+                    break
+                if len(need) == 1:
+                    var, value = need[0]
+                    options.append(var if value else var.Not())
+                    continue
+                a = m.NewBoolVar("")
+                for var, value in need:
+                    m.AddImplication(a, var if value else var.Not())
+                self.implied.append((a, need))
+                options.append(a)
+            if options is not None:
+                m.AddBoolOr(options) if options else m.AddBoolOr([False])
+
     def _different_nets(self, a: int, b: int) -> None:
         for na, la in self.lits(a):
             for nb, lb in self.lits(b):
@@ -644,37 +870,43 @@ class RouteModel:
                 self._clause([(lit, False)] + ways)
 
 
-NET_TIME = 4.0            # deterministic time per single-net solve
-GROUP_TIME = 60.0         # and at most this for a group of nets solved together
+NET_TIME = 4.0            # deterministic time per net solve
 CORRIDORS = (1, 2, None)  # how far a net may leave its first route, tried in turn
-RESTARTS = 2              # passes of rip-up and reroute before the cell is widened
 PENDING_COST = 1000       # per resource another net's first route still needs
+JOINT_RADIUS = 1          # corridor of every net when all are solved together
+JOINT_TIME = 60.0         # deterministic time to find all nets a legal routing together
+SHORTEN_PASSES = 2        # then passes over the nets, each solved again alone among the others
+SHORTEN_RADIUS = None     # anywhere in its window
 
 
 def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 10.0,
-          net_layers: dict[str, set[str]] | None = None) -> Routing:
+          net_layers: dict[str, set[str]] | None = None, pins=()) -> Routing:
     """Route a frame; `terminals_of(grid)` names each net's terminals on the built grid;
-    `net_layers` confines a net's wiring to the layers given.
+    `net_layers` confines a net's wiring to the layers given; each net in `pins` keeps a
+    free Via1 landing on its Metal1 (RouteModel._pin_access) in every model below.
 
     1. maze.negotiate: shortest-path trees for all nets, negotiated until they stop
        clashing (topology only);
     2. legalize: each net in turn solved exactly by CP-SAT in a corridor around its
-       tree, with the nets already solved as hard obstacles;
+       tree, with the nets already solved as hard obstacles; when a net finds no room,
+       all nets solved together for any legal routing, then shortened net by net;
     3. the joint CP-SAT model of all nets checks the legal result within `max_time`.
     UNKNOWN when legalizing fails: the caller widens the cell or adds tracks."""
     grid = Grid(frame, dims)
-    conflicts = find_conflicts(grid, Spacing(rules))
+    spacing = Spacing(rules)
+    conflicts = find_conflicts(grid, spacing)
     terminals = terminals_of(grid)
+    access = pin_landings(grid, spacing, pins)
     windows = {net: _window(grid, terms) for net, terms in terminals.items()}
     channel = sum(1 for t in frame.tracks if t.kind == "channel")
-    if not terminals:
+    if not terminals and not access:
         return Routing({}, "OPTIMAL", 0, channel)
     trees = maze.negotiate(grid, conflicts, terminals, windows, net_layers, allowed)
-    legal = legalize(grid, conflicts, terminals, windows, net_layers, trees)
+    legal = legalize(grid, conflicts, terminals, windows, net_layers, trees, access)
     if legal is None:
         # the joint model is hopeless where the local solves fail: let the caller widen
         return Routing({}, "UNKNOWN", 0, channel)
-    model = RouteModel(grid, conflicts, terminals, windows, net_layers)
+    model = RouteModel(grid, conflicts, terminals, windows, net_layers, access=access)
     model.build()
     model.choose(legal, fix=True)
     solver = cp_model.CpSolver()
@@ -688,64 +920,78 @@ def route(frame: Frame, dims: Dims, rules, terminals_of, max_time: float = 10.0,
 
 
 def legalize(grid: Grid, conflicts: Conflicts, terminals, windows, net_layers,
-             trees: dict[str, set[int]]) -> dict[str, set[int]] | None:
+             trees: dict[str, set[int]], access=None) -> dict[str, set[int]] | None:
     """Solve the nets exactly, one at a time, near their negotiated trees: nets already
-    solved are obstacles, trees of nets still to come are dear.  A net that cannot be
-    solved is solved again together with the solved nets in its way (a small joint
-    model), wider each time; if even that fails, the pass starts over with that net
-    first (rip-up and reroute).  None when no order works."""
+    solved are obstacles, trees of nets still to come are dear.  When a net finds no room
+    so, even in a wider corridor, all nets are solved together in corridors around their
+    trees (and the routes found so far) for any legal routing, then each net again alone
+    among the others for a shorter one.  None when neither finds a routing.
+    Each solve keeps the pin access of the nets solved so far, of its own net and of
+    pins no net routes (those of nets still to come are kept when they are solved)."""
+    access = access or {}
+    partners = maze._partners(conflicts)
     # nets with the least room first: the narrowest spans, then the fewest terminals
     order = sorted(terminals, key=lambda n: (windows[n][1] - windows[n][0], len(terminals[n]), n))
-    for _ in range(RESTARTS):
-        final, failed = _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order)
-        if failed is None:
-            return final
-        order = [failed] + [n for n in order if n != failed]
-    return None
-
-
-def _legalize_pass(grid, conflicts, terminals, windows, net_layers, trees, order):
-    """One pass in `order`: (routes, None), or (None, the net that could not be solved)."""
-    partners = maze._partners(conflicts)
     final: dict[str, set[int]] = {}
-    for net in order:
-        if net in final:
-            continue
-        group = [net]
+    for i, net in enumerate(order):
+        pending = {n: trees[n] for n in order[i + 1:]}
+        penalty = {rid: PENDING_COST for rid in _occupied(grid, pending, partners)}
+        blocked = _occupied(grid, final, partners)
+        keep = {n: c for n, c in access.items() if n not in pending}
         for radius in CORRIDORS:
-            others = {n: r for n, r in final.items() if n not in group}
-            pending = {n: trees[n] for n in order if n not in final and n not in group}
-            solved = _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group,
-                                  _occupied(grid, others, partners),
-                                  {rid: PENDING_COST for rid in _occupied(grid, pending, partners)}, radius)
+            solved = _solve_net(grid, conflicts, terminals, windows, net_layers, trees, net,
+                                blocked, penalty, radius, keep, final)
             if solved is not None:
-                for n in group:
-                    final[n] = solved[n]
+                final[net] = solved
                 break
-            reach = set().union(*(grid.corridor(_footprint(trees, terminals, g), (radius or 2) + 1)
-                                  for g in group))
-            group += [n for n in final if n not in group
-                      and any(grid.cell(x) in reach for r in final[n] for x in grid.res[r].nodes)]
-            for n in group:
-                final.pop(n, None)
         else:
-            return None, net
-    return final, None
+            return _legalize_jointly(grid, conflicts, terminals, windows, net_layers, trees, final, order,
+                                     access)
+    return final
 
 
-def _solve_group(grid, conflicts, terminals, windows, net_layers, trees, group, blocked, penalty, radius):
-    corridors = None
-    if radius is not None:
-        corridors = {n: grid.corridor(_footprint(trees, terminals, n), radius) for n in group}
-    model = RouteModel(grid, conflicts, {n: terminals[n] for n in group}, {n: windows[n] for n in group},
-                       net_layers, corridors, blocked)
-    model.build(penalty)
-    model.choose({n: trees.get(n, set()) for n in group}, fix=False)
+def _legalize_jointly(grid, conflicts, terminals, windows, net_layers, trees, final, order, access):
+    """All nets in one CP-SAT model (corridors around their trees and the routes solved so
+    far), for feasibility only; then each net solved again alone, the others' routes as
+    obstacles, which keeps it legal and makes it short."""
+    partners = maze._partners(conflicts)
+    hints = {n: final.get(n, trees[n]) for n in order}
+    around = {n: trees[n] | final.get(n, set()) for n in order}
+    corridors = {n: grid.corridor(_footprint(around, terminals, n), JOINT_RADIUS) for n in order}
+    model = RouteModel(grid, conflicts, terminals, windows, net_layers, corridors, access=access)
+    model.build()
+    model.m.ClearObjective()            # any legal routing: the nets shorten it one by one
+    model.choose(hints, fix=False)
     solver = cp_model.CpSolver()
-    solver_params(solver, min(GROUP_TIME, NET_TIME * len(group)))
+    solver_params(solver, JOINT_TIME)
     if solver.Solve(model.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None
-    return model.chosen(solver)
+    routes = model.chosen(solver)
+    for _ in range(SHORTEN_PASSES):
+        for net in order:
+            others = {n: r for n, r in routes.items() if n != net}
+            better = _solve_net(grid, conflicts, terminals, windows, net_layers, routes, net,
+                                _occupied(grid, others, partners), {}, SHORTEN_RADIUS, access, others)
+            if better is not None:
+                routes[net] = better
+    return routes
+
+
+def _solve_net(grid, conflicts, terminals, windows, net_layers, trees, net, blocked, penalty, radius,
+               access=None, others=None):
+    """One net solved alone, the resources in `blocked` denied it, within `radius` of its
+    route in `trees` (which is also the hint), keeping the pin access of `access` with the
+    routes `others` fixed; None when CP-SAT finds none in time."""
+    corridors = None if radius is None else {net: grid.corridor(_footprint(trees, terminals, net), radius)}
+    model = RouteModel(grid, conflicts, {net: terminals[net]}, {net: windows[net]},
+                       net_layers, corridors, blocked, access, others)
+    model.build(penalty)
+    model.choose({net: trees.get(net, set())}, fix=False)
+    solver = cp_model.CpSolver()
+    solver_params(solver, NET_TIME)
+    if solver.Solve(model.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    return model.chosen(solver)[net]
 
 
 def _footprint(trees, terminals, net: str) -> set[int]:

@@ -20,8 +20,8 @@ MACRO kp_cpg_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.69 1.985 3.965 2.195 ;
-        RECT 3.755 2.195 3.965 2.59 ;
+        RECT 3.69 1.195 3.965 1.405 ;
+        RECT 3.755 1.405 3.965 1.8 ;
     END
   END CLK
   PIN P
@@ -32,7 +32,7 @@ MACRO kp_cpg_n
         RECT 4.265 0.4 4.475 1.195 ;
         RECT 5.285 0.4 5.495 1.405 ;
         RECT 4.265 1.195 5.285 1.405 ;
-        RECT 5.03 1.405 5.24 2.38 ;
+        RECT 4.775 1.405 4.985 2.38 ;
         RECT 4.265 2.38 5.285 2.59 ;
         RECT 5.285 2.38 5.495 3.38 ;
         RECT 4.265 2.59 4.475 3.38 ;
@@ -79,10 +79,10 @@ MACRO kp_cpg_n
       RECT 2.695 1.195 3.01 1.405 ;
       RECT 2.735 1.405 2.945 1.985 ;
       RECT 1.475 1.59 1.765 1.8 ;
-      RECT 3.455 1.59 4.54 1.8 ;
       RECT 1.515 1.8 1.725 3.38 ;
       RECT 0.365 1.985 1.195 2.195 ;
       RECT 2.735 1.985 3.01 2.195 ;
+      RECT 3.455 1.985 4.54 2.195 ;
     LAYER Metal2 ;
       RECT 1.475 0.53 2.74 0.73 ;
       RECT 2.74 0.53 2.94 1.445 ;

@@ -30,9 +30,11 @@ MACRO kp_cpg_w
     PORT
       LAYER Metal1 ;
         RECT 4.715 0.4 4.925 1.195 ;
-        RECT 5.735 0.4 5.945 3.38 ;
+        RECT 5.735 0.4 5.945 1.405 ;
         RECT 4.715 1.195 5.735 1.405 ;
+        RECT 5.225 1.405 5.435 2.38 ;
         RECT 4.715 2.38 5.735 2.59 ;
+        RECT 5.735 2.38 5.945 3.38 ;
         RECT 4.715 2.59 4.925 3.38 ;
     END
   END P
@@ -68,22 +70,23 @@ MACRO kp_cpg_w
   OBS
     LAYER Metal1 ;
       RECT 0.155 0.4 0.365 3.38 ;
-      RECT 1.815 0.4 2.025 1.59 ;
-      RECT 2.325 0.4 2.535 1.195 ;
+      RECT 1.815 0.4 2.025 1.195 ;
+      RECT 2.325 0.4 2.535 1.59 ;
       RECT 4.205 0.4 4.415 0.83 ;
       RECT 3.695 0.525 4.205 0.735 ;
       RECT 3.695 0.735 3.905 3.38 ;
       RECT 0.365 1.195 1.42 1.405 ;
-      RECT 2.3 1.195 2.56 1.405 ;
+      RECT 1.79 1.195 2.05 1.405 ;
       RECT 3.185 1.195 3.46 1.405 ;
       RECT 3.185 1.405 3.395 1.985 ;
-      RECT 1.79 1.59 3.185 1.8 ;
-      RECT 0.76 1.985 2.56 2.195 ;
-      RECT 3.185 1.985 3.46 2.195 ;
+      RECT 0.985 1.59 1.195 1.985 ;
+      RECT 1.195 1.59 2.56 1.8 ;
+      RECT 0.76 1.985 1.195 2.195 ;
+      RECT 1.79 1.985 3.46 2.195 ;
       RECT 3.905 1.985 4.99 2.195 ;
-      RECT 2.325 2.195 2.535 3.38 ;
-      RECT 1.79 2.38 2.05 2.59 ;
-      RECT 1.815 2.59 2.025 3.38 ;
+      RECT 1.815 2.195 2.025 3.38 ;
+      RECT 2.3 2.38 2.56 2.59 ;
+      RECT 2.325 2.59 2.535 3.38 ;
   END
 END kp_cpg_w
 

@@ -20,7 +20,7 @@ MACRO kp_plat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.435 1.195 1.925 1.405 ;
+        RECT 1.205 1.59 1.695 1.8 ;
     END
   END D
   PIN DB
@@ -36,7 +36,7 @@ MACRO kp_plat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.05 1.59 3.515 1.8 ;
+        RECT 3.05 1.195 3.515 1.405 ;
     END
   END P
   PIN Q
@@ -45,9 +45,8 @@ MACRO kp_plat_x1
     PORT
       LAYER Metal1 ;
         RECT 0.695 0.4 0.905 0.83 ;
-        RECT 0.655 1.59 0.945 1.8 ;
-        RECT 0.695 1.8 0.905 3.38 ;
-        RECT 0.905 1.985 2.02 2.195 ;
+        RECT 0.37 1.985 2.235 2.195 ;
+        RECT 0.695 2.95 0.905 3.38 ;
     END
   END Q
   PIN QB
@@ -55,14 +54,13 @@ MACRO kp_plat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.715 0.4 1.925 0.83 ;
-        RECT 0.155 1.985 0.43 2.195 ;
-        RECT 0.155 2.195 0.365 2.38 ;
-        RECT 0.115 2.38 0.405 2.59 ;
-        RECT 1.14 2.38 1.415 2.59 ;
-        RECT 1.205 2.59 1.415 3.045 ;
-        RECT 1.715 2.95 1.925 3.38 ;
-        RECT 1.205 3.045 1.715 3.255 ;
+        RECT 1.715 0.4 1.925 1.195 ;
+        RECT 1.715 1.195 2.21 1.405 ;
+        RECT 2 1.405 2.21 1.8 ;
+        RECT 2.21 1.59 2.75 1.8 ;
+        RECT 2.54 1.8 2.75 2.59 ;
+        RECT 0.6 2.38 2.54 2.59 ;
+        RECT 1.715 2.59 1.925 3.38 ;
     END
   END QB
   PIN VDD
@@ -93,19 +91,12 @@ MACRO kp_plat_x1
   OBS
     LAYER Metal1 ;
       RECT 1.205 0.4 1.415 0.83 ;
-      RECT 2.795 0.4 3.005 1.195 ;
-      RECT 2.54 1.195 2.75 1.8 ;
-      RECT 2.75 1.195 3.005 1.405 ;
-      RECT 1.165 1.59 2.54 1.8 ;
+      RECT 2.795 0.4 3.005 0.83 ;
     LAYER Metal2 ;
-      RECT 0.655 0.53 0.945 0.73 ;
-      RECT 1.165 0.53 1.455 0.73 ;
-      RECT 1.675 0.53 1.965 0.73 ;
-      RECT 0.7 0.73 0.9 1.84 ;
-      RECT 1.21 0.73 1.41 1.84 ;
-      RECT 1.72 0.73 1.92 3.05 ;
-      RECT 0.16 2.34 0.36 3.05 ;
-      RECT 0.16 3.05 1.92 3.25 ;
+      RECT 0.415 0.53 0.945 0.73 ;
+      RECT 1.165 0.53 3.045 0.73 ;
+      RECT 0.415 0.73 0.615 3.05 ;
+      RECT 0.415 3.05 0.945 3.25 ;
   END
 END kp_plat_x1
 

@@ -20,7 +20,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 1.985 0.645 2.195 ;
+        RECT 0.155 2.38 0.62 2.59 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5 2.38 5.465 2.59 ;
+        RECT 4.68 1.985 5.21 2.195 ;
     END
   END DB
   PIN P
@@ -36,7 +36,7 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.705 2.38 3.17 2.59 ;
+        RECT 1.685 1.59 2.175 1.8 ;
     END
   END P
   PIN Q
@@ -44,10 +44,11 @@ MACRO kp_plat_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.235 0.4 4.445 0.83 ;
-        RECT 5.255 0.4 5.465 1.8 ;
-        RECT 1.405 1.59 5.255 1.8 ;
-        RECT 4.235 1.8 4.445 3.38 ;
+        RECT 4.235 0.4 4.445 1.195 ;
+        RECT 5.255 0.4 5.465 1.405 ;
+        RECT 4.235 1.195 5.255 1.405 ;
+        RECT 4.235 1.405 4.445 3.38 ;
+        RECT 2.13 2.38 4.235 2.59 ;
     END
   END Q
   PIN QB
@@ -56,11 +57,9 @@ MACRO kp_plat_x2
     PORT
       LAYER Metal1 ;
         RECT 0.155 0.4 0.365 1.59 ;
-        RECT 1.175 0.4 1.385 0.83 ;
-        RECT 0.155 1.59 0.92 1.8 ;
-        RECT 0.92 1.59 1.13 2.195 ;
-        RECT 1.13 1.985 4 2.195 ;
-        RECT 1.175 2.195 1.385 3.38 ;
+        RECT 1.175 0.4 1.385 3.38 ;
+        RECT 0.155 1.59 1.175 1.8 ;
+        RECT 1.385 1.985 4 2.195 ;
     END
   END QB
   PIN VDD
@@ -90,15 +89,13 @@ MACRO kp_plat_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.665 0.4 0.875 1.195 ;
+      RECT 0.665 0.4 0.875 0.83 ;
       RECT 2.195 0.4 2.405 1.195 ;
-      RECT 3.215 0.4 3.425 1.195 ;
-      RECT 4.745 0.4 4.955 1.405 ;
-      RECT 0.665 1.195 4.745 1.405 ;
+      RECT 3.215 0.4 3.425 1.405 ;
+      RECT 4.745 0.4 4.955 0.83 ;
+      RECT 2.195 1.195 3.215 1.405 ;
     LAYER Metal2 ;
-      RECT 0.115 0.53 1.425 0.73 ;
-      RECT 4.195 0.53 4.485 0.73 ;
-      RECT 4.24 0.73 4.44 1.84 ;
+      RECT 0.625 0.53 4.995 0.73 ;
   END
 END kp_plat_x2
 

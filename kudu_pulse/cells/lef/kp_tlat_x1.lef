@@ -20,7 +20,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.995 1.195 3.485 1.405 ;
+        RECT 2.765 1.59 3.255 1.8 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.485 1.59 2.975 1.8 ;
+        RECT 1.175 1.985 1.64 2.195 ;
     END
   END DB
   PIN P
@@ -44,7 +44,10 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 0.4 0.365 3.38 ;
+        RECT 0.155 0.4 0.365 1.195 ;
+        RECT 0.115 1.195 0.405 1.405 ;
+        RECT 0.115 1.985 0.405 2.195 ;
+        RECT 0.155 2.195 0.365 3.38 ;
     END
   END Q
   PIN QB
@@ -52,11 +55,7 @@ MACRO kp_tlat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.355 0.4 4.565 1.405 ;
-        RECT 3.845 1.195 4.355 1.405 ;
-        RECT 3.845 1.405 4.055 2.38 ;
-        RECT 3.845 2.38 4.565 2.59 ;
-        RECT 4.355 2.59 4.565 3.38 ;
+        RECT 4.355 0.4 4.565 3.38 ;
     END
   END QB
   PIN VDD
@@ -91,18 +90,20 @@ MACRO kp_tlat_x1
       RECT 2.255 0.4 2.465 1.195 ;
       RECT 2.765 0.4 2.975 0.83 ;
       RECT 3.275 0.4 3.485 0.83 ;
-      RECT 1.97 1.195 2.465 1.405 ;
-      RECT 1.97 1.405 2.18 1.985 ;
-      RECT 3.235 1.59 3.525 1.8 ;
-      RECT 3.275 1.8 3.485 3.38 ;
-      RECT 1.97 1.985 2.465 2.195 ;
-      RECT 2.995 1.985 3.275 2.195 ;
-      RECT 2.255 2.195 2.465 3.38 ;
-      RECT 2.465 2.38 2.745 2.59 ;
+      RECT 2.215 1.195 3.795 1.405 ;
+      RECT 0.385 1.59 2.255 1.8 ;
+      RECT 2.255 1.59 2.465 2.38 ;
+      RECT 3.235 1.985 3.525 2.195 ;
+      RECT 3.275 2.195 3.485 3.38 ;
+      RECT 2.16 2.38 3.275 2.59 ;
+      RECT 2.255 2.95 2.465 3.38 ;
     LAYER Metal2 ;
       RECT 1.135 0.53 3.015 0.73 ;
       RECT 3.235 0.53 3.525 0.73 ;
-      RECT 3.28 0.73 3.48 1.84 ;
+      RECT 3.28 0.73 3.48 2.235 ;
+      RECT 0.16 1.155 0.36 2.235 ;
+      RECT 2.26 1.155 2.46 3.05 ;
+      RECT 2.215 3.05 2.505 3.25 ;
   END
 END kp_tlat_x1
 

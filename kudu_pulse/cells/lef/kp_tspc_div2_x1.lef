@@ -20,9 +20,7 @@ MACRO kp_tspc_div2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.64 1.195 2.915 1.405 ;
-        RECT 2.705 1.405 2.915 1.985 ;
-        RECT 2.64 1.985 2.915 2.195 ;
+        RECT 2.45 1.195 2.915 1.405 ;
     END
   END CLK
   PIN Q
@@ -31,8 +29,9 @@ MACRO kp_tspc_div2_x1
     PORT
       LAYER Metal1 ;
         RECT 1.175 0.4 1.385 0.83 ;
-        RECT 0.6 1.59 1.425 1.8 ;
+        RECT 1.135 1.59 1.425 1.8 ;
         RECT 1.175 1.8 1.385 3.38 ;
+        RECT 0.385 1.985 1.175 2.195 ;
     END
   END Q
   PIN QB
@@ -40,7 +39,10 @@ MACRO kp_tspc_div2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 0.4 0.365 3.38 ;
+        RECT 0.155 0.4 0.365 1.59 ;
+        RECT 0.115 1.59 0.405 1.8 ;
+        RECT 0.115 2.38 0.405 2.59 ;
+        RECT 0.155 2.59 0.365 3.38 ;
     END
   END QB
   PIN VDD
@@ -71,28 +73,37 @@ MACRO kp_tspc_div2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.685 0.4 1.895 3.38 ;
-      RECT 3.215 0.4 3.425 1.195 ;
-      RECT 4.775 0.4 4.985 1.8 ;
+      RECT 1.685 0.4 1.895 1.59 ;
+      RECT 3.215 0.4 3.425 0.83 ;
+      RECT 4.775 0.4 4.985 1.405 ;
       RECT 1.11 1.195 1.685 1.405 ;
-      RECT 3.175 1.195 3.465 1.405 ;
-      RECT 2.13 1.59 2.405 1.8 ;
-      RECT 3.445 1.59 4.775 1.8 ;
-      RECT 2.195 1.8 2.405 2.38 ;
-      RECT 3.725 1.8 3.935 3.38 ;
-      RECT 3.175 1.985 3.465 2.195 ;
-      RECT 4.495 1.985 4.755 2.195 ;
-      RECT 3.215 2.195 3.425 2.59 ;
-      RECT 4.52 2.195 4.73 2.59 ;
-      RECT 2.195 2.38 3.215 2.59 ;
-      RECT 4.235 2.38 4.52 2.59 ;
-      RECT 2.705 2.59 2.915 3.38 ;
-      RECT 4.235 2.59 4.445 3.295 ;
+      RECT 3.445 1.195 4.775 1.405 ;
+      RECT 4.235 1.405 4.445 1.59 ;
+      RECT 1.645 1.59 1.935 1.8 ;
+      RECT 3.175 1.59 3.465 1.8 ;
+      RECT 4.195 1.59 4.485 1.8 ;
+      RECT 3.215 1.8 3.425 2.195 ;
+      RECT 1.915 1.985 3.215 2.195 ;
+      RECT 3.725 1.985 3.935 2.38 ;
+      RECT 3.935 1.985 4.755 2.195 ;
+      RECT 2.705 2.195 2.915 3.38 ;
+      RECT 3.215 2.38 3.425 3.295 ;
+      RECT 3.425 2.38 3.935 2.59 ;
+      RECT 4.195 2.38 4.485 2.59 ;
+      RECT 4.235 2.59 4.445 3.255 ;
+      RECT 1.685 2.95 1.895 3.38 ;
+      RECT 3.725 2.95 3.935 3.045 ;
+      RECT 3.725 3.045 3.935 3.38 ;
+      RECT 3.935 3.045 4.235 3.255 ;
     LAYER Metal2 ;
       RECT 1.135 0.53 1.425 0.73 ;
+      RECT 3.175 0.53 3.465 0.73 ;
       RECT 1.18 0.73 1.38 1.84 ;
-      RECT 3.22 1.155 3.42 2.235 ;
-      RECT 1.645 3.05 4.485 3.25 ;
+      RECT 3.22 0.73 3.42 1.84 ;
+      RECT 0.16 1.55 0.36 2.63 ;
+      RECT 1.69 1.55 1.89 3.05 ;
+      RECT 4.24 1.55 4.44 2.63 ;
+      RECT 1.645 3.05 3.465 3.25 ;
   END
 END kp_tspc_div2_x1
 
