@@ -118,6 +118,7 @@ def build_row_cells(out_dir: Path, names: list[str] | None = None, rules=None,
         record, lef = cell.record(), lef_text(gds, name, rules)
         write_json(out_dir / f"{name}.placement.json", record)
         write_text(out_dir / f"{name}.lef", lef)
+        write_json(out_dir / f"{name}.probes.json", cell.probes())
         if publish:
             write_json(entry(name).placement, record)
             write_text(committed_lef(name), lef)

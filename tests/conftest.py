@@ -45,6 +45,9 @@ def sweep_dir() -> Path:
 
 @pytest.fixture(scope="session")
 def cells_dir() -> Path:
+    from kudu_pulse.cells import laid_out
     out = BUILD / "cells"
-    _built(out / "kp_cntbit.gds", "cells", "-o", out)
+    missing = [e.name for e in laid_out() if not (out / f"{e.name}.probes.json").exists()]
+    if missing:
+        _built(out / f"{missing[0]}.probes.json", "cells", "-o", out)
     return out

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..circuit import Circuit, read_cdl
@@ -17,6 +17,7 @@ class CellEntry:
     name: str
     frame: str
     layout: bool = True
+    char: dict | None = field(default=None, compare=False)   # what characterization needs (char/spec.py)
 
     @property
     def schematic(self) -> Path:
@@ -46,7 +47,8 @@ class CellEntry:
 def catalog() -> list[CellEntry]:
     with (HERE / "cells.toml").open("rb") as f:
         table = tomllib.load(f)
-    return [CellEntry(name, spec["frame"], spec.get("layout", True)) for name, spec in table.items()]
+    return [CellEntry(name, spec["frame"], spec.get("layout", True), spec.get("char"))
+            for name, spec in table.items()]
 
 
 def laid_out() -> list[CellEntry]:

@@ -107,6 +107,7 @@ class Deck:
     cells: list[str] = field(default_factory=list)
     extra_subckts: str = ""
     tstep: float = 10e-12
+    tmax: float | None = None         # largest internal step (default tstep)
     ic: dict[str, float] = field(default_factory=dict)
     subdir: str = "misc"
 
@@ -131,13 +132,13 @@ class Deck:
         parts.append(self.body)
         if self.ic:
             parts.append(".ic " + " ".join(f"v({n})={fmt(v)}" for n, v in self.ic.items()))
-        vecs = " ".join(f"v({p})" for p in self.probes)
+        vecs = " ".join(p if "(" in p else f"v({p})" for p in self.probes)
         parts.append(f"""
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {fmt(self.tstep)} {fmt(self.tstop)} 0 {fmt(self.tstep)}
+tran {fmt(self.tstep)} {fmt(self.tstop)} 0 {fmt(self.tmax or self.tstep)}
 wrdata {self.name}.dat {vecs}
 quit
 .endc

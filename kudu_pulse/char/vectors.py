@@ -14,6 +14,7 @@ SPICE suffixes n/p, e.g. 1.5n, 250p):
                                 name starting with '.' is a node inside the
                                 cell (e.g. '.qbi' -> v(xdut.qbi))
     vinit q 0                   Verilog: dut.q = 0 at time 0
+    param WIDTH 0.4             Verilog: a parameter of the model (its timing)
     set   0 D=1 DB=0 P=0        input levels from a time on
     pulse P 1n 250p             P goes 1 at 1n and back to 0 at 1n+250p
     clock CLK 1n 800p 48        CLK rises at 1n + k*800p (k < 48), falls half a
@@ -57,6 +58,7 @@ class Vectors:
     tstop: float = 0.0
     ic: dict[str, int] = field(default_factory=dict)
     vinit: dict[str, int] = field(default_factory=dict)
+    params: dict[str, str] = field(default_factory=dict)
     events: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
     samples: list[float] = field(default_factory=list)
 
@@ -92,6 +94,8 @@ def parse(path: Path | str) -> Vectors:
                 vec.ic[args[0]] = int(args[1])
             elif key == "vinit":
                 vec.vinit[args[0]] = int(args[1])
+            elif key == "param":
+                vec.params[args[0]] = str(float(args[1]))
             elif key == "set":
                 t = value(args[0])
                 for a in args[1:]:
@@ -130,9 +134,10 @@ def parse(path: Path | str) -> Vectors:
 # ---------------------------------------------------------------- spice side
 
 def spice_deck(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
-               tag: str = "") -> Deck:
-    """Deck driving the schematic.  ``swap`` renames nets inside a copy of
-    the cell (negative test)."""
+               tag: str = "", netlist: Path | None = None) -> Deck:
+    """Deck driving the schematic, or the extracted ``netlist`` of the cell
+    (its ports in the schematic's order).  ``swap`` renames nets inside a copy
+    of the cell (negative test)."""
     c = CORNERS[corner]
     sub = load_cell(vec.cell)
     subname = vec.cell + ("_swapped" if swap else "")
@@ -156,13 +161,24 @@ def spice_deck(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
         ic[name] = v * c.vdd
     return Deck(name=f"{vec.name}{tag}_{corner}", corner=c, body="\n".join(body),
                 tstop=vec.tstop, probes=[o.lower() for o in vec.outputs],
-                extra_subckts=to_ngspice(sub, name=subname, swap=swap), ic=ic,
-                subdir="vectors", tstep=10e-12)
+                extra_subckts=_dut_text(sub, subname, swap, netlist), ic=ic,
+                subdir="extracted" if netlist else "vectors", tstep=10e-12)
+
+
+def _dut_text(sub, subname: str, swap: dict[str, str] | None, netlist: Path | None) -> str:
+    if netlist is None:
+        return to_ngspice(sub, name=subname, swap=swap)
+    text = Path(netlist).read_text()
+    header = f".subckt {sub.name} {' '.join(sub.pins)}"
+    if header not in text:
+        raise ValueError(f"{netlist}: no '{header}' (ports in the schematic's order)")
+    ports = [(swap or {}).get(p, p) for p in sub.pins]
+    return text.replace(header, f".subckt {subname} {' '.join(ports)}")
 
 
 def spice_samples(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
-                  tag: str = "") -> list[str]:
-    deck = spice_deck(vec, corner, swap, tag)
+                  tag: str = "", netlist: Path | None = None) -> list[str]:
+    deck = spice_deck(vec, corner, swap, tag, netlist)
     res = run_deck(deck)
     if not res.ok:
         raise RuntimeError(f"ngspice failed for {deck.name}: see {deck.dir}")
@@ -184,7 +200,8 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
             lines.append(f"    wire {p};")
     lines.append("    supply1 VDD;\n    supply0 VSS;")
     conn = ", ".join(f".{p}({p})" for p in ports)
-    lines.append(f"    {vec.cell} dut ({conn});")
+    params = ", ".join(f".{k}({v})" for k, v in vec.params.items())
+    lines.append(f"    {vec.cell} {'#(' + params + ') ' if params else ''}dut ({conn});")
     # stimulus: all events merged in time order
     allev = sorted((round(t * 1e12), s, v) for s, ev in vec.events.items() for t, v in ev)
     lines.append("    initial begin")

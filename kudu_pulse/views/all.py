@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from ..jobs import SWEEP_TOP, build_row_cells, build_sweep, log
+from ..char.library import build_library
 from .png import render
 
 REPO = Path(__file__).resolve().parents[2]
@@ -17,6 +18,8 @@ def build_all(build: Path, jobs: int | None = None) -> None:
         ("PCell sweep", lambda: build_sweep(SWEEP_CASES, build / "pcells", parallel=jobs)),
         ("row cells", lambda: build_row_cells(build / "cells", parallel=jobs, publish=True)),
         ("pictures", lambda: _pictures(build)),
+        ("extraction, characterization, Liberty, datasheets",
+         lambda: build_library(build / "cells", build / "library", publish=True)),
     ]
     total = time.monotonic()
     for name, stage in stages:

@@ -1,0 +1,122 @@
+"""Characterize cells from their extracted netlists: the delay/power deck of each
+cell and corner and every constraint search, all side by side (one ngspice per
+CPU), with progress.  The numbers are kept as JSON under build/char/results so
+that the Liberty files and the datasheets are written from one measurement.
+"""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from .constraints import Constraint, constraints, search
+from .spec import CharSpec
+from .spice import BUILD, workers
+from .timing import Tables, measure
+from .toggle import fmax
+
+RESULTS = BUILD / "results"
+
+
+@dataclass
+class CellChar:
+    """One cell at one corner, in SI units."""
+    cell: str
+    corner: str
+    tables: Tables
+    limits: list[dict]       # constraint values: kind, pin, edge, related, related_edge, case, slew, value
+    fmax: float | None = None   # Hz, clocked cells toggling as divide-by-2
+
+    def to_json(self) -> dict:
+        t = self.tables
+        return {"cell": self.cell, "corner": self.corner, "slews": t.slews, "loads": t.loads,
+                "arcs": [{"pin": a[0], "edge": a[1], "out": a[2], "out_edge": a[3], **v}
+                         for a, v in t.arcs.items()],
+                "pin_energy": [{"pin": p, "edge": e, "values": v} for (p, e), v in t.pin_energy.items()],
+                "pin_cap": [{"pin": p, "edge": e, "value": v} for (p, e), v in t.pin_cap.items()],
+                "leakage": t.leakage, "limits": self.limits, "fmax": self.fmax}
+
+    @staticmethod
+    def from_json(d: dict) -> "CellChar":
+        t = Tables(d["slews"], d["loads"])
+        t.arcs = {(a["pin"], a["edge"], a["out"], a["out_edge"]):
+                  {k: a[k] for k in ("delay", "slew", "energy")} for a in d["arcs"]}
+        t.pin_energy = {(e["pin"], e["edge"]): e["values"] for e in d["pin_energy"]}
+        t.pin_cap = {(e["pin"], e["edge"]): e["value"] for e in d["pin_cap"]}
+        t.leakage = d["leakage"]
+        return CellChar(d["cell"], d["corner"], t, d["limits"], d["fmax"])
+
+    def limit(self, kind: str, pin: str, edge: str | None = None, slew: float | None = None) -> list[dict]:
+        return [x for x in self.limits if x["kind"] == kind and x["pin"] == pin
+                and (edge is None or x["edge"] == edge) and (slew is None or x["slew"] == slew)]
+
+
+def log(message: str) -> None:
+    print(message, file=sys.stderr, flush=True)
+
+
+def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list[str],
+                 parallel: int | None = None) -> dict[tuple[str, str], CellChar]:
+    """Every spec at every corner; writes build/char/results/<corner>/<cell>.json."""
+    jobs = []
+    for corner in corners:
+        for spec in specs:
+            text = Path(netlists[spec.cell]).read_text()
+            jobs.append(("timing", spec, corner, text, None))
+            jobs += [("limit", spec, corner, text, c) for c in constraints(spec)]
+            if spec.kind == "flop":
+                jobs.append(("fmax", spec, corner, text, None))
+    tables: dict[tuple[str, str], Tables] = {}
+    fmaxes: dict[tuple[str, str], float] = {}
+    limits: dict[tuple[str, str], list[dict]] = {(s.cell, c): [] for s in specs for c in corners}
+    start = time.monotonic()
+    log(f"characterizing {len(specs)} cells at {', '.join(corners)}: {len(jobs)} jobs")
+    with ThreadPoolExecutor(max_workers=parallel or workers()) as pool:
+        futures = {pool.submit(_run, job): job for job in jobs}
+        for n, future in enumerate(as_completed(futures), 1):
+            kind, spec, corner, _, c = futures[future]
+            value = future.result()
+            key = (spec.cell, corner)
+            if kind == "timing":
+                tables[key] = value
+                log(f"  [{n}/{len(jobs)}] {spec.cell} {corner}: {len(value.arcs)} arcs "
+                    f"({time.monotonic() - start:.0f} s)")
+            elif kind == "fmax":
+                fmaxes[key] = value
+            else:
+                limits[key].append(_limit_record(c, value))
+    out = {}
+    for key, t in tables.items():
+        result = CellChar(key[0], key[1], t, sorted(limits[key], key=_limit_key), fmaxes.get(key))
+        path = RESULTS / key[1] / f"{key[0]}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result.to_json(), indent=1) + "\n")
+        out[key] = result
+    log(f"characterized in {time.monotonic() - start:.0f} s")
+    return out
+
+
+def _run(job):
+    kind, spec, corner, text, c = job
+    if kind == "timing":
+        return measure(spec, text, corner)
+    if kind == "fmax":
+        return fmax(spec, text, corner)
+    return search(spec, text, corner, c)
+
+
+def _limit_record(c: Constraint, value: float) -> dict:
+    return {"kind": c.kind, "pin": c.pin, "edge": c.edge, "related": c.related,
+            "related_edge": c.related_edge, "case": c.case, "slew": c.slew, "value": value}
+
+
+def _limit_key(x: dict) -> tuple:
+    return (x["kind"], x["pin"], x["edge"], x["case"], x["slew"])
+
+
+def load_results(cells: list[str], corners: list[str]) -> dict[tuple[str, str], CellChar]:
+    return {(c, k): CellChar.from_json(json.loads((RESULTS / k / f"{c}.json").read_text()))
+            for k in corners for c in cells}

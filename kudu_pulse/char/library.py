@@ -1,0 +1,61 @@
+"""From built cells to Liberty and datasheets: extract every laid-out row cell
+(and the kit's reference latch and flip-flop, read in place), characterize them
+at each corner, write one Liberty file per corner and one datasheet per cell;
+`publish` also writes the committed copies (kudu_pulse/cells/liberty, docs/datasheets).
+"""
+from __future__ import annotations
+
+import json
+import re
+import time
+from pathlib import Path
+
+from ..cells import entry
+from ..signoff.extract import extract_kit_cell, extract_many, extract_row_cell
+from ..signoff.kit import stdcell
+from ..views.gds import write_text
+from ..views.datasheet import DOCS, write_datasheets
+from ..views.liberty import committed, library_name, liberty_text
+from .characterize import CellChar, characterize, log
+from .spec import CharSpec, reference_specs, row_cell_specs
+from .spice import workers
+
+CORNERS = ["tt", "ss"]
+
+
+def extract_all(cells_dir: Path, out_dir: Path, specs: list[CharSpec]) -> dict[str, Path]:
+    jobs = [(extract_kit_cell, s.cell, out_dir, list(s.pins)) if s.kit
+            else (extract_row_cell, cells_dir, s.cell, out_dir, list(s.pins)) for s in specs]
+    start = time.monotonic()
+    paths = extract_many(jobs, workers())
+    log(f"extracted {len(specs)} cells with Magic (RC) in {time.monotonic() - start:.0f} s")
+    return {s.cell: p for s, p in zip(specs, paths)}
+
+
+def area(spec: CharSpec) -> float:
+    """um^2: our cells from their placement record, the kit's from its LEF."""
+    if spec.kit:
+        text = stdcell("lef").read_text()
+        m = re.search(rf"MACRO {re.escape(spec.cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+        return float(m.group(1)) * float(m.group(2))
+    w, h = json.loads(entry(spec.cell).placement.read_text())["size_um"]
+    return w * h
+
+
+def build_library(cells_dir: Path, out_dir: Path, corners: list[str] = CORNERS,
+                  publish: bool = False) -> dict[tuple[str, str], CellChar]:
+    """Liberty files into out_dir, datasheets into out_dir/datasheets (and the
+    committed copies when publishing); returns every measurement."""
+    ours, kit = row_cell_specs(), reference_specs()
+    netlists = extract_all(cells_dir, Path(out_dir) / "extract", ours + kit)
+    results = characterize(ours + kit, netlists, corners)
+    areas = {s.cell: area(s) for s in ours + kit}
+    for corner in corners:
+        text = liberty_text(corner, [(s, results[(s.cell, corner)], areas[s.cell]) for s in ours])
+        write_text(Path(out_dir) / f"{library_name(corner)}.lib", text)
+        if publish:
+            write_text(committed(corner), text)
+    descriptions = {s.cell: entry(s.cell).description for s in ours}
+    for target in [Path(out_dir) / "datasheets"] + ([DOCS] if publish else []):
+        write_datasheets(ours, kit, descriptions, results, areas, corners, target)
+    return results

@@ -1,0 +1,199 @@
+"""Datasheets: one markdown page per cell and a summary, every figure measured on
+the extracted layout by the same benches as the kit's sg13g2_dlhq_1 and
+sg13g2_dfrbp_1, which stand beside it.  Figures at the nominal point
+(80 ps input slew, 5 fF load) unless a table says otherwise.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..char.characterize import CellChar
+from ..char.spec import CharSpec
+from ..char.timing import NOMINAL
+from .gds import write_text
+
+REPO = Path(__file__).resolve().parents[2]
+DOCS = REPO / "docs" / "datasheets"
+KIT_LATCH, KIT_FLOP = "sg13g2_dlhq_1", "sg13g2_dfrbp_1"
+SITE_WIDTH = 0.48
+COMMAND = "make cells  (kudu-pulse build)"
+
+# figure -> (label, short label, unit, format, scale from SI, better when lower)
+FIGURES = {
+    "area": ("area", "area", "um^2", "{:.2f}", 1.0, True),
+    "clk_q": ("clock/enable -> output delay (mean of rise, fall; a pulse: its rise)", "delay", "ps",
+              "{:.0f}", 1e12, True),
+    "d_q": ("data -> Q through the open latch (mean)", "D->Q", "ps", "{:.0f}", 1e12, True),
+    "pulse": ("output pulse width (50 % to 50 %)", "pulse width", "ps", "{:.0f}", 1e12, False),
+    "slew": ("output transition 20-80 % (mean)", "output slew", "ps", "{:.0f}", 1e12, True),
+    "energy": ("energy per operation (one output edge + clock fall, internal)", "energy", "fJ", "{:.1f}",
+               1e15, True),
+    "leakage": ("leakage (mean over states)", "leakage", "nW", "{:.3g}", 1e9, True),
+    "cap_clock": ("clock/enable input capacitance", "clock cap", "fF", "{:.2f}", 1e15, True),
+    "setup": ("setup (worst data edge)", "setup", "ps", "{:.0f}", 1e12, True),
+    "hold": ("hold (worst data edge)", "hold", "ps", "{:.0f}", 1e12, True),
+    "mpw_high": ("minimum pulse width, high (80 ps slew)", "min pulse high", "ps", "{:.0f}", 1e12, True),
+    "mpw_low": ("minimum pulse width, low (80 ps slew)", "min pulse low", "ps", "{:.0f}", 1e12, True),
+    "fmax": ("maximum toggle frequency (divide by 2)", "fmax", "GHz", "{:.2f}", 1e-9, False),
+}
+
+
+def _mean(xs: list[float]) -> float | None:
+    xs = [x for x in xs if x == x]
+    return sum(xs) / len(xs) if xs else None
+
+
+def _main_arcs(spec: CharSpec, r: CellChar) -> list[dict]:
+    """The arcs from the clock (or the only input) to the first output: its rising
+    edge for a clocked cell or a pulse (where it is the pulse's rise)."""
+    pin = spec.clock or spec.inputs[0]
+    arcs = {(e, oe): t for (p, e, o, oe), t in r.tables.arcs.items() if p == pin and o == spec.q}
+    if spec.kind == "pulse":
+        return [arcs[("rise", "rise")]]
+    return [t for (e, _), t in arcs.items() if e == "rise"] or list(arcs.values())
+
+
+def _pulse_width(spec: CharSpec, r: CellChar) -> float | None:
+    if spec.kind != "pulse":
+        return None
+    i, j = NOMINAL
+    arcs = r.tables.arcs
+    pin = spec.clock
+    return arcs[(pin, "rise", spec.q, "fall")]["delay"][i][j] - arcs[(pin, "rise", spec.q, "rise")]["delay"][i][j]
+
+
+def figures(spec: CharSpec, r: CellChar, area: float) -> dict[str, float | None]:
+    i, j = NOMINAL
+    t = r.tables
+    main = _main_arcs(spec, r)
+    data = [v for (p, _, o, _), v in t.arcs.items() if p == spec.data and o == spec.q]
+    clock = spec.clock or spec.inputs[0]
+    clock_fall = t.pin_energy.get((clock, "fall"), [None] * len(t.slews))[i]
+    energies = [a["energy"][i][j] for a in main if a["energy"][i][j] == a["energy"][i][j]]
+    widths = {e: [x["value"] for x in r.limit("mpw", clock, e, t.slews[i])] for e in ("rise", "fall")}
+    caps = [v for (p, _), v in t.pin_cap.items() if p == clock]
+    return {
+        "area": area,
+        "clk_q": _mean([a["delay"][i][j] for a in main]),
+        "d_q": _mean([a["delay"][i][j] for a in data]) if spec.kind == "latch" else None,
+        "pulse": _pulse_width(spec, r),
+        "slew": _mean([a["slew"][i][j] for a in main]),
+        "energy": (_mean(energies) or 0.0) + (clock_fall or 0.0) if energies else None,
+        "leakage": _mean(list(t.leakage.values())),
+        "cap_clock": _mean(caps),
+        "setup": max((x["value"] for x in r.limits if x["kind"] == "setup"), default=None),
+        "hold": max((x["value"] for x in r.limits if x["kind"] == "hold"), default=None),
+        "mpw_high": max(widths["rise"], default=None),
+        "mpw_low": max(widths["fall"], default=None),
+        "fmax": r.fmax,
+    }
+
+
+def _fmt(key: str, value: float | None) -> str:
+    if value is None:
+        return "-"
+    _, _, _, form, scale, _ = FIGURES[key]
+    return form.format(value * scale)
+
+
+def counterpart(spec: CharSpec) -> str | None:
+    return {"latch": KIT_LATCH, "flop": KIT_FLOP}.get(spec.kind)
+
+
+def worse(spec: CharSpec, ours: dict[str, dict], kit: dict[str, dict], corners: list[str],
+          short: bool = False) -> list[str]:
+    """Plain statements of every figure where the cell is worse than its kit counterpart."""
+    other = counterpart(spec)
+    if other is None:
+        return []
+    out = []
+    for key, (label, brief, unit, _, _, lower_better) in FIGURES.items():
+        bad = []
+        for corner in corners[:1] if key == "area" else corners:
+            a, b = ours[corner].get(key), kit[other][corner].get(key)
+            if a is not None and b is not None and a != b and (a > b) == lower_better:
+                bad.append((corner, a, b))
+        if not bad:
+            continue
+        if short:
+            out.append(brief + ("" if key == "area" else f" ({', '.join(c for c, *_ in bad)})"))
+        else:
+            out += [f"{label}{'' if key == 'area' else ' at ' + c}: {_fmt(key, a)} {unit} against "
+                    f"{_fmt(key, b)} {unit} ({other})" for c, a, b in bad]
+    return out
+
+
+def _table(spec: CharSpec, ours: dict[str, dict], kit: dict[str, dict], corners: list[str]) -> list[str]:
+    head = "| figure | unit | " + " | ".join(f"{spec.cell} {c} | {KIT_LATCH} {c} | {KIT_FLOP} {c}"
+                                            for c in corners) + " |"
+    lines = [head, "|" + "---|" * (2 + 3 * len(corners))]
+    for key, (label, _, unit, *_) in FIGURES.items():
+        values = [v for c in corners for v in (ours[c].get(key), kit[KIT_LATCH][c].get(key),
+                                               kit[KIT_FLOP][c].get(key))]
+        if all(v is None for v in values[0::3]):
+            continue
+        lines.append(f"| {label} | {unit} | " + " | ".join(_fmt(key, v) for v in values) + " |")
+    return lines
+
+
+def _pins(spec: CharSpec, r: CellChar) -> list[str]:
+    lines = ["| pin | direction | function | capacitance rise / fall (fF, tt) |", "|---|---|---|---|"]
+    for pin in spec.inputs:
+        caps = [r.tables.pin_cap.get((pin, e)) for e in ("rise", "fall")]
+        role = "clock (pulse)" if pin == spec.clock and spec.kind == "latch" else \
+            "clock" if pin == spec.clock else "reset, active low" if pin == spec.reset_pin() else ""
+        lines.append(f"| {pin} | input | {role} | " + " / ".join(_fmt("cap_clock", c) for c in caps) + " |")
+    for pin, function in spec.outputs.items():
+        lines.append(f"| {pin} | output | {function or 'pulse on ' + spec.clock + ' rising'} | |")
+    return lines + ["| VDD, VSS | supply | rails on Metal1 | |"]
+
+
+def page(spec: CharSpec, description: str, results: dict, kit: dict, areas: dict, corners: list[str]) -> str:
+    ours = {c: figures(spec, results[(spec.cell, c)], areas[spec.cell]) for c in corners}
+    sites = round(areas[spec.cell] / 3.78 / SITE_WIDTH)
+    statements = worse(spec, ours, kit, corners)
+    other = counterpart(spec)
+    verdict = ([f"Where {spec.cell} is worse than {other}:"] + [f"- {s}" for s in statements]
+               if statements else [f"{spec.cell} is no worse than {other} in any figure below."]) if other \
+        else [f"The kit has no counterpart of a {spec.kind} cell like this one; the kit's latch and "
+              "flip-flop stand beside it for scale only."]
+    return "\n".join([
+        f"# {spec.cell}", "", description, "",
+        f"![{spec.cell}](../img/cells/{spec.cell}.png)", "",
+        f"{sites} sites of 0.48 um x 3.78 um ({areas[spec.cell]:.2f} um^2); "
+        f"Liberty: `kudu_pulse/cells/liberty/`.", "",
+        "## Pins", "", *_pins(spec, results[(spec.cell, corners[0])]), "",
+        "## Measured on the extracted layout, beside the kit", "",
+        "Magic RC extraction, ngspice with the kit's models; tt = mos_tt 1.2 V 25 C, "
+        "ss = mos_ss 1.08 V 125 C; 80 ps input slew, 5 fF load. "
+        f"Generated by `{COMMAND}`.", "",
+        *_table(spec, ours, kit, corners), "", *verdict, ""])
+
+
+def summary(specs: list[CharSpec], kit_specs: list[CharSpec], results: dict, areas: dict,
+            corners: list[str]) -> str:
+    kit = {s.cell: {c: figures(s, results[(s.cell, c)], areas[s.cell]) for c in corners} for s in kit_specs}
+    keys = ["area", "clk_q", "pulse", "energy", "leakage", "mpw_high", "fmax"]
+    head = ["cell"] + [f"{FIGURES[k][1]} ({FIGURES[k][2]})" + ("" if k == "area" else f" {c}")
+                       for k in keys for c in (corners[:1] if k == "area" else corners)]
+    lines = ["# kudu-pulse datasheets: summary", "",
+             "Every figure measured on the extracted layout by the same benches; the kit's D latch and "
+             f"D flip-flop in the last rows. Generated by `{COMMAND}`. 80 ps input slew, 5 fF load.", "",
+             "| " + " | ".join(head) + " | worse than the kit in |", "|" + "---|" * (len(head) + 1)]
+    for s in [*specs, *kit_specs]:
+        f = {c: figures(s, results[(s.cell, c)], areas[s.cell]) for c in corners}
+        cells = [_fmt(k, f[c][k]) for k in keys for c in (corners[:1] if k == "area" else corners)]
+        bad = worse(s, f, kit, corners, short=True) if not s.kit else []
+        where = "; ".join(bad) or ("-" if counterpart(s) or s.kit else "no kit counterpart")
+        name = s.cell if s.kit else f"[{s.cell}]({s.cell}.md)"
+        lines.append(f"| {name} | " + " | ".join(cells) + f" | {where} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_datasheets(specs: list[CharSpec], kit_specs: list[CharSpec], descriptions: dict[str, str],
+                     results: dict, areas: dict, corners: list[str], out_dir: Path) -> list[Path]:
+    kit = {s.cell: {c: figures(s, results[(s.cell, c)], areas[s.cell]) for c in corners} for s in kit_specs}
+    paths = [write_text(Path(out_dir) / f"{s.cell}.md",
+                        page(s, descriptions[s.cell], results, kit, areas, corners)) for s in specs]
+    paths.append(write_text(Path(out_dir) / "README.md", summary(specs, kit_specs, results, areas, corners)))
+    return paths

@@ -1,0 +1,307 @@
+"""Liberty (NLDM) from the measured numbers of char/characterize.py, in the
+kit's units and thresholds (ns, pF, pJ, pW; 50 % delay, 20-80 % slew).
+
+Latches are `latch` groups enabled by the pulse (the pulse pin is a clock
+with a min_pulse_width table); dividers and the counter bit are `ff` groups.
+Arcs come from what the benches saw: an output edge after a clock or enable
+edge is `rising_edge`, after the reset `clear`/`preset`, after a data edge
+`combinational` (or `combinational_rise`/`_fall` when only one input edge acts,
+as in the pulse generator, whose output rises and falls after CLK rises).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ..char.characterize import CellChar
+from ..char.spec import CharSpec
+from ..char.spice import CORNERS
+
+LIB_DIR = Path(__file__).resolve().parents[1] / "cells" / "liberty"
+CORNER_LIBS = {"tt": "kudu_pulse_typ_1p20V_25C", "ss": "kudu_pulse_slow_1p08V_125C",
+               "ff": "kudu_pulse_fast_1p32V_m40C"}
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+def library_name(corner: str) -> str:
+    return CORNER_LIBS[corner]
+
+
+def committed(corner: str) -> Path:
+    return LIB_DIR / f"{library_name(corner)}.lib"
+
+
+def _ns(x: float) -> str:
+    return f"{x * 1e9:.5g}"
+
+
+def _pf(x: float) -> str:
+    return f"{x * 1e12:.5g}"
+
+
+def _pj(x: float) -> str:
+    return f"{x * 1e12:.5g}"
+
+
+def _pw(x: float) -> str:
+    return f"{x * 1e12:.5g}"
+
+
+def _list(values: list[float], unit) -> str:
+    return ", ".join(unit(v) for v in values)
+
+
+def _table(name: str, template: str, t, values: list[list[float]], unit, indent: str) -> list[str]:
+    rows = ", \\\n".join(f'{indent}    "{_list(r, unit)}"' for r in values)
+    return [f"{indent}{name} ({template}) {{",
+            f'{indent}  index_1 ("{_list(t.slews, _ns)}");',
+            f'{indent}  index_2 ("{_list(t.loads, _pf)}");',
+            f"{indent}  values ( \\\n{rows} \\\n{indent}  );", f"{indent}}}"]
+
+
+def _vector(name: str, template: str, index: list[float], values: list[float], unit, indent: str) -> list[str]:
+    return [f"{indent}{name} ({template}) {{", f'{indent}  index_1 ("{_list(index, _ns)}");',
+            f'{indent}  values ("{_list(values, unit)}");', f"{indent}}}"]
+
+
+def _scalar(name: str, value: float, indent: str) -> list[str]:
+    return [f"{indent}{name} (scalar) {{", f'{indent}  values ("{_ns(value)}");', f"{indent}}}"]
+
+
+# ------------------------------------------------------------------ arcs
+
+def _arcs(spec: CharSpec, r: CellChar) -> dict[tuple[str, str], dict[tuple[str, str], dict]]:
+    """(related pin, output) -> {(input edge, output edge): tables}.  The complement
+    data input gets its setup and hold but no arcs to the outputs: a timer takes a
+    latch as transparent only from its data_in, so DB -> Q would read as a
+    combinational path through every latch (DB switches with D, whose arc holds)."""
+    out: dict[tuple[str, str], dict] = {}
+    for (pin, edge, o, o_edge), tables in r.tables.arcs.items():
+        out.setdefault((pin, o), {})[(edge, o_edge)] = tables
+    return out
+
+
+def _timing_groups(spec: CharSpec, pin: str, seen: dict) -> list[tuple[str, str, dict]]:
+    """(timing_type, timing_sense, {output edge: tables}) for one related pin."""
+    if pin == spec.clock and spec.kind in ("latch", "flop"):
+        return [("rising_edge", "", {o: t for (_, o), t in seen.items()})]
+    if pin == spec.reset_pin():
+        return [("clear" if o == "fall" else "preset", "positive_unate" if o == "fall" else "negative_unate",
+                 {o: t}) for (_, o), t in seen.items()]
+    pairs = set(seen)
+    if pairs == {("rise", "rise"), ("fall", "fall")}:
+        return [("combinational", "positive_unate", {o: t for (_, o), t in seen.items()})]
+    if pairs == {("rise", "fall"), ("fall", "rise")}:
+        return [("combinational", "negative_unate", {o: t for (_, o), t in seen.items()})]
+    return [(f"combinational_{o}", "positive_unate" if i == o else "negative_unate", {o: t})
+            for (i, o), t in sorted(seen.items())]
+
+
+def _output_pin(spec: CharSpec, r: CellChar, out: str, arcs: dict) -> list[str]:
+    lines = [f"    pin ({out}) {{", '      direction : "output";']
+    if spec.outputs[out] and spec.state_in_liberty:
+        lines.append(f'      function : "{spec.outputs[out]}";')
+    lines.append(f"      max_capacitance : {_pf(r.tables.loads[-1])};")
+    power = []
+    for (pin, o), seen in sorted(arcs.items()):
+        if o != out:
+            continue
+        for ttype, sense, tables in _timing_groups(spec, pin, seen):
+            lines += ["      timing () {", f'        related_pin : "{pin}";']
+            if sense:
+                lines.append(f"        timing_sense : {sense};")
+            lines.append(f"        timing_type : {ttype};")
+            for edge in ("rise", "fall"):
+                if edge in tables:
+                    lines += _table(f"cell_{edge}", "kp_delay", r.tables, tables[edge]["delay"], _ns, "        ")
+                    lines += _table(f"{edge}_transition", "kp_delay", r.tables, tables[edge]["slew"], _ns,
+                                    "        ")
+            lines.append("      }")
+        energy = {o_edge: t["energy"] for (_, o_edge), t in seen.items() if t["energy"][0][0] == t["energy"][0][0]}
+        if energy:
+            power += ["      internal_power () {", f'        related_pin : "{pin}";']
+            for edge in ("rise", "fall"):
+                if edge in energy:
+                    power += _table(f"{edge}_power", "kp_power", r.tables, energy[edge], _pj, "        ")
+            power.append("      }")
+    return lines + power + ["    }"]
+
+
+# ------------------------------------------------------------------ inputs
+
+def _input_pin(spec: CharSpec, r: CellChar, pin: str) -> list[str]:
+    t = r.tables
+    caps = {e: t.pin_cap[(pin, e)] for e in ("rise", "fall") if (pin, e) in t.pin_cap}
+    lines = [f"    pin ({pin}) {{", '      direction : "input";']
+    if pin == spec.clock and spec.kind in ("latch", "flop"):
+        lines.append("      clock : true;")
+    lines.append(f"      max_transition : {_ns(t.slews[-1])};")
+    if caps:
+        lines.append(f"      capacitance : {_pf(sum(caps.values()) / len(caps))};")
+        lines += [f"      {e}_capacitance : {_pf(c)};" for e, c in caps.items()]
+    lines += _constraints(spec, r, pin)
+    energy = {e: t.pin_energy[(pin, e)] for e in ("rise", "fall") if (pin, e) in t.pin_energy}
+    if energy:
+        lines.append("      internal_power () {")
+        for e, v in energy.items():
+            lines += _vector(f"{e}_power", "kp_passive", t.slews, v, _pj, "        ")
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def _constraints(spec: CharSpec, r: CellChar, pin: str) -> list[str]:
+    """setup/hold/recovery/removal against the clock, and pulse widths on the clock."""
+    lines = []
+    source, flip = (spec.data, True) if pin == spec.data_b and spec.data_b else (pin, False)
+    for kind in ("setup", "hold", "recovery", "removal"):
+        found = r.limit(kind, source)
+        if not found:
+            continue
+        rel_edge = {"rise": "rising", "fall": "falling"}[found[0]["related_edge"]]
+        lines += ["      timing () {", f'        related_pin : "{found[0]["related"]}";',
+                  f"        timing_type : {kind}_{rel_edge};"]
+        for x in sorted(found, key=lambda x: x["edge"], reverse=True):
+            edge = OPPOSITE[x["edge"]] if flip else x["edge"]
+            lines += _scalar(f"{edge}_constraint", x["value"], "        ")
+        lines.append("      }")
+    widths = r.limit("mpw", pin)
+    if widths:
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        for edge in ("rise", "fall"):
+            index = sorted({x["slew"] for x in widths if x["edge"] == edge})
+            if index:       # the widest pulse any case needs (a latch writing 0 or 1)
+                per_slew = [max(x["value"] for x in widths if x["edge"] == edge and x["slew"] == s)
+                            for s in index]
+                lines += _vector(f"{edge}_constraint", "kp_mpw", index, per_slew, _ns, "        ")
+        lines.append("      }")
+    return lines
+
+
+# ------------------------------------------------------------------ cells
+
+def _cell(spec: CharSpec, r: CellChar, area: float) -> list[str]:
+    leak = r.tables.leakage
+    lines = [f"  cell ({spec.cell}) {{", f"    area : {area:.5g};",
+             f"    cell_leakage_power : {_pw(sum(leak.values()) / len(leak))};"]
+    for when, value in leak.items():
+        lines += ["    leakage_power () {", f"      value : {_pw(value)};", f'      when : "{when}";', "    }"]
+    if spec.kind == "latch":
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{spec.clock}";', f'      data_in : "{spec.data}";',
+                  "    }"]
+    elif spec.kind == "flop" and spec.state_in_liberty:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{spec.clock}";',
+                  f'      next_state : "{spec.next_state}";']
+        if spec.clear:
+            lines.append(f'      clear : "{spec.clear}";')
+        lines.append("    }")
+    for pin in spec.inputs:
+        lines += _input_pin(spec, r, pin)
+    arcs = _arcs(spec, r)
+    for out in spec.outputs:
+        lines += _output_pin(spec, r, out, arcs)
+    return lines + ["  }"]
+
+
+def liberty_text(corner: str, cells: list[tuple[CharSpec, CellChar, float]]) -> str:
+    """One library: (spec, measured numbers, area in um^2) per cell, in order."""
+    c = CORNERS[corner]
+    name = library_name(corner)
+    t = cells[0][1].tables
+    head = f"""/* {name}: kudu-pulse cells for IHP SG13G2, characterized in ngspice on their
+   Magic RC extraction at {c.lib}, {c.vdd:g} V, {c.temp:g} C.  Written by kudu_pulse.views.liberty
+   (`make cells`); do not edit.  Constraints at an 80 ps input slew and 5 fF load. */
+library ({name}) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.002;
+  default_input_pin_cap : 0.002;
+  default_output_pin_cap : 0;
+  default_max_transition : {_ns(t.slews[-1])};
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : {c.temp:g};
+  nom_voltage : {c.vdd:g};
+  operating_conditions ({name}) {{
+    process : 1;
+    temperature : {c.temp:g};
+    voltage : {c.vdd:g};
+  }}
+  default_operating_conditions : {name};
+  lu_table_template (kp_delay) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_list(t.slews, _ns)}");
+    index_2 ("{_list(t.loads, _pf)}");
+  }}
+  power_lut_template (kp_power) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_list(t.slews, _ns)}");
+    index_2 ("{_list(t.loads, _pf)}");
+  }}
+  power_lut_template (kp_passive) {{
+    variable_1 : input_transition_time;
+    index_1 ("{_list(t.slews, _ns)}");
+  }}
+  lu_table_template (kp_mpw) {{
+    variable_1 : related_pin_transition;
+    index_1 ("{_list(t.slews[:2], _ns)}");
+  }}
+"""
+    body = [line for spec, r, area in cells for line in _cell(spec, r, area)]
+    return head + "\n".join(body) + "\n}\n"
+
+
+# ------------------------------------------------------------------ reading back
+
+def parse(text: str) -> dict:
+    """A Liberty file as nested dicts: groups under 'groups' as (type, name, body),
+    simple and complex attributes under 'attrs' (name -> list of values)."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    tokens = re.findall(r'"[^"]*"|[A-Za-z_0-9.\-+!&|^]+|[{}();:,]', text)
+    pos = 0
+
+    def group() -> dict:
+        nonlocal pos
+        node = {"groups": [], "attrs": {}}
+        while pos < len(tokens) and tokens[pos] != "}":
+            name = tokens[pos]
+            pos += 1
+            if tokens[pos] == ":":
+                node["attrs"].setdefault(name, []).append(tokens[pos + 1].strip('"'))
+                pos += 3 if tokens[pos + 2] == ";" else 2
+                continue
+            assert tokens[pos] == "(", f"liberty: '(' expected after {name}"
+            args = []
+            pos += 1
+            while tokens[pos] != ")":
+                if tokens[pos] != ",":
+                    args.append(tokens[pos].strip('"'))
+                pos += 1
+            pos += 1
+            if tokens[pos] == "{":
+                pos += 1
+                node["groups"].append((name, ",".join(args), group()))
+                pos += 1
+            else:
+                node["attrs"].setdefault(name, []).append(args)
+                if tokens[pos] == ";":
+                    pos += 1
+        return node
+
+    return group()

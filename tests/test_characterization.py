@@ -1,0 +1,203 @@
+"""Release 2 characterization (issue 4): every laid-out row cell extracted with
+Magic (RC), checked against its Verilog model after extraction, characterized
+into Liberty beside the kit's latch and flip-flop, and the Liberty checked.
+
+`kudu-pulse char` runs once per session (or `make cells` has left its output
+in build/library); the tests then compare and re-simulate.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, CASES, REPO, kudu
+from kudu_pulse.cells import laid_out
+from kudu_pulse.char import spice, vectors
+from kudu_pulse.char.constraints import constraints, trial
+from kudu_pulse.char.spec import row_cell_specs
+from kudu_pulse.char.verify import RESIM_POINT, compare, resimulate, table
+from kudu_pulse.views.liberty import committed, library_name, parse
+
+CORNERS = ["tt", "ss"]
+LIBRARY = BUILD / "library"
+VECTORS = CASES / "schematic_vectors"
+EXTRACTED_VECTORS = CASES / "extracted_vectors"     # where the extracted timing needs other sample times
+CELLS = [e.name for e in laid_out()]
+SPECS = {s.cell: s for s in row_cell_specs()}
+LATCHES = [c for c in CELLS if SPECS[c].kind == "latch"]
+# a re-run on the same machine gives the same numbers; across machines the
+# solver's floating point may move the last digits
+REL_TOL, ABS_TOL = 0.02, 2e-4
+
+pytestmark = pytest.mark.skipif(spice.tools_missing() or shutil.which("magic") is None,
+                                reason=spice.tools_missing() or "magic not on PATH")
+
+
+@pytest.fixture(scope="session")
+def library(cells_dir) -> Path:
+    """build/library: extracted netlists, Liberty per corner, datasheets."""
+    if not all((LIBRARY / f"{library_name(c)}.lib").exists() for c in CORNERS):
+        start = time.monotonic()
+        kudu("char", "--cells", cells_dir, "-o", LIBRARY, check=True)
+        print(f"\n[characterized into {LIBRARY.relative_to(REPO)} in {time.monotonic() - start:.0f} s]")
+    return LIBRARY
+
+
+def netlist(library: Path, cell: str) -> Path:
+    return library / "extract" / cell / f"{cell}.spice"
+
+
+def stimulus(cell: str) -> vectors.Vectors:
+    own = EXTRACTED_VECTORS / f"{cell}.vec"
+    return vectors.parse(own if own.exists() else VECTORS / f"{cell}.vec")
+
+
+@pytest.fixture(scope="module")
+def functional(library):
+    """Every extracted cell against its model, at tt and ss; the swapped latch too."""
+    jobs = [(c, k, None) for c in CELLS for k in CORNERS] + [("kp_plat_x1", k, {"D": "DB", "DB": "D"})
+                                                             for k in CORNERS]
+
+    def run(job):
+        cell, corner, swap = job
+        vec = stimulus(cell)
+        return vectors.spice_samples(vec, corner, swap=swap, tag="_swapped" if swap else "",
+                                     netlist=netlist(library, cell))
+
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        return {(c, k, bool(s)): r for (c, k, s), r in zip(jobs, pool.map(run, jobs))}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_cell_matches_model(functional, library, cell, corner):
+    text = netlist(library, cell).read_text()
+    assert re.search(r"^R\d", text, re.M) and re.search(r"^C\d", text, re.M), "no R or C extracted"
+    vec = stimulus(cell)
+    model = vectors.verilog_samples(vec)
+    for k, out in enumerate(vec.outputs):       # the stimulus shows both values of every output
+        assert {m[k] for m in model} == {"0", "1"}, f"{out} does not take both values in the model"
+    got = functional[(cell, corner, False)]
+    bad = [(f"{t * 1e9:.2f}ns", s, m) for t, s, m in zip(vec.samples, got, model) if s != m]
+    assert not bad, f"{cell} {corner} extracted != model at (time, spice, model): {bad[:8]}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swapped_latch_fails_after_extraction(functional, corner):
+    """kp_plat_x1's extracted netlist with D and DB swapped writes the inverse."""
+    vec = stimulus("kp_plat_x1")
+    assert functional[("kp_plat_x1", corner, True)] != vectors.verilog_samples(vec)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(library, corner):
+    fresh = (library / f"{library_name(corner)}.lib").read_text()
+    diffs = compare(committed(corner).read_text(), fresh, REL_TOL, ABS_TOL)
+    assert not diffs, f"{len(diffs)} differences, first: {diffs[:5]}"
+    cells = [n for kind, n, _ in parse(fresh)["groups"][0][2]["groups"] if kind == "cell"]
+    assert cells == CELLS
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_arc_resimulated_within_10_percent(library, cell, corner):
+    arc, table_ns, simulated_ns = resimulate(committed(corner).read_text(), SPECS[cell],
+                                             netlist(library, cell).read_text(), corner)
+    assert abs(simulated_ns - table_ns) <= 0.10 * table_ns, \
+        f"{cell} {corner} {arc}: table {table_ns:.4f} ns, simulated {simulated_ns:.4f} ns"
+
+
+def test_halved_delay_fails_resimulation(library, tmp_path):
+    """A Liberty file with one delay halved does not pass the re-simulation check."""
+    spec, corner = SPECS["kp_plat_x1"], "tt"
+    text = committed(corner).read_text()
+    i, j = RESIM_POINT
+    _, _, rows = table(parse(text), spec.cell, spec.q, spec.clock, "cell_rise")
+    start = text.index(f"cell ({spec.cell})")
+    block = text.index("cell_rise", text.index(f'related_pin : "{spec.clock}"', text.index("pin (Q)", start)))
+    value = f"{rows[i][j]:.5g}"
+    at = text.index(value, text.index("values", block))
+    damaged = text[:at] + f"{rows[i][j] / 2:.5g}" + text[at + len(value):]
+    arc, table_ns, simulated_ns = resimulate(damaged, spec, netlist(library, spec.cell).read_text(), corner)
+    assert table_ns == pytest.approx(rows[i][j] / 2, rel=1e-4)
+    assert abs(simulated_ns - table_ns) > 0.10 * table_ns
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", LATCHES)
+def test_min_pulse_width_is_the_measured_one(library, cell, corner):
+    """At the Liberty min_pulse_width (80 ps slew) x0.8 some write fails; x1.2 every write passes."""
+    spec = SPECS[cell]
+    lib = parse(committed(corner).read_text())["groups"][0][2]
+    pin = next(b for k, n, b in next(b for k, n, b in lib["groups"] if n == cell)["groups"] if n == spec.clock)
+    mpw = next(t for k, _, t in pin["groups"] if k == "timing" and t["attrs"]["timing_type"] == ["min_pulse_width"])
+    rise = next(b for k, _, b in mpw["groups"] if k == "rise_constraint")
+    index = [float(x) for x in rise["attrs"]["index_1"][0][0].split(",")]
+    width = [float(x) for x in rise["attrs"]["values"][0][0].split(",")][index.index(0.08)] * 1e-9
+    text = netlist(library, cell).read_text()
+    cases = [c for c in constraints(spec) if c.kind == "mpw" and abs(c.slew - 80e-12) < 1e-15]
+    assert len(cases) == 2
+    assert not all(trial(spec, text, corner, c, 0.8 * width, "_x08") for c in cases)
+    assert all(trial(spec, text, corner, c, 1.2 * width, "_x12") for c in cases)
+
+
+def _sta(script: str) -> str:
+    proc = subprocess.run(["sta", "-no_init", "-exit"], input=script, capture_output=True, text=True,
+                          cwd=REPO)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return proc.stdout + proc.stderr
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+def test_opensta_reads_liberty_without_warnings(library):
+    out = _sta("".join(f"read_liberty {committed(c)}\n" for c in CORNERS))
+    assert not re.search(r"\b(Warning|Error)\b", out), out
+
+
+def _latch_pair(sdc: str) -> str:
+    return _sta(f"""read_liberty {committed('tt')}
+read_verilog {CASES / 'sta' / 'latch_pair.v'}
+link_design latch_pair
+read_sdc {CASES / 'sta' / sdc}
+report_checks -path_delay min_max -from u1 -to u2 -format end
+""")
+
+
+def _slacks(report: str) -> dict[str, float]:
+    out = {}
+    for kind in ("min", "max"):
+        part = report.split(f"{kind}_delay/")[1]
+        # the worst endpoint of u2 (D or DB) heads each group
+        out[kind] = float(re.search(r"u2/DB? \(kp_plat_x1\)\s+\S+\s+\S+\s+(-?[\d.]+)", part).group(1))
+    return out
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+def test_latch_to_latch_path_times_with_pulse_clocks(library):
+    """Same pulse on both latches: the race is checked and fails at tt.  The
+    paper's reverse order (downstream pulse first): setup and hold both met."""
+    same = _slacks(_latch_pair("same_pulse.sdc"))
+    reverse = _slacks(_latch_pair("reverse_order.sdc"))
+    assert same["max"] > 0 and same["min"] < 0, same
+    assert reverse["max"] > 0 and reverse["min"] > 0, reverse
+
+
+def test_datasheets_stand_beside_the_kit(library):
+    sheets = library / "datasheets"
+    for cell in CELLS:
+        page = (sheets / f"{cell}.md").read_text()
+        assert "sg13g2_dlhq_1 tt" in page and "sg13g2_dfrbp_1 ss" in page
+        assert f"../img/cells/{cell}.png" in page
+    summary = (sheets / "README.md").read_text()
+    assert all(f"[{c}]({c}.md)" in summary for c in CELLS)
+    assert "| sg13g2_dlhq_1 |" in summary and "| sg13g2_dfrbp_1 |" in summary
+    # plain statements where a cell is worse than its kit counterpart
+    assert re.search(r"\| \[kp_plat_x1\].*\| [a-z].*\(tt", summary)
+    committed_pages = REPO / "docs" / "datasheets"
+    assert sorted(p.name for p in committed_pages.glob("*.md")) == sorted(p.name for p in sheets.glob("*.md"))
