@@ -11,7 +11,7 @@ BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test klayout clean
+.PHONY: all cells test block klayout clean
 
 all: cells
 
@@ -27,6 +27,12 @@ test: $(VENV)/.installed
 	@start=$$(date +%s); \
 	rc=0; $(BIN)/python -m pytest -v -rs --durations=0 -p no:cacheprovider tests || rc=$$?; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
+
+# the test block (flow/): ORFS synthesis to GDS with every laid-out row cell, then
+# OpenSTA, the kit's DRC and LVS on the merged GDS and a gate-level simulation;
+# everything under build/block (report.json)
+block: $(VENV)/.installed
+	$(BIN)/kudu-pulse block
 
 # the KLayout GUI with the kudu_pulse PCell library loaded
 klayout: $(VENV)/.installed

@@ -6,7 +6,11 @@
   kudu-pulse lvs FILE.gds NETLIST.cdl [--cell NAME]
   kudu-pulse sweep CASES.toml -o DIR [--rules TABLE]
   kudu-pulse cells [--list] [NAME ...] [-o DIR]
+  kudu-pulse char [-o DIR] [--corners tt ss] [--publish]
+                                extract, characterize; Liberty and datasheets
   kudu-pulse build              every cell and view into build/ (what `make cells` runs)
+  kudu-pulse block [-o DIR] [--cells-dir DIR] [-j N]
+                                the test block flow/ through OpenROAD, DRC, LVS, simulation
 
 Exit status: 0 success, 1 a check failed (DRC errors, LVS mismatch), 2 bad input.
 """
@@ -78,9 +82,25 @@ def _parser() -> argparse.ArgumentParser:
     cl.add_argument("--list", action="store_true")
     cl.set_defaults(run=_cells)
 
+    ch = sub.add_parser("char", help="extract and characterize the built row cells: Liberty, datasheets")
+    ch.add_argument("-o", "--output", type=Path, default=BUILD / "library")
+    ch.add_argument("--cells", type=Path, default=BUILD / "cells", help="where `cells` left the GDS")
+    ch.add_argument("--corners", nargs="+", default=["tt", "ss"], choices=["tt", "ss", "ff"])
+    ch.add_argument("--publish", action="store_true",
+                    help="also write the committed Liberty and docs/datasheets")
+    ch.set_defaults(run=_char)
+
     b = sub.add_parser("build", help="build every cell and view (make cells)")
     b.add_argument("-j", "--jobs", type=int)
     b.set_defaults(run=_build)
+
+    bl = sub.add_parser("block", help="the test block (flow/) through ORFS, STA, DRC, LVS and "
+                                      "gate-level simulation (make block); exit 1 on any failed check")
+    bl.add_argument("-o", "--output", type=Path, default=BUILD / "block")
+    bl.add_argument("--cells-dir", type=Path, default=BUILD / "cells",
+                    help="where the cells' GDS are (built there when missing)")
+    bl.add_argument("-j", "--jobs", type=int, help="NUM_CORES of the flow (default: nproc)")
+    bl.set_defaults(run=_block)
     return p
 
 
@@ -152,10 +172,24 @@ def _cells(args) -> int:
     return 0
 
 
+def _char(args) -> int:
+    from .char.library import build_library
+    build_library(args.cells, args.output, args.corners, args.publish)
+    return 0
+
+
 def _build(args) -> int:
     from .views.all import build_all
     build_all(BUILD, args.jobs)
     return 0
+
+
+def _block(args) -> int:
+    from .flow.block import problems, run_block, summary
+    report = run_block(args.output, args.cells_dir, args.jobs)
+    print(summary(report))
+    print(f"report: {args.output / 'report.json'}")
+    return 1 if problems(report) else 0
 
 
 def _cell_listing(e, out_dir: Path) -> dict:
