@@ -1,7 +1,6 @@
 """Build jobs: the PCell sweep and the row cells, many solves at once, with progress."""
 from __future__ import annotations
 
-import os
 import sys
 import time
 import tomllib
@@ -12,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .cells import entry, laid_out
+from .char.spice import workers as cpus
 from .layout.build import CellLayout, build_layout
 from .pcells import build_pcell
 from .rules import load
@@ -23,7 +23,7 @@ SWEEP_COLUMNS = 8
 
 
 def workers(requested: int | None = None) -> int:
-    return max(1, requested or os.cpu_count() or 1)
+    return max(1, requested or cpus())
 
 
 def log(message: str) -> None:

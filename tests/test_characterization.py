@@ -147,6 +147,29 @@ def test_min_pulse_width_is_the_measured_one(library, cell, corner):
     assert all(trial(spec, text, corner, c, 1.2 * width, "_x12") for c in cases)
 
 
+TIED = [c for c in CELLS if SPECS[c].tie_check]
+
+
+@pytest.mark.parametrize("cell", TIED)
+def test_tied_input_setup_is_the_measured_one(library, cell):
+    """The modulus control's setup in the Liberty file (tt): arriving 20 ps later than it
+    misses the clock edge, 20 ps earlier is caught (kp_tspc_div23 then divides by 3)."""
+    spec = SPECS[cell]
+    lib = parse(committed("tt").read_text())["groups"][0][2]
+    cell_group = next(b for k, n, b in lib["groups"] if n == cell)
+    text = netlist(library, cell).read_text()
+    for pin in spec.tie:
+        group = next(b for k, n, b in cell_group["groups"] if n == pin)
+        setup = next(t for k, _, t in group["groups"]
+                     if k == "timing" and t["attrs"]["timing_type"] == ["setup_rising"])
+        for edge in ("rise", "fall"):
+            value = float(next(b for k, _, b in setup["groups"] if k == f"{edge}_constraint")
+                          ["attrs"]["values"][0][0]) * 1e-9
+            case = next(c for c in constraints(spec) if c.kind == "setup" and c.pin == pin and c.edge == edge)
+            assert not trial(spec, text, "tt", case, value - 20e-12, "_m20")
+            assert trial(spec, text, "tt", case, value + 20e-12, "_p20")
+
+
 def _sta(script: str) -> str:
     proc = subprocess.run(["sta", "-no_init", "-exit"], input=script, capture_output=True, text=True,
                           cwd=REPO)

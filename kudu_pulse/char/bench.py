@@ -41,7 +41,7 @@ def deck(name: str, corner: str, cell: str, pins: tuple[str, ...], outputs: list
          tstep: float = 5e-12, tmax: float | None = None, currents: bool = True,
          ties: dict[str, int] | None = None) -> Deck:
     """The deck text: `netlist` holds `.subckt cell <pins>` (extracted or schematic);
-    `ties` are inputs every copy holds at a level."""
+    `ties` are inputs held at a level in every copy that does not drive them."""
     c = CORNERS[corner]
     body, probes, ic = [], [], {}
     for k, cp in enumerate(copies):
@@ -50,6 +50,8 @@ def deck(name: str, corner: str, cell: str, pins: tuple[str, ...], outputs: list
         body.append(f"X{k} {' '.join(conn)} {cell}")
         body.append(f"Vdd_{k} {supply(k)} 0 {fmt(c.vdd)}")
         for pin, level in (ties or {}).items():
+            if pin in cp.events:
+                continue
             body.append(f"V{pin}_{k} {node(pin, k)} 0 {fmt(level * c.vdd)}")
         for pin, ev in cp.events.items():
             body.append(f"V{pin}_{k} {node(pin, k)} 0 {digital_pwl(ev, c.vdd, cp.slew / SLEW_SPAN)}")

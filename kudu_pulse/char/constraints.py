@@ -13,7 +13,7 @@ swings rail to rail.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Callable
 
 from .bench import SLEW_SPAN, Copy, Probe, deck, final_level, simulate
@@ -44,13 +44,14 @@ class Constraint:
     passes: Callable[[Probe], bool]
     case: str = ""          # tells apart trials of one constraint (the value written)
     slew: float = SLEWS[NOMINAL[0]]     # 20-80 % slew of every input edge
+    ic: dict[str, int] = field(default_factory=dict)    # internal node levels at the start
 
 
 def constraints(spec: CharSpec) -> list[Constraint]:
     if spec.kind == "latch":
         return _latch(spec)
     if spec.kind == "flop":
-        return _flop(spec)
+        return _flop(spec) + _tie_checks(spec)
     return []
 
 
@@ -160,6 +161,34 @@ def _flop(spec: CharSpec) -> list[Constraint]:
     return out
 
 
+def _tie_checks(spec: CharSpec) -> list[Constraint]:
+    """Setup and hold of each tied input against the clock's rising edge (spec.tie_check):
+    from the internal state `ic`, the input's level across the edge at T_MAIN decides Q
+    after the next edge, at T_MAIN + 2 LONG."""
+    check = spec.tie_check
+    if not check:
+        return []
+    clk = spec.clock
+    clock = [(0.0, 0), (T_MAIN, 1), (T_MAIN + LONG, 0), (T_MAIN + 2 * LONG, 1)]
+    out = []
+    for pin in spec.tie:
+        for new in (1, 0):
+            old = 1 - new
+            edge = "rise" if new else "fall"
+            captured = _holds(spec, spec.q, evaluate(check["q"], {pin: new}))
+            out += [
+                Constraint("setup", pin, edge, clk, "rise", -0.5e-9, 2.0e-9,
+                           lambda x, pin=pin, old=old, new=new: {clk: clock,
+                                                                 pin: [(0.0, old), (T_MAIN - x, new)]},
+                           captured, ic=check["ic"]),
+                Constraint("hold", pin, edge, clk, "rise", -1.0e-9, 1.0e-9,
+                           lambda x, pin=pin, old=old, new=new: {clk: clock,
+                                                                 pin: [(0.0, new), (T_MAIN + x, old)]},
+                           captured, ic=check["ic"]),
+            ]
+    return out
+
+
 def _removal(spec: CharSpec, toggle: Events) -> Constraint:
     """Reset held past the clock's rising edge (or, for cells whose reset must be
     released while the clock is low, past its falling edge): the edge is ignored."""
@@ -180,7 +209,7 @@ def trial(spec: CharSpec, netlist: str, corner: str, c: Constraint, x: float, ta
     name = (f"{spec.cell}_{corner}_{c.kind}_{c.pin}_{c.edge}{c.case}_s{round(c.slew * 1e12)}{tag}"
             f"_{round(x * 1e15)}fs")
     d = deck(name, corner, spec.cell, spec.pins, list(spec.outputs), netlist,
-             [Copy(c.events(x), c.slew, load)], T_END + 0.5e-9, subdir="constraints",
+             [Copy(c.events(x), c.slew, load, ic=c.ic)], T_END + 0.5e-9, subdir="constraints",
              tmax=TMAX, currents=False, ties=spec.tie)
     return c.passes(Probe(simulate(d), 0))
 

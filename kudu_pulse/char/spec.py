@@ -12,9 +12,14 @@ measured by the same benches, in reference.toml beside this file.  Kinds:
 max_load_fF bounds the output load (the Liberty max_capacitance), default 60;
 max_slew_ps the input slew (max_transition), default the benches' slowest.
 toggle = {D = "Q_N"} wires an input to an output for the divide-by-2 bench.
-tie = {MC = 0} holds an input through every bench (its constraints are then not
-measured); state_in_liberty = false leaves out the ff group where the cell holds
-more state than one flip-flop (the divide-by-2/3).
+tie = {MC = 0} holds an input at a level wherever a bench does not drive it
+(the clock edges of every bench see it so); the timing bench flips it and back
+while the clock is low, for its capacitance.  tie_check = {ic = {qb1 = 1, ...},
+q = "!MC"} measures a tied input's setup and hold against the clock: from the
+internal node levels `ic`, the input takes a level across one clock edge, and
+after the edge that follows, Q must be the function `q` of that level.
+state_in_liberty = false leaves out the ff group where the cell holds more state
+than one flip-flop (the divide-by-2/3).
 removal = "falling": the reset may only be released while the clock is low (TSPC
 stages are transparent while it is high), so removal is checked against the
 clock's falling edge.
@@ -57,6 +62,7 @@ class CharSpec:
     removal: str = "rising"                # clock edge the reset release is checked against
     toggle: dict[str, str] = field(default_factory=dict, hash=False)   # pin -> output, to divide by 2
     tie: dict[str, int] = field(default_factory=dict, hash=False)      # inputs held while measured
+    tie_check: dict = field(default_factory=dict, hash=False)          # {ic: {node: level}, q: function}
     state_in_liberty: bool = True          # false: more state than one ff group can say
     kit: bool = False
 
@@ -122,7 +128,8 @@ def _from_table(cell: str, table: dict, pins: list[str], kit: bool) -> CharSpec:
                     max_load=table.get("max_load_fF", 60) * 1e-15,
                     max_slew=table.get("max_slew_ps", 1000) * 1e-12,
                     removal=table.get("removal", "rising"), toggle=table.get("toggle", {}),
-                    tie=table.get("tie", {}), state_in_liberty=table.get("state_in_liberty", True), kit=kit)
+                    tie=table.get("tie", {}), tie_check=table.get("tie_check", {}),
+                    state_in_liberty=table.get("state_in_liberty", True), kit=kit)
     unknown = [p for p in [spec.clock, spec.data, spec.data_b, spec.reset_pin(), *spec.outputs]
                if p and p not in pins]
     if unknown:

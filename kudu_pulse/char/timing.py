@@ -60,7 +60,9 @@ def slews(spec: CharSpec) -> list[float]:
 # ------------------------------------------------------------------ sequences
 
 def sequence(spec: CharSpec) -> Sequence:
-    return {"latch": _latch, "flop": _flop, "comb": _comb, "pulse": _pulse}[spec.kind](spec)
+    seq = {"latch": _latch, "flop": _flop, "comb": _comb, "pulse": _pulse}[spec.kind](spec)
+    seq.initial = spec.tie | seq.initial
+    return seq
 
 
 def _latch(spec: CharSpec) -> Sequence:
@@ -100,6 +102,8 @@ def _flop(spec: CharSpec) -> Sequence:
 
     for _ in range(2 if reset else 3):
         clock()
+    for pin, level in spec.tie.items():     # while the clock is low: no effect on the state
+        steps.extend([Step(pin, 1 - level), Step(pin, level)])
     combinational = any(depends(f, p) for f in spec.outputs.values() for p in spec.data_pins())
     for _ in range(2 if combinational else 1):   # data flipped and restored (in both states)
         for pin in spec.data_pins():
@@ -147,7 +151,7 @@ def measure(spec: CharSpec, netlist: str, corner: str, points: tuple[list[float]
     grid = [(i, j) for i in range(len(t.slews)) for j in range(len(t.loads))]
     copies = [Copy(events, t.slews[i], t.loads[j]) for i, j in grid]
     d = deck(f"{spec.cell}_{corner}_timing{tag}", corner, spec.cell, spec.pins, list(spec.outputs),
-             netlist, copies, seq.tstop, subdir="timing", ties=spec.tie)
+             netlist, copies, seq.tstop, subdir="timing")
     result = simulate(d)
     for k, (i, j) in enumerate(grid):
         _measure_copy(spec, seq, Probe(result, k), t, i, j)
@@ -207,8 +211,7 @@ def _when(spec: CharSpec, p: Probe, t: float) -> str:
     """Liberty condition of a quiet state: the inputs and the first output."""
     terms = []
     for pin in spec.inputs:
-        level = spec.tie[pin] if pin in spec.tie else p.v(pin).at(t) > p.vdd / 2
-        terms.append(pin if level else f"!{pin}")
+        terms.append(pin if p.v(pin).at(t) > p.vdd / 2 else f"!{pin}")
     q = spec.q
     terms.append(q if p.v(q).at(t) > p.vdd / 2 else f"!{q}")
     return " & ".join(terms)

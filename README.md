@@ -127,7 +127,11 @@ progress:
 - setup, hold, recovery, removal (at 80 ps / 5 fF) and minimum pulse widths (at
   20 and 80 ps slew, never narrower than the edge itself) by bisection
   (`kudu_pulse/char/constraints.py`); toggle frequency of the clocked cells as
-  divide-by-2 (`kudu_pulse/char/toggle.py`).
+  divide-by-2 (`kudu_pulse/char/toggle.py`). The divide-by-2/3 is measured
+  dividing by 2 (MC low); its MC pin gets its capacitance from flips while CLK
+  is low, and its setup and hold against CLK from an internal state set by `.ic`
+  (Q high, q1 low), where MC across one edge decides Q after the next (`tie_check`
+  in `cells.toml`).
 
 What a cell is for characterization is one line in `cells.toml` (`char = {kind =
 "latch", enable = "P", data = "D", data_b = "DB", q = "Q", qb = "QB"}`; the
@@ -154,7 +158,8 @@ extracted timing needs other sample times), D/DB swapped caught; the committed
 Liberty equal to the regenerated one within 2 % (or 0.0002 in the file's units);
 one arc per cell re-simulated alone within 10 % of its table value, and a table
 with that delay halved caught; each latch's min_pulse_width failing to write at
-0.8x and writing at 1.2x; a latch-to-latch path in OpenSTA
+0.8x and writing at 1.2x; the divide-by-2/3's MC missing the edge 20 ps
+after its Liberty setup and caught 20 ps before it; a latch-to-latch path in OpenSTA
 (`tests/cases/sta`): on one pulse the same-pulse race is reported (hold
 violated at tt), in the paper's reverse order both checks are met.
 

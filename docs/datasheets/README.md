@@ -14,7 +14,7 @@ Every figure measured on the extracted layout by the same benches; the kit's D l
 | [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 214 | 325 | - | - | 30.0 | 24.5 | 160 | 112 | 139 | 201 | 3.90 | 2.42 | output slew (tt, ss); leakage (tt, ss); clock cap (tt, ss); min pulse high (tt) |
 | [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 253 | 392 | - | - | 22.3 | 18.0 | 9.67 | 9.86 | 151 | 217 | 3.73 | 2.29 | delay (tt, ss); output slew (tt, ss); leakage (tt); clock cap (tt, ss); min pulse high (tt, ss) |
 | [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 205 | 309 | - | - | 31.1 | 24.6 | 160 | 67.8 | 133 | 171 | 3.81 | 2.37 | output slew (tt, ss); leakage (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 219 | 333 | - | - | 41.6 | 33.6 | 13.1 | 16.2 | 133 | 166 | 3.17 | 1.96 | output slew (tt, ss); leakage (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 219 | 333 | - | - | 41.6 | 33.6 | 12.2 | 15 | 133 | 166 | 3.17 | 1.96 | output slew (tt, ss); leakage (tt, ss); clock cap (tt, ss); setup (tt, ss) |
 | [kp_cntbit](kp_cntbit.md) | 34.47 | 279 | 436 | - | - | 27.6 | 22.5 | 11.9 | 14.6 | 188 | 270 | 3.22 | 2.01 | delay (tt, ss); output slew (tt, ss); leakage (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
 | sg13g2_dlhq_1 | 30.84 | 232 | 355 | - | - | 36.4 | 30.2 | 8.01 | 8.67 | 133 | 163 | - | - | - |
 | sg13g2_dfrbp_1 | 52.62 | 234 | 358 | - | - | 46.5 | 38.2 | 9.22 | 12.2 | 135 | 201 | 2.44 | 1.50 | - |

@@ -11,7 +11,7 @@ TSPC divide-by-2/3 (two TSPC flip-flops, NOR/AND logic merged into the first sta
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
 | CLK | input | clock | 15.34 / 15.59 |
-| MC | input |  | - / - |
+| MC | input |  | 2.67 / 2.57 |
 | Q | output | IQ | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -23,18 +23,22 @@ Magic RC extraction, ngspice with the kit's models; tt = mos_tt 1.2 V 25 C, ss =
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 41.73 | 30.84 | 52.62 | 41.73 | 30.84 | 52.62 |
 | clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 219 | 232 | 234 | 333 | 355 | 358 |
-| output transition 20-80 % (mean) | ps | 75 | 41 | 42 | 107 | 66 | 66 |
+| output transition 20-80 % (mean) | ps | 75 | 41 | 42 | 108 | 66 | 66 |
 | energy per operation (one output edge + clock fall, internal) | fJ | 41.6 | 36.4 | 46.5 | 33.6 | 30.2 | 38.2 |
-| leakage (mean over states) | nW | 13.1 | 8.01 | 9.22 | 16.2 | 8.67 | 12.2 |
+| leakage (mean over states) | nW | 12.2 | 8.01 | 9.22 | 15 | 8.67 | 12.2 |
 | clock/enable input capacitance | fF | 15.46 | 3.65 | 4.18 | 14.68 | 3.46 | 3.97 |
+| setup (worst data edge) | ps | 221 | 123 | 148 | 330 | 186 | 242 |
+| hold (worst data edge) | ps | -111 | -37 | -104 | -176 | -66 | -164 |
 | minimum pulse width, high (80 ps slew) | ps | 133 | 133 | 135 | 166 | 163 | 201 |
 | minimum pulse width, low (80 ps slew) | ps | 133 | - | 160 | 133 | - | 252 |
 | maximum toggle frequency (divide by 2) | GHz | 3.17 | - | 2.44 | 1.96 | - | 1.50 |
 
 Where kp_tspc_div23 is worse than sg13g2_dfrbp_1:
 - output transition 20-80 % (mean) at tt: 75 ps against 42 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 107 ps against 66 ps (sg13g2_dfrbp_1)
-- leakage (mean over states) at tt: 13.1 nW against 9.22 nW (sg13g2_dfrbp_1)
-- leakage (mean over states) at ss: 16.2 nW against 12.2 nW (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 108 ps against 66 ps (sg13g2_dfrbp_1)
+- leakage (mean over states) at tt: 12.2 nW against 9.22 nW (sg13g2_dfrbp_1)
+- leakage (mean over states) at ss: 15 nW against 12.2 nW (sg13g2_dfrbp_1)
 - clock/enable input capacitance at tt: 15.46 fF against 4.18 fF (sg13g2_dfrbp_1)
 - clock/enable input capacitance at ss: 14.68 fF against 3.97 fF (sg13g2_dfrbp_1)
+- setup (worst data edge) at tt: 221 ps against 148 ps (sg13g2_dfrbp_1)
+- setup (worst data edge) at ss: 330 ps against 242 ps (sg13g2_dfrbp_1)
