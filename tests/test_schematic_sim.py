@@ -23,6 +23,7 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
+from kudu_pulse.cells import entry  # noqa: E402
 from kudu_pulse.char import netlist, spice, vectors  # noqa: E402
 
 VEC_DIR = REPO / "tests" / "cases" / "schematic_vectors"
@@ -68,12 +69,12 @@ def results():
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_rules(cell):
-    """CDL parses, has the interface pins last and respects the row limits."""
-    sub = netlist.load_cell(cell)
-    assert sub.name == cell
-    assert netlist.check_rules(sub) == []
+    """CDL parses, has the supply pins last and respects the row limits of the rule table."""
+    circuit = entry(cell).circuit()
+    assert circuit.name == cell
+    assert netlist.check_rules(circuit) == []
     ports = vectors.model_ports(cell)
-    assert ports == sub.pins, "model ports must equal schematic pins"
+    assert ports == circuit.pins, "model ports must equal schematic pins"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -17,8 +17,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from typing import Callable
 
+from ..cells import entry
+from ..rules import load
 from .measure import Wave, bisect, logic, pulses
-from .netlist import REPO, check_rules, load_cell
+from .netlist import REPO, check_rules
 from .spice import BUILD, CORNERS, Deck, digital_pwl, fmt, run_deck, tools_missing, workers
 
 DOC = REPO / "docs" / "sizing.md"
@@ -51,7 +53,7 @@ F_LOW = 1e6
 
 
 def _tie(cell: str, conn: dict[str, str]) -> str:
-    pins = load_cell(cell).pins
+    pins = entry(cell).circuit().pins
     return " ".join(conn.get(p, p) for p in pins)
 
 
@@ -249,7 +251,7 @@ def divider_deck(cell: str, corner: str, f: float, mode: int, ncyc: int, tag: st
     body = [f"XD {_tie(cell, conn)} {cell}",
             f"VC clk 0 PULSE(0 {fmt(c.vdd)} {fmt(T / 2)} {fmt(slew)} {fmt(slew)} {fmt(T / 2 - slew)} {fmt(T)})"]
     for pin in ("q", "qb", "co"):
-        if pin.upper() in load_cell(cell).pins:
+        if pin.upper() in entry(cell).circuit().pins:
             body.append(f"C{pin} {pin} 0 {fmt(load)}")
     tstep = min(10e-12, T / 40) if f >= 100e6 else T / 200
     return Deck(f"{cell}_{corner}_div{mode}_{f / 1e6:.0f}M{tag}", c, "\n".join(body), (ncyc + 0.5) * T,
@@ -307,7 +309,7 @@ def reset_delay(cell: str, corner: str) -> float:
     body = [f"XD {_tie(cell, conn)} {cell}",
             f"VR rn 0 {digital_pwl([(0, 1), (0.5e-9, 0)], c.vdd, 30e-12)}"]
     for pin in ("q", "qb", "co"):
-        if pin.upper() in load_cell(cell).pins:
+        if pin.upper() in entry(cell).circuit().pins:
             body.append(f"C{pin} {pin} 0 {fmt(load)}")
     d = Deck(f"{cell}_{corner}_reset", c, "\n".join(body), 1.5e-9, ["rn", "q"], cells=[cell],
              ic={"xd.qbi": 0.0}, subdir="sizing/div", tstep=2e-12)
@@ -390,17 +392,31 @@ def _ghz(x) -> str:
 
 
 def device_table(cell: str) -> list[str]:
-    sub = load_cell(cell)
-    rows = [f"### {cell}", "", sub.description, "",
-            f"{len(sub.devices)} transistors; pins {' '.join(sub.pins)}; rule check: "
-            f"{'ok' if not check_rules(sub) else '; '.join(check_rules(sub))}", "",
+    e = entry(cell)
+    circuit = e.circuit()
+    headline = e.schematic.read_text().splitlines()[0].lstrip("* ").strip()   # the CDL's first comment
+    errors = check_rules(circuit)
+    rows = [f"### {cell}", "", headline, "",
+            f"{len(circuit.devices)} transistors; pins {' '.join(circuit.pins)}; rule check: "
+            f"{'; '.join(errors) or 'ok'}", "",
             "| device | type | drain | gate | source | W (um) | L (um) | ng | W/ng (um) |",
             "|---|---|---|---|---|---|---|---|---|"]
-    for d in sub.devices:
-        rows.append(f"| {d.name} | {d.model.replace('sg13_lv_', '')} | {d.drain} | {d.gate} | {d.source} "
-                    f"| {d.w_um:.2f} | {d.l_um:.2f} | {d.ng} | {d.w_um / d.ng:.3f} |")
+    for d in circuit.devices:
+        rows.append(f"| M{d.name} | {d.kind} | {d.d} | {d.g} | {d.s} "
+                    f"| {d.w / 1000:.2f} | {d.l / 1000:.2f} | {d.nf} | {d.w / d.nf / 1000:.3f} |")
     rows.append("")
     return rows
+
+
+def row_limits_text() -> str:
+    """The sentence naming the limits check_rules applies, from the rule table."""
+    rules = load()
+    fmin, nmax, pmax, lmax = (rules.um(key, "row") for key in
+                              ("finger_w_min", "nmos_finger_w_max", "pmos_finger_w_max", "l_max"))
+    lmin = min(rules.um("Gat_a1"), rules.um("Gat_a2"))
+    return ("Layout limits checked by `kudu_pulse.char.netlist.check_rules`: "
+            f"NMOS finger {fmin:.2f}-{nmax:.2f} um, PMOS finger {fmin:.2f}-{pmax:.2f} um, "
+            f"{rules.grid * rules.dbu_um * 1000:g} nm grid, L {lmin:.2f}-{lmax:g} um.")
 
 
 DESIGN_NOTES = """## Circuits and sizing rationale
@@ -564,9 +580,7 @@ def write_doc(res: dict, corners: list[str], seconds: float) -> None:
           "stage 3 discharge qbi at once (an early toggle).", ""]
     L += DESIGN_NOTES
     L += ["## Devices", "",
-          "Sizes as in the CDL files (W = total width, ng = fingers, m = 1). Layout limits checked by "
-          "`kudu_pulse.char.netlist.check_rules`: NMOS finger 0.30-0.60 um, PMOS finger 0.30-0.80 um, "
-          "5 nm grid, L 0.13-1 um.", ""]
+          "Sizes as in the CDL files (W = total width, ng = fingers, m = 1). " + row_limits_text(), ""]
     for cell in ALL_CELLS:
         L += device_table(cell)
     L += ["## Reproduce", "", "```", "export PDK_ROOT=/path/to/IHP-Open-PDK PDK=ihp-sg13g2",

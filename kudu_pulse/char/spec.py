@@ -148,16 +148,15 @@ def _cdl_pins(path: Path, cell: str) -> list[str]:
 
 def row_cell_specs() -> list[CharSpec]:
     """Our laid-out cells, in catalog order."""
-    from .netlist import load_cell
     out = []
     for e in catalog():
         if not e.layout:
             continue
         if e.char is None:
             raise SpecError(f"{e.name}: no char table in cells.toml")
-        sub = load_cell(e.name)
-        spec = _from_table(e.name, e.char, sub.pins, kit=False)
-        undeclared = [p for p, d in sub.pininfo.items() if d.startswith("O") and p not in spec.outputs]
+        circuit = e.circuit()
+        spec = _from_table(e.name, e.char, circuit.pins, kit=False)
+        undeclared = [p for p, d in circuit.directions.items() if d.startswith("O") and p not in spec.outputs]
         if undeclared:
             raise SpecError(f"{e.name}: outputs {undeclared} have no function in char")
         out.append(spec)

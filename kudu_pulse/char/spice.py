@@ -13,7 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable
 
-from .netlist import REPO, load_cell, to_ngspice
+from ..cells import entry
+from .netlist import REPO, to_ngspice
 
 BUILD = REPO / "build" / "char"
 
@@ -124,7 +125,7 @@ class Deck:
                  ".option method=gear",
                  ]
         for cell in dict.fromkeys(self.cells):
-            parts.append(to_ngspice(load_cell(cell)))
+            parts.append(to_ngspice(entry(cell).circuit()))
         if self.extra_subckts:
             parts.append(self.extra_subckts)
         parts.append(f"VDD VDD 0 {fmt(c.vdd)}")

@@ -35,7 +35,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .measure import logic
-from .netlist import VERILOG_DIR, load_cell, to_ngspice
+from ..cells import entry
+from ..circuit import Circuit
+from .netlist import to_ngspice
 from .spice import BUILD, CORNERS, Deck, digital_pwl, run_deck
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -139,19 +141,19 @@ def spice_deck(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
     (its ports in the schematic's order).  ``swap`` renames nets inside a copy
     of the cell (negative test)."""
     c = CORNERS[corner]
-    sub = load_cell(vec.cell)
+    circuit = entry(vec.cell).circuit()
     subname = vec.cell + ("_swapped" if swap else "")
     body = []
     conn = []
-    for pin in sub.pins:
+    for pin in circuit.pins:
         conn.append(pin if pin in ("VDD", "VSS") else pin.lower())
     body.append(f"Xdut {' '.join(conn)} {subname}")
     for sig, ev in vec.events.items():
         body.append(f"V_{sig.lower()} {sig.lower()} 0 {digital_pwl(ev, c.vdd, vec.slew)}")
-    for pin in sub.pins:
+    for pin in circuit.pins:
         if pin in ("VDD", "VSS") or pin in vec.events:
             continue
-        if sub.pininfo.get(pin, "O").startswith("I"):
+        if circuit.directions.get(pin, "O").startswith("I"):
             raise ValueError(f"{vec.path}: input {pin} is not driven")
     for out, cap in vec.loads.items():
         body.append(f"C_{out.lower()} {out.lower()} 0 {cap:.6g}")
@@ -161,18 +163,18 @@ def spice_deck(vec: Vectors, corner: str, swap: dict[str, str] | None = None,
         ic[name] = v * c.vdd
     return Deck(name=f"{vec.name}{tag}_{corner}", corner=c, body="\n".join(body),
                 tstop=vec.tstop, probes=[o.lower() for o in vec.outputs],
-                extra_subckts=_dut_text(sub, subname, swap, netlist), ic=ic,
+                extra_subckts=_dut_text(circuit, subname, swap, netlist), ic=ic,
                 subdir="extracted" if netlist else "vectors", tstep=10e-12)
 
 
-def _dut_text(sub, subname: str, swap: dict[str, str] | None, netlist: Path | None) -> str:
+def _dut_text(circuit: Circuit, subname: str, swap: dict[str, str] | None, netlist: Path | None) -> str:
     if netlist is None:
-        return to_ngspice(sub, name=subname, swap=swap)
+        return to_ngspice(circuit, name=subname, swap=swap)
     text = Path(netlist).read_text()
-    header = f".subckt {sub.name} {' '.join(sub.pins)}"
+    header = f".subckt {circuit.name} {' '.join(circuit.pins)}"
     if header not in text:
         raise ValueError(f"{netlist}: no '{header}' (ports in the schematic's order)")
-    ports = [(swap or {}).get(p, p) for p in sub.pins]
+    ports = [(swap or {}).get(p, p) for p in circuit.pins]
     return text.replace(header, f".subckt {subname} {' '.join(ports)}")
 
 
@@ -228,7 +230,7 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
 
 
 def model_ports(cell: str) -> list[str]:
-    text = (VERILOG_DIR / f"{cell}.v").read_text()
+    text = entry(cell).verilog.read_text()
     m = re.search(r"module\s+" + re.escape(cell) + r"\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);",
                   text, re.S)
     if not m:
@@ -246,7 +248,7 @@ def verilog_samples(vec: Vectors) -> list[str]:
     d.mkdir(parents=True, exist_ok=True)
     ports = model_ports(vec.cell)
     (d / "tb.v").write_text(testbench(vec, ports))
-    model = VERILOG_DIR / f"{vec.cell}.v"
+    model = entry(vec.cell).verilog
     comp = subprocess.run(["iverilog", "-g2012", "-o", str(d / "sim.vvp"), str(d / "tb.v"), str(model)],
                           capture_output=True, text=True)
     if comp.returncode != 0:
