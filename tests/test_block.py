@@ -8,7 +8,6 @@ step are printed.
 """
 from __future__ import annotations
 
-import os
 import re
 import time
 
@@ -16,6 +15,7 @@ import pytest
 
 from kudu_pulse.cells import laid_out
 from kudu_pulse.flow import block as blk
+from kudu_pulse.jobs import workers
 
 from conftest import BUILD
 
@@ -29,9 +29,9 @@ def _show(request, text: str) -> None:
 @pytest.fixture(scope="module")
 def report(request, cells_dir) -> blk.BlockReport:
     start = time.monotonic()
-    rep = blk.run_block(BUILD / "block", cells_dir, jobs=os.cpu_count())
+    rep = blk.run_block(BUILD / "block", cells_dir, jobs=workers())
     _show(request, blk.summary(rep) + f"\n  block total: {time.monotonic() - start:.0f} s "
-                                     f"on {os.cpu_count()} cores")
+                                     f"on {workers()} cores")
     return rep
 
 

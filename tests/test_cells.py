@@ -4,7 +4,6 @@ placement equals the regenerated one; damaged copies fail LVS."""
 from __future__ import annotations
 
 import json
-import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +11,7 @@ import pytest
 
 from conftest import kudu
 from kudu_pulse.cells import catalog, entry, laid_out
+from kudu_pulse.jobs import workers
 from kudu_pulse.layout.build import build_layout
 from kudu_pulse.rules import load
 from kudu_pulse.signoff.drc import run_drc
@@ -50,7 +50,7 @@ def test_cells_drc_clean(cells_dir):
 
 def test_cells_lvs_against_schematics(cells_dir):
     jobs = [(cells_dir / f"{n}.gds", entry(n).schematic, cells_dir / "lvs" / n, n) for n in CELLS]
-    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, os.cpu_count() or 2) if not r.match]
+    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, workers()) if not r.match]
     assert not failed, "LVS mismatches:\n" + "\n".join(failed)
 
 

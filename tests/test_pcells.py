@@ -4,7 +4,6 @@ PCells load by name through the `kudu_pulse` KLayout library."""
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import REPO, SWEEP_CASES, kudu
-from kudu_pulse.jobs import SWEEP_TOP, read_cases
+from kudu_pulse.jobs import SWEEP_TOP, read_cases, workers
 from kudu_pulse.layout.draw import draw
 from kudu_pulse.pcells import SPECS, build_pcell
 from kudu_pulse.rules import RuleError, load
@@ -38,7 +37,7 @@ def test_sweep_drc_clean(sweep_dir):
 def test_sweep_lvs_every_instance(sweep_dir):
     jobs = [(sweep_dir / "sweep.gds", sweep_dir / f"{c.name}.cdl", sweep_dir / "lvs" / c.name, c.name)
             for c in CASES]
-    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, os.cpu_count() or 2) if not r.match]
+    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, workers()) if not r.match]
     assert not failed, "LVS mismatches:\n" + "\n".join(failed)
 
 

@@ -27,6 +27,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from ..cells import laid_out
+from ..jobs import workers
 from ..signoff.drc import run_drc
 from ..signoff.kit import kit_python, lvs_runner, pdk_root, stdcell
 from ..signoff.lvs import MATCH
@@ -277,7 +278,7 @@ def run_block(out: Path = DEFAULT_OUT, cells_dir: Path = DEFAULT_CELLS, jobs: in
     the others.  The report is written to <out>/report.json."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or workers()
     names = cell_names()
     report = BlockReport(str(out), names)
 
