@@ -95,8 +95,8 @@ def cell_names() -> list[str]:
     return [e.name for e in laid_out()]
 
 
-def models(names: list[str]) -> list[Path]:
-    """Verilog models of our cells: all of them (the RTL instantiates only the laid-out ones)."""
+def models() -> list[Path]:
+    """Verilog models of all our cells."""
     return sorted((REPO / "kudu_pulse/cells/verilog").glob("*.v"))
 
 
@@ -249,14 +249,14 @@ def run_block_lvs(gds: Path, cdl: Path, run_dir: Path) -> dict:
             ("; ".join(errors[-3:]) or f"run_lvs.py exited {proc.returncode} without a match")}
 
 
-def simulate(out: Path, tag: str, design: list[Path], names: list[str]) -> dict:
+def simulate(out: Path, tag: str, design: list[Path]) -> dict:
     """flow/tb_kp_block.v in Icarus with the kit's Verilog and our models."""
     sim = Path(out).resolve() / "sim"
     sim.mkdir(parents=True, exist_ok=True)
     kit = pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
     vvp = sim / f"{tag}.vvp"
     cmd = ["iverilog", "-g2012", "-s", "tb_kp_block", "-o", str(vvp)]
-    cmd += [str(kit / "sg13g2_udp.v"), str(kit / "sg13g2_stdcell.v"), *map(str, models(names)),
+    cmd += [str(kit / "sg13g2_udp.v"), str(kit / "sg13g2_stdcell.v"), *map(str, models()),
             *map(str, design), str(FLOW / "tb_kp_block.v")]
     comp = subprocess.run(cmd, capture_output=True, text=True)
     (sim / f"{tag}.compile.log").write_text(comp.stdout + comp.stderr)
@@ -293,7 +293,7 @@ def run_block(out: Path = DEFAULT_OUT, cells_dir: Path = DEFAULT_CELLS, jobs: in
 
     report.unreachable = timed("pins", unreachable_pins, names)
     rtl = [Path((overrides or {}).get("VERILOG_FILES", FLOW / "kp_block.v"))]
-    report.sim["rtl"] = timed("sim_rtl", simulate, out, "rtl", rtl, names)
+    report.sim["rtl"] = timed("sim_rtl", simulate, out, "rtl", rtl)
     try:
         timed("cells", ensure_cells, cells_dir, names, jobs)
         timed("flow", run_orfs, out, cells_dir, names, jobs, overrides)
@@ -309,7 +309,7 @@ def run_block(out: Path = DEFAULT_OUT, cells_dir: Path = DEFAULT_CELLS, jobs: in
                      ("lvs", lambda: report.lvs.update(run_block_lvs(r / "6_final.gds", write_cdl(out),
                                                                      out / "lvs" / "run"))),
                      ("sim_gate", lambda: report.sim.update(
-                         gate=simulate(out, "gate", [r / "6_final.v"], names)))):
+                         gate=simulate(out, "gate", [r / "6_final.v"])))):
         try:
             timed(step, fn)
         except (FlowError, OSError, subprocess.SubprocessError) as e:
