@@ -13,7 +13,12 @@ make cells      # set-up (.venv from PyPI) and every cell and view into build/
 make test       # the test suite (builds what it needs; prints each test's time)
 ```
 
-Both need the machine's tools where they lie: KLayout, ngspice, Icarus Verilog,
+On a clean clone `make cells` took 5.5 min on 6 cores and `make test` (221
+tests, which build what they need, the test block included) 28.5 min pinned to
+2 cores (`CI=true taskset -c 0,1 bash .ci/run`).
+
+Both need the machine's tools where they lie: KLayout, Magic, ngspice, Icarus
+Verilog, OpenSTA (`sta`), OpenROAD with ORFS at `$FLOW_HOME`,
 the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and `$PYTHON_EXE` (a Python
 with klayout, pandas, docopt) to run the kit's `run_drc.py` / `run_lvs.py`.
 The venv is made from `/usr/bin/python3` (3.13, the interpreter KLayout embeds),
