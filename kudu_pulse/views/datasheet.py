@@ -141,9 +141,12 @@ def _pins(spec: CharSpec, r: CellChar) -> list[str]:
     for pin in spec.inputs:
         caps = [r.tables.pin_cap.get((pin, e)) for e in ("rise", "fall")]
         role = "clock (pulse)" if pin == spec.clock and spec.kind == "latch" else \
-            "clock" if pin == spec.clock else "reset, active low" if pin == spec.reset_pin() else ""
+            "clock" if pin == spec.clock else "reset, active low" if pin == spec.reset_pin() else \
+            f"mode (tables measured at {pin} = {spec.tie[pin]})" if pin in spec.tie else ""
         lines.append(f"| {pin} | input | {role} | " + " / ".join(_fmt("cap_clock", c) for c in caps) + " |")
     for pin, function in spec.outputs.items():
+        if not spec.state_in_liberty:
+            function = "the cell's state (its Verilog model)"
         lines.append(f"| {pin} | output | {function or 'pulse on ' + spec.clock + ' rising'} | |")
     return lines + ["| VDD, VSS | supply | rails on Metal1 | |"]
 

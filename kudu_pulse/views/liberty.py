@@ -70,11 +70,11 @@ def _scalar(name: str, value: float, indent: str) -> list[str]:
 
 # ------------------------------------------------------------------ arcs
 
-def _arcs(spec: CharSpec, r: CellChar) -> dict[tuple[str, str], dict[tuple[str, str], dict]]:
-    """(related pin, output) -> {(input edge, output edge): tables}.  The complement
-    data input gets its setup and hold but no arcs to the outputs: a timer takes a
-    latch as transparent only from its data_in, so DB -> Q would read as a
-    combinational path through every latch (DB switches with D, whose arc holds)."""
+def _arcs(r: CellChar) -> dict[tuple[str, str], dict[tuple[str, str], dict]]:
+    """(related pin, output) -> {(input edge, output edge): tables}.  The benches switch
+    the complement data input with D and record the arc under D only, so DB gets its
+    setup and hold but no arcs: a timer takes a latch as transparent only from its
+    data_in, and DB -> Q would read as a combinational path through every latch."""
     out: dict[tuple[str, str], dict] = {}
     for (pin, edge, o, o_edge), tables in r.tables.arcs.items():
         out.setdefault((pin, o), {})[(edge, o_edge)] = tables
@@ -196,7 +196,7 @@ def _cell(spec: CharSpec, r: CellChar, area: float) -> list[str]:
         lines.append("    }")
     for pin in spec.inputs:
         lines += _input_pin(spec, r, pin)
-    arcs = _arcs(spec, r)
+    arcs = _arcs(r)
     for out in spec.outputs:
         lines += _output_pin(spec, r, out, arcs)
     return lines + ["  }"]

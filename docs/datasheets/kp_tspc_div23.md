@@ -11,8 +11,8 @@ TSPC divide-by-2/3 (two TSPC flip-flops, NOR/AND logic merged into the first sta
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
 | CLK | input | clock | 15.34 / 15.59 |
-| MC | input |  | 2.67 / 2.57 |
-| Q | output | IQ | |
+| MC | input | mode (tables measured at MC = 0) | 2.67 / 2.57 |
+| Q | output | the cell's state (its Verilog model) | |
 | VDD, VSS | supply | rails on Metal1 | |
 
 ## Measured on the extracted layout, beside the kit
