@@ -15,8 +15,8 @@ computed from those shapes and the rule table:
 Connectivity: a net with few terminals carries one unit of flow from its first
 terminal to each other one; a net with more is a tree grown from its first
 terminal (a parent for every used node, depths growing away from the root), a
-far smaller model.  The objective is the weighted wire length.  Nothing is fixed up after the solve: what the
-solver returns is what is drawn.
+far smaller model.  The objective is the weighted wire length.  Nothing is
+fixed up after the solve: what the solver returns is what is drawn.
 """
 from __future__ import annotations
 
