@@ -14,7 +14,7 @@ make test       # the test suite (builds what it needs; prints each test's time)
 ```
 
 On a clean clone `make cells` took 5.5 min on 6 cores and `make test` (221
-tests, which build what they need, the test block included) 28.5 min pinned to
+tests, which build what they need, the test block included) 28.5-32.5 min pinned to
 2 cores (`CI=true taskset -c 0,1 bash .ci/run`).
 
 Both need the machine's tools where they lie: KLayout, Magic, ngspice, Icarus
