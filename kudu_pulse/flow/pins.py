@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..rules import load
+from ..views.lef import read_macro
 
 Rect = tuple[float, float, float, float]
 RECT = re.compile(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)")
@@ -53,23 +54,17 @@ def vias(tech_lef: Path) -> list[Via]:
 
 
 def read_lef(path: Path) -> tuple[dict[str, list[Rect]], dict[str, list[Rect]]]:
-    """(signal pin -> its Metal1 rects, layer -> obstruction rects) of a one-macro LEF."""
-    text = Path(path).read_text()
+    """(signal pin -> its rects, layer -> obstruction rects) of a one-macro LEF."""
+    macro = read_macro(Path(path).read_text(), Path(path).stem)
+    if macro is None:
+        raise ValueError(f"{path}: no MACRO {Path(path).stem}")
     pins: dict[str, list[Rect]] = {}
-    for m in re.finditer(r"^\s*PIN (\w+)(.*?)^\s*END \1", text, re.M | re.S):
-        if re.search(r"USE\s+(POWER|GROUND)", m.group(2)):
-            continue
-        pins[m.group(1)] = [tuple(map(float, r)) for r in RECT.findall(m.group(2))]
+    for net, _, rect in macro["rects"]:
+        if net not in macro["supplies"]:
+            pins.setdefault(net, []).append(rect)
     obs: dict[str, list[Rect]] = {}
-    block = re.search(r"^\s*OBS(.*?)^\s*END\s*$", text, re.M | re.S)
-    if block:
-        layer = None
-        for line in block.group(1).splitlines():
-            lm = re.search(r"LAYER\s+(\w+)", line)
-            if lm:
-                layer = lm.group(1)
-            for r in RECT.findall(line):
-                obs.setdefault(layer, []).append(tuple(map(float, r)))
+    for layer, rect in macro["obs"]:
+        obs.setdefault(layer, []).append(rect)
     return pins, obs
 
 

@@ -261,23 +261,33 @@ def _check_rect(shapes: CellShapes, net: str, layer: str, rect: tuple[float, ...
 
 
 def read_macro(text: str, cell: str) -> dict | None:
-    """SIZE and pin RECTs of one MACRO: {'size': (w, h), 'rects': [(net, layer, (x0, y0, x1, y1))]}."""
+    """One MACRO: {'size': (w, h), 'rects': [(net, layer, (x0, y0, x1, y1))] of its pins,
+    'supplies': the pins with USE POWER/GROUND, 'obs': [(layer, rect)]}."""
     m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not m:
         return None
     body = m.group(1)
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-    rects = []
+    rects, supplies = [], set()
     for pin in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.M | re.S):
-        layer = None
-        for line in pin.group(2).splitlines():
-            words = line.replace(";", " ").split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                rects.append((pin.group(1), layer, tuple(float(v) for v in words[1:5])))
-    return {"size": (_um(float(size[1])), _um(float(size[2]))) if size else None, "rects": rects}
+        rects += [(pin.group(1), layer, rect) for layer, rect in _layer_rects(pin.group(2))]
+        if re.search(r"USE\s+(POWER|GROUND)", pin.group(2)):
+            supplies.add(pin.group(1))
+    obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.M | re.S)
+    return {"size": (_um(float(size[1])), _um(float(size[2]))) if size else None, "rects": rects,
+            "supplies": supplies, "obs": _layer_rects(obs.group(1)) if obs else []}
 
+
+def _layer_rects(text: str) -> list[tuple[str, tuple[float, ...]]]:
+    """(layer, rect) of every RECT in a PORT or OBS body."""
+    out, layer = [], None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            out.append((layer, tuple(float(v) for v in words[1:5])))
+    return out
 
 if __name__ == "__main__":   # python -m kudu_pulse.views.lef build/cells
     import sys
