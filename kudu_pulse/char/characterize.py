@@ -6,12 +6,12 @@ that the Liberty files and the datasheets are written from one measurement.
 from __future__ import annotations
 
 import json
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..jobs import log
 from .constraints import Constraint, constraints, search
 from .spec import CharSpec
 from .spice import BUILD, workers
@@ -52,10 +52,6 @@ class CellChar:
     def limit(self, kind: str, pin: str, edge: str | None = None, slew: float | None = None) -> list[dict]:
         return [x for x in self.limits if x["kind"] == kind and x["pin"] == pin
                 and (edge is None or x["edge"] == edge) and (slew is None or x["slew"] == slew)]
-
-
-def log(message: str) -> None:
-    print(message, file=sys.stderr, flush=True)
 
 
 def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list[str],

@@ -16,7 +16,8 @@ from ..signoff.kit import stdcell
 from ..views.gds import write_text
 from ..views.datasheet import DOCS, write_datasheets
 from ..views.liberty import committed, library_name, liberty_text
-from .characterize import CellChar, characterize, log
+from ..jobs import log
+from .characterize import CellChar, characterize
 from .spec import CharSpec, reference_specs, row_cell_specs
 from .spice import workers
 

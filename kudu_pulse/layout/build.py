@@ -81,6 +81,8 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
     rails = set(rail_nets(circuit, has, style).values())
     dims = Dims(rules)
     placements: dict[int, Placement | None] = {}
+    # a row cell keeps every signal pin reachable by the block's router (Via1 access)
+    pins = [p for p in circuit.pins if p not in rails] if style == "row" else []
     cap = least = None
     if style == "row":
         attempts = [(slack, None) for slack in ROW_SLACK]
@@ -101,8 +103,6 @@ def build_layout(circuit: Circuit, style: str = "free", rules=None, verbose: boo
                       file=sys.stderr, flush=True)
             continue
         frame = build_frame(circuit, placement, rules, style, tracks)
-        # a row cell keeps every signal pin reachable by the block's router (Via1 access)
-        pins = [p for p in circuit.pins if p not in rails] if style == "row" else []
         routing = route(frame, dims, rules, lambda grid: terminals(grid, circuit), ROUTE_TIME, net_layers,
                         pins)
         if verbose:

@@ -63,11 +63,10 @@ def _usable(grid, conflicts, terminals, windows, net_layers, allowed) -> dict[st
                     no_one.add(y)
     for rid, net, _ in conflicts.fixed_bridge:
         near_fixed[rid].add(net)
-    usable = {net: {r.id for r in grid.res
-                    if allowed(grid, conflicts, r, net, windows[net], (net_layers or {}).get(net))
-                    and r.id not in no_one and not near_fixed.get(r.id, set()) - {net}}
-              for net in terminals}
-    return usable
+    return {net: {r.id for r in grid.res
+                  if allowed(grid, conflicts, r, net, windows[net], (net_layers or {}).get(net))
+                  and r.id not in no_one and not near_fixed.get(r.id, set()) - {net}}
+            for net in terminals}
 
 
 def _partners(c) -> dict[int, set[int]]:

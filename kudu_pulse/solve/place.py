@@ -107,7 +107,7 @@ def place(circuit: Circuit, rail_nets: set[str], slack: int = 0, max_time: float
     if not every:
         return Placement(0, {"n": [], "p": []}, "EMPTY", {})
     if least is None:
-        least = _solve(circuit, rows, rail_nets, None, max_time)[0]
+        least = narrowest(circuit, rail_nets, max_time).slots
     solved = _solve(circuit, rows, rail_nets, least + slack, max_time, density_cap)
     if solved is None:
         return None
