@@ -8,13 +8,16 @@ SHELL := bash
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
+# klayout-pex, the second extractor, in a venv of its own (its dependencies are not ours)
+PEX_VENV := .venv-pex
+KLAYOUT_PEX := klayout-pex==0.6.12
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 # sets and dicts iterate in one order on every run
 export PYTHONHASHSEED := 0
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: all cells test time release block klayout clean
+.PHONY: all cells test time release block extraction klayout clean
 
 all: cells
 
@@ -23,10 +26,15 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-cells: $(VENV)/.installed
+$(PEX_VENV)/.installed: Makefile
+	$(PYTHON) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install --quiet --disable-pip-version-check '$(KLAYOUT_PEX)'
+	touch $@
+
+cells: $(VENV)/.installed $(PEX_VENV)/.installed
 	$(BIN)/kudu-pulse build
 
-test: $(VENV)/.installed
+test: $(VENV)/.installed $(PEX_VENV)/.installed
 	@start=$$(date +%s); \
 	rc=0; $(BIN)/python -m pytest -v -rs --durations=0 -p no:cacheprovider tests || rc=$$?; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
@@ -51,6 +59,10 @@ release:
 # everything under build/block (report.json)
 block: $(VENV)/.installed
 	$(BIN)/kudu-pulse block
+
+# Magic beside klayout-pex on every cell that `make cells` characterized: docs/extraction.md
+extraction: $(VENV)/.installed $(PEX_VENV)/.installed
+	$(BIN)/kudu-pulse extraction --publish
 
 # the KLayout GUI with the kudu_pulse PCell library loaded
 klayout: $(VENV)/.installed

@@ -8,6 +8,8 @@
   kudu-pulse cells [--list] [NAME ...] [-o DIR]
   kudu-pulse char [-o DIR] [--corners tt ss] [--publish]
                                 extract, characterize; Liberty and datasheets
+  kudu-pulse extraction [--cells DIR] [--library DIR] [-o DIR] [--publish]
+                                Magic beside klayout-pex on every characterized cell
   kudu-pulse targets [--library DIR] [-o FILE] [--publish]
                                 measure targets.toml on the characterized library: UNMET.md
   kudu-pulse build              every cell and view into build/ (what `make cells` runs)
@@ -94,6 +96,14 @@ def _parser() -> argparse.ArgumentParser:
     ch.add_argument("--publish", action="store_true",
                     help="also write the committed Liberty and docs/datasheets")
     ch.set_defaults(run=_char)
+
+    ex = sub.add_parser("extraction", help="Magic beside klayout-pex on every characterized cell: "
+                                           "extraction.md (--publish: docs/extraction.md)")
+    ex.add_argument("--cells", type=Path, default=BUILD / "cells", help="where `cells` left the GDS")
+    ex.add_argument("--library", type=Path, default=BUILD / "library", help="where `char` left its output")
+    ex.add_argument("-o", "--output", type=Path, default=BUILD / "extraction")
+    ex.add_argument("--publish", action="store_true", help="also write docs/extraction.md")
+    ex.set_defaults(run=_extraction)
 
     tg = sub.add_parser("targets", help="measure every target of targets.toml; write the unmet ones")
     tg.add_argument("--library", type=Path, default=BUILD / "library", help="where `char` left its output")
@@ -190,6 +200,18 @@ def _char(args) -> int:
     pdk_root()
     from .char.library import build_library
     build_library(args.cells, args.output, args.corners, args.publish)
+    return 0
+
+
+def _extraction(args) -> int:
+    pdk_root()
+    from .char.extraction import compare
+    try:
+        compare(args.cells, args.library, args.output, args.publish)
+    except FileNotFoundError as e:         # no characterized library yet: say which
+        print(f"kudu-pulse: error: {e}", file=sys.stderr)
+        return 2
+    print(f"{args.output / 'extraction.md'} written")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Release 2 characterization (issue 4): every laid-out row cell extracted with
-Magic (RC), checked against its Verilog model after extraction, characterized
-into Liberty beside the kit's latch and flip-flop, and the Liberty checked.
+Magic (every capacitance once: tests/test_extraction.py), checked against its
+Verilog model after extraction, characterized into Liberty beside the kit's
+latch and flip-flop, and the Liberty checked.
 
 `kudu-pulse char` runs once per session (conftest's `library`, or `make cells`
 has left its output in build/library); the tests then compare and re-simulate,
@@ -66,7 +67,7 @@ def functional(library):
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_cell_matches_model(functional, library, runs, cell, corner):
     text = netlist(library, cell).read_text()
-    assert re.search(r"^R\d", text, re.M) and re.search(r"^C\d", text, re.M), "no R or C extracted"
+    assert re.search(r"^C\d", text, re.M), "no parasitic capacitance extracted"
     vec = stimulus(cell)
     model = vectors.verilog_samples(vec, runs)
     for k, out in enumerate(vec.outputs):       # the stimulus shows both values of every output

@@ -410,9 +410,8 @@ def latch_writes(char: dict, levels: dict[str, int], slew: float, vdd: float) ->
 
 
 def gate_nets(path: Path) -> set[str]:
-    """The nets on a transistor's gate (X d g s b model ...), a net's resistor pieces
-    (net.t3, net.n1) taken as the net."""
-    return {re.sub(r"(\.[tn]\d+)+$", "", line.split()[2]).lower()
+    """The nets on a transistor's gate (X d g s b model ...)."""
+    return {line.split()[2].lower()
             for line in path.read_text().splitlines() if line[:1] in "Xx" and len(line.split()) > 5}
 
 

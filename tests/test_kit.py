@@ -1,4 +1,4 @@
-"""A missing kit stops drc, lvs, cells and char with exit 2 before they write anything.
+"""A missing kit stops drc, lvs, cells, char and extraction with exit 2 before they write anything.
 
 Each command runs in a fresh process with PDK_ROOT at a folder holding only a kit
 named `nokit`, or at a folder that does not exist; the kit check comes first, so
@@ -32,12 +32,14 @@ def _tiny_inputs(folder: Path) -> tuple[Path, Path]:
 
 
 def _command(name: str, inputs: Path, out: Path) -> list:
-    """The command line of one of the four commands, writing under `out`."""
+    """The command line of one of the commands, writing under `out`."""
     gds, cdl = _tiny_inputs(inputs)
     return {"drc": ["drc", gds, "--run-dir", out],
             "lvs": ["lvs", gds, cdl, "--cell", "tiny", "--run-dir", out],
             "cells": ["cells", "kp_plat_x1", "-o", out],
-            "char": ["char", "--cells", inputs / "cells", "-o", out]}[name]
+            "char": ["char", "--cells", inputs / "cells", "-o", out],
+            "extraction": ["extraction", "--cells", inputs / "cells", "--library", inputs / "library",
+                           "-o", out]}[name]
 
 
 def _pdk_root(tmp_path: Path, case: str) -> Path:
@@ -49,7 +51,7 @@ def _pdk_root(tmp_path: Path, case: str) -> Path:
 
 
 @pytest.mark.parametrize("case", ["nokit", "missing"])
-@pytest.mark.parametrize("command", ["drc", "lvs", "cells", "char"])
+@pytest.mark.parametrize("command", ["drc", "lvs", "cells", "char", "extraction"])
 def test_missing_kit_exits_2_and_writes_nothing(tmp_path, command, case):
     inputs, work, out = tmp_path / "in", tmp_path / "work", tmp_path / "out"
     inputs.mkdir()

@@ -22,7 +22,6 @@ a crowbar current this figure leaves out; the datasheet says so).
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -105,9 +104,8 @@ def _operating_point(spec: CharSpec, netlist: str, corner: str, runs: Path, stat
 
 
 def gate_nets(netlist: str) -> set[str]:
-    """The nets on a transistor's gate in an extracted netlist (X d g s b model ...),
-    by net: the extraction names the pieces a net's resistors split it into net.tN, net.nN."""
-    return {re.sub(r"(\.[tn]\d+)+$", "", line.split()[2]).lower()
+    """The nets on a transistor's gate in an extracted netlist (X d g s b model ...)."""
+    return {line.split()[2].lower()
             for line in netlist.splitlines() if line[:1] in "XxMm" and len(line.split()) > 5}
 
 

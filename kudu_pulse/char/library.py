@@ -32,7 +32,7 @@ def extract_all(cells_dir: Path, out_dir: Path, specs: list[CharSpec]) -> dict[s
             else (extract_row_cell, cells_dir, s.cell, out_dir, list(s.pins)) for s in specs]
     start = time.monotonic()
     paths = extract_many(jobs, workers())
-    log(f"extracted {len(specs)} cells with Magic (RC) in {time.monotonic() - start:.0f} s")
+    log(f"extracted {len(specs)} cells with Magic in {time.monotonic() - start:.0f} s")
     return {s.cell: p for s, p in zip(specs, paths)}
 
 

@@ -72,9 +72,11 @@ def lvs_runner() -> Path:
 
 
 def stdcell(view: str) -> Path:
-    """A view of the kit's sg13g2_stdcell library: gds, lef, cdl, spice, lib, verilog."""
+    """A view of the kit's sg13g2_stdcell library: gds, lef, tlef, cdl, spice, verilog,
+    lib (the typical-corner Liberty, 1.20 V 25 C)."""
     base = pdk_root() / "libs.ref/sg13g2_stdcell"
     names = {"gds": "gds/sg13g2_stdcell.gds", "lef": "lef/sg13g2_stdcell.lef",
              "tlef": "lef/sg13g2_tech.lef", "cdl": "cdl/sg13g2_stdcell.cdl",
-             "spice": "spice/sg13g2_stdcell.spice", "verilog": "verilog/sg13g2_stdcell.v"}
+             "spice": "spice/sg13g2_stdcell.spice", "verilog": "verilog/sg13g2_stdcell.v",
+             "lib": "lib/sg13g2_stdcell_typ_1p20V_25C.lib"}
     return base / names[view]

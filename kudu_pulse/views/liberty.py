@@ -221,7 +221,8 @@ def liberty_text(corner: str, cells: list[tuple[CharSpec, CellChar, float]]) -> 
     name = library_name(corner)
     t = max((r.tables for _, r, _ in cells), key=lambda tables: len(tables.loads))   # the templates' index
     head = f"""/* {name}: kudu-pulse cells for IHP SG13G2, characterized in ngspice on their
-   Magic RC extraction at {c.lib}, {c.vdd:g} V, {c.temp:g} C.  Written by kudu_pulse.views.liberty
+   Magic extraction (each capacitance once, no wire resistance) at {c.lib}, {c.vdd:g} V,
+   {c.temp:g} C.  Written by kudu_pulse.views.liberty
    (`make cells`); do not edit.
    Conditions: every output of a cell carries the table's load (a latch's Q and QB
    alike).  Setup, hold, recovery and removal at an 80 ps input slew and 5 fF; a

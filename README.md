@@ -25,6 +25,7 @@ naming the kit path and what is missing, writing nothing.
 ```sh
 make time       # make test on a clean clone of HEAD, pinned to 2 cores: docs/test-time.md
 make release    # tag v<version> with notes; refused while UNMET.md holds a row
+make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
 ```
 
 Both need the machine's tools where they lie: KLayout, Magic, Netgen, ngspice, Icarus
@@ -59,7 +60,7 @@ Test time is measured by `make time`, never by a test.
 | layout | `kudu_pulse/layout/` | the frame (diffusion, gates, straps, wells, ties, rails), terminals, pin labels |
 | pcells / cells | `kudu_pulse/pcells/`, `kudu_pulse/cells/` | five PCell specs; row cells = hand-written schematic (`schematics/*.cdl`) + Verilog model + one line in `cells.toml` |
 | views | `kudu_pulse/views/` | GDS (no timestamps), LEF, placement JSON, PNG pictures |
-| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the lyrdb files), the kit's KLayout LVS (outcome read from the log), XOR against the kit's cells, abutment arrays, Magic RC extraction |
+| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the lyrdb files), the kit's KLayout LVS (outcome read from the log), XOR against the kit's cells, abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
 
@@ -78,6 +79,7 @@ kudu-pulse sweep tests/cases/pcell_sweep.toml -o build/pcells
 kudu-pulse cells [NAME ...] -o build/cells    # row cells: GDS, LEF, placement
 kudu-pulse cells --list                       # one JSON object per row cell
 kudu-pulse char [--corners tt ss] [--publish] # extract, characterize: Liberty, datasheets
+kudu-pulse extraction [--publish]             # Magic beside klayout-pex: build/extraction (and docs/extraction.md)
 kudu-pulse targets [--publish]                # measure targets.toml: build/UNMET.md (and UNMET.md)
 ```
 
@@ -149,12 +151,11 @@ definitions. Sizing at schematic level: `docs/sizing.md`
 ## Characterization and Liberty (Release 2)
 
 `make cells` ends with `kudu-pulse char --publish`: every laid-out row cell is
-extracted with Magic and the kit's magicrc (devices with the kit's names, every
-coupling capacitance, `extresist` wire resistance; `kudu_pulse/signoff/extract.py`),
-and so are the kit's `sg13g2_dlhq_1` and `sg13g2_dfrbp_1`, read in place from the
-kit's GDS. ngspice then measures all of them with the same benches at tt
-(mos_tt, 1.2 V, 25 C) and ss (mos_ss, 1.08 V, 125 C), one ngspice per CPU, with
-progress:
+extracted with Magic and the kit's magicrc (devices with the kit's names and
+every capacitance once; see [Extraction](#extraction) below), and so are the
+kit's `sg13g2_dlhq_1` and `sg13g2_dfrbp_1`, read from the kit's GDS. ngspice
+then measures all of them with the same benches at tt (mos_tt, 1.2 V, 25 C)
+and ss (mos_ss, 1.08 V, 125 C), one ngspice per CPU, with progress:
 
 - delay (50 %), output slew (20-80 %), internal energy and input capacitance
   from one transient of 16 copies of the cell (4 input slews x 4 loads, the
@@ -189,6 +190,57 @@ Magic writes the parasitics in an order that changes from run to run, so the
 extracted netlists are written in a canonical order, and two regenerations give
 the same Liberty files byte for byte.
 
+### Extraction
+
+The recipe (`kudu_pulse/signoff/extract.py`): Magic reads a flat copy of the
+cell (written by KLayout), extracts it with every coupling capacitance
+(`ext2spice cthresh 0`) and no resistance step, and writes the netlist with
+`ext2spice lvs` followed by `hierarchy off`. Each capacitance of Magic's own
+record, the `.ext` file, then appears once: each node's capacitance to the
+substrate (VSS) and each coupling.
+
+Why: with `extract do resistance`, `extresist all` and `ext2spice extresist on`,
+Magic 8.3.629 moves each coupling capacitance onto the net's sub-nodes as
+capacitance to ground and still writes the coupling capacitors (Magic issue
+#550), so every signal net carried its coupling twice (kp_tspc_div2_x1's qbi:
+0.48 fF to ground in the `.ext`, 2.23 fF in that netlist, plus 1.75 fF of
+coupling). The resistance step is also unreliable on hierarchy (Magic issue
+#184), and `ext2spice hierarchy on`, which `ext2spice lvs` sets, moves a net's
+substrate capacitance onto other nets (Magic issue #557): hence the flat copy
+and `hierarchy off`.
+
+What it leaves out: wire and via resistance (the kit's Magic rules give GatPoly
+none at all). Inside a cell it is tens of ohms on a few femtofarads: klayout-pex
+with wire and via resistance makes the kit's `sg13g2_dlhq_1` D -> Q 3.5 ps
+(1.5 %) slower than without (docs/extraction.md). Counting each capacitance
+once moved kp_tspc_div2_x1's fmax at tt from 3.95 to 4.73 GHz (the cell
+unchanged) and kp_plat_x1's min pulse width at 10 fF from 249 to 230 ps.
+
+Checked in `make test` (`tests/test_extraction.py`): every net's capacitance to
+ground and every pair's coupling in each netlist the characterizer extracts
+(our cells, `sg13g2_dlhq_1`, `sg13g2_dfrbp_1`) equal the `.ext` file's within
+1 % or 0.01 fF (`kudu_pulse/signoff/parasitics.py`), and a copy with one
+coupling capacitor also written to ground fails naming its net; a flattened
+abutment of kp_tspc_div2_x1 and kp_plat_x1 holds each net between its
+capacitance alone and that plus its coupling across the shared edge, within
+2 % (the lower bound is not the sum: a neighbour takes part of a net's fringe
+to ground, by up to 4.5 % here, Magic's fringe shielding).
+
+A second extractor: klayout-pex (PyPI `klayout-pex`, in its own `.venv-pex`,
+made by `make`) with its 2.5D engine, nets named by its LVS against the
+schematic. `make extraction` (`kudu-pulse extraction --publish`) writes
+[docs/extraction.md](docs/extraction.md): per cell and net the total
+capacitance from both and their ratio, calibration lines, and the kit's
+`sg13g2_dlhq_1` D -> Q delay from each beside the kit's Liberty. The two agree
+on capacitance to ground within 2 % on plain lines, but Magic's sidewall
+coupling (the kit's `ihp-sg13g2-extract.tech`) is about twice klayout-pex's, so
+klayout-pex's totals are lower on most nets; every net above 1 fF is within
+20 % or listed with that reason, and a net outside the range the calibration
+lines explain fails the test. The kit's latch D -> Q rise at tt (80 ps, 5 fF):
+245 ps on Magic's netlist, 227 ps on klayout-pex's, 215 ps in the kit's Liberty;
+the kit's cells and ours are extracted and measured alike, so the comparisons
+in the datasheets stand, but every delay of both carries Magic's coupling.
+
 What a cell is for characterization is one line in `cells.toml` (`char = {kind =
 "latch", enable = "P", data = "D", data_b = "DB", q = "Q", qb = "QB"}`; the
 kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
@@ -201,6 +253,8 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   !DB"`, so that a timer takes both as latch data, not as a combinational path
   through every latch); the unbuffered latches' max_capacitance kept low (10 fF
   for kp_plat_x1, 20 fF for kp_plat_x2), since the load slows their write;
+  kp_cpg_n's max_capacitance 40 fF (its delay chain sets a pulse of about
+  230 ps, which a CLK slower than 200 ps no longer raises into 60 fF at tt);
   dividers as `ff`;
   TSPC resets with `recovery_rising` and `removal_falling` (their reset may only
   be released while CLK is low); the pulse generators as `combinational_rise`
@@ -237,11 +291,11 @@ search. Each gate has cases just past its limit that must fail.
 
 What extraction showed (numbers in the datasheets): the wiring slows the
 pulse generators' delay chains, so their pulses are wider than at schematic
-level (kp_cpg_n 319 ps at tt against 180 ps); the TSPC dividers toggle up to
-3.1-4.0 GHz at tt after extraction (20 ps clock edges; Q's swing is what gives
+level (kp_cpg_n 266 ps at tt against 180 ps); the TSPC dividers toggle up to
+4.05-4.72 GHz at tt after extraction (20 ps clock edges; Q's swing is what gives
 out) against 6.3-6.8 GHz on the schematic. The unbuffered pulsed latches need
-their data valid for about 225 ps (tt) before P falls and a pulse of about
-250 ps at 10 fF (kp_plat_x1), both worse than the kit's latch; their write slows
+their data valid for about 207 ps (tt) before P falls and a pulse of about
+230 ps at 10 fF (kp_plat_x1), both worse than the kit's latch; their write slows
 with the load on Q and QB. The TSPC cells' leakage holds their dynamic nets at
 their levels; with the clock stopped high their floating nodes decay and the
 current grows far past it (a few uW after microseconds at ss).

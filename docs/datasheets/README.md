@@ -4,17 +4,17 @@ Every figure measured on the extracted layout by the same benches; the kit's D l
 
 | cell | area (um^2) | delay (ps) tt | delay (ps) ss | pulse width (ps) tt | pulse width (ps) ss | energy (fJ) tt | energy (fJ) ss | leakage (nW) tt | leakage (nW) ss | min pulse high (ps) tt | min pulse high (ps) ss | fmax (GHz) tt | fmax (GHz) ss | worse than the kit in |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 189 | 296 | - | - | 20.2 | 16.5 | 0.0534 | 0.28 | 249 | 393 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 139 | 205 | - | - | 29.3 | 22.9 | 0.119 | 0.618 | 228 | 355 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (tt); window (tt, ss); min pulse high (tt, ss) |
-| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 231 | 357 | - | - | 26.1 | 19.7 | 0.143 | 0.719 | 153 | 226 | - | - | delay (ss); output slew (tt, ss); setup (tt, ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_cpg_n](kp_cpg_n.md) | 23.59 | 151 | 230 | 319 | 522 | 55.1 | 43.2 | 0.351 | 1.88 | - | - | - | - | no kit counterpart |
-| [kp_cpg_w](kp_cpg_w.md) | 25.40 | 152 | 227 | 516 | 867 | 61.6 | 47.2 | 0.433 | 2.23 | - | - | - | - | no kit counterpart |
-| [kp_pdly](kp_pdly.md) | 16.33 | 668 | 1109 | - | - | 12.3 | 9.5 | 0.251 | 1.22 | - | - | - | - | no kit counterpart |
-| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 218 | 327 | - | - | 19.8 | 15.9 | 0.15 | 0.785 | 129 | 194 | 3.95 | 2.44 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 214 | 325 | - | - | 30.0 | 24.5 | 0.245 | 1.25 | 141 | 207 | 3.87 | 2.43 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
-| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 253 | 392 | - | - | 22.3 | 18.0 | 0.158 | 0.867 | 165 | 257 | 3.68 | 2.26 | delay (tt, ss); output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
-| [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 205 | 309 | - | - | 31.1 | 24.6 | 0.25 | 1.32 | 132 | 188 | 3.77 | 2.33 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 219 | 333 | - | - | 41.6 | 33.6 | 0.279 | 1.38 | 129 | 188 | 3.14 | 1.94 | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss) |
-| [kp_cntbit](kp_cntbit.md) | 34.47 | 279 | 436 | - | - | 27.6 | 22.5 | 0.245 | 1.38 | 199 | 310 | 3.18 | 1.99 | delay (tt, ss); output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
-| sg13g2_dlhq_1 | 30.84 | 232 | 355 | - | - | 36.4 | 30.2 | 0.328 | 1.68 | 118 | 164 | - | - | - |
-| sg13g2_dfrbp_1 | 52.62 | 234 | 358 | - | - | 46.5 | 38.2 | 0.504 | 2.7 | 134 | 195 | 2.41 | 1.48 | - |
+| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 171 | 265 | - | - | 17.5 | 14.1 | 0.0534 | 0.28 | 230 | 363 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); hold (tt, ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 125 | 185 | - | - | 25.9 | 20.1 | 0.119 | 0.618 | 212 | 332 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 202 | 313 | - | - | 22.7 | 17.2 | 0.144 | 0.719 | 137 | 199 | - | - | output slew (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_cpg_n](kp_cpg_n.md) | 23.59 | 139 | 211 | 266 | 434 | 47.1 | 37.7 | 0.351 | 1.88 | - | - | - | - | no kit counterpart |
+| [kp_cpg_w](kp_cpg_w.md) | 25.40 | 140 | 211 | 435 | 720 | 53.3 | 40.9 | 0.433 | 2.23 | - | - | - | - | no kit counterpart |
+| [kp_pdly](kp_pdly.md) | 16.33 | 583 | 961 | - | - | 10.4 | 8.1 | 0.252 | 1.22 | - | - | - | - | no kit counterpart |
+| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 196 | 290 | - | - | 16.2 | 13.0 | 0.15 | 0.785 | 118 | 172 | 4.72 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 193 | 288 | - | - | 23.6 | 19.7 | 0.245 | 1.25 | 129 | 186 | 4.66 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 224 | 340 | - | - | 18.2 | 14.5 | 0.158 | 0.867 | 151 | 232 | 4.55 | 2.81 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
+| [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 185 | 276 | - | - | 25.7 | 20.5 | 0.25 | 1.32 | 123 | 174 | 4.57 | 2.85 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 186 | 278 | - | - | 32.5 | 25.7 | 0.279 | 1.38 | 111 | 156 | 4.05 | 2.53 | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (tt, ss) |
+| [kp_cntbit](kp_cntbit.md) | 34.47 | 239 | 367 | - | - | 21.8 | 17.9 | 0.245 | 1.38 | 179 | 273 | 4.12 | 2.54 | output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
+| sg13g2_dlhq_1 | 30.84 | 243 | 372 | - | - | 40.7 | 33.6 | 0.33 | 1.68 | 126 | 176 | - | - | - |
+| sg13g2_dfrbp_1 | 52.62 | 240 | 370 | - | - | 48.2 | 39.9 | 0.504 | 2.7 | 139 | 202 | 2.42 | 1.48 | - |
