@@ -369,8 +369,8 @@ kit DRC 43 s, LVS 8 s, pin check 16 s, STA 0.6 s for both corners): 22
 kudu_pulse instances of all 12 row cells and 7 kit cells; 0 detailed-routing
 violations; 0 errors in the kit's DRC (--no_density) on the merged GDS; LVS
 match; OpenSTA times all 8 latches with no unconstrained endpoint and no limit
-violated, worst setup / hold slack +1.704 / +0.147 ns at typ and +1.127 /
-+0.244 ns at slow (with the derates); the RTL and the routed netlist both pass
+violated, worst setup / hold slack +1.480 / +0.137 ns at typ and +1.322 /
++0.236 ns at slow (with the derates); the RTL and the routed netlist both pass
 `flow/tb_kp_block.v`.
 
 ## Status

@@ -12,3 +12,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-17 | 6595229 | 2 | 1722 | 28.7 | 334 passed |
 | 2026-12-17 | d3ba7b0 | 2 | 1937 | 32.3 | 336 passed |
 | 2026-12-17 | 2219e70 | 2 | 1374 | 22.9 | 335 passed |
+| 2026-12-17 | 03cacb7 | 2 | 1311 | 21.9 | 395 passed |
