@@ -15,8 +15,10 @@ from .rules import RuleError
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 KIND_OF_MODEL = {v: k for k, v in MODELS.items()}
 
-_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([munpf]?)\s*$")
+_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_DIGITS = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_NUMBER = re.compile(rf"^\s*({_DIGITS})\s*([munpf]?)\s*$")        # a length
+_SPICE_NUMBER = re.compile(rf"({_DIGITS})([munpfa]?)")
 
 
 class ParameterError(RuleError):
@@ -37,6 +39,14 @@ def parse_length(name: str, text, dbu_um: float = 0.001) -> int:
         value, suffix = float(m.group(1)), m.group(2)
         um = value if suffix == "" else value * _SCALE[suffix] / 1e-6
     return round(um / dbu_um)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix ('0.12f', '1.5e-05f', '800p', '0'), in SI units."""
+    m = _SPICE_NUMBER.fullmatch(text.strip().lower())
+    if not m:
+        raise ValueError(f"bad number {text!r}")
+    return float(m.group(1)) * _SCALE[m.group(2)]
 
 
 def parse_int(name: str, text) -> int:

@@ -95,7 +95,8 @@ def _pex_input(spec: CharSpec, cells_dir: Path) -> tuple[Path, str, Path]:
 
 
 def net_rows(cell: str, ext: Path, run: PexRun) -> list[NetRow]:
-    magic = read_ext(ext).renamed(magic_names(ext, run))
+    nodes = read_ext(ext)
+    magic = nodes.renamed(magic_names(nodes, run))
     pex = run.capacitances()
     rows = []
     for net in sorted(set(magic.nets()) | set(pex.nets())):

@@ -35,20 +35,10 @@ from pathlib import Path
 
 from .measure import logic
 from ..cells import entry
-from ..circuit import Circuit
+from ..circuit import Circuit, spice_number
 from ..signoff.kit import tool
 from .netlist import to_ngspice
 from .spice import CORNERS, Deck, digital_pwl, run_deck
-
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def value(s: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", s.strip())
-    if not m:
-        raise ValueError(f"bad number {s!r}")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
-
 
 @dataclass
 class Vectors:
@@ -87,11 +77,11 @@ def parse(path: Path | str) -> Vectors:
             elif key == "out":
                 vec.outputs = args
             elif key == "load":
-                vec.loads[args[0]] = value(args[1])
+                vec.loads[args[0]] = spice_number(args[1])
             elif key == "slew":
-                vec.slew = value(args[0])
+                vec.slew = spice_number(args[0])
             elif key == "tstop":
-                vec.tstop = value(args[0])
+                vec.tstop = spice_number(args[0])
             elif key == "ic":
                 vec.ic[args[0]] = int(args[1])
             elif key == "vinit":
@@ -99,25 +89,25 @@ def parse(path: Path | str) -> Vectors:
             elif key == "param":
                 vec.params[args[0]] = str(float(args[1]))
             elif key == "set":
-                t = value(args[0])
+                t = spice_number(args[0])
                 for a in args[1:]:
                     sig, _, v = a.partition("=")
                     vec._add(sig, t, int(v))
             elif key == "pulse":
-                sig, t, w = args[0], value(args[1]), value(args[2])
+                sig, t, w = args[0], spice_number(args[1]), spice_number(args[2])
                 vec._add(sig, t, 1)
                 vec._add(sig, t + w, 0)
             elif key == "clock":
-                sig, t0, per, n_ = args[0], value(args[1]), value(args[2]), int(args[3])
+                sig, t0, per, n_ = args[0], spice_number(args[1]), spice_number(args[2]), int(args[3])
                 if not any(t == 0 for t, _ in vec.events.get(sig, [])):
                     vec._add(sig, 0.0, 0)
                 for k in range(n_):
                     vec._add(sig, t0 + k * per, 1)
                     vec._add(sig, t0 + k * per + per / 2, 0)
             elif key == "sample":
-                vec.samples.append(value(args[0]))
+                vec.samples.append(spice_number(args[0]))
             elif key == "samples":
-                t0, step, n_ = value(args[0]), value(args[1]), int(args[2])
+                t0, step, n_ = spice_number(args[0]), spice_number(args[1]), int(args[2])
                 vec.samples += [t0 + k * step for k in range(n_)]
             else:
                 raise ValueError(f"unknown directive {key}")

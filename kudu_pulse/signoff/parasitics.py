@@ -11,9 +11,10 @@ import shlex
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..circuit import spice_number
+
 REL, ABS_FF = 1e-2, 1e-2        # the net-by-net tolerance: 1 % or 0.01 fF, whichever is larger
 UNNAMED = re.compile(r"a_n?\d+_n?\d+#")      # Magic's name of a node that no label names
-SPICE_SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}   # to fF
 
 
 class ParasiticsError(ValueError):
@@ -78,10 +79,10 @@ def read_ext(path: Path) -> Capacitances:
 
 
 def spice_ff(value: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)f?", value.lower())
-    if not m:
-        raise ParasiticsError(f"capacitance {value!r} is not a SPICE number")
-    return float(m.group(1)) * (SPICE_SCALE[m.group(2)] if m.group(2) else 1e15)
+    try:
+        return spice_number(value) * 1e15
+    except ValueError:
+        raise ParasiticsError(f"capacitance {value!r} is not a SPICE number") from None
 
 
 def net_of(node: str) -> str:

@@ -15,12 +15,14 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import klayout.db as kdb
 
+from ..circuit import spice_number
 from .kit import KIT, ToolMissing, pdk_root
-from .parasitics import UNNAMED, Capacitances, read_ext, spice_ff
+from .parasitics import UNNAMED, Capacitances, spice_ff
 
 REPO = Path(__file__).resolve().parents[2]
 PEX_VENV = REPO / ".venv-pex"
@@ -28,7 +30,6 @@ PEX_VENV = REPO / ".venv-pex"
 LVS_LAYER = {"m1": "metal1_con", "m2": "metal2_con", "p": "poly_con", "ndif": "nsd_fet", "pdif": "psd_fet"}
 SUBSTRATE = ("sub!", "VSUBS")    # klayout-pex's names of the substrate, which is VSS here
 NUDGE_UM = 0.0025       # a Magic node's point is a tile corner: half a Magic unit inside it
-UNIT = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}   # a CDL width's suffix -> um (m: milli, as SPICE)
 MATCH, MATCH_WARNING = kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning
 
 
@@ -49,11 +50,17 @@ class PexRun:
     netlist: Path       # klayout-pex's SPICE netlist (layout net names)
     lvsdb: Path         # its LVS database: layout net <-> schematic net
 
+    @cached_property
+    def lvs(self) -> kdb.LayoutVsSchematic:
+        """The LVS database, read once and kept: its cross-reference lives as long as it does."""
+        lvs = kdb.LayoutVsSchematic()
+        lvs.read(str(self.lvsdb))
+        return lvs
+
     def names(self) -> dict[str, str]:
         """Layout net name -> schematic net name (upper case, as KLayout reads SPICE)."""
-        lvs = _read_lvsdb(self.lvsdb)         # the cross-reference lives as long as its database
         out = {}
-        xref = lvs.xref()
+        xref = self.lvs.xref()
         for circuits in xref.each_circuit_pair():
             for pair in xref.each_net_pair(circuits):
                 if pair.first() and pair.second():
@@ -61,8 +68,7 @@ class PexRun:
         return out
 
     def lvs_matches(self) -> bool:
-        lvs = _read_lvsdb(self.lvsdb)
-        return all(pair.status() in (MATCH, MATCH_WARNING) for pair in lvs.xref().each_circuit_pair())
+        return all(pair.status() in (MATCH, MATCH_WARNING) for pair in self.lvs.xref().each_circuit_pair())
 
     def _elements(self, prefix: str):
         """(net, net, value) of each element line: an RC netlist's sub-nodes
@@ -85,22 +91,16 @@ def _layout_net(node: str) -> str:
     return node.replace("\\", "").split(".")[0]
 
 
-def _read_lvsdb(path: Path) -> kdb.LayoutVsSchematic:
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(path))
-    return lvs
-
-
 def fingers_apart(cdl: str) -> str:
     """A CDL netlist with each device of ng fingers written as ng devices of one finger:
     klayout-pex's LVS does not combine parallel devices as the kit's LVS does."""
     out = []
     for line in cdl.splitlines():
         ng = re.search(r"\bng=(\d+)", line, re.I)
-        width = re.search(r"\bw=([\d.]+)([unm]?)", line, re.I)
+        width = re.search(r"\bw=([\d.]+[unm]?)", line, re.I)
         if line[:1] in "Mm" and ng and width and int(ng.group(1)) > 1:
             n = int(ng.group(1))
-            w = float(width.group(1)) * UNIT[width.group(2).lower()] / n
+            w = spice_number(width.group(1)) * 1e6 / n      # um
             one = line[:width.start()] + f"w={w:.6g}u" + line[width.end():]
             one = re.sub(r"\bng=\d+", "ng=1", one, flags=re.I)
             name, rest = one.split(None, 1)
@@ -135,18 +135,16 @@ def extract_pex(gds: Path, cell: str, schematic: Path, out_dir: Path, mode: str 
     return run
 
 
-def magic_names(ext: Path, run: PexRun) -> dict[str, str]:
-    """Magic node -> the schematic net at its point in klayout-pex's LVS database.
-    A node Magic named by a label must land on the net of that name."""
-    lvs = _read_lvsdb(run.lvsdb)
+def magic_names(caps: Capacitances, run: PexRun) -> dict[str, str]:
+    """Magic node (of a `.ext` file's capacitances) -> the schematic net at its point in
+    klayout-pex's LVS database.  A node Magic named by a label must land on the net of that name."""
     schematic = run.names()
-    caps = read_ext(ext)
     out = {}
     for node, (x, y, layer) in caps.points.items():
         if layer not in LVS_LAYER:
             raise PexError(f"{run.cell}: Magic node {node} on layer {layer}, which has no LVS layer here")
-        region = lvs.layer_by_name(LVS_LAYER[layer])
-        net = lvs.probe_net(region, kdb.DPoint(x + NUDGE_UM, y + NUDGE_UM))
+        region = run.lvs.layer_by_name(LVS_LAYER[layer])
+        net = run.lvs.probe_net(region, kdb.DPoint(x + NUDGE_UM, y + NUDGE_UM))
         if net is None:
             raise PexError(f"{run.cell}: no {LVS_LAYER[layer]} net at Magic node {node} ({x:g}, {y:g}) um")
         name = schematic.get(net.expanded_name(), net.expanded_name())
