@@ -50,7 +50,7 @@ time:
 	$(PYTHON) -m kudu_pulse.targets record-time $$log --commit $$(git rev-parse --short HEAD) --cores 2; \
 	exit $$rc
 
-# tag v$(VERSION) with release notes; refused while UNMET.md holds a row
+# tag v$(VERSION) with release notes; refused while UNMET.md holds a row in either table
 release:
 	$(PYTHON) -m kudu_pulse.targets release $(VERSION)
 

@@ -17,7 +17,7 @@ KIND_OF_MODEL = {v: k for k, v in MODELS.items()}
 
 _SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _DIGITS = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_NUMBER = re.compile(rf"^\s*({_DIGITS})\s*([munpf]?)\s*$")        # a length
+_NUMBER = re.compile(rf"^\s*({_DIGITS})\s*(um|nm|[munpf]?)\s*$")  # a length: 2u, 2um (KLayout's), 500nm
 _SPICE_NUMBER = re.compile(rf"({_DIGITS})([munpfa]?)")
 
 
@@ -26,7 +26,7 @@ class ParameterError(RuleError):
 
 
 def parse_length(name: str, text, dbu_um: float = 0.001) -> int:
-    """'0.5u', '500n', '0.5' (um) or a number (um) -> database units.
+    """'0.5u', '0.5um', '500n', '500nm', '0.5' (um) or a number (um) -> database units.
 
     Raises ParameterError naming the parameter when the text is not a length.
     """
@@ -35,9 +35,10 @@ def parse_length(name: str, text, dbu_um: float = 0.001) -> int:
     else:
         m = _NUMBER.match(str(text))
         if not m:
-            raise ParameterError(f"parameter {name}={text!r} is not a number (give e.g. '0.5u' or '500n')")
-        value, suffix = float(m.group(1)), m.group(2)
-        um = value if suffix == "" else value * _SCALE[suffix] / 1e-6
+            raise ParameterError(f"parameter {name}={text!r} is not a number with a length unit "
+                                 f"(give e.g. '0.5u', '0.5um', '500n' or '500nm')")
+        value, scale = float(m.group(1)), _SCALE[m.group(2)[:1]]     # 'um' scales as 'u'
+        um = value if scale == 1.0 else value * scale / 1e-6
     return round(um / dbu_um)
 
 

@@ -10,14 +10,17 @@
                                 extract, characterize; Liberty and datasheets
   kudu-pulse extraction [--cells DIR] [--library DIR] [-o DIR] [--publish]
                                 Magic beside klayout-pex on every characterized cell
-  kudu-pulse targets [--library DIR] [-o FILE] [--publish]
-                                measure targets.toml on the characterized library: UNMET.md
+  kudu-pulse targets [--library DIR] [-o FILE] [--targets TABLE] [--publish]
+                                measure targets.toml on the characterized library, find the
+                                promises of its brief not built yet: UNMET.md
   kudu-pulse build              every cell and view into build/ (what `make cells` runs)
   kudu-pulse block [-o DIR] [--cells-dir DIR] [-j N]
                                 the test block flow/ through OpenROAD, DRC, LVS, simulation
+                                (exit 2 when a step did not run to its end)
 
 Exit status: 0 success, 1 a check failed (DRC errors, LVS mismatch), 2 bad input
-or a missing kit ($PDK_ROOT/ihp-sg13g2) or tool.
+(a parameter, a missing or unreadable file), a missing kit ($PDK_ROOT/ihp-sg13g2)
+or tool, or a DRC/LVS deck that did not run to its end.
 """
 from __future__ import annotations
 
@@ -27,20 +30,41 @@ import sys
 import time
 from pathlib import Path
 
+from .markers import MarkersMissing
 from .rules import RuleError, load
-from .signoff.kit import KitMissing, ToolMissing, pdk_root
-from .targets import TargetError
+from .signoff.kit import DeckFailed, KitMissing, ToolMissing, pdk_root
+from .targets import TARGETS, TargetError
 
 BUILD = Path("build")
+
+
+class InputMissing(RuntimeError):
+    """An input file (GDS, netlist, cases, rule table) that does not exist or cannot be read."""
 
 
 def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, TargetError, KitMissing, ToolMissing) as e:   # bad input, no kit or tool: say why, write nothing
+    # bad input, no kit or tool (nothing written), or a deck that gave no verdict
+    # (neither clean nor a violation): say why
+    except (RuleError, TargetError, MarkersMissing, KitMissing, ToolMissing, InputMissing, DeckFailed) as e:
         print(f"kudu-pulse: error: {e}", file=sys.stderr)
         return 2
+
+
+def _readable(*paths: Path | None) -> None:
+    """Each given input is a file this process can read (None: not given), checked
+    before anything is written; InputMissing names the first that is not."""
+    for path in filter(None, paths):
+        if not path.exists():
+            raise InputMissing(f"input {path} does not exist")
+        if not path.is_file():
+            raise InputMissing(f"input {path} is not a file")
+        try:
+            path.open("rb").close()
+        except OSError as e:
+            raise InputMissing(f"input {path} cannot be read: {e.strerror}") from None
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -86,7 +110,8 @@ def _parser() -> argparse.ArgumentParser:
                     help="also write the committed views (placement, LEF) beside each cell's source")
     cl.add_argument("--rules", type=Path)
     cl.add_argument("-j", "--jobs", type=int)
-    cl.add_argument("--list", action="store_true")
+    cl.add_argument("--list", action="store_true",
+                    help="print the named cells (default: all) as JSON, one per line")
     cl.set_defaults(run=_cells)
 
     ch = sub.add_parser("char", help="extract and characterize the built row cells: Liberty, datasheets")
@@ -94,7 +119,7 @@ def _parser() -> argparse.ArgumentParser:
     ch.add_argument("--cells", type=Path, default=BUILD / "cells", help="where `cells` left the GDS")
     ch.add_argument("--corners", nargs="+", default=["tt", "ss"], choices=["tt", "ss", "ff"])
     ch.add_argument("--publish", action="store_true",
-                    help="also write the committed Liberty and docs/datasheets")
+                    help="also write the committed Liberty, docs/datasheets and the README cell table")
     ch.set_defaults(run=_char)
 
     ex = sub.add_parser("extraction", help="Magic beside klayout-pex on every characterized cell: "
@@ -108,7 +133,9 @@ def _parser() -> argparse.ArgumentParser:
     tg = sub.add_parser("targets", help="measure every target of targets.toml; write the unmet ones")
     tg.add_argument("--library", type=Path, default=BUILD / "library", help="where `char` left its output")
     tg.add_argument("-o", "--output", type=Path, default=BUILD / "UNMET.md")
-    tg.add_argument("--publish", action="store_true", help="also write the committed UNMET.md")
+    tg.add_argument("--targets", type=Path, default=TARGETS, help="the table of targets and promises")
+    tg.add_argument("--publish", action="store_true",
+                    help="also write the committed UNMET.md and the README's status paragraph")
     tg.set_defaults(run=_targets)
 
     b = sub.add_parser("build", help="build every cell and view (make cells)")
@@ -126,13 +153,14 @@ def _parser() -> argparse.ArgumentParser:
 
 
 def _pcell(args) -> int:
-    from .pcells import SPECS, build_pcell
+    from .pcells import SPECS, build_pcell, spec
     from .views.gds import add_cell, new_layout, write_gds, write_json, write_text
     if args.list:
-        for spec in SPECS.values():
-            print(json.dumps({"name": spec.name, "description": spec.description,
-                              "params": spec.defaults()}))
+        for s in SPECS.values():
+            print(json.dumps({"name": s.name, "description": s.description, "params": s.defaults()}))
         return 0
+    if args.name:
+        spec(args.name)               # an unknown name first: its error lists the known ones
     if not args.name or not args.output or not args.netlist:
         raise RuleError("pcell needs NAME, -o OUT.gds and --netlist OUT.cdl (or --list)")
     params = {}
@@ -141,6 +169,7 @@ def _pcell(args) -> int:
         if not eq:
             raise RuleError(f"parameter {item!r} is not key=value")
         params[key] = value
+    _readable(args.rules)
     rules = load(args.rules)
     circuit, cell = build_pcell(args.name, args.cell or args.name, params, rules)
     layout = new_layout(rules)
@@ -154,7 +183,8 @@ def _pcell(args) -> int:
 
 
 def _drc(args) -> int:
-    pdk_root()                        # the kit first: nothing is written without it
+    _readable(args.gds)               # the input and the kit first: nothing is written without them
+    pdk_root()
     from .signoff.drc import run_drc
     run_dir = args.run_dir or BUILD / "drc" / args.gds.stem
     result = run_drc(args.gds, run_dir, args.cell)
@@ -165,6 +195,7 @@ def _drc(args) -> int:
 
 
 def _lvs(args) -> int:
+    _readable(args.gds, args.netlist)
     pdk_root()
     from .signoff.lvs import run_lvs
     run_dir = args.run_dir or BUILD / "lvs" / (args.cell or args.gds.stem)
@@ -175,6 +206,7 @@ def _lvs(args) -> int:
 
 def _sweep(args) -> int:
     from .jobs import build_sweep
+    _readable(args.cases, args.rules)
     start = time.monotonic()
     gds = build_sweep(args.cases, args.output, args.rules, args.jobs)
     print(f"{gds} built in {time.monotonic() - start:.0f} s")
@@ -182,12 +214,13 @@ def _sweep(args) -> int:
 
 
 def _cells(args) -> int:
-    from .cells import catalog, laid_out
+    from .cells import catalog, entry, laid_out
     from .jobs import build_row_cells
-    if args.list:
-        for e in catalog():
+    if args.list:                     # the named cells (an unknown name lists the known ones), or all
+        for e in [entry(name) for name in args.names] or catalog():
             print(json.dumps(_cell_listing(e, args.output)))
         return 0
+    _readable(args.rules)
     pdk_root()                        # listing needs no kit; building does
     start = time.monotonic()
     build_row_cells(args.output, args.names or None, args.rules, args.jobs, args.publish)
@@ -196,8 +229,15 @@ def _cells(args) -> int:
     return 0
 
 
+def _built_cells(cells_dir: Path) -> list[Path]:
+    """What `kudu-pulse cells` leaves for each laid-out cell and extraction reads."""
+    from .cells import laid_out
+    return [cells_dir / f"{e.name}{suffix}" for e in laid_out() for suffix in (".gds", ".probes.json")]
+
+
 def _char(args) -> int:
     pdk_root()
+    _readable(*_built_cells(args.cells))
     from .char.library import build_library
     build_library(args.cells, args.output, args.corners, args.publish)
     return 0
@@ -205,6 +245,7 @@ def _char(args) -> int:
 
 def _extraction(args) -> int:
     pdk_root()
+    _readable(*_built_cells(args.cells))
     from .char.extraction import compare
     try:
         compare(args.cells, args.library, args.output, args.publish)
@@ -217,7 +258,7 @@ def _extraction(args) -> int:
 
 def _targets(args) -> int:
     from .char.targets import write_unmet
-    write_unmet(args.library, args.output, args.publish)
+    write_unmet(args.library, args.output, args.publish, args.targets)
     return 0
 
 
@@ -232,6 +273,8 @@ def _block(args) -> int:
     report = run_block(args.output, args.cells_dir, args.jobs)
     print(summary(report))
     print(f"report: {args.output / 'report.json'}")
+    if report.errors:                 # a step that did not run to its end (the flow, a deck) has no verdict
+        return 2
     return 1 if problems(report) else 0
 
 

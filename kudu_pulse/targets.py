@@ -1,22 +1,29 @@
-"""What the library owes: the targets of targets.toml, the one list of those not
-met (UNMET.md), and the release that waits for that list to be empty.
+"""What the library owes: the targets and the promises of the brief in
+targets.toml, the one list of those not met or not built (UNMET.md), and the
+release that waits for that list to be empty.
 
 Standard library only, so that `make release` runs without the venv.  The
-measuring procedures are in kudu_pulse.char.targets.
+measuring procedures are in kudu_pulse.char.targets; a promise counts as built
+when pytest collects every test that proves it.
 """
 from __future__ import annotations
 
 import re
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .markers import replace_between
 
 REPO = Path(__file__).resolve().parents[1]
 TARGETS = REPO / "targets.toml"
 UNMET = REPO / "UNMET.md"
 DIRECTIONS = ("at most", "at least")
 MEASURED_REL_TOL = 0.02     # a re-measured figure may move this much (the Liberty's own tolerance)
+RELEASES = ("1", "2", "3", "4", "next", "later")
+NODE_ID = re.compile(r"^tests/test_\w+\.py::test_\w+$")
 
 
 class TargetError(ValueError):
@@ -42,59 +49,144 @@ class Target:
         return f"{self.direction} {self.value:g} {self.unit}"
 
 
-def load_targets(path: Path = TARGETS) -> list[Target]:
-    with Path(path).open("rb") as f:
-        table = tomllib.load(f)
-    targets = [_target(path, t) for t in table.get("target", [])]
-    ids = [t.id for t in targets]
+def read_table(path: Path) -> dict:
+    try:
+        with Path(path).open("rb") as f:
+            return tomllib.load(f)
+    except OSError as e:
+        raise TargetError(f"cannot read the targets table {path}: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise TargetError(f"{path}: not TOML: {e}") from None
+
+
+def _entries(path: Path, table: str, keys: tuple[str, ...], choices: dict[str, tuple]) -> list[dict]:
+    """The entries [[table]] of the file, each with every key (none empty), each choice
+    one of its values, no '|' (it would split an UNMET.md row) and a unique id."""
+    entries = read_table(path).get(table, [])
+    for raw in entries:
+        name = f"{path}: {table} {raw.get('id', '?')}"
+        missing = [k for k in keys if raw.get(k) in (None, "", [])]
+        if missing:
+            raise TargetError(f"{name} has no {', '.join(missing)}")
+        for key, allowed in choices.items():
+            if raw[key] not in allowed:
+                raise TargetError(f"{name}: {key} {raw[key]!r} is not one of {allowed}")
+        if any("|" in str(raw[k]) for k in keys):
+            raise TargetError(f"{name}: a field holds '|'")
+    ids = [raw["id"] for raw in entries]
     if len(set(ids)) != len(ids):
-        raise TargetError(f"{path}: a target id appears twice: {ids}")
-    return targets
+        raise TargetError(f"{path}: a {table} id appears twice: {ids}")
+    return entries
 
 
-def _target(path: Path, raw: dict) -> Target:
-    keys = ("id", "figure", "value", "unit", "direction", "command", "measure")
-    missing = [k for k in keys if k not in raw]
-    if missing:
-        raise TargetError(f"{path}: target {raw.get('id', '?')} has no {', '.join(missing)}")
-    if raw["direction"] not in DIRECTIONS:
-        raise TargetError(f"{path}: target {raw['id']}: direction {raw['direction']!r} "
-                          f"is not one of {DIRECTIONS}")
-    if any("|" in str(raw[k]) for k in keys):       # a '|' would split its UNMET.md row
-        raise TargetError(f"{path}: target {raw['id']}: a field holds '|'")
-    return Target(**{k: raw[k] for k in keys}, args=raw.get("args", {}))
+TARGET_KEYS = ("id", "figure", "value", "unit", "direction", "command", "measure")
+
+
+def load_targets(path: Path = TARGETS) -> list[Target]:
+    return [Target(**{k: raw[k] for k in TARGET_KEYS}, args=raw.get("args", {}))
+            for raw in _entries(path, "target", TARGET_KEYS, {"direction": DIRECTIONS})]
+
+
+@dataclass(frozen=True)
+class Promise:
+    """One cell, proof, block, view or planted fault of the brief."""
+    id: str
+    release: str
+    promise: str
+    proved_by: tuple[str, ...]     # pytest node ids
+
+    def built(self, collected: set[str]) -> bool:
+        """Every proving test is collected (a parametrized one with any of its cases)."""
+        cases = {c.split("[")[0] for c in collected}
+        return all(node in cases for node in self.proved_by)
+
+
+def load_brief(path: Path = TARGETS) -> list[Promise]:
+    brief = _entries(path, "brief", ("id", "release", "promise", "proved_by"), {"release": RELEASES})
+    for raw in brief:
+        malformed = [n for n in raw["proved_by"] if not NODE_ID.match(n)]
+        if malformed:
+            raise TargetError(f"{path}: brief {raw['id']}: proved_by {malformed} is not "
+                              "tests/test_FILE.py::test_NAME")
+    return [Promise(raw["id"], raw["release"], raw["promise"], tuple(raw["proved_by"])) for raw in brief]
+
+
+def collected_tests(repo: Path = REPO) -> set[str]:
+    """The node ids pytest collects from the repository's tests/ (the runs CI makes)."""
+    proc = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                           "tests"], cwd=repo, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise TargetError(f"pytest could not collect {repo / 'tests'} (exit {proc.returncode}; "
+                          f"pytest is in the venv's [test] extra):\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
+    return {line for line in proc.stdout.splitlines() if "::" in line}
 
 
 def block_constraints(path: Path = TARGETS) -> dict:
-    with Path(path).open("rb") as f:
-        return tomllib.load(f)["block"]
+    return read_table(path)["block"]
 
 
 # ------------------------------------------------------------------ UNMET.md
 
-HEADER = """# Targets not yet met
+HEADER = """# Not met yet
 
-The one list of what kudu-pulse still owes: every target of `targets.toml` that
-its measurement misses, written by `kudu-pulse targets` from the characterized
-library and checked by `tests/test_targets.py`. `make release` refuses while a
-row remains.
+The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
+checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
+measurement on the characterized library misses, and every promise of the brief
+(`[[brief]]` in `targets.toml`) whose proving tests do not exist yet. `make
+release` refuses while either table holds a row.
 """
-COLUMNS = "| target | figure | goal | measured | measured by |\n|---|---|---|---|---|\n"
-# a row: | id | figure | goal | <measured> unit | command |   (no '|' inside a field)
+FIGURES_HEADING = "## Target figures not met"
+PROMISES_HEADING = "## Promised, not built yet"
+FIGURE_COLUMNS = "| target | figure | goal | measured | measured by |\n|---|---|---|---|---|\n"
+PROMISE_COLUMNS = "| promise | release | what | proved by (pytest) |\n|---|---|---|---|\n"
+# a figure row: | id | figure | goal | <measured> unit | command |   (no '|' inside a field)
 MEASURED = re.compile(r"^(\| \S+ \| [^|]* \| [^|]* \| )([-+0-9.eE]+)( [^|]* \| [^|]* \|)$")
+PROMISE_ROW = re.compile(r"^\| (\S+) \| (\S+) \| [^|]* \| [^|]* \|$")
+NO_FIGURES = "Every target figure is met."
+NO_PROMISES = "Every promise of the brief is built and proved."
 
 
-def unmet_text(targets: list[Target], measured: dict[str, float]) -> str:
-    rows = [t for t in targets if not t.met(measured[t.id])]
-    if not rows:
-        return HEADER + "\nEvery target is met.\n"
-    return HEADER + "\n" + COLUMNS + "".join(
-        f"| {t.id} | {t.figure} | {t.goal} | {measured[t.id]:.4g} {t.unit} | `{t.command}` |\n" for t in rows)
+def unmet_text(targets: list[Target], measured: dict[str, float], unbuilt: list[Promise]) -> str:
+    """UNMET.md: the targets missed and the promises not built, in the table's order."""
+    missed = [t for t in targets if not t.met(measured[t.id])]
+    figures = FIGURE_COLUMNS + "".join(
+        f"| {t.id} | {t.figure} | {t.goal} | {measured[t.id]:.4g} {t.unit} | `{t.command}` |\n"
+        for t in missed) if missed else NO_FIGURES + "\n"
+    promises = PROMISE_COLUMNS + "".join(
+        f"| {p.id} | {p.release} | {p.promise} | {', '.join(f'`{n}`' for n in p.proved_by)} |\n"
+        for p in unbuilt) if unbuilt else NO_PROMISES + "\n"
+    return f"{HEADER}\n{FIGURES_HEADING}\n\n{figures}\n{PROMISES_HEADING}\n\n{promises}"
+
+
+def _section(text: str, heading: str) -> list[str]:
+    """The lines under a heading of an UNMET.md text, up to the next heading."""
+    lines = text.splitlines()
+    if heading not in lines:
+        return []
+    rest = lines[lines.index(heading) + 1:]
+    return rest[:next((i for i, s in enumerate(rest) if s.startswith("#")), len(rest))]
 
 
 def unmet_rows(text: str) -> list[str]:
-    """The target id of each row of an UNMET.md text, in order."""
-    return [line.split(" | ")[0][2:] for line in text.splitlines() if MEASURED.match(line)]
+    """The target id of each figure row of an UNMET.md text, in order."""
+    return [line.split(" | ")[0][2:] for line in _section(text, FIGURES_HEADING) if MEASURED.match(line)]
+
+
+def unbuilt_rows(text: str) -> list[str]:
+    """The promise id of each row of the second table of an UNMET.md text, in order."""
+    return [m.group(1) for line in _section(text, PROMISES_HEADING)
+            if (m := PROMISE_ROW.match(line)) and m.group(1) != "promise"]
+
+
+def owed(text: str) -> tuple[list[str], list[str]]:
+    """(figure rows, promise rows) of an UNMET.md text; an error unless each table is
+    there, as rows or as its sentence of none, so a damaged list never reads as empty."""
+    figures, promises = unmet_rows(text), unbuilt_rows(text)
+    for heading, rows, none in ((FIGURES_HEADING, figures, NO_FIGURES), (PROMISES_HEADING, promises, NO_PROMISES)):
+        if not rows and none not in _section(text, heading):
+            raise TargetError(f"UNMET.md has no table or sentence under {heading!r}: "
+                              "`kudu-pulse targets --publish` writes it")
+    return figures, promises
 
 
 def _skeleton(text: str) -> tuple[list[str], list[float]]:
@@ -118,6 +210,32 @@ def unmet_differences(committed: str, fresh: str, rel: float = MEASURED_REL_TOL)
         return diff or [f"committed has {len(a)} lines, measured {len(b)}"]
     return [f"{row}: committed {x:g}, measured {y:g}" for row, x, y in zip(unmet_rows(fresh), va, vb)
             if abs(x - y) > rel * abs(y)]
+
+
+# ------------------------------------------------------------------ README status
+
+README = REPO / "README.md"
+STATUS_BEGIN = "<!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->"
+STATUS_END = "<!-- end of status -->"
+RELEASE_NAMES = {"1": "Release 1", "2": "Release 2", "3": "Release 3", "4": "Release 4",
+                 "next": "the next release", "later": "the other papers"}
+
+
+def status_text(brief: list[Promise], unmet: str) -> str:
+    """The README's status paragraph: the releases built, then what UNMET.md holds."""
+    figures, promises = owed(unmet)
+    open_by_release = {r: [p.id for p in brief if p.release == r and p.id in promises] for r in RELEASES}
+    built = [RELEASE_NAMES[r] for r in RELEASES if not open_by_release[r] and any(p.release == r for p in brief)]
+    open_lines = "; ".join(f"{RELEASE_NAMES[r]}: {', '.join(ids)}" for r, ids in open_by_release.items() if ids)
+    return (f"**Status.** Built and proved: {', '.join(built) or 'nothing yet'}. "
+            f"Open: {len(figures)} target figure(s) not met ({', '.join(figures) or 'none'}) and "
+            f"{len(promises)} promise(s) of the brief not built yet ({open_lines or 'none'}). "
+            "[UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.")
+
+
+def with_status(readme: str, status: str) -> str:
+    """The README text with the paragraph between the status markers replaced."""
+    return replace_between(readme, STATUS_BEGIN, STATUS_END, status + "\n")
 
 
 # ------------------------------------------------------------------ test time
@@ -165,7 +283,7 @@ class ReleaseRefused(RuntimeError):
 
 def release(version: str, repo: Path = REPO) -> Path:
     """Tag HEAD v<version> with release notes; refused while the committed UNMET.md
-    holds a row, or the work tree differs from HEAD."""
+    holds a row in either table, or the work tree differs from HEAD."""
     def git(*args: str) -> str:
         return subprocess.run(["git", *args], cwd=repo, capture_output=True, text=True, check=True).stdout
 
@@ -173,10 +291,12 @@ def release(version: str, repo: Path = REPO) -> Path:
         unmet = git("show", "HEAD:UNMET.md")
     except subprocess.CalledProcessError:
         raise ReleaseRefused("HEAD has no UNMET.md: `kudu-pulse targets --publish` writes it") from None
-    rows = unmet_rows(unmet)
-    if rows:
-        raise ReleaseRefused(f"UNMET.md holds {len(rows)} row(s): {', '.join(rows)}; "
-                             "no release while a target is unmet")
+    figures, promises = owed(unmet)
+    if figures or promises:
+        raise ReleaseRefused(f"UNMET.md holds {len(figures) + len(promises)} row(s): "
+                             f"{len(figures)} target figure(s) not met ({', '.join(figures) or '-'}), "
+                             f"{len(promises)} promise(s) not built ({', '.join(promises) or '-'}); "
+                             "no release while either table holds a row")
     if git("status", "--porcelain", "--untracked-files=no"):
         raise ReleaseRefused("the work tree differs from HEAD: commit first")
     tag = f"v{version}"
@@ -184,24 +304,26 @@ def release(version: str, repo: Path = REPO) -> Path:
         raise ReleaseRefused(f"tag {tag} exists")
     notes = repo / "build" / "release" / f"{tag}.md"
     notes.parent.mkdir(parents=True, exist_ok=True)
-    notes.write_text(_notes(tag, load_targets(repo / "targets.toml"), git("log", "--oneline", "-n", "30")))
+    table = repo / "targets.toml"
+    notes.write_text(_notes(tag, load_targets(table), load_brief(table), git("log", "--oneline", "-n", "30")))
     git("tag", "-a", tag, "-F", str(notes))
     return notes
 
 
-def _notes(tag: str, targets: list[Target], log: str) -> str:
+def _notes(tag: str, targets: list[Target], brief: list[Promise], log: str) -> str:
     goals = "".join(f"- {t.figure}: {t.goal}\n" for t in targets)
-    return f"kudu-pulse {tag}\n\nEvery target of targets.toml is met:\n{goals}\nChanges:\n{log}"
+    built = "".join(f"- {p.promise}\n" for p in brief)
+    return (f"kudu-pulse {tag}\n\nEvery target of targets.toml is met:\n{goals}\n"
+            f"Every promise of the brief is built and proved:\n{built}\nChanges:\n{log}")
 
 
 def main(argv: list[str] | None = None) -> int:
     """`make release` and `make time` call this with the system's Python (no venv)."""
     import argparse
     import datetime
-    import sys
     p = argparse.ArgumentParser(prog="python -m kudu_pulse.targets")
     sub = p.add_subparsers(required=True, dest="command")
-    r = sub.add_parser("release", help="tag v<version>, refused while UNMET.md holds a row")
+    r = sub.add_parser("release", help="tag v<version>, refused while UNMET.md holds a row in either table")
     r.add_argument("version")
     t = sub.add_parser("record-time", help="add a CI log's `make test` time to docs/test-time.md")
     t.add_argument("log", type=Path)

@@ -25,9 +25,10 @@ from kudu_pulse.char.constraints import constraints, search, trial
 from kudu_pulse.char.leakage import leakage
 from kudu_pulse.char.spec import reference_specs, row_cell_specs
 from kudu_pulse.char.verify import RESIM_POINT, resimulate, table
+from kudu_pulse.markers import between
 from kudu_pulse.signoff.extract import canonical, extract_row_cell
 from kudu_pulse.signoff.kit import pdk_root, stdcell, tool
-from kudu_pulse.views.datasheet import DOCS
+from kudu_pulse.views.datasheet import CELL_TABLE, CELL_TABLE_END, CELL_TABLE_START, DOCS, README
 from kudu_pulse.views.liberty import committed, library_name, parse
 
 CORNERS = ["tt", "ss"]
@@ -102,11 +103,15 @@ def test_committed_liberty_equals_regenerated(library, corner):
 
 
 def test_committed_datasheets_equal_regenerated(library):
+    """The datasheets, and the README's cell table between its markers, as this run wrote them."""
     fresh = {p.name: p.read_text() for p in (library / "datasheets").glob("*.md")}
     old = {p.name: p.read_text() for p in DOCS.glob("*.md")}
     assert sorted(fresh) == sorted(old)
     for name in fresh:
         assert fresh[name] == old[name], f"{name}: {_first_difference(old[name], fresh[name])}"
+    table = (library / CELL_TABLE).read_text()
+    committed_table = between(README.read_text(), CELL_TABLE_START, CELL_TABLE_END)
+    assert committed_table == table, f"README.md cell table: {_first_difference(committed_table, table)}"
 
 
 def test_extraction_is_canonical(cells_dir):

@@ -1,6 +1,7 @@
-"""The targets of targets.toml, the one list of those not met (UNMET.md), and the
-release that waits for it: the list is measured on the characterized library and
-must equal the committed one; every gate fails just past its limit."""
+"""The targets and the brief of targets.toml, the one list of those not met or not
+built (UNMET.md), and the release that waits for it: the list is measured on the
+characterized library and the collected tests, and must equal the committed one;
+every gate fails just past its limit."""
 from __future__ import annotations
 
 import os
@@ -12,8 +13,11 @@ import pytest
 
 from conftest import BUILD, REPO, kudu
 from kudu_pulse.char.targets import PROCEDURES, UNIT_SCALE, interpolate
-from kudu_pulse.targets import (MEASURED_REL_TOL, UNMET, Target, TargetError, last_test_time, load_targets,
-                                record_test_time, unmet_differences, unmet_rows, unmet_text)
+from kudu_pulse.markers import MarkersMissing
+from kudu_pulse.targets import (MEASURED_REL_TOL, NO_FIGURES, NO_PROMISES, README, STATUS_BEGIN, STATUS_END,
+                                UNMET, Promise, Target, TargetError, collected_tests, last_test_time, load_brief,
+                                load_targets, owed, record_test_time, status_text, unbuilt_rows,
+                                unmet_differences, unmet_rows, unmet_text, with_status)
 
 # the issue's targets (issue 11): id -> (value, unit, direction)
 SPECIFIED = {
@@ -26,6 +30,24 @@ SPECIFIED = {
     "shift_rate_k4_tt": (1.2, "GHz", "at least"),
     "test_time": (30.0, "min", "at most"),
 }
+# the issue's brief (issue 22): every cell, proof, block, view and planted fault, built or not
+SPECIFIED_BRIEF = {
+    # Releases 1 and 2, built
+    "r1_pcells", "r1_klayout_library", "r1_placement_beside", "r1_rule_table", "r1_fault_rule_cut",
+    "r2_row_cells", "r2_abutment", "r2_no_kit_copy", "r2_lef", "r2_models", "r2_extraction",
+    "r2_liberty_latch", "r2_liberty_figures", "r2_datasheets", "r2_reverse_order_sta", "r2_test_block",
+    "r2_fault_swapped_latch", "r2_fault_views",
+    # Release 3: the double-height SITE, kp_slice4, kp_dpg4, kp_presc45, their Liberty and datasheets
+    "r3_double_site", "r3_slice4", "r3_dpg4", "r3_presc45", "r3_liberty", "r3_datasheets",
+    # proof on extracted netlists, with its planted faults
+    "r3_proof_chain_patterns", "r3_proof_ratios", "r3_fault_forward_order", "r3_fault_swapped_latch",
+    # Release 4: the shuttle block, its fill, equation (2)
+    "r4_shuttle_block", "r4_fill", "r4_equation2",
+    # the next release, and the other papers' systems
+    "next_bidir_latch", "next_presc89",
+    "paper002_tg_latch", "paper002_counter_decoder", "paper003_n512", "paper004_cbs_ipdff",
+}
+BUILT_EXAMPLE = "r2_liberty_latch"      # the row cells' Liberty latch group
 GIT_ID = {"GIT_AUTHOR_NAME": "kudu-pulse test", "GIT_AUTHOR_EMAIL": "test@kudu-pulse.invalid",
           "GIT_COMMITTER_NAME": "kudu-pulse test", "GIT_COMMITTER_EMAIL": "test@kudu-pulse.invalid"}
 
@@ -76,12 +98,102 @@ def test_unmet_lists_exactly_the_missed_targets(measured_unmet):
     assert rows == [i for i in ids if i in rows]
 
 
+# ------------------------------------------------------------------ the brief
+
+def _promise(pid: str, proved_by: tuple[str, ...] = ("tests/test_a.py::test_b",)) -> Promise:
+    return Promise(pid, "3", f"promise {pid}", proved_by)
+
+
+def test_brief_holds_the_specified_promises():
+    assert {p.id for p in load_brief()} == SPECIFIED_BRIEF
+
+
+def test_releases_1_and_2_are_built_and_the_rest_is_not():
+    """Every proving test named for Releases 1 and 2 exists; none of the later ones yet."""
+    collected = collected_tests()
+    assert {p.id for p in load_brief() if not p.built(collected)} == \
+        {p.id for p in load_brief() if p.release not in ("1", "2")}
+
+
+@pytest.mark.parametrize("proved_by, built", [
+    (("tests/test_a.py::test_b",), True),
+    (("tests/test_a.py::test_p",), True),                                 # parametrized, by its name
+    (("tests/test_a.py::test_b", "tests/test_a.py::test_c"), False),      # one of two missing
+    (("tests/test_a.py::test_",), False),                                 # a prefix is not the name
+    (("tests/test_x.py::test_b",), False),                                # the name in another file
+])
+def test_a_promise_is_built_only_with_every_proving_test(proved_by, built):
+    collected = {"tests/test_a.py::test_b", "tests/test_a.py::test_p[x]", "tests/test_a.py::test_p[y]"}
+    assert _promise("p", proved_by).built(collected) is built
+
+
+BRIEF_ENTRY = '[[brief]]\nid = "a"\nrelease = "3"\npromise = "a cell"\nproved_by = ["tests/test_a.py::test_b"]\n'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('proved_by = ["tests/test_a.py::test_b"]', "proved_by = []", "has no proved_by"),
+    ('release = "3"', 'release = "6"', "release '6'"),
+    ('"tests/test_a.py::test_b"', '"test_a.py::test_b"', "is not tests/test_FILE.py::test_NAME"),
+    ('promise = "a cell"', 'promise = "a | cell"', "holds '|'"),
+    (BRIEF_ENTRY, BRIEF_ENTRY * 2, "appears twice"),
+])
+def test_a_malformed_promise_is_refused(tmp_path, old, new, message):
+    path = tmp_path / "targets.toml"
+    path.write_text(BRIEF_ENTRY)
+    assert [p.id for p in load_brief(path)] == ["a"]
+    path.write_text(BRIEF_ENTRY.replace(old, new))
+    with pytest.raises(TargetError, match=message):
+        load_brief(path)
+
+
+def test_a_missing_table_is_named(tmp_path):
+    with pytest.raises(TargetError, match="nokit.toml"):
+        load_brief(tmp_path / "nokit.toml")
+
+
+def _unmet_from(library: Path, tmp_path: Path, table_text: str) -> str:
+    """UNMET.md as `kudu-pulse targets` writes it from another table."""
+    table, out = tmp_path / "targets.toml", tmp_path / "UNMET.md"
+    table.write_text(table_text)
+    kudu("targets", "--library", library, "--targets", table, "-o", out, check=True)
+    return out.read_text()
+
+
+def test_a_promise_whose_proof_is_renamed_comes_back_as_a_row(library, tmp_path, measured_unmet):
+    assert BUILT_EXAMPLE not in unbuilt_rows(measured_unmet)           # with its real ids: built
+    node = next(p for p in load_brief() if p.id == BUILT_EXAMPLE).proved_by[0]
+    text = (REPO / "targets.toml").read_text()
+    assert text.count(f'"{node}"') == 1
+    renamed = _unmet_from(library, tmp_path, text.replace(f'"{node}"', f'"{node}_gone"'))
+    assert unbuilt_rows(renamed) == [BUILT_EXAMPLE] + unbuilt_rows(measured_unmet)
+    assert unmet_rows(renamed) == unmet_rows(measured_unmet)
+
+
+@pytest.mark.parametrize("none", [NO_FIGURES, NO_PROMISES])
+def test_a_list_without_a_table_is_not_read_as_empty(none):
+    text = unmet_text([], {}, [])
+    assert owed(text) == ([], [])
+    with pytest.raises(TargetError, match="no table or sentence"):
+        owed(text.replace(none, ""))
+
+
+def test_readme_status_is_written_from_unmet():
+    readme, unmet = README.read_text(), UNMET.read_text()
+    status = status_text(load_brief(), unmet)
+    assert with_status(readme, status) == readme, "README status differs: `kudu-pulse targets --publish`"
+    assert all(row in status for row in unmet_rows(unmet) + unbuilt_rows(unmet))
+    with pytest.raises(MarkersMissing, match="end of status"):
+        with_status(readme.replace(STATUS_END, ""), status)
+    with pytest.raises(MarkersMissing, match="status: written"):
+        with_status(readme + STATUS_BEGIN, status)
+
+
 # the comparison gate, just past its limits
 def _rows(values: dict[str, float]) -> str:
     """An UNMET.md text with one missed target per value (none: every target met)."""
     targets = [Target(k, f"figure {k}", 1.0, "ratio", "at most", "kudu-pulse targets", "ratio", {})
                for k in values]
-    return unmet_text(targets, values)
+    return unmet_text(targets, values, [])
 
 
 def test_unmet_comparison_catches_each_kind_of_difference():
@@ -96,6 +208,8 @@ def test_unmet_comparison_catches_each_kind_of_difference():
     assert unmet_differences(_rows({"b": 3.0, "a": 2.0}), fresh)              # another order
     assert unmet_differences(fresh.replace("at most 1 ratio", "at most 1.1 ratio", 1), fresh)
     assert unmet_differences(_rows({}), fresh)                                # "every target is met"
+    assert unmet_differences(unmet_text([], {}, [_promise("p")]), unmet_text([], {}, []))  # a promise row more
+    assert unmet_differences(unmet_text([], {}, []), unmet_text([], {}, [_promise("p")]))  # one missing
 
 
 def test_interpolation_as_a_timer_reads_a_table():
@@ -135,7 +249,7 @@ def release_repo(tmp_path) -> Path:
     """A git repository holding what `make release` reads, committed."""
     repo = tmp_path / "repo"
     for rel in ("Makefile", "pyproject.toml", "targets.toml", "UNMET.md", "kudu_pulse/__init__.py",
-                "kudu_pulse/targets.py"):
+                "kudu_pulse/targets.py", "kudu_pulse/markers.py"):
         (repo / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(REPO / rel, repo / rel)
     _git(repo, "init", "-q")
@@ -159,10 +273,32 @@ def _release(repo: Path) -> subprocess.CompletedProcess:
 
 
 def test_release_refused_while_unmet_holds_rows(release_repo):
-    rows = unmet_rows((release_repo / "UNMET.md").read_text())
+    text = (release_repo / "UNMET.md").read_text()
+    rows = unmet_rows(text) + unbuilt_rows(text)
     assert rows, "the committed UNMET.md holds no row: this case needs one"
     proc = _release(release_repo)
     assert proc.returncode != 0 and f"UNMET.md holds {len(rows)} row(s)" in proc.stderr, proc.stderr
+    assert not _git(release_repo, "tag", "--list")
+
+
+def test_release_refused_with_a_promise_row_and_no_figure_row(release_repo):
+    table = release_repo / "targets.toml"
+    targets, last = load_targets(table), load_brief(table)[-1]
+    (release_repo / "UNMET.md").write_text(unmet_text(targets, {t.id: t.value for t in targets}, [last]))
+    _commit(release_repo)
+    proc = _release(release_repo)
+    assert proc.returncode != 0, proc.stdout
+    assert f"0 target figure(s) not met (-), 1 promise(s) not built ({last.id})" in proc.stderr, proc.stderr
+    assert not _git(release_repo, "tag", "--list")
+
+
+def test_release_refused_when_a_table_is_missing(release_repo):
+    targets = load_targets(release_repo / "targets.toml")
+    text = unmet_text(targets, {t.id: t.value for t in targets}, [])
+    (release_repo / "UNMET.md").write_text(text.replace(NO_PROMISES, ""))
+    _commit(release_repo)
+    proc = _release(release_repo)
+    assert proc.returncode != 0 and "no table or sentence" in proc.stderr, proc.stderr
     assert not _git(release_repo, "tag", "--list")
 
 
@@ -170,11 +306,11 @@ def test_release_refused_with_one_row_and_tagged_with_none(release_repo):
     targets = load_targets(release_repo / "targets.toml")
     met = {t.id: t.value for t in targets}
     one_missed = {**met, targets[0].id: targets[0].value * (1.01 if targets[0].direction == "at most" else 0.99)}
-    (release_repo / "UNMET.md").write_text(unmet_text(targets, one_missed))
+    (release_repo / "UNMET.md").write_text(unmet_text(targets, one_missed, []))
     _commit(release_repo)
     proc = _release(release_repo)
     assert proc.returncode != 0 and "UNMET.md holds 1 row(s)" in proc.stderr, proc.stderr
-    (release_repo / "UNMET.md").write_text(unmet_text(targets, met))
+    (release_repo / "UNMET.md").write_text(unmet_text(targets, met, []))
     _commit(release_repo)
     proc = _release(release_repo)
     assert proc.returncode == 0, proc.stdout + proc.stderr

@@ -1,10 +1,11 @@
 """From built cells to Liberty and datasheets: extract every laid-out row cell
 (and the kit's reference latch and flip-flop, read in place), characterize them
-at each corner, write one Liberty file per corner and one datasheet per cell;
-`publish` also writes the committed copies (kudu_pulse/cells/liberty, docs/datasheets).
+at each corner, write one Liberty file per corner, one datasheet per cell and the
+README's cell table; `publish` also writes the committed copies
+(kudu_pulse/cells/liberty, docs/datasheets, the table in README.md).
 
 Everything goes under the output folder: extract/ (Magic), runs/ (ngspice decks),
-results/<corner>/<cell>.json, the Liberty files and datasheets/.
+results/<corner>/<cell>.json, the Liberty files, datasheets/ and cell-table.md.
 """
 from __future__ import annotations
 
@@ -14,10 +15,12 @@ import time
 from pathlib import Path
 
 from ..cells import entry
+from ..markers import between, replace_between
 from ..signoff.extract import extract_kit_cell, extract_many, extract_row_cell
 from ..signoff.kit import require, stdcell
 from ..views.gds import write_text
-from ..views.datasheet import DOCS, write_datasheets
+from ..views.datasheet import (CELL_TABLE, CELL_TABLE_END, CELL_TABLE_START, DOCS, README, cell_table,
+                               write_datasheets)
 from ..views.liberty import committed, library_name, liberty_text
 from ..jobs import log
 from .characterize import CellChar, characterize
@@ -54,9 +57,12 @@ def area(spec: CharSpec) -> float:
 
 def build_library(cells_dir: Path, out_dir: Path, corners: list[str] = CORNERS,
                   publish: bool = False) -> dict[tuple[str, str], CellChar]:
-    """Liberty files into out_dir, datasheets into out_dir/datasheets (and the
-    committed copies when publishing); returns every measurement."""
+    """Liberty files into out_dir, datasheets into out_dir/datasheets, the README's cell
+    table into out_dir/cell-table.md (and the committed copies when publishing);
+    returns every measurement."""
     require("ngspice", "magic")
+    if publish:         # before characterizing, not after
+        between(README.read_text(), CELL_TABLE_START, CELL_TABLE_END)
     out_dir = Path(out_dir)
     ours, kit = row_cell_specs(), reference_specs()
     netlists = extract_all(cells_dir, out_dir / "extract", ours + kit)
@@ -70,4 +76,8 @@ def build_library(cells_dir: Path, out_dir: Path, corners: list[str] = CORNERS,
     descriptions = {s.cell: entry(s.cell).description for s in ours}
     for target in [out_dir / "datasheets"] + ([DOCS] if publish else []):
         write_datasheets(ours, kit, descriptions, results, areas, corners, target)
+    table = cell_table(ours, results, areas, corners)
+    write_text(out_dir / CELL_TABLE, table)
+    if publish:
+        write_text(README, replace_between(README.read_text(), CELL_TABLE_START, CELL_TABLE_END, table))
     return results

@@ -12,7 +12,8 @@ from pathlib import Path
 from typing import Callable
 
 from ..jobs import log
-from ..targets import REPO, UNMET, Target, TargetError, last_test_time, load_targets, unmet_text
+from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collected_tests, last_test_time, load_brief,
+                       load_targets, status_text, unmet_text, with_status)
 from ..views.datasheet import figures
 from ..views.gds import write_text
 from ..views.liberty import library_name, parse
@@ -45,7 +46,11 @@ class Library:
         return {s.cell: s for s in row_cell_specs() + reference_specs()}
 
     def result(self, cell: str, corner: str) -> CellChar:
-        return load_results([cell], [corner], self.folder / "results")[(cell, corner)]
+        try:
+            return load_results([cell], [corner], self.folder / "results")[(cell, corner)]
+        except FileNotFoundError as e:
+            raise TargetError(f"no characterized result {e.filename}: run `kudu-pulse char -o {self.folder}` "
+                              "first") from None
 
     def figure(self, cell: str, corner: str, key: str) -> float:
         spec = self.spec(cell)
@@ -76,18 +81,24 @@ def measure(target: Target, library: Library) -> float:
     return PROCEDURES[target.measure](library, **target.args) * UNIT_SCALE[target.unit]
 
 
-def write_unmet(folder: Path, output: Path, publish: bool = False) -> dict[str, float]:
-    """Measure every target on the library in `folder`; UNMET.md to `output` (and the
-    committed copy when publishing)."""
-    targets, library = load_targets(), Library(folder)
+def write_unmet(folder: Path, output: Path, publish: bool = False, table: Path = TARGETS) -> dict[str, float]:
+    """Measure every target of `table` on the library in `folder` and find the promises
+    of its brief not built yet; UNMET.md to `output` (and, when publishing, the
+    committed copy and the README's status paragraph)."""
+    targets, brief, library = load_targets(table), load_brief(table), Library(folder)
     measured = {}
     for t in targets:
         measured[t.id] = measure(t, library)
         log(f"  {t.id}: {measured[t.id]:.4g} {t.unit} ({t.goal}): {'met' if t.met(measured[t.id]) else 'UNMET'}")
-    text = unmet_text(targets, measured)
+    collected = collected_tests()
+    unbuilt = [p for p in brief if not p.built(collected)]
+    text = unmet_text(targets, measured, unbuilt)
     for path in [output] + ([UNMET] if publish else []):
         write_text(path, text)
-    log(f"{sum(not t.met(measured[t.id]) for t in targets)} of {len(targets)} targets unmet: {output}")
+    if publish:
+        write_text(README, with_status(README.read_text(), status_text(brief, text)))
+    log(f"{sum(not t.met(measured[t.id]) for t in targets)} of {len(targets)} targets unmet, "
+        f"{len(unbuilt)} of {len(brief)} promises not built: {output}")
     return measured
 
 

@@ -31,7 +31,7 @@ from ..cells import laid_out
 from ..jobs import workers
 from ..signoff.drc import run_drc
 from ..signoff.kit import kit_python, lvs_runner, pdk_root, stdcell
-from ..signoff.lvs import MATCH
+from ..signoff.lvs import MATCH, verdict
 
 REPO = Path(__file__).resolve().parents[2]
 FLOW = REPO / "flow"
@@ -304,10 +304,10 @@ def run_block_lvs(gds: Path, cdl: Path, run_dir: Path) -> dict:
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
-    match = MATCH in log and proc.returncode == 0
+    match = verdict(run_dir, gds, proc.returncode) == MATCH      # DeckFailed: no verdict, not a mismatch
     errors = [l.split("|")[-1].strip() for l in log.splitlines() if "ERROR" in l]
     return {"match": match, "run_dir": str(run_dir), "message": "netlists match" if match else
-            ("; ".join(errors[-3:]) or f"run_lvs.py exited {proc.returncode} without a match")}
+            ("; ".join(errors[-3:]) or "netlists do not match")}
 
 
 def simulate(out: Path, tag: str, design: list[Path]) -> dict:

@@ -1,7 +1,7 @@
 """The five primitive PCells as declarative specs: parameters -> Circuit.
 
 Each spec names its parameters (all strings, lengths with units such as
-'0.5u' or '500n') and turns them into a sized Circuit; the layout comes from
+'0.5u', '0.5um', '500n' or '500nm') and turns them into a sized Circuit; the layout comes from
 the shared generator and the CDL is written from the same Circuit.
 """
 from __future__ import annotations

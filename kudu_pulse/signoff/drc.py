@@ -1,10 +1,17 @@
-"""The kit's KLayout DRC (run_drc.py --no_density), errors counted per rule from the lyrdb files.
+"""The kit's KLayout DRC (run_drc.py --no_density), errors counted per rule from its report.
 
-The log's summary line covers only the second deck, so it is not trusted: the
-result is read from every *.lyrdb the run leaves.
+run_drc.py runs two decks one after the other, ihp-sg13g2.drc (table `main`) and
+rule_decks/sg13g2_maximal.drc; each writes `<gds stem>_<top>_<deck>.lyrdb` and a
+log of the same name, and the two reports are then merged into
+`<gds stem>_<top>_full.lyrdb` (the per-deck reports are deleted).  The log's
+summary line covers only the second deck, so it is not trusted: the result is
+read from the merged report.  A run that does not reach its end (the GDS could
+not be read, a deck crashed, a deck's report was cut short) raises DeckFailed:
+it has no verdict, so it is never counted as a violation.
 """
 from __future__ import annotations
 
+import glob
 import os
 import subprocess
 import xml.etree.ElementTree as ET
@@ -12,7 +19,12 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import drc_runner, kit_python
+from .kit import DeckFailed, drc_runner, kit_python, last_error
+
+DECKS = {"main": "ihp-sg13g2.drc", "sg13g2_maximal": "rule_decks/sg13g2_maximal.drc"}
+MERGED = "full"                 # the merged report: <gds stem>_<top>_full.lyrdb
+DECK_DONE = "completed in"      # a deck's own log ends "KLayout DRC run for ... completed in N seconds"
+SKIPPED = "Error parsing"       # run_drc.py's merge drops a report it cannot parse, with only this log line
 
 
 @dataclass
@@ -31,12 +43,15 @@ class DrcResult:
         return sum(self.counts.values())
 
 
-CRASH_RETRIES = 1   # KLayout's threaded deep mode rarely segfaults (exit 11): run once more
+# KLayout's threaded deep mode rarely segfaults (exit 11; run_drc.py reports a crash of
+# its second deck as its own exit 1): a run that did not reach its end is run once more
+CRASH_RETRIES = 1
 
 
 def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, threads: int | None = None) -> DrcResult:
     """`threads`: KLayout threads per deck, by default the CPUs this process may use
-    (pass fewer when several DRCs run at once)."""
+    (pass fewer when several DRCs run at once).  DeckFailed when a deck did not run
+    to its end."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise FileNotFoundError(f"DRC needs {gds}")
@@ -48,24 +63,65 @@ def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, threads: int |
            f"--density_thr={threads}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    for _ in range(CRASH_RETRIES + 1):
-        for old in run_dir.glob("*.lyrdb"):
-            old.unlink()
+    for attempt in range(CRASH_RETRIES + 1):
+        _clear_previous(run_dir, gds)
         with (run_dir / "drc.log").open("w") as log:
             proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
-        if proc.returncode in (0, 1):
-            break
-    result = DrcResult(gds, run_dir, count_lyrdb(run_dir), proc.returncode)
-    if proc.returncode not in (0, 1) or not list(run_dir.glob("*.lyrdb")):
-        result.counts["<run failed: see drc.log>"] += 1
-    return result
+        try:
+            return DrcResult(gds, run_dir, count_lyrdb(finished_report(run_dir, gds, proc.returncode)),
+                             proc.returncode)
+        except DeckFailed:
+            if attempt == CRASH_RETRIES:
+                raise
 
 
-def count_lyrdb(run_dir: Path) -> Counter:
-    counts: Counter = Counter()
-    for db in sorted(Path(run_dir).glob("*.lyrdb")):
+def _clear_previous(run_dir: Path, gds: Path) -> None:
+    """Reports and deck logs of an earlier run here, which would pass for this run's."""
+    stale = [*run_dir.glob("*.lyrdb"), *(log for deck in DECKS for log in _deck_logs(run_dir, gds, deck))]
+    for old in stale:
+        old.unlink()
+
+
+def _deck_logs(run_dir: Path, gds: Path, deck: str) -> list[Path]:
+    return sorted(run_dir.glob(f"{glob.escape(gds.stem)}_*_{deck}.log"))
+
+
+def finished_report(run_dir: Path, gds: Path, returncode: int) -> Path:
+    """The merged lyrdb of a run that went through every deck, or DeckFailed naming
+    the deck that did not (and why, from drc.log)."""
+    run_dir, log = Path(run_dir), Path(run_dir) / "drc.log"
+    for deck, source in DECKS.items():
+        if not any(DECK_DONE in _text(path) for path in _deck_logs(run_dir, gds, deck)):
+            raise DeckFailed(f"kit DRC deck {deck} ({source}) did not run to its end on {gds}: "
+                             f"{last_error(log)} (see {log})")
+    if returncode not in (0, 1):
+        raise DeckFailed(f"kit DRC (run_drc.py) on {gds} exited {returncode} after its decks: "
+                         f"{last_error(log)} (see {log})")
+    skipped = [line.split("|")[-1].strip() for line in _text(log).splitlines() if SKIPPED in line]
+    if skipped:
+        raise DeckFailed(f"kit DRC on {gds}: a deck's report was left out of the merged report: "
+                         f"{skipped[0]} (see {log})")
+    merged = sorted(run_dir.glob(f"{glob.escape(gds.stem)}_*_{MERGED}.lyrdb"))
+    if not merged:
+        raise DeckFailed(f"kit DRC on {gds} left no merged report {gds.stem}_<top>_{MERGED}.lyrdb "
+                         f"in {run_dir} (see {log})")
+    return merged[0]
+
+
+def count_lyrdb(db: Path) -> Counter:
+    """Items per rule of one KLayout report database; DeckFailed naming it when it is
+    not a whole report (a deck stopped while writing it)."""
+    try:
         root = ET.parse(db).getroot()
-        for item in root.iter("item"):
-            cat = item.findtext("category", "").strip().strip("'")
-            counts[cat] += 1
+    except (ET.ParseError, OSError) as e:
+        raise DeckFailed(f"DRC report {db} cannot be read as a whole report database: {e}") from None
+    if root.tag != "report-database" or root.find("items") is None:
+        raise DeckFailed(f"DRC report {db} is not a KLayout report database (no <items>)")
+    counts: Counter = Counter()
+    for item in root.iter("item"):
+        counts[item.findtext("category", "").strip().strip("'")] += 1
     return counts
+
+
+def _text(path: Path) -> str:
+    return path.read_text(errors="replace") if path.is_file() else ""

@@ -1,12 +1,15 @@
 """Where the kit and the tools lie ($PDK_ROOT, $PYTHON_EXE, PATH), used in place.
 
 A missing kit or tool raises KitMissing or ToolMissing with a message naming
-what is missing and where it was looked for; the CLI turns both into exit 2.
+what is missing and where it was looked for; a kit deck that does not run to its
+end raises DeckFailed naming the deck.  The CLI turns all three into exit 2.
 """
 from __future__ import annotations
 
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -18,6 +21,32 @@ class KitMissing(RuntimeError):
 
 class ToolMissing(RuntimeError):
     pass
+
+
+class DeckFailed(subprocess.SubprocessError):
+    """A DRC or LVS deck that crashed, could not read its input or left no complete
+    report: no verdict on the layout, so neither clean nor a violation.  A
+    SubprocessError, so that callers which record a failed tool run (the block
+    flow) record this one too."""
+
+
+_EXCEPTION = re.compile(r"\w+(Error|Exception): ")
+
+
+def last_error(log: Path, most: int = 300) -> str:
+    """Why a deck stopped: the last exception line of its log (a Python traceback's
+    last line, KLayout's 'RuntimeError: ...'), else its last ERROR line."""
+    try:
+        lines = log.read_text(errors="replace").splitlines()
+    except OSError:
+        return f"no log {log}"
+    exceptions = [l[m.start():] for l in lines if (m := _EXCEPTION.search(l))]
+    errors = [l.split("|")[-1].strip() for l in lines if "ERROR" in l]   # no logger time and level
+    found = exceptions or errors
+    if not found:
+        return "no error line in its log"
+    line = found[-1].strip()
+    return line if len(line) <= most else f"{line[:most // 2]} ... {line[-most // 2:]}"
 
 
 def pdk_root() -> Path:

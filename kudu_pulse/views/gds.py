@@ -5,11 +5,14 @@ import json
 import os
 import tempfile
 from pathlib import Path
+from typing import Callable
 
 import klayout.db as kdb
 
 from ..layout.build import CellLayout
 from ..layout.draw import draw
+
+FILE_MODE = 0o644     # mkstemp makes 0600 files; views are read by other users and tools
 
 
 def new_layout(rules) -> kdb.Layout:
@@ -30,34 +33,29 @@ def write_gds(layout: kdb.Layout, path: Path) -> Path:
     opts.format = "GDS2"
     opts.gds2_write_timestamps = False
     opts.gds2_libname = "kudu_pulse"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = _temp_beside(path)
-    try:
-        layout.write(str(tmp), opts)
-        os.replace(tmp, path)
-    finally:
-        tmp.unlink(missing_ok=True)
-    return path
+    return _write_whole(path, lambda tmp: layout.write(str(tmp), opts))
 
 
 def write_text(path: Path, text: str) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = _temp_beside(path)
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    finally:
-        tmp.unlink(missing_ok=True)
-    return path
+    return _write_whole(path, lambda tmp: tmp.write_text(text))
 
 
 def write_json(path: Path, data) -> Path:
     return write_text(path, json.dumps(data, indent=1, sort_keys=False) + "\n")
 
 
-def _temp_beside(path: Path) -> Path:
+def _write_whole(path: Path, write: Callable[[Path], object]) -> Path:
+    """`write` fills a temporary file beside `path`, which then replaces `path` at once
+    with mode FILE_MODE: readers never see half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     fd, name = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
     os.close(fd)
-    return Path(name)
+    tmp = Path(name)
+    try:
+        write(tmp)
+        tmp.chmod(FILE_MODE)
+        os.replace(tmp, path)
+    finally:
+        tmp.unlink(missing_ok=True)
+    return path

@@ -17,12 +17,14 @@ state, which a latch group cannot say; the Verilog model does.
 from __future__ import annotations
 
 import re
+import textwrap
 from pathlib import Path
 
 from ..char.characterize import CellChar
-from ..char.constraints import LONG as LATCH_PULSE
+from ..char.constraints import LONG as LATCH_PULSE, PULSE_SLEWS, PUSHOUT, RESOLUTION
 from ..char.spec import CharSpec
 from ..char.spice import CORNERS
+from ..char.timing import FIXED_LOADS, NOMINAL, SLEWS
 
 LIB_DIR = Path(__file__).resolve().parents[1] / "cells" / "liberty"
 CORNER_LIBS = {"tt": "kudu_pulse_typ_1p20V_25C", "ss": "kudu_pulse_slow_1p08V_125C",
@@ -215,22 +217,60 @@ def _cell(spec: CharSpec, r: CellChar, area: float) -> list[str]:
     return lines + ["  }"]
 
 
+def _header(name: str, corner: str) -> str:
+    """The file's opening comment: where the numbers come from and the rule behind each kind
+    of number, so that a reader can re-measure it (the characterizer's own constants)."""
+    c = CORNERS[corner]
+    ps = lambda seconds: f"{seconds * 1e12:g} ps"
+    nominal = f"{ps(SLEWS[NOMINAL[0]])} input slew and {FIXED_LOADS[NOMINAL[1]] * 1e15:g} fF"
+    intro = (f"{name}: kudu-pulse cells for IHP SG13G2, characterized in ngspice on their Magic extraction "
+             f"(each capacitance once, no wire resistance) at {c.lib}, {c.vdd:g} V, {c.temp:g} C.  Written by "
+             "kudu_pulse.views.liberty (`make cells`); do not edit.  The rule behind each number "
+             "(kudu_pulse/char):")
+    rules = [
+        "cell_rise, cell_fall, rise_transition, fall_transition: every output of a cell carries the "
+        "table's load (a latch's Q and QB alike); delay from the input's 50 % to the output's 50 %, "
+        "transition 20-80 % of VDD.",
+        "internal_power: the supply's energy from the input's ramp to the next input event, less the quiet "
+        "current at the end of that gap over the same time and less load x VDD^2 for each rising output "
+        "(the load's own switching energy); an input's own power where no output moves.",
+        "capacitance: the charge of the input's source from the start of its ramp to one ramp after its "
+        f"50 % point, over VDD, at {nominal}.",
+        f"setup, hold, recovery and removal at {nominal}, and min_pulse_width: bisection to a "
+        f"{ps(RESOLUTION)} bracket, the passing side written; recovery lets Q's edge come {PUSHOUT * 100:g} % "
+        "later than with an early release.",
+        "A latch's setup and hold are one window, not two limits: setup with D removed as P falls, hold "
+        f"with D arriving at that setup, P high {LATCH_PULSE * 1e9:g} ns; D valid from P-fall - setup to P-fall + "
+        "hold writes it, each output crossing 50 % once.  Setup and hold each at its own limit, "
+        "independently, was not measured.",
+        "min_pulse_width: the narrowest pulse (50 % to 50 %) after which a latch holds the value written "
+        f"or a flip-flop's state has toggled, at {' and '.join(ps(s) for s in SLEWS[:PULSE_SLEWS])} input "
+        "slew with every output at its max_capacitance; a pulse narrower than its ramp is a runt that "
+        "peaks below VDD.",
+        "leakage_power: the supply's power at a DC operating point of each state; in the dynamic (TSPC) cells "
+        "every net that drives a gate is held at its logic level by a 0 V source to the cell's own "
+        "measured supply (a high net) or to ground (a low net), so the current that keeps a high net "
+        "high is in the figure.",
+    ]
+    lines = _wrapped(intro, "/* ", "   ")
+    for rule in rules:
+        lines += _wrapped(rule, "   - ", "     ")
+    return "\n".join(lines) + " */"
+
+
+def _wrapped(text: str, first: str, rest: str) -> list[str]:
+    """Comment lines of at most 96 characters, never breaking a number from its unit or a hyphenated word."""
+    glued = re.sub(r"(\d) (?=(%|ps|ns|fF|V|C)(\W|$))", "\\1\u00a0", text)
+    return [line.replace("\u00a0", " ") for line in
+            textwrap.wrap(glued, 96, initial_indent=first, subsequent_indent=rest, break_on_hyphens=False)]
+
+
 def liberty_text(corner: str, cells: list[tuple[CharSpec, CellChar, float]]) -> str:
     """One library: (spec, measured numbers, area in um^2) per cell, in order."""
     c = CORNERS[corner]
     name = library_name(corner)
     t = max((r.tables for _, r, _ in cells), key=lambda tables: len(tables.loads))   # the templates' index
-    head = f"""/* {name}: kudu-pulse cells for IHP SG13G2, characterized in ngspice on their
-   Magic extraction (each capacitance once, no wire resistance) at {c.lib}, {c.vdd:g} V,
-   {c.temp:g} C.  Written by kudu_pulse.views.liberty
-   (`make cells`); do not edit.
-   Conditions: every output of a cell carries the table's load (a latch's Q and QB
-   alike).  Setup, hold, recovery and removal at an 80 ps input slew and 5 fF; a
-   latch's setup with D removed as P falls and its hold with D arriving at that
-   setup, P high {LATCH_PULSE * 1e9:g} ns, so that D valid from P-fall - setup to P-fall + hold
-   writes it.  min_pulse_width with every output at its max_capacitance.  Leakage:
-   the supply's power at a DC operating point of each state; in the TSPC cells
-   (dynamic) with every net that drives a gate held at its logic level. */
+    head = _header(name, corner) + f"""
 library ({name}) {{
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -281,7 +321,7 @@ library ({name}) {{
   }}
   lu_table_template (kp_mpw) {{
     variable_1 : related_pin_transition;
-    index_1 ("{_list(t.slews[:2], _ns)}");
+    index_1 ("{_list(t.slews[:PULSE_SLEWS], _ns)}");
   }}
 """
     body = [line for spec, r, area in cells for line in _cell(spec, r, area)]

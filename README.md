@@ -8,6 +8,10 @@ Every cell is generated: devices are placed and Metal1/Metal2 routed by OR-Tools
 CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
+<!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
+**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+<!-- end of status -->
+
 ```sh
 make cells      # set-up (.venv from PyPI) and every cell and view into build/
 make test       # the test suite (builds what it needs; prints each test's time)
@@ -24,7 +28,7 @@ naming the kit path and what is missing, writing nothing.
 
 ```sh
 make time       # make test on a clean clone of HEAD, pinned to 2 cores: docs/test-time.md
-make release    # tag v<version> with notes; refused while UNMET.md holds a row
+make release    # tag v<version> with notes; refused while UNMET.md holds a row (either table)
 make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
 ```
 
@@ -40,16 +44,23 @@ Every run is deterministic: CP-SAT with one worker, a fixed seed and
 deterministic-time limits, `PYTHONHASHSEED=0`, `OR_SEED` in the flow; ngspice
 one thread a run, KLayout's DRC with as many threads as the CPU affinity gives.
 
-## Targets and what is not met yet
+## Targets, the brief, and what is not met yet
 
 [targets.toml](targets.toml) lists each figure the library owes (value, unit,
-at most / at least, the command that measures it) and the test block's
-constraints. `kudu-pulse targets` measures every figure on the characterized
-library (the same results as the datasheets; `make cells` runs it last) and
-writes [UNMET.md](UNMET.md), one row per target not met;
-`tests/test_targets.py` fails when the committed list differs from the
-measurement (other rows, other text, or a value more than 2 % away).
-Test time is measured by `make time`, never by a test.
+at most / at least, the command that measures it), every promise of the brief
+(`[[brief]]`: each cell, proof, block, view and planted fault, built or not,
+with the pytest node ids that prove it) and the test block's constraints.
+`kudu-pulse targets` measures every figure on the characterized library (the
+same results as the datasheets; `make cells` runs it last), asks pytest which
+tests it collects (`pytest --collect-only`), and writes [UNMET.md](UNMET.md):
+one table of the targets not met and one of the promises whose proving tests
+do not all exist yet. A promise leaves the list only when its tests exist, and
+one whose proof is removed comes back. `tests/test_targets.py` fails when the
+committed list differs from the one written now (other rows, other text, or a
+value more than 2 % away), and `make release` refuses while either table holds
+a row. The status paragraph at the top is written from UNMET.md by
+`kudu-pulse targets --publish`. Test time is measured by `make time`, never by
+a test.
 
 ## The flow a cell takes
 
@@ -60,7 +71,7 @@ Test time is measured by `make time`, never by a test.
 | layout | `kudu_pulse/layout/` | the frame (diffusion, gates, straps, wells, ties, rails), terminals, pin labels |
 | pcells / cells | `kudu_pulse/pcells/`, `kudu_pulse/cells/` | five PCell specs; row cells = hand-written schematic (`schematics/*.cdl`) + Verilog model + one line in `cells.toml` |
 | views | `kudu_pulse/views/` | GDS (no timestamps), LEF, placement JSON, PNG pictures |
-| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the lyrdb files), the kit's KLayout LVS (outcome read from the log), XOR against the kit's cells, abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
+| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log); a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR against the kit's cells, abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
 
@@ -73,12 +84,12 @@ The chosen placement of every built cell is written beside it as
 ```sh
 kudu-pulse pcell --list                       # each PCell and its parameters (JSON)
 kudu-pulse pcell mos_stack type=pmos w=2u ng=2 nser=2 -o build/x.gds --netlist build/x.cdl
-kudu-pulse drc build/x.gds                    # per-rule counts, exit 1 on any error
-kudu-pulse lvs build/x.gds build/x.cdl --cell mos_stack   # exit 1 on mismatch
+kudu-pulse drc build/x.gds                    # per-rule counts, exit 1 on any error, 2 if a deck did not finish
+kudu-pulse lvs build/x.gds build/x.cdl --cell mos_stack   # exit 1 on mismatch, 2 if the deck did not finish
 kudu-pulse sweep tests/cases/pcell_sweep.toml -o build/pcells
 kudu-pulse cells [NAME ...] -o build/cells    # row cells: GDS, LEF, placement
-kudu-pulse cells --list                       # one JSON object per row cell
-kudu-pulse char [--corners tt ss] [--publish] # extract, characterize: Liberty, datasheets
+kudu-pulse cells --list [NAME ...]            # one JSON object per row cell (or per named cell)
+kudu-pulse char [--corners tt ss] [--publish] # extract, characterize: Liberty, datasheets, README cell table
 kudu-pulse extraction [--publish]             # Magic beside klayout-pex: build/extraction (and docs/extraction.md)
 kudu-pulse targets [--publish]                # measure targets.toml: build/UNMET.md (and UNMET.md)
 ```
@@ -90,14 +101,21 @@ Liberty files and datasheets beside them.
 
 A bad parameter (not a number, below the table's minimum, zero fingers, unknown
 type) stops with exit 2 and a message naming the parameter, the value and the
-rule; no partial GDS or netlist is left.
+rule; no partial GDS or netlist is left. A missing or unreadable input (GDS,
+netlist, cases file, rule table, the built cells, the characterized library,
+targets.toml) stops every command with exit 2 and a message naming the file,
+before anything is written; an unknown PCell or cell name lists the known ones.
+A DRC or LVS deck that does not run to its end (a crash, an input that is not a
+GDS, a report missing or cut short) is exit 2 naming the deck, never counted as
+a violation or a mismatch; `block` exits 2 when any of its steps did not run to
+its end. Every file the library writes has mode 0644.
 
 ## PCells (Release 1)
 
 Library `kudu_pulse` in KLayout. Open it in the GUI with `make klayout` (that is
 `klayout -e -rm kudu_pulse/pcells/register.py` with the venv's packages); the
 PCells are then under the library `kudu_pulse` in the cell browser. Every
-parameter is a string with units (`0.5u`, `500n`; a bare number is um).
+parameter is a string with units (`0.5u` or `0.5um`, `500n` or `500nm`; a bare number is um).
 The CDL netlist of an instance is written from its parameters, never extracted.
 
 | PCell | parameters (default: meaning) |
@@ -133,20 +151,26 @@ Metal2 (M2_b), a constraint of the CP-SAT model (`RouteModel._pin_access`);
 definitions. Sizing at schematic level: `docs/sizing.md`
 (generated by `python -m kudu_pulse.char.sizing`).
 
-| cell | transistors | width in sites | schematic sizing, tt / ss (docs/sizing.md) | layout |
+<!-- cell table: written by kudu-pulse char --publish -->
+| cell | transistors | width in sites | after extraction, tt / ss | layout |
 |---|---|---|---|---|
-| `kp_plat_x1` | 7 | 8 (3.84 um) | min write pulse 91 / 147 ps | ![kp_plat_x1](docs/img/cells/kp_plat_x1.png) |
-| `kp_plat_x2` | 7 | 12 (5.76 um) | min write pulse 87 / 142 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
-| `kp_tlat_x1` | 11 | 10 (4.8 um) | min write pulse 71 / 110 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
-| `kp_cpg_n` | 12 | 13 (6.24 um) | pulse width 180 / 291 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
-| `kp_cpg_w` | 12 | 14 (6.72 um) | pulse width 310 / 505 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
-| `kp_pdly` | 8 | 9 (4.32 um) | A->Y rise 424 / 695 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
-| `kp_tspc_div2_x1` | 13 | 11 (5.28 um) | fmax 6.56 / 4.06 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
-| `kp_tspc_div2_x2` | 13 | 13 (6.24 um) | fmax 6.53 / 4.16 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
-| `kp_tspc_div2r_x1` | 15 | 12 (5.76 um) | fmax 6.78 / 4.16 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
-| `kp_tspc_div2r_x2` | 15 | 17 (8.16 um) | fmax 6.28 / 3.97 GHz | ![kp_tspc_div2r_x2](docs/img/cells/kp_tspc_div2r_x2.png) |
-| `kp_tspc_div23` | 28 | 23 (11.04 um) | fmax /2 6.41 / 4.06, /3 6.66 / 4.28 GHz | ![kp_tspc_div23](docs/img/cells/kp_tspc_div23.png) |
-| `kp_cntbit` | 25 | 19 (9.12 um) | fmax 5.91 / 3.59 GHz | ![kp_cntbit](docs/img/cells/kp_cntbit.png) |
+| [`kp_plat_x1`](docs/datasheets/kp_plat_x1.md) | 7 | 8 (3.84 um) | min pulse high 230 / 363 ps; setup 207 / 307 ps | ![kp_plat_x1](docs/img/cells/kp_plat_x1.png) |
+| [`kp_plat_x2`](docs/datasheets/kp_plat_x2.md) | 7 | 12 (5.76 um) | min pulse high 212 / 332 ps; setup 159 / 224 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
+| [`kp_tlat_x1`](docs/datasheets/kp_tlat_x1.md) | 11 | 10 (4.8 um) | min pulse high 137 / 199 ps; setup 179 / 254 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
+| [`kp_cpg_n`](docs/datasheets/kp_cpg_n.md) | 12 | 13 (6.24 um) | pulse width 266 / 434 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
+| [`kp_cpg_w`](docs/datasheets/kp_cpg_w.md) | 12 | 14 (6.72 um) | pulse width 435 / 720 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
+| [`kp_pdly`](docs/datasheets/kp_pdly.md) | 8 | 9 (4.32 um) | delay 583 / 961 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
+| [`kp_tspc_div2_x1`](docs/datasheets/kp_tspc_div2_x1.md) | 13 | 11 (5.28 um) | fmax 4.72 / 2.94 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
+| [`kp_tspc_div2_x2`](docs/datasheets/kp_tspc_div2_x2.md) | 13 | 13 (6.24 um) | fmax 4.66 / 2.94 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
+| [`kp_tspc_div2r_x1`](docs/datasheets/kp_tspc_div2r_x1.md) | 15 | 12 (5.76 um) | fmax 4.55 / 2.81 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
+| [`kp_tspc_div2r_x2`](docs/datasheets/kp_tspc_div2r_x2.md) | 15 | 17 (8.16 um) | fmax 4.57 / 2.85 GHz | ![kp_tspc_div2r_x2](docs/img/cells/kp_tspc_div2r_x2.png) |
+| [`kp_tspc_div23`](docs/datasheets/kp_tspc_div23.md) | 28 | 23 (11.04 um) | fmax 4.05 / 2.53 GHz | ![kp_tspc_div23](docs/img/cells/kp_tspc_div23.png) |
+| [`kp_cntbit`](docs/datasheets/kp_cntbit.md) | 25 | 19 (9.12 um) | fmax 4.12 / 2.54 GHz | ![kp_cntbit](docs/img/cells/kp_cntbit.png) |
+<!-- end of cell table -->
+
+Each figure is the one in the cell's datasheet (linked from its name), measured after extraction
+under the conditions listed there; the schematic-level sizing before extraction is in
+[docs/sizing.md](docs/sizing.md).
 
 ## Characterization and Liberty (Release 2)
 
@@ -253,8 +277,8 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   !DB"`, so that a timer takes both as latch data, not as a combinational path
   through every latch); the unbuffered latches' max_capacitance kept low (10 fF
   for kp_plat_x1, 20 fF for kp_plat_x2), since the load slows their write;
-  kp_cpg_n's max_capacitance 40 fF (its delay chain sets a pulse of about
-  230 ps, which a CLK slower than 200 ps no longer raises into 60 fF at tt);
+  kp_cpg_n's max_capacitance 40 fF (its delay chain ends the pulse before a
+  CLK slower than 200 ps raises it into 60 fF at tt);
   dividers as `ff`;
   TSPC resets with `recovery_rising` and `removal_falling` (their reset may only
   be released while CLK is low); the pulse generators as `combinational_rise`
@@ -289,16 +313,16 @@ as latch D to Q; kp_tspc_div2_x1 dividing by exactly 2 for 32 output cycles at
 its datasheet fmax and not at 1.03 of it; no constraint equal to a bound of its
 search. Each gate has cases just past its limit that must fail.
 
-What extraction showed (numbers in the datasheets): the wiring slows the
+What extraction showed (the figures are in the [cell table](#row-cells-release-2)
+and the datasheets; the schematic's in docs/sizing.md): the wiring slows the
 pulse generators' delay chains, so their pulses are wider than at schematic
-level (kp_cpg_n 266 ps at tt against 180 ps); the TSPC dividers toggle up to
-4.05-4.72 GHz at tt after extraction (20 ps clock edges; Q's swing is what gives
-out) against 6.3-6.8 GHz on the schematic. The unbuffered pulsed latches need
-their data valid for about 207 ps (tt) before P falls and a pulse of about
-230 ps at 10 fF (kp_plat_x1), both worse than the kit's latch; their write slows
-with the load on Q and QB. The TSPC cells' leakage holds their dynamic nets at
-their levels; with the clock stopped high their floating nodes decay and the
-current grows far past it (a few uW after microseconds at ss).
+level; the TSPC dividers toggle slower than on the schematic (20 ps clock edges;
+Q's swing is what gives out). The unbuffered pulsed latches (kp_plat_x1,
+kp_plat_x2) need a longer setup before P falls and a wider pulse than the kit's
+latch (the datasheets' summary names each figure where a cell is worse); their
+write slows with the load on Q and QB. The TSPC cells' leakage holds their
+dynamic nets at their levels; with the clock stopped high their floating nodes
+decay and the current grows with time past it.
 
 ## The test block (issue 5)
 
@@ -333,8 +357,10 @@ make block      # = kudu-pulse block: everything under build/block, report.json
   to the capturing pulse and no hold multicycle. The same-pulse race stays
   checked. Paths captured later in the same cycle (flip-flop to first latch, and
   temporary latch to the next sub-register) keep the default relation. The
-  latches' Liberty has no DB->Q/QB arcs (OpenSTA times transparency only from
-  the latch's `data_in`, D); DB keeps its setup and hold checks.
+  latches' Liberty has D->Q/QB and DB->Q/QB arcs through the open latch
+  (`data_in : "D & !DB"`), so OpenSTA times transparency from both data inputs
+  as latch D to Q (`tests/test_figures.py`), and D and DB each keep their setup
+  and hold checks against P falling.
 - The constraints are those of `targets.toml` `[block]`: clk 4.0 ns and sclk
   8.0 ns; `set_timing_derate` early 0.95 and late 1.05 on cell and net delays;
   `set_max_transition 0.9` and `set_max_fanout 16` on the design; max
@@ -372,8 +398,3 @@ match; OpenSTA times all 8 latches with no unconstrained endpoint and no limit
 violated, worst setup / hold slack +1.480 / +0.137 ns at typ and +1.322 /
 +0.236 ns at slow (with the derates); the RTL and the routed netlist both pass
 `flow/tb_kp_block.v`.
-
-## Status
-
-The figures the library does not meet yet are the rows of [UNMET.md](UNMET.md);
-open work and known gaps are noted in the project's issues.

@@ -1,9 +1,12 @@
-# Targets not yet met
+# Not met yet
 
-The one list of what kudu-pulse still owes: every target of `targets.toml` that
-its measurement misses, written by `kudu-pulse targets` from the characterized
-library and checked by `tests/test_targets.py`. `make release` refuses while a
-row remains.
+The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
+checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
+measurement on the characterized library misses, and every promise of the brief
+(`[[brief]]` in `targets.toml`) whose proving tests do not exist yet. `make
+release` refuses while either table holds a row.
+
+## Target figures not met
 
 | target | figure | goal | measured | measured by |
 |---|---|---|---|---|
@@ -14,3 +17,27 @@ row remains.
 | div2_fmax_tt | kp_tspc_div2_x1 fmax after extraction, tt | at least 8 GHz | 4.73 GHz | `kudu-pulse char && kudu-pulse targets` |
 | div2_fmax_ss | kp_tspc_div2_x1 fmax after extraction, ss | at least 4.5 GHz | 2.941 GHz | `kudu-pulse char && kudu-pulse targets` |
 | shift_rate_k4_tt | shift rate of paper 000's K=4 register from the Liberty, 1 / (Tcp + 4 x Tdelay + Tcq), tt | at least 1.2 GHz | 0.3667 GHz | `kudu-pulse char && kudu-pulse targets` |
+
+## Promised, not built yet
+
+| promise | release | what | proved by (pytest) |
+|---|---|---|---|
+| r3_double_site | 3 | the double-height SITE kp_DoubleSite (7.56 um): VSS on both outer rails, shared VDD in the middle, placed with initialize_floorplan -additional_sites | `tests/test_double_height.py::test_double_site_in_lef`, `tests/test_double_height.py::test_rails_vss_outer_vdd_middle`, `tests/test_double_height.py::test_placed_with_additional_sites` |
+| r3_slice4 | 3 | kp_slice4: a 4-bit sub-register of pulsed latches with its temporary latch, double height, DRC and LVS clean | `tests/test_slice4.py::test_slice4_drc_clean`, `tests/test_slice4.py::test_slice4_lvs_against_schematic` |
+| r3_dpg4 | 3 | kp_dpg4: the K=4 delayed-pulse generator (K+1 non-overlapping pulses), double height, DRC and LVS clean | `tests/test_dpg4.py::test_dpg4_drc_clean`, `tests/test_dpg4.py::test_dpg4_lvs_against_schematic`, `tests/test_dpg4.py::test_pulses_do_not_overlap` |
+| r3_presc45 | 3 | kp_presc45: the 4/5 dual-modulus TSPC prescaler, double height, DRC and LVS clean | `tests/test_presc45.py::test_presc45_drc_clean`, `tests/test_presc45.py::test_presc45_lvs_against_schematic` |
+| r3_liberty | 3 | Liberty of kp_slice4, kp_dpg4 and kp_presc45: each latch level-sensitive with the pulse as enable, re-simulated | `tests/test_release3.py::test_slice4_latches_level_sensitive_on_their_pulse`, `tests/test_release3.py::test_release3_liberty_resimulated` |
+| r3_datasheets | 3 | datasheets of the Release 3 cells with min pulse width at tt and ss | `tests/test_release3.py::test_release3_datasheets_min_pulse_width` |
+| r3_proof_chain_patterns | 3 | proof on extracted netlists: a 3-slice chain shifts 100100100 and 111000111 intact at tt and ss | `tests/test_release3_proof.py::test_chain_shifts_patterns_intact` |
+| r3_proof_ratios | 3 | proof on extracted netlists: every divider and prescaler ratio exact | `tests/test_release3_proof.py::test_every_ratio_exact` |
+| r3_fault_forward_order | 3 | planted fault: pulses fired in forward order corrupt the chain's data | `tests/test_release3_proof.py::test_forward_order_corrupts_the_chain` |
+| r3_fault_swapped_latch | 3 | planted fault: a latch of the chain with D and DB swapped corrupts the chain's data | `tests/test_release3_proof.py::test_swapped_latch_corrupts_the_chain` |
+| r4_shuttle_block | 4 | the 64-bit K=4 shuttle block beside a kit flip-flop reference chain and the TSPC divider chain, placed and routed by OpenROAD, DRC and LVS clean | `tests/test_shuttle.py::test_shuttle_routed_drc_lvs_clean`, `tests/test_shuttle.py::test_shuttle_simulated` |
+| r4_fill | 4 | a make target that fills the shuttle block and runs the kit's density deck clean | `tests/test_shuttle.py::test_filled_block_density_clean` |
+| r4_equation2 | 4 | the report of equation (2) of paper 000 from the measured areas, beside the routed block | `tests/test_shuttle.py::test_equation2_from_measured_areas` |
+| next_bidir_latch | next | the bidirectional pulsed latch with left and right pulse chains (paper 001) | `tests/test_bidir.py::test_bidir_latch_shifts_both_ways` |
+| next_presc89 | next | the 8/9 dual-modulus prescaler | `tests/test_presc89.py::test_presc89_ratios_exact` |
+| paper002_tg_latch | later | the transmission-gate pulsed latch of paper 002, measured beside ours | `tests/test_papers.py::test_paper002_tg_latch_beside_ours` |
+| paper002_counter_decoder | later | the counter + 2:4 decoder pulse source of paper 002, measured beside ours | `tests/test_papers.py::test_paper002_counter_decoder_beside_ours` |
+| paper003_n512 | later | the register generated at N = 512 (paper 003), measured | `tests/test_papers.py::test_paper003_register_n512` |
+| paper004_cbs_ipdff | later | the clock-branch-sharing implicit-pulsed double-edge flip-flop of paper 004, measured beside ours | `tests/test_papers.py::test_paper004_cbs_ipdff_beside_ours` |

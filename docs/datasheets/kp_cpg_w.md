@@ -34,4 +34,10 @@ The kit has no counterpart of a pulse cell like this one; the kit's latch and fl
 
 - Every output carries the same load in the delay tables.
 - max_capacitance 60 fF: the largest load characterized.
+- Delay: input at 50 % to output at 50 % of VDD; the delay row: the pulse's rise after CLK rises.
+- Output pulse width: P's fall at 50 % minus its rise at 50 %, both after CLK rises.
+- Output transition: 20 % to 80 % of VDD (80 % to 20 % falling) of the delay row's edges, their mean.
+- Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of CLK falling where it moves no output.
 - Leakage: the supply's power at the DC operating point of each state.
+- Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
+- Rounded down, so the page never claims more: pulse width (higher is better).

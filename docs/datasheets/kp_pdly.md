@@ -33,4 +33,8 @@ The kit has no counterpart of a comb cell like this one; the kit's latch and fli
 
 - Every output carries the same load in the delay tables.
 - max_capacitance 60 fF: the largest load characterized.
+- Delay: input at 50 % to output at 50 % of VDD; the delay row: Y's edge after A rises.
+- Output transition: 20 % to 80 % of VDD (80 % to 20 % falling) of the delay row's edges, their mean.
+- Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of A falling where it moves no output.
 - Leakage: the supply's power at the DC operating point of each state.
+- Input capacitance: the charge A's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.

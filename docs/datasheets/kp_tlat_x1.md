@@ -50,6 +50,12 @@ Where kp_tlat_x1 is worse than sg13g2_dlhq_1:
 
 - Every output carries the same load in the delay tables (Q, QB alike).
 - max_capacitance 60 fF: the largest load characterized, and the load on every output when min_pulse_width is measured.
+- Delay: input at 50 % to output at 50 % of VDD; the delay row: Q's rise and fall after P rises, their mean.
+- D -> Q: D at 50 % to Q at 50 % with P held high (the latch open), the mean over the edges of Q it makes.
+- Output transition: 20 % to 80 % of VDD (80 % to 20 % falling) of the delay row's edges, their mean.
+- Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of P falling where it moves no output.
 - Leakage: the supply's power at the DC operating point of each state.
-- Setup and hold with P high 1.5 ns: setup with D removed as P falls, hold with D arriving at that setup. D valid from P-fall minus setup to P-fall plus hold writes the latch; the data-valid window row is that time.
+- Input capacitance: the charge P's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
+- Setup and hold are one window, not two limits, at 80 ps input slew and 5 fF with P high 1.5 ns: setup with D removed as P falls, hold with D arriving at that setup. D valid from P-fall minus setup to P-fall plus hold writes the latch (each output crossing 50 % once); the data-valid window row is that time. Setup and hold each at its own limit, independently, was not measured. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest P pulse (50 % to 50 %), after which the latch holds the value written, each output crossing 50 % once, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - DB is the complement of D in every constraint; the arcs D -> Q and DB -> Q are each measured with the other data input held low.

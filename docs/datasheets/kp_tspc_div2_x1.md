@@ -41,5 +41,11 @@ Where kp_tspc_div2_x1 is worse than sg13g2_dfrbp_1:
 
 - Every output carries the same load in the delay tables (Q, QB alike).
 - max_capacitance 60 fF: the largest load characterized, and the load on every output when min_pulse_width is measured.
-- Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
-- fmax: the clock's edges 20 ps (20-80 %), 5 fF on every output; Q divides by exactly 2 for 32 output cycles after 4.
+- Delay: input at 50 % to output at 50 % of VDD; the delay row: Q's rise and fall after CLK rises, their mean.
+- Output transition: 20 % to 80 % of VDD (80 % to 20 % falling) of the delay row's edges, their mean.
+- Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of CLK falling where it moves no output.
+- Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. Each is held by a 0 V source to the copy's own measured supply (a high net) or to ground (a low net), so the current that keeps a high net high is in the figure. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
+- Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
+- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- fmax: the fastest clock (edges 20 ps, 20-80 %) that Q divides by 2 for 32 output cycles after a warm-up of 4, each output period 2T within 5 %, Q swinging past 20 % and 80 % of VDD every output cycle; 5 fF on every output, the other inputs held where every clock edge toggles the state; bisection on the period to a 1 % bracket, the passing side written.
+- Rounded down, so the page never claims more: fmax (higher is better).
