@@ -20,6 +20,7 @@ from pathlib import Path
 import pytest
 
 from conftest import SWEEP_CASES, kudu
+from kudu_pulse import cli
 from kudu_pulse.cells import catalog
 from kudu_pulse.circuit import ParameterError, parse_length
 from kudu_pulse.pcells import SPECS
@@ -202,20 +203,35 @@ if mode == "crash_second" or (mode == "crash_second_once" and calls.read_text() 
 (run_dir / f"{{stem}}_top_sg13g2_maximal.log").write_text("KLayout DRC run for maximum ruleSet completed in 4 seconds\\n")
 if mode == "dropped":
     print("01-Jan-2026 00:00:00 | ERROR   | Error parsing 'x_top_sg13g2_maximal.lyrdb': no element found. Skipping.")
-(run_dir / f"{{stem}}_top_full.lyrdb").write_text({lyrdb!r})
+lyrdb = {lyrdb!r}
+(run_dir / f"{{stem}}_top_full.lyrdb").write_text(lyrdb[:len(lyrdb) // 2] if mode == "truncated" else lyrdb)
 sys.exit(1)
 """
 
 
-def _fake_drc(monkeypatch, tmp_path: Path, mode: str) -> drc.DrcResult:
-    """run_drc of an empty x.gds against the stand-in, in tmp_path/drc."""
+def _stand_in(monkeypatch, tmp_path: Path, mode: str) -> Path:
+    """run_drc.py replaced by the stand-in; an empty x.gds to give it."""
     script = tmp_path / "run_drc.py"
     script.write_text(FAKE_RUN_DRC.format(mode=mode, lyrdb=LYRDB))
     monkeypatch.setattr(drc, "kit_python", lambda: sys.executable)
     monkeypatch.setattr(drc, "drc_runner", lambda: script)
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"")
-    return drc.run_drc(gds, tmp_path / "drc")
+    return gds
+
+
+def _fake_drc(monkeypatch, tmp_path: Path, mode: str) -> drc.DrcResult:
+    """run_drc against the stand-in, in tmp_path/drc."""
+    return drc.run_drc(_stand_in(monkeypatch, tmp_path, mode), tmp_path / "drc")
+
+
+def test_a_truncated_report_is_exit_2_not_a_count(monkeypatch, tmp_path, capsys):
+    """The CLI in this process, so that the stand-in replaces the kit's runner."""
+    gds = _stand_in(monkeypatch, tmp_path, "truncated")
+    assert cli.main(["drc", str(gds), "--run-dir", str(tmp_path / "drc")]) == 2
+    out, err = capsys.readouterr()
+    assert "x_top_full.lyrdb" in err and err.startswith("kudu-pulse: error:"), err
+    assert "DRC error(s)" not in out, out
 
 
 def test_a_crashed_deck_is_a_deck_failure_naming_it(monkeypatch, tmp_path):
