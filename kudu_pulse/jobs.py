@@ -14,7 +14,7 @@ from .cells import entry, laid_out
 from .char.spice import workers as cpus
 from .layout.build import CellLayout, build_layout
 from .pcells import build_pcell
-from .rules import load
+from .rules import RuleError, load
 from .views.gds import add_cell, new_layout, write_gds, write_json, write_text
 from .views.lef import committed as committed_lef, lef_text
 
@@ -38,10 +38,17 @@ class SweepCase:
 
 
 def read_cases(path: Path) -> list[SweepCase]:
-    with Path(path).open("rb") as f:
-        table = tomllib.load(f)
+    """The [[instance]] entries of a cases file (name, pcell, params); RuleError naming
+    the file when it is not one."""
+    try:
+        with Path(path).open("rb") as f:
+            instances = tomllib.load(f).get("instance")
+    except tomllib.TOMLDecodeError as e:
+        raise RuleError(f"cases file {path} is not valid TOML: {e}") from None
+    if not instances or any("name" not in c or "pcell" not in c for c in instances):
+        raise RuleError(f"cases file {path} needs [[instance]] entries, each with a name and a pcell")
     return [SweepCase(c["name"], c["pcell"], {k: str(v) for k, v in c.get("params", {}).items()})
-            for c in table["instance"]]
+            for c in instances]
 
 
 def _build_case(job):

@@ -92,6 +92,15 @@ def test_bad_input_exits_2_naming_it_and_writes_nothing(tmp_path, tiny, command,
     assert not any(work.iterdir()), sorted(work.rglob("*"))
 
 
+@pytest.mark.parametrize("text", ["[[instance]\nname = 1\n", "[meta]\n", '[[instance]]\nname = "a"\n'],
+                         ids=["not-toml", "no-instance", "no-pcell"])
+def test_a_cases_file_that_is_not_one_exits_2_naming_it(tmp_path, text):
+    cases, out = tmp_path / "cases.toml", tmp_path / "out"
+    cases.write_text(text)
+    _assert_clean_error(kudu("sweep", cases, "-o", out, cwd=tmp_path), cases)
+    assert not out.exists()
+
+
 # --- 2. a deck that does not run to its end ----------------------------------------
 
 def test_drc_of_a_clean_layout_reads_the_merged_report(tiny, tmp_path):
