@@ -30,8 +30,8 @@ from pathlib import Path
 from ..cells import laid_out
 from ..jobs import workers
 from ..signoff.drc import run_drc
-from ..signoff.kit import kit_python, lvs_runner, pdk_root, stdcell
-from ..signoff.lvs import MATCH, verdict
+from ..signoff.kit import pdk_root, stdcell
+from ..signoff.lvs import run_lvs
 
 REPO = Path(__file__).resolve().parents[2]
 FLOW = REPO / "flow"
@@ -295,19 +295,9 @@ def run_block_lvs(gds: Path, cdl: Path, run_dir: Path) -> dict:
     """The kit's KLayout LVS in deep (hierarchical) mode: each kit cell and each of ours
     is compared as a subcircuit.  Flat mode merges the cells' pin labels into the
     top-level net names and then fails the deck's strict top-port check."""
-    run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    cmd = [kit_python(), str(lvs_runner()), f"--layout={Path(gds).resolve()}",
-           f"--netlist={Path(cdl).resolve()}", f"--run_dir={run_dir.resolve()}",
-           f"--topcell={DESIGN}", "--run_mode=deep"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
-    log = proc.stdout + proc.stderr
-    (run_dir / "lvs.log").write_text(log)
-    match = verdict(run_dir, gds, proc.returncode) == MATCH      # DeckFailed: no verdict, not a mismatch
-    errors = [l.split("|")[-1].strip() for l in log.splitlines() if "ERROR" in l]
-    return {"match": match, "run_dir": str(run_dir), "message": "netlists match" if match else
-            ("; ".join(errors[-3:]) or "netlists do not match")}
+    result = run_lvs(gds, cdl, run_dir, DESIGN, run_mode="deep")
+    return {"match": result.match, "run_dir": str(run_dir), "message": result.message}
 
 
 def simulate(out: Path, tag: str, design: list[Path]) -> dict:

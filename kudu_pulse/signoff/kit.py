@@ -33,6 +33,11 @@ class DeckFailed(subprocess.SubprocessError):
 _EXCEPTION = re.compile(r"\w+(Error|Exception): ")
 
 
+def error_lines(log: str) -> list[str]:
+    """The kit runners' ERROR lines, without the logger's time and level."""
+    return [l.split("|")[-1].strip() for l in log.splitlines() if "ERROR" in l]
+
+
 def last_error(log: Path, most: int = 300) -> str:
     """Why a deck stopped: the last exception line of its log (a Python traceback's
     last line, KLayout's 'RuntimeError: ...'), else its last ERROR line."""
@@ -41,8 +46,7 @@ def last_error(log: Path, most: int = 300) -> str:
     except OSError:
         return f"no log {log}"
     exceptions = [l[m.start():] for l in lines if (m := _EXCEPTION.search(l))]
-    errors = [l.split("|")[-1].strip() for l in lines if "ERROR" in l]   # no logger time and level
-    found = exceptions or errors
+    found = exceptions or error_lines("\n".join(lines))
     if not found:
         return "no error line in its log"
     line = found[-1].strip()

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import DeckFailed, kit_python, last_error, lvs_runner
+from .kit import DeckFailed, error_lines, kit_python, last_error, lvs_runner
 
 DECK = "sg13g2.lvs"
 MATCH = "Congratulations! Netlists match"
@@ -28,8 +28,10 @@ class LvsResult:
     message: str
 
 
-def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str | None = None) -> LvsResult:
-    """DeckFailed when the deck gave no verdict."""
+def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str | None = None,
+            run_mode: str | None = None) -> LvsResult:
+    """`run_mode`: the deck's own (flat or deep), by default its default.  DeckFailed when
+    the deck gave no verdict."""
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     if not gds.is_file() or not netlist.is_file():
         raise FileNotFoundError(f"LVS needs {gds} and {netlist}")
@@ -41,6 +43,8 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str | None = None) ->
            f"--run_dir={run_dir}"]
     if cell:
         cmd.append(f"--topcell={cell}")
+    if run_mode:
+        cmd.append(f"--run_mode={run_mode}")
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
@@ -69,8 +73,7 @@ def verdict(run_dir: Path, gds: Path, returncode: int) -> str:
 def _reason(log: str, match: bool) -> str:
     if match:
         return "netlists match"
-    errors = [l.split("|")[-1].strip() for l in log.splitlines() if "ERROR" in l]
-    return "; ".join(errors[-3:]) or "netlists do not match"
+    return "; ".join(error_lines(log)[-3:]) or "netlists do not match"
 
 
 def run_many(jobs: list[tuple[Path, Path, Path, str | None]], workers: int) -> list[LvsResult]:
