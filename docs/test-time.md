@@ -14,3 +14,5 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-17 | 2219e70 | 2 | 1374 | 22.9 | 335 passed |
 | 2026-12-17 | 03cacb7 | 2 | 1311 | 21.9 | 395 passed |
 | 2026-12-17 | 9bb56bb | 2 | 1356 | 22.6 | 484 passed |
+| 2026-12-17 | 7f89938 | 2 | 1908 | 31.8 | 484 passed |
+| 2026-12-17 | 7f89938 | 2 | 2228 | 37.1 | 484 passed |
