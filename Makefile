@@ -17,7 +17,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONHASHSEED := 0
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: all cells test time release block extraction klayout clean
+.PHONY: all cells test time release block extraction klayout clean check-liberty bench-check calibration
 
 all: cells
 
@@ -49,6 +49,28 @@ time:
 	tail -n 3 $$log; \
 	$(PYTHON) -m kudu_pulse.targets record-time $$log --commit $$(git rev-parse --short HEAD) --cores 2; \
 	exit $$rc
+
+# check-liberty on both committed Liberty files (exit 1 naming each entry that disagrees)
+LIB_tt := kudu_pulse/cells/liberty/kudu_pulse_typ_1p20V_25C.lib
+LIB_ss := kudu_pulse/cells/liberty/kudu_pulse_slow_1p08V_125C.lib
+check-liberty: $(VENV)/.installed
+	@rc=0; $(foreach c,tt ss,$(BIN)/kudu-pulse check-liberty $(LIB_$(c)) --corner $(c) \
+	  --datasheets docs/datasheets || rc=1;) exit $$rc
+
+# the same from an empty run folder, pinned to 2 cores: its time into docs/check-time.md (target check_time)
+bench-check: $(VENV)/.installed
+	@rm -rf build/bench-check; mkdir -p build/bench-check; start=$$(date +%s); rc=0; \
+	$(foreach c,tt ss,taskset -c 0,1 $(BIN)/kudu-pulse check-liberty $(LIB_$(c)) --corner $(c) \
+	  --datasheets docs/datasheets -o build/bench-check/runs > build/bench-check/$(c).txt || rc=1; \
+	  tail -n 1 build/bench-check/$(c).txt;) \
+	outcome=$$( [ $$rc = 0 ] && echo "every entry agrees" || echo "disagreements: build/bench-check"); \
+	$(PYTHON) -m kudu_pulse.targets record-check $$(( $$(date +%s) - start )) "$$outcome" \
+	  --commit $$(git rev-parse --short HEAD) --cores 2; exit $$rc
+
+# check-liberty on the kit's own latch, flip-flop and inverter: docs/calibration.md
+calibration: $(VENV)/.installed
+	$(BIN)/python -c "from pathlib import Path; from kudu_pulse.check.calibration import write; \
+	  print(write(Path('docs/calibration.md'), Path('build/calibration')))"
 
 # tag v$(VERSION) with release notes; refused while UNMET.md holds a row in either table
 release:

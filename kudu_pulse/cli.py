@@ -10,6 +10,8 @@
                                 extract, characterize; Liberty and datasheets
   kudu-pulse extraction [--cells DIR] [--library DIR] [-o DIR] [--publish]
                                 Magic beside klayout-pex on every characterized cell
+  kudu-pulse check-liberty FILE.lib --corner tt|ss [--library DIR | --spice FILE] [--datasheets DIR]
+                                [--cells CELL ...]  every entry against ngspice decks of its own
   kudu-pulse targets [--library DIR] [-o FILE] [--targets TABLE] [--publish]
                                 measure targets.toml on the characterized library, find the
                                 promises of its brief not built yet: UNMET.md
@@ -129,6 +131,20 @@ def _parser() -> argparse.ArgumentParser:
     ex.add_argument("-o", "--output", type=Path, default=BUILD / "extraction")
     ex.add_argument("--publish", action="store_true", help="also write docs/extraction.md")
     ex.set_defaults(run=_extraction)
+
+    cc = sub.add_parser("check-liberty", help="every entry of a Liberty file against ngspice decks of its own; "
+                        "exit 1 naming each that disagrees")
+    cc.add_argument("liberty", type=Path, metavar="FILE.lib")
+    cc.add_argument("--corner", required=True, help="tt (mos_tt 1.2 V 25 C) or ss (mos_ss 1.08 V 125 C)")
+    where = cc.add_mutually_exclusive_group()
+    where.add_argument("--library", type=Path, default=BUILD / "library",
+                       help="`char` output: the extracted netlists under DIR/extract (default build/library)")
+    where.add_argument("--spice", type=Path, help="one SPICE file with every cell's .subckt (a kit's schematics)")
+    cc.add_argument("--datasheets", type=Path, help="also check these datasheets' pulse widths and fmax")
+    cc.add_argument("--cells", nargs="+", metavar="CELL", help="only these cells")
+    cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check", help="run folders (default build/check)")
+    cc.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: the CPUs this process may use)")
+    cc.set_defaults(run=_check_liberty)
 
     tg = sub.add_parser("targets", help="measure every target of targets.toml; write the unmet ones")
     tg.add_argument("--library", type=Path, default=BUILD / "library", help="where `char` left its output")
@@ -254,6 +270,26 @@ def _extraction(args) -> int:
         return 2
     print(f"{args.output / 'extraction.md'} written")
     return 0
+
+
+def _check_liberty(args) -> int:
+    from .cells import laid_out
+    from .check import CheckError, check_liberty
+    pdk_root()
+    _readable(args.liberty, args.spice)
+    if args.spice:
+        netlist = lambda cell: args.spice
+    else:
+        netlist = lambda cell: args.library / "extract" / cell / f"{cell}.spice"
+    dynamic = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}
+    try:
+        report = check_liberty(args.liberty, args.corner, netlist, args.runs, args.cells, dynamic,
+                               args.datasheets, args.jobs)
+    except CheckError as e:
+        raise InputMissing(str(e)) from None
+    print(report.table())
+    print(report.summary())
+    return 1 if report.failed else 0
 
 
 def _targets(args) -> int:

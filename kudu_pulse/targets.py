@@ -265,6 +265,25 @@ def record_test_time(log: str, commit: str, date: str, cores: int, table: Path =
     return s
 
 
+CHECK_TIME = REPO / "docs" / "check-time.md"
+CHECK_HEADER = """# check-liberty time
+
+`make bench-check` runs `kudu-pulse check-liberty` on both committed Liberty files
+(every cell, the datasheets' figures too) into an empty run folder, pinned to 2
+cores with `taskset -c 0,1`, and adds a row below. The target `check_time` of
+`targets.toml` reads the last row.
+
+| date | commit | cores | check (s) | check (min) | outcome |
+|---|---|---|---|---|---|
+"""
+
+
+def record_check_time(seconds: int, outcome: str, commit: str, date: str, cores: int,
+                      table: Path = CHECK_TIME) -> None:
+    text = table.read_text() if table.is_file() else CHECK_HEADER
+    table.write_text(text + f"| {date} | {commit} | {cores} | {seconds} | {seconds / 60:.1f} | {outcome} |\n")
+
+
 def last_test_time(table: Path = TEST_TIME) -> float:
     """The seconds of the last run in the table."""
     if not table.is_file():
@@ -329,7 +348,16 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("log", type=Path)
     t.add_argument("--commit", required=True)
     t.add_argument("--cores", type=int, default=2)
+    c = sub.add_parser("record-check", help="add a `make bench-check` run to docs/check-time.md")
+    c.add_argument("seconds", type=int)
+    c.add_argument("outcome")
+    c.add_argument("--commit", required=True)
+    c.add_argument("--cores", type=int, default=2)
     args = p.parse_args(argv)
+    if args.command == "record-check":
+        record_check_time(args.seconds, args.outcome, args.commit, datetime.date.today().isoformat(), args.cores)
+        print(f"check-liberty took {args.seconds / 60:.1f} min; recorded in {CHECK_TIME}")
+        return 0
     if args.command == "record-time":
         s = record_test_time(args.log.read_text(), args.commit, datetime.date.today().isoformat(), args.cores)
         print(f"make test took {s / 60:.1f} min; recorded in {TEST_TIME}")

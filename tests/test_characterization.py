@@ -24,7 +24,6 @@ from kudu_pulse.char import spice, vectors
 from kudu_pulse.char.constraints import constraints, search, trial
 from kudu_pulse.char.leakage import leakage
 from kudu_pulse.char.spec import reference_specs, row_cell_specs
-from kudu_pulse.char.verify import RESIM_POINT, resimulate, table
 from kudu_pulse.markers import between
 from kudu_pulse.signoff.extract import canonical, extract_row_cell
 from kudu_pulse.signoff.kit import pdk_root, stdcell, tool
@@ -154,32 +153,6 @@ def test_kit_leakage_agrees_with_the_kits_liberty(runs, spec, corner):
     ours = sum(s.value for s in states) / len(states) * 1e12
     kit = kit_cell_leakage(spec.cell, corner)
     assert within(kit, ours, KIT_LEAKAGE_TOLERANCE), f"{spec.cell} {corner}: {ours:.1f} pW, kit {kit:.1f} pW"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
-def test_arc_resimulated_within_10_percent(library, runs, cell, corner):
-    arc, table_ns, simulated_ns = resimulate(committed(corner).read_text(), SPECS[cell],
-                                             netlist(library, cell).read_text(), corner, runs)
-    assert abs(simulated_ns - table_ns) <= 0.10 * table_ns, \
-        f"{cell} {corner} {arc}: table {table_ns:.4f} ns, simulated {simulated_ns:.4f} ns"
-
-
-def test_halved_delay_fails_resimulation(library, runs):
-    """A Liberty file with one delay halved does not pass the re-simulation check."""
-    spec, corner = SPECS["kp_plat_x1"], "tt"
-    text = committed(corner).read_text()
-    i, j = RESIM_POINT
-    _, _, rows = table(parse(text), spec.cell, spec.q, spec.clock, "cell_rise")
-    start = text.index(f"cell ({spec.cell})")
-    block = text.index("cell_rise", text.index(f'related_pin : "{spec.clock}"', text.index("pin (Q)", start)))
-    value = f"{rows[i][j]:.5g}"
-    at = text.index(value, text.index("values", block))
-    damaged = text[:at] + f"{rows[i][j] / 2:.5g}" + text[at + len(value):]
-    arc, table_ns, simulated_ns = resimulate(damaged, spec, netlist(library, spec.cell).read_text(), corner,
-                                             runs)
-    assert table_ns == pytest.approx(rows[i][j] / 2, rel=1e-4)
-    assert abs(simulated_ns - table_ns) > 0.10 * table_ns
 
 
 @pytest.mark.parametrize("bounds, message", [((1.0e-9, 1.5e-9), "passes at its lower bound 1000.0 ps"),

@@ -60,7 +60,7 @@ def test_table_is_the_only_source_of_rule_values():
     values = {f"{v:g}" for v in load().data["rules"].values() if v not in (0, 0.0)}
     offenders = []
     for path in sorted((REPO / "kudu_pulse").rglob("*.py")):
-        if path.parts[-2] in ("char",):      # ngspice benches: volts, seconds, farads
+        if path.parts[-2] in ("char", "check"):     # ngspice benches: volts, seconds, farads
             continue
         for lineno, line in enumerate(path.read_text().splitlines(), 1):
             code = line.split("#", 1)[0]

@@ -29,6 +29,7 @@ SPECIFIED = {
     "div2_fmax_ss": (4.5, "GHz", "at least"),
     "shift_rate_k4_tt": (1.2, "GHz", "at least"),
     "test_time": (30.0, "min", "at most"),
+    "check_time": (10.0, "min", "at most"),     # issue 13: the whole check-liberty on 2 cores
 }
 # the issue's brief (issue 22): every cell, proof, block, view and planted fault, built or not
 SPECIFIED_BRIEF = {

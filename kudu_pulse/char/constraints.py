@@ -77,15 +77,28 @@ def constraints(spec: CharSpec) -> list[Constraint]:
     return found
 
 
-def _holds(spec: CharSpec, pin: str, level: int) -> Callable[[Probe], bool]:
-    return lambda p: final_level(p.v(pin), p.vdd, T_END) == level
+def _holds(spec: CharSpec, state: int, inputs: dict[str, int]) -> Callable[[Probe], bool]:
+    """Every output ends at the level its function gives for the state and the inputs
+    at the end (a TSPC node left between the rails by a late edge shows on any of them)."""
+    def test(p: Probe) -> bool:
+        return all(final_level(p.v(out), p.vdd, T_END) == _level(spec, out, state, inputs) for out in spec.outputs)
+    return test
 
 
-def _toggled(spec: CharSpec) -> Callable[[Probe], bool]:
-    """The latching edge changed the state (for cells whose state is not known)."""
+def _level(spec: CharSpec, out: str, state: int, inputs: dict[str, int]) -> int:
+    function = spec.outputs[out] or "IQ"      # a function-less output (a divider's) carries the state
+    return evaluate(function, {**spec.tie, **inputs, "IQ": state, "IQN": 1 - state})
+
+
+def _toggled(spec: CharSpec, inputs: dict[str, int]) -> Callable[[Probe], bool]:
+    """The latching edge changed the state (for cells whose state is not known): every
+    output ends at the level of the other state than before it."""
     def test(p: Probe) -> bool:
         before = final_level(p.v(spec.q), p.vdd, T_MAIN - 0.05e-9)
-        return before is not None and final_level(p.v(spec.q), p.vdd, T_END) == 1 - before
+        if before is None:
+            return False
+        state = before if spec.outputs[spec.q] in ("", "IQ") else 1 - before
+        return _holds(spec, 1 - state, inputs)(p)
     return test
 
 
@@ -141,9 +154,6 @@ def _flop(spec: CharSpec) -> list[Constraint]:
     start = {reset: [(0.0, 0), (0.5e-9, 1)]} if reset else {}
     clock_high = [(0.0, 0), (T_MAIN, 1), (T_MAIN + LONG, 0)]
 
-    def held(values: dict[str, int]) -> Events:
-        return {p: [(0.0, level)] for p, level in values.items()}
-
     for pin in spec.data_pins():
         if state is None:
             raise SpecError(f"{spec.cell}: setup of {pin} needs a known state (a clear pin)")
@@ -155,44 +165,74 @@ def _flop(spec: CharSpec) -> list[Constraint]:
             if nxt[new] == nxt[old]:
                 continue           # this edge of the pin does not reach the state
             edge = "rise" if new else "fall"
-            captured = _holds(spec, spec.q, nxt[new])
+            captured_setup = _holds(spec, nxt[new], {**others, pin: new})
+            captured_hold = _holds(spec, nxt[new], {**others, pin: old})
             out += [
                 Constraint("setup", pin, edge, clk, "rise", -0.5e-9, 2.0e-9,
                            lambda x, pin=pin, old=old, new=new, others=others:
-                           start | held(others) | {clk: clock_high, pin: [(0.0, old), (T_MAIN - x, new)]},
-                           captured),
+                           start | _held(others) | {clk: clock_high, pin: [(0.0, old), (T_MAIN - x, new)]},
+                           captured_setup),
                 Constraint("hold", pin, edge, clk, "rise", -1.0e-9, 1.0e-9,
                            lambda x, pin=pin, old=old, new=new, others=others:
-                           start | held(others) | {clk: clock_high, pin: [(0.0, new), (T_MAIN + x, old)]},
-                           captured),
+                           start | _held(others) | {clk: clock_high, pin: [(0.0, new), (T_MAIN + x, old)]},
+                           captured_hold),
             ]
-    toggle = held(toggling_inputs(spec, state))
+    toggle = _held(toggling_inputs(spec, state))
+    released = {**toggling_inputs(spec, state), **({reset: 1} if reset else {})}
     if reset:
-        taken = _holds(spec, spec.q, 1)
+        taken = _holds(spec, 1, released)
         out += [
             # the edge must take the state: a reset released while a TSPC clock is
             # high still lets it through, but late, so Q's edge may not be pushed out
             Constraint("recovery", reset, "rise", clk, "rise", -0.5e-9, 2.0e-9,
                        lambda x: toggle | {clk: clock_high, reset: [(0.0, 0), (T_MAIN - x, 1)]}, taken,
                        pushout=PUSHOUT),
-            _removal(spec, toggle),
+            _removal(spec, toggle, released),
         ]
-    toggled = _toggled(spec)
-    after = toggling_inputs(spec, None if state is None else 1 - state)
-    toggle_twice = {p: [(0.0, level), (3e-9, after[p])] for p, level in toggling_inputs(spec, state).items()}
-    # a cell of unknown state (more than one flip-flop inside) settles on one edge first
-    high = [(0.0, 0)] + ([(1.5e-9, 1), (2.5e-9, 0)] if state is None else []) + [(T_MAIN, 1)]
-    low = [(0.0, 0), (1.5e-9, 1), (T_MAIN, 0)]
-    for slew in slews(spec)[:PULSE_SLEWS]:
-        out += [
-            Constraint("mpw", clk, "rise", clk, "rise", NARROWEST, LONG,
-                       lambda x: start | toggle | {clk: high + [(T_MAIN + x, 0)]}, toggled, slew=slew,
-                       at_max_load=True),
-            Constraint("mpw", clk, "fall", clk, "fall", NARROWEST, LONG,
-                       lambda x: start | toggle_twice | {clk: low + [(T_MAIN + x, 1)]}, toggled, slew=slew,
-                       at_max_load=True),
-        ]
+    return out + _flop_widths(spec, start, state)
+
+
+def _flop_widths(spec: CharSpec, start: Events, state: int | None) -> list[Constraint]:
+    """A high and a low clock pulse that must toggle the state, each from both states:
+    `first` 500 ps clock pulses every 1 ns before the one tried (0 or 1; a cell of
+    unknown state one more, to settle it); a low pulse's clock rises LONG before it.
+    The data follow the state (_following), so that every edge toggles."""
+    clk, out = spec.clock, []
+    settle = 1 if state is None else 0
+    for first in (0, 1):
+        history = [0.75e-9 + i * 1e-9 for i in range(first + settle)]
+        pulses = [(0.0, 0)] + [e for r in history for e in ((r, 1), (r + 0.5e-9, 0))]
+        for edge in ("rise", "fall"):
+            lead = [T_MAIN - LONG] if edge == "fall" else []      # a low pulse: the clock high LONG first
+            data, final = _following(spec, state, history + lead)
+            before = pulses + [(t, 1) for t in lead] + [(T_MAIN, 1 if edge == "rise" else 0)]
+            after = 0 if edge == "rise" else 1
+            for slew in slews(spec)[:PULSE_SLEWS]:
+                out.append(Constraint(
+                    "mpw", clk, edge, clk, edge, NARROWEST, LONG,
+                    lambda x, before=before, data=data, after=after: start | data | {
+                        clk: before + [(T_MAIN + x, after)]},
+                    _toggled(spec, final), case=f"f{first}", slew=slew, at_max_load=True))
     return out
+
+
+def _following(spec: CharSpec, state: int | None, rises: list[float]) -> tuple[Events, dict[str, int]]:
+    """Data inputs that make every rising edge toggle the state: low at power-up, set
+    250 ps in (before a reset is let go) and changed 250 ps after each edge (a TSPC
+    cell remembers a data input high from power-up: its first low pulse then toggles
+    narrower); and their levels at the end."""
+    levels = toggling_inputs(spec, state)
+    events = {p: [(0.0, 0), (0.25e-9, level)] for p, level in levels.items()}
+    for r in rises:
+        state = None if state is None else 1 - state
+        levels = toggling_inputs(spec, state)
+        for p, level in levels.items():
+            events[p].append((r + 0.25e-9, level))
+    return events, levels
+
+
+def _held(values: dict[str, int]) -> Events:
+    return {p: [(0.0, level)] for p, level in values.items()}
 
 
 def _tie_checks(spec: CharSpec) -> list[Constraint]:
@@ -209,7 +249,7 @@ def _tie_checks(spec: CharSpec) -> list[Constraint]:
         for new in (1, 0):
             old = 1 - new
             edge = "rise" if new else "fall"
-            captured = _holds(spec, spec.q, evaluate(check["q"], {pin: new}))
+            captured = _holds(spec, evaluate(check["q"], {pin: new}), {})
             out += [
                 Constraint("setup", pin, edge, clk, "rise", -0.5e-9, 2.0e-9,
                            lambda x, pin=pin, old=old, new=new: {clk: clock,
@@ -223,7 +263,7 @@ def _tie_checks(spec: CharSpec) -> list[Constraint]:
     return out
 
 
-def _removal(spec: CharSpec, toggle: Events) -> Constraint:
+def _removal(spec: CharSpec, toggle: Events, released: dict[str, int]) -> Constraint:
     """Reset held past the clock's rising edge (or, for cells whose reset must be
     released while the clock is low, past its falling edge): the edge is ignored."""
     clk, reset = spec.clock, spec.reset_pin()
@@ -232,7 +272,7 @@ def _removal(spec: CharSpec, toggle: Events) -> Constraint:
                       -1.0e-9, 1.0e-9,
                       lambda x: toggle | {clk: [(0.0, 0), (T_MAIN, 1), (T_MAIN + LONG, 0)],
                                           reset: [(0.0, 0), (edge_time + x, 1)]},
-                      _holds(spec, spec.q, 0))
+                      _holds(spec, 0, released))
 
 
 # ------------------------------------------------------------------ search

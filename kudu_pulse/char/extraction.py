@@ -22,12 +22,11 @@ from ..signoff.kit import require, stdcell
 from ..signoff.parasitics import Capacitances, read_ext
 from ..signoff.pex import PexRun, extract_pex, magic_names, spice_netlist
 from ..views.gds import write_text
-from ..views.liberty import parse
+from ..views.liberty import parse, table
 from .spec import CharSpec, reference_specs, row_cell_specs
 from .spice import workers
 from .targets import REPO, interpolate
 from .timing import NOMINAL, SLEWS, measure
-from .verify import table
 
 DOC = REPO / "docs" / "extraction.md"
 AGREE = 0.20            # each net's totals within 20 % of each other ...

@@ -16,11 +16,10 @@ from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collec
                        load_targets, status_text, unmet_text, with_status)
 from ..views.datasheet import figures
 from ..views.gds import write_text
-from ..views.liberty import library_name, parse
+from ..views.liberty import library_name, parse, table
 from .characterize import CellChar, load_results
 from .library import area, kit_area
 from .spec import CharSpec, reference_specs, row_cell_specs
-from .verify import table
 
 # SI -> a target's unit
 UNIT_SCALE = {"ratio": 1.0, "GHz": 1e-9, "min": 1 / 60}
@@ -140,6 +139,7 @@ def _shift_rate(lib: Library, k: int, corner: str, slew_ns: float, load_pf: floa
 
 @procedure("test_time")
 def _test_time(lib: Library, table: str) -> float:
+    """The seconds of the last run in a time table (docs/test-time.md, docs/check-time.md)."""
     return last_test_time(REPO / table)
 
 

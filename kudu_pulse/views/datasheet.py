@@ -309,8 +309,10 @@ def _setup_hold_rule(spec: CharSpec) -> str:
 
 
 def _pulse_width_rule(spec: CharSpec, r: CellChar) -> str:
-    pulse, done = (f"{spec.clock} pulse", "the latch holds the value written, each output crossing 50 % once") \
-        if spec.kind == "latch" else (f"{spec.clock} pulse, high or low", "the state has toggled")
+    pulse, done = (f"{spec.clock} pulse", "the latch holds the value written (each value), each output "
+                   "crossing 50 % once") if spec.kind == "latch" else \
+        (f"{spec.clock} pulse, high or low", "the state has toggled, from each state (a low pulse with the clock "
+         f"risen {LATCH_PULSE * 1e9:g} ns before)")
     return (f"- Minimum pulse width: the narrowest {pulse} (50 % to 50 %), after which {done}, "
             f"every output at max_capacitance ({_ff(r.tables.loads[-1])}); a pulse narrower than its ramp "
             "is a runt that peaks below VDD, so the search reaches widths that fail. The table at "

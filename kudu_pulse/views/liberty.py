@@ -21,7 +21,7 @@ import textwrap
 from pathlib import Path
 
 from ..char.characterize import CellChar
-from ..char.constraints import LONG as LATCH_PULSE, PULSE_SLEWS, PUSHOUT, RESOLUTION
+from ..char.constraints import LONG, PULSE_SLEWS, PUSHOUT, RESOLUTION, T_END, T_MAIN
 from ..char.spec import CharSpec
 from ..char.spice import CORNERS
 from ..char.timing import FIXED_LOADS, NOMINAL, SLEWS
@@ -235,18 +235,23 @@ def _header(name: str, corner: str) -> str:
         "current at the end of that gap over the same time and less load x VDD^2 for each rising output "
         "(the load's own switching energy); an input's own power where no output moves.",
         "capacitance: the charge of the input's source from the start of its ramp to one ramp after its "
-        f"50 % point, over VDD, at {nominal}.",
+        f"50 % point, over VDD, at {nominal}, in the first working state the bench passes through (a "
+        "differential latch's D and DB moving together): one of its states, taken by a timer for all.",
         f"setup, hold, recovery and removal at {nominal}, and min_pulse_width: bisection to a "
-        f"{ps(RESOLUTION)} bracket, the passing side written; recovery lets Q's edge come {PUSHOUT * 100:g} % "
-        "later than with an early release.",
+        f"{ps(RESOLUTION)} bracket, the passing side written, every output ending at the level the state "
+        f"and the inputs give it; a flip-flop's clock high {LONG * 1e9:g} ns; recovery lets Q's edge come "
+        f"{PUSHOUT * 100:g} % later than with an early release.",
         "A latch's setup and hold are one window, not two limits: setup with D removed as P falls, hold "
-        f"with D arriving at that setup, P high {LATCH_PULSE * 1e9:g} ns; D valid from P-fall - setup to P-fall + "
+        f"with D arriving at that setup, P high {LONG * 1e9:g} ns; D valid from P-fall - setup to P-fall + "
         "hold writes it, each output crossing 50 % once.  Setup and hold each at its own limit, "
         "independently, was not measured.",
         "min_pulse_width: the narrowest pulse (50 % to 50 %) after which a latch holds the value written "
-        f"or a flip-flop's state has toggled, at {' and '.join(ps(s) for s in SLEWS[:PULSE_SLEWS])} input "
-        "slew with every output at its max_capacitance; a pulse narrower than its ramp is a runt that "
-        "peaks below VDD.",
+        "(each value) or a flip-flop's state has toggled (from each state: after 0 or 1 clock pulses of "
+        "500 ps every 1 ns, one more where the state starts unknown; a low pulse with the clock risen "
+        f"{LONG * 1e9:g} ns before; the data low at power-up, set 250 ps in and following the state), at "
+        f"{' and '.join(ps(s) for s in SLEWS[:PULSE_SLEWS])} input slew with every output at its "
+        f"max_capacitance, the outputs read {(T_END - T_MAIN) * 1e9:g} ns after the pulse starts; a pulse "
+        "narrower than its ramp is a runt that peaks below VDD.",
         "leakage_power: the supply's power at a DC operating point of each state; in the dynamic (TSPC) cells "
         "every net that drives a gate is held at its logic level by a 0 V source to the cell's own "
         "measured supply (a high net) or to ground (a low net), so the current that keeps a high net "
@@ -366,3 +371,24 @@ def parse(text: str) -> dict:
         return node
 
     return group()
+
+
+def _named_groups(node: dict, kind: str, name: str | None = None) -> list[dict]:
+    return [body for k, n, body in node["groups"] if k == kind and (name is None or n == name)]
+
+
+def _numbers(text: str) -> list[float]:
+    return [float(x) for x in text.replace('"', " ").replace(",", " ").split()]
+
+
+def table(lib: dict, cell: str, out: str, related: str, which: str) -> tuple[list, list, list[list[float]]]:
+    """(index_1, index_2, rows) of one timing table of a parsed library."""
+    library = lib["groups"][0][2]
+    pin = _named_groups(_named_groups(library, "cell", cell)[0], "pin", out)[0]
+    found = [t for timing in _named_groups(pin, "timing") if timing["attrs"]["related_pin"] == [related]
+             for t in _named_groups(timing, which)]
+    if not found:
+        raise KeyError(f"{cell}: no {which} table for {related} -> {out}")
+    flat = lambda key: [v for args in found[0]["attrs"][key] for a in args for v in _numbers(a)]
+    i1, i2, values = flat("index_1"), flat("index_2"), flat("values")
+    return i1, i2, [values[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]

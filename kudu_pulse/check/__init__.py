@@ -1,0 +1,174 @@
+"""check-liberty: a Liberty file checked against its own ngspice decks, entry by
+entry, on the cells' netlists (extracted, or a kit's schematics).
+
+Nothing of kudu_pulse.char is used: this package reads the Liberty file, plans
+each cell's stimuli from the file's own logic (logic.py), writes its decks with
+`.meas` (spice.py) and judges every entry type the file carries: delay and
+transition tables between their grid points, timing_sense and timing_type,
+setup / hold / recovery / removal at +-10 ps, a latch's data-valid window,
+min_pulse_width at 1.05 / 0.95 times, pin capacitance, internal energy,
+leakage per `when`, and the datasheets' pulse widths and fmax.
+"""
+from __future__ import annotations
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from . import arcs, constraints, figures, leakage
+from .library import Cell, Library, LibertyError, read
+from .report import Entry, Report
+from .spice import CORNERS, Deck, ports, run
+
+ARC_TMAX = "10p"             # transitions within 0.4 % of a 2 ps step
+CONSTRAINT_TMAX = {"latch": "5p"}    # a latch's write resolves out of metastability at this step
+CONSTRAINT_TMAX_DEFAULT = "10p"
+COPIES_PER_DECK = 8
+
+
+class CheckError(RuntimeError):
+    """An input check-liberty cannot use (names the file, cell or corner)."""
+
+
+@dataclass
+class Job:
+    cell: str
+    what: str
+    work: Callable[[], list[Entry]]
+
+
+def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs: Path,
+                  cells: list[str] | None = None, dynamic: set[str] = frozenset(),
+                  datasheets: Path | None = None, jobs: int | None = None,
+                  log: Callable[[str], None] = lambda m: print(m, file=sys.stderr, flush=True)) -> Report:
+    """Every entry of the file's cells (or of `cells`) against simulation at `corner`."""
+    if corner not in CORNERS:
+        raise CheckError(f"corner {corner!r}: check-liberty knows {', '.join(CORNERS)}")
+    try:
+        lib = read(path)
+    except (OSError, LibertyError) as e:
+        raise CheckError(str(e)) from None
+    names = cells or sorted(lib.cells)
+    missing = [n for n in names if n not in lib.cells]
+    if missing:
+        raise CheckError(f"{path}: no cell {', '.join(missing)}")
+    work = []
+    for name in names:
+        work += _jobs(lib, lib.cells[name], corner, _netlist(netlist, name), Path(runs), name in dynamic,
+                      datasheets)
+    report = Report(lib.name, corner)
+    results = _run(work, jobs, log)
+    for job in work:
+        report.entries += results[id(job)]
+    return report
+
+
+def _netlist(netlist: Callable[[str], Path], name: str) -> Path:
+    path = Path(netlist(name))
+    if not path.is_file():
+        raise CheckError(f"{name}: netlist {path} does not exist")
+    try:
+        ports(path, name)
+    except FileNotFoundError as e:
+        raise CheckError(str(e)) from None
+    return path.resolve()
+
+
+def _deck(cell: Cell, corner: str, netlist: Path, what: str) -> Deck:
+    found = ports(netlist, cell.name)
+    supplies = [p for p in found if p not in cell.pins]
+    if sorted(supplies) != ["VDD", "VSS"]:
+        raise CheckError(f"{cell.name}: {netlist} gives supply ports {supplies}, not VDD and VSS")
+    return Deck(f"{cell.name}_{corner}_{what}", cell.name, found, netlist, CORNERS[corner])
+
+
+def _jobs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, dynamic: bool,
+          datasheets: Path | None) -> list[Job]:
+    out = [Job(cell.name, "arcs, energy, capacitance",
+               lambda: _arcs(lib, cell, corner, netlist, runs, datasheets))]
+    cases = constraints.cases(cell, lib)
+    for i, chunk in enumerate(_chunks(cases)):
+        out.append(Job(cell.name, f"constraints {i + 1}",
+                       lambda chunk=chunk, i=i: _constraints(lib, cell, corner, netlist, runs, chunk, i)))
+    if cell.leakages:
+        out.append(Job(cell.name, "leakage", lambda: leakage.check(cell, lib, _deck(cell, corner, netlist, "walk"),
+                                                                  netlist, dynamic, runs)))
+    claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
+    if "fmax" in claims:
+        out.append(Job(cell.name, "fmax", lambda: _fmax(cell, corner, netlist, runs, claims["fmax"])))
+    return out
+
+
+def _chunks(cases: list) -> list[list]:
+    """Cases in decks of about COPIES_PER_DECK copies, an entry's cases together."""
+    groups: dict = {}
+    for c in cases:
+        groups.setdefault((id(c.entry), c.table), []).append(c)
+    chunks, current, size = [], [], 0
+    for group in groups.values():
+        n = sum(len([t for t in c.all() if t is not None]) for c in group)
+        if current and size + n > COPIES_PER_DECK:
+            chunks.append(current)
+            current, size = [], 0
+        current += group
+        size += n
+    return chunks + ([current] if current else [])
+
+
+def _arcs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path,
+          datasheets: Path | None) -> list[Entry]:
+    deck = _deck(cell, corner, netlist, "arcs")
+    copies, tours = arcs.build(cell, lib, deck)
+    claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
+    plan = figures.add(deck, cell, claims)
+    stop = max([e.t for c in copies for e in c.events] + [e.t for t in tours for e in t.events] + [4e-9]) + 3e-9
+    res = run(deck, f"tran 5p {stop:.4e} 0 {ARC_TMAX}", runs)
+    out = arcs.judge(cell, lib, res.meas, deck.corner.vdd, copies, tours)
+    if "pulse_width" in plan:
+        out.append(figures.pulse_entry(cell, res.waves, deck, plan["pulse_width"], claims["pulse_width"]))
+    return out
+
+
+def _constraints(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, chunk: list,
+                 i: int) -> list[Entry]:
+    deck = _deck(cell, corner, netlist, f"constraints{i + 1}")
+    live = [c for c in chunk if c.safe is not None]
+    constraints.add(deck, cell, live)
+    out = []
+    if live:
+        stop = max(r for c in live for t in c.all() if t is not None for r in t.reads) + 0.5e-9
+        tmax = CONSTRAINT_TMAX.get(cell.logic.kind, CONSTRAINT_TMAX_DEFAULT)
+        res = run(deck, f"tran 1p {stop:.4e} 0 {tmax}", runs)
+        out = constraints.judge(cell, res.waves, deck.corner.vdd, deck, live)
+    return out + constraints.judge(cell, {}, 0.0, deck, [c for c in chunk if c.safe is None])
+
+
+def _fmax(cell: Cell, corner: str, netlist: Path, runs: Path, fmax: float) -> list[Entry]:
+    deck = _deck(cell, corner, netlist, "fmax")
+    stop, tmax, periods = figures.fmax_deck(deck, cell, fmax)
+    res = run(deck, f"tran 0.1p {stop:.9e} 0 {tmax:.4e}", runs)
+    return [figures.fmax_entry(cell, res.waves, deck, periods, fmax)]
+
+
+def _run(work: list[Job], jobs: int | None, log) -> dict[int, list[Entry]]:
+    """Every job on its own thread (one ngspice each), as many at once as `jobs` or the CPUs."""
+    workers = max(1, jobs or len(os.sched_getaffinity(0)))
+    start, results = time.monotonic(), {}
+    log(f"check-liberty: {len(work)} decks on {workers} worker(s)")
+    def timed(job: Job) -> tuple[list[Entry], float]:
+        began = time.monotonic()
+        return job.work(), time.monotonic() - began
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(timed, job): job for job in work}
+        for n, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            results[id(job)], took = future.result()
+            bad = sum(not e.ok for e in results[id(job)])
+            log(f"  [{n}/{len(work)}] {job.cell}: {job.what}, {len(results[id(job)])} entries"
+                + (f", {bad} disagree" if bad else "") + f", {took:.1f} s ({time.monotonic() - start:.0f} s)")
+    return results

@@ -1,0 +1,118 @@
+"""The checker calibrated against the kit: check-liberty run on the kit's own
+Liberty files (read in place) for a latch, a flip-flop and an inverter with the
+kit's schematic netlists, and docs/calibration.md written from what it finds.
+
+Every entry of the kit's file that the checker's decks do not reproduce within
+its tolerance must be covered by a reason in calibration.toml (beside this module:
+cell, type and which entry as patterns, and a sentence on why); the page lists
+each disagreement with its size and its reason.  A disagreement without a reason,
+or a reason that covers none, stops the page from being written, and the test
+compares the page's list with what the checker finds.
+"""
+from __future__ import annotations
+
+import fnmatch
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..signoff.kit import pdk_root
+from . import check_liberty
+from .report import Entry, Report
+
+CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_1", "sg13g2_inv_1"]
+LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+REASONS = Path(__file__).with_name("calibration.toml")
+
+
+class CalibrationError(RuntimeError):
+    """The kit's disagreements and calibration.toml's reasons are not the same list."""
+
+
+@dataclass(frozen=True)
+class Reason:
+    cell: str
+    type: str
+    what: str
+    corners: tuple[str, ...]
+    why: str
+
+    def covers(self, corner: str, e: Entry) -> bool:
+        """The entry at this corner is one this reason is for (cell, type, what: patterns)."""
+        return corner in self.corners and all(fnmatch.fnmatchcase(v, p) for v, p in
+                                              ((e.cell, self.cell), (e.type, self.type), (e.what, self.what)))
+
+
+def kit_liberty(corner: str) -> Path:
+    return pdk_root() / "libs.ref/sg13g2_stdcell/lib" / LIBERTY[corner]
+
+
+def kit_spice() -> Path:
+    return pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def reasons(path: Path = REASONS) -> list[Reason]:
+    with path.open("rb") as f:
+        rows = tomllib.load(f).get("exception", [])
+    return [Reason(r["cell"], r["type"], r["what"], tuple(r.get("corners", ["tt", "ss"])), r["why"]) for r in rows]
+
+
+def run(runs: Path, jobs: int | None = None) -> dict[str, Report]:
+    """corner -> the checker's report on the kit's cells."""
+    return {corner: check_liberty(kit_liberty(corner), corner, lambda _: kit_spice(), runs, CELLS,
+                                  jobs=jobs) for corner in LIBERTY}
+
+
+def match(reports: dict[str, Report], listed: list[Reason]) -> tuple[list[tuple[str, Entry, Reason]], list[str]]:
+    """Each disagreement with its reason, and what does not match (either way)."""
+    found, faults = [], []
+    for corner, report in reports.items():
+        for e in report.failed:
+            reason = next((r for r in listed if r.covers(corner, e)), None)
+            if reason is None:
+                faults.append(f"{corner} {e.name}: disagrees (Liberty {e.liberty}, simulated {e.simulated}) "
+                              f"and calibration.toml gives no reason")
+            else:
+                found.append((corner, e, reason))
+    for r in listed:
+        if not any(x is r for _, _, x in found):
+            faults.append(f"calibration.toml: {r.cell} {r.type} {r.what} covers no disagreement")
+    return found, faults
+
+
+def page(reports: dict[str, Report], found: list[tuple[str, Entry, Reason]]) -> str:
+    lines = ["# Calibration: check-liberty on the kit's own cells", "",
+             "Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. "
+             "The checker (`kudu-pulse check-liberty`) run on the kit's Liberty files, read in place, for "
+             + ", ".join(f"`{c}`" for c in CELLS) + ", on the kit's schematic netlists "
+             "(`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): what its numbers are worth. "
+             "The kit's decks are not ours (other stimuli, thresholds, loads and states), so an entry the "
+             "checker does not reproduce within 10 % (10 ps for a constraint) is listed below with its size "
+             "and why; `tests/test_check_liberty.py` asserts that exactly these disagree.", ""]
+    for corner, report in reports.items():
+        ok = len(report.entries) - len(report.failed)
+        lines += [f"## {corner}: {ok} of {len(report.entries)} entries agree", "",
+                  "| cell | entries | agree |", "|---|---|---|"]
+        for cell in CELLS:
+            mine = [e for e in report.entries if e.cell == cell]
+            lines.append(f"| {cell} | {len(mine)} | {sum(e.ok for e in mine)} |")
+        lines.append("")
+    used = list(dict.fromkeys(r for _, _, r in found))
+    lines += ["## Why they disagree", ""] + [f"{i}. {r.why}" for i, r in enumerate(used, 1)] + [""]
+    lines += ["## Where the kit's file and the checker disagree", "",
+              "| corner | cell | entry | which | kit's Liberty | checker | ratio | why |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, e, r in found:
+        ratio = f"{e.ratio:.2f}" if e.ratio is not None else "-"
+        lines.append(f"| {corner} | {e.cell} | {e.type} | {e.what} | {e.liberty} | {e.simulated} | {ratio} "
+                     f"| {used.index(r) + 1} |")
+    return "\n".join(lines) + "\n"
+
+
+def write(out: Path, runs: Path, jobs: int | None = None) -> Path:
+    reports = run(runs, jobs)
+    found, faults = match(reports, reasons())
+    if faults:
+        raise CalibrationError("\n".join(faults))
+    out.write_text(page(reports, found))
+    return out

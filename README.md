@@ -30,6 +30,9 @@ naming the kit path and what is missing, writing nothing.
 make time       # make test on a clean clone of HEAD, pinned to 2 cores: docs/test-time.md
 make release    # tag v<version> with notes; refused while UNMET.md holds a row (either table)
 make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
+make check-liberty  # every entry of both Liberty files against decks of its own (exit 1 naming any)
+make bench-check    # the same pinned to 2 cores from an empty run folder: docs/check-time.md
+make calibration    # check-liberty on the kit's latch, flip-flop and inverter: docs/calibration.md
 ```
 
 Both need the machine's tools where they lie: KLayout, Magic, Netgen, ngspice, Icarus
@@ -74,6 +77,7 @@ a test.
 | signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log); a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR against the kit's cells, abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
+| check | `kudu_pulse/check/` | check-liberty: every Liberty entry and datasheet figure against ngspice decks of its own (nothing of `char`) |
 
 `--rules FILE` (CLI) or `rules=` (API) selects another rule table.
 The chosen placement of every built cell is written beside it as
@@ -92,6 +96,8 @@ kudu-pulse cells --list [NAME ...]            # one JSON object per row cell (or
 kudu-pulse char [--corners tt ss] [--publish] # extract, characterize: Liberty, datasheets, README cell table
 kudu-pulse extraction [--publish]             # Magic beside klayout-pex: build/extraction (and docs/extraction.md)
 kudu-pulse targets [--publish]                # measure targets.toml: build/UNMET.md (and UNMET.md)
+kudu-pulse check-liberty FILE.lib --corner tt [--datasheets docs/datasheets] [--cells CELL ...]
+                                              # every entry against decks of its own: exit 1 naming each that disagrees
 ```
 
 Every command writes only under its own output folder (`-o`, `--run-dir`):
@@ -157,9 +163,9 @@ definitions. Sizing at schematic level: `docs/sizing.md`
 | [`kp_plat_x1`](docs/datasheets/kp_plat_x1.md) | 7 | 8 (3.84 um) | min pulse high 230 / 363 ps; setup 207 / 307 ps | ![kp_plat_x1](docs/img/cells/kp_plat_x1.png) |
 | [`kp_plat_x2`](docs/datasheets/kp_plat_x2.md) | 7 | 12 (5.76 um) | min pulse high 212 / 332 ps; setup 159 / 224 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
 | [`kp_tlat_x1`](docs/datasheets/kp_tlat_x1.md) | 11 | 10 (4.8 um) | min pulse high 137 / 199 ps; setup 179 / 254 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
-| [`kp_cpg_n`](docs/datasheets/kp_cpg_n.md) | 12 | 13 (6.24 um) | pulse width 266 / 434 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
-| [`kp_cpg_w`](docs/datasheets/kp_cpg_w.md) | 12 | 14 (6.72 um) | pulse width 435 / 720 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
-| [`kp_pdly`](docs/datasheets/kp_pdly.md) | 8 | 9 (4.32 um) | delay 583 / 961 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
+| [`kp_cpg_n`](docs/datasheets/kp_cpg_n.md) | 12 | 13 (6.24 um) | pulse width 261 / 427 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
+| [`kp_cpg_w`](docs/datasheets/kp_cpg_w.md) | 12 | 14 (6.72 um) | pulse width 432 / 718 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
+| [`kp_pdly`](docs/datasheets/kp_pdly.md) | 8 | 9 (4.32 um) | delay 583 / 963 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
 | [`kp_tspc_div2_x1`](docs/datasheets/kp_tspc_div2_x1.md) | 13 | 11 (5.28 um) | fmax 4.72 / 2.94 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
 | [`kp_tspc_div2_x2`](docs/datasheets/kp_tspc_div2_x2.md) | 13 | 13 (6.24 um) | fmax 4.66 / 2.94 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
 | [`kp_tspc_div2r_x1`](docs/datasheets/kp_tspc_div2r_x1.md) | 15 | 12 (5.76 um) | fmax 4.55 / 2.81 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
@@ -294,24 +300,53 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
 (`tests/cases/schematic_vectors`, or `tests/cases/extracted_vectors` where the
 extracted timing needs other sample times), D/DB swapped caught; two extractions
 in fresh folders byte-identical, and the committed Liberty files and datasheets
-byte-identical to the regenerated ones; one arc per cell re-simulated alone
-within 10 % of its table value, and a table with that delay halved caught; our
+byte-identical to the regenerated ones; our
 leakage code on the kit's own schematic netlists within 15 % of the kit's
 Liberty; the divide-by-2/3's MC missing the edge 20 ps after its Liberty setup
 and caught 20 ps before it; a latch-to-latch path in OpenSTA (`tests/cases/sta`):
 on one pulse the same-pulse race is reported (hold violated at tt), in the
 paper's reverse order both checks are met.
 
-`tests/test_figures.py` checks the committed Liberty and datasheets against
-ngspice decks of its own (sources, thresholds and measurements written there,
-nothing of `kudu_pulse.char`): every leakage `when` within 10 % of its own `.op`
-of the state and none zero or negative; each latch written cleanly with D valid
-exactly in its setup-hold window and not with the window 5 ps narrower on either
-side; each latch written at its min_pulse_width with Q and QB at max_capacitance
-and not at 0.97 of it; the DB -> Q / QB arcs in both files and timed by OpenSTA
-as latch D to Q; kp_tspc_div2_x1 dividing by exactly 2 for 32 output cycles at
-its datasheet fmax and not at 1.03 of it; no constraint equal to a bound of its
-search. Each gate has cases just past its limit that must fail.
+### check-liberty: every entry against decks of its own
+
+`kudu-pulse check-liberty FILE.lib --corner tt|ss` (`make check-liberty` for both
+committed files) reads a Liberty file and checks every entry type it carries on
+the cells' netlists (the extracted ones under `build/library/extract`, or a kit's
+schematics with `--spice FILE`) with ngspice decks of its own: `kudu_pulse/check`
+imports nothing of `kudu_pulse.char`. It plans each stimulus from the file's own
+logic (the ff / latch group and the pin functions; a differential latch's D = DB = 0
+holds and D = DB = 1 is never applied), one thread a run, each deck in a folder
+named after the hash of its text (`-o`, default `build/check`: a deck already run
+is read back), progress on stderr; it prints a table of every entry (Liberty,
+simulated, ratio, verdict) and exits 1 naming each that disagrees.
+
+| entry | how it is checked |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | at a point half way between the 2nd and 3rd grid points of slew and load, the table read as a timer reads it (bilinear, extrapolated at the edges), within 10 % of the nearest working state the copy visits (a flip-flop's clock arcs twice: its first edge after a reset is not a steady one) |
+| timing_sense, timing_type | the output makes the table's edge after the input edge the sense allows, in every state the file's logic says it must; an edge-type arc's output never moves on the other edge |
+| setup, hold, recovery, removal | passes at its value + 10 ps and fails at - 10 ps (the outputs ending as with the pin 1 ns on the safe side; recovery: the output's edge at most 10 % later); a latch's setup and hold as one data-valid window, which must write exactly and not 5 ps narrower on either side |
+| min_pulse_width | writes (a latch, each value) or toggles (a flip-flop, from each state, as the header says) at 1.05 times, misses one at 0.95 times; a latch at 80 ps also at 1.00 and 0.97 times |
+| capacitance, internal_power | each input edge in every working state the file's logic reaches; a value the file gives for all states (no `when`) must be within 10 % of one of them; an event's energy against the sum of the tables a timer would add |
+| leakage_power | a DC operating point of each `when` (the TSPC cells' gate nets held), the state kept, within 10 % |
+| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times |
+
+`tests/test_check_liberty.py` runs it on both committed files (no entry may
+disagree, and every type a cell carries is counted), and on damaged copies that
+must each be caught by name: a delay x2 and x0.5, cell_rise and cell_fall
+swapped, positive and negative unate swapped, setup_falling made setup_rising, a
+latch's min_pulse_width replaced by the smaller of its two write cases (no latch's
+two cases differ by more than 5 % here, 3 % at most, so 6 % below the larger), a
+leakage x10, a pin capacitance x0.5. Its time (both files, 2 cores) is `make bench-check`
+(docs/check-time.md, target `check_time`). Run on the kit's own sg13g2_dlhq_1,
+sg13g2_dfrbp_1 and sg13g2_inv_1 (`make calibration`), it reproduces the kit's
+delay and transition tables within 6 % (the inverter's fall within 18 %) and
+lists where the kit's decks differ from ours, each with its size and why:
+[docs/calibration.md](docs/calibration.md).
+
+`tests/test_figures.py` reads the committed files as they are: no leakage zero
+or negative, the kit's cells beside ours carrying the kit's own leakage, the DB ->
+Q / QB arcs in both files and timed by OpenSTA as latch D to Q, and no constraint
+equal to a bound of its search.
 
 What extraction showed (the figures are in the [cell table](#row-cells-release-2)
 and the datasheets; the schematic's in docs/sizing.md): the wiring slows the

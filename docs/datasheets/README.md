@@ -4,17 +4,17 @@ Every figure measured on the extracted layout by the same benches; the kit's D l
 
 | cell | area (um^2) | delay (ps) tt | delay (ps) ss | pulse width (ps) tt | pulse width (ps) ss | energy (fJ) tt | energy (fJ) ss | leakage (nW) tt | leakage (nW) ss | min pulse high (ps) tt | min pulse high (ps) ss | fmax (GHz) tt | fmax (GHz) ss | worse than the kit in |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 171 | 265 | - | - | 17.5 | 14.1 | 0.0534 | 0.28 | 230 | 363 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); hold (tt, ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 125 | 185 | - | - | 25.9 | 20.1 | 0.119 | 0.618 | 212 | 332 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 202 | 313 | - | - | 22.7 | 17.2 | 0.144 | 0.719 | 137 | 199 | - | - | output slew (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_cpg_n](kp_cpg_n.md) | 23.59 | 139 | 211 | 266 | 434 | 47.1 | 37.7 | 0.351 | 1.88 | - | - | - | - | no kit counterpart |
-| [kp_cpg_w](kp_cpg_w.md) | 25.40 | 140 | 211 | 435 | 720 | 53.3 | 40.9 | 0.433 | 2.23 | - | - | - | - | no kit counterpart |
-| [kp_pdly](kp_pdly.md) | 16.33 | 583 | 961 | - | - | 10.4 | 8.1 | 0.252 | 1.22 | - | - | - | - | no kit counterpart |
-| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 196 | 290 | - | - | 16.2 | 13.0 | 0.15 | 0.785 | 118 | 172 | 4.72 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 193 | 288 | - | - | 23.6 | 19.7 | 0.245 | 1.25 | 129 | 186 | 4.66 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 224 | 340 | - | - | 18.2 | 14.5 | 0.158 | 0.867 | 151 | 232 | 4.55 | 2.81 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
-| [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 185 | 276 | - | - | 25.7 | 20.5 | 0.25 | 1.32 | 123 | 174 | 4.57 | 2.85 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 186 | 278 | - | - | 32.5 | 25.7 | 0.279 | 1.38 | 111 | 156 | 4.05 | 2.53 | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (tt, ss) |
-| [kp_cntbit](kp_cntbit.md) | 34.47 | 239 | 367 | - | - | 21.8 | 17.9 | 0.245 | 1.38 | 179 | 273 | 4.12 | 2.54 | output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
-| sg13g2_dlhq_1 | 30.84 | 243 | 372 | - | - | 40.7 | 33.6 | 0.33 | 1.68 | 126 | 176 | - | - | - |
-| sg13g2_dfrbp_1 | 52.62 | 240 | 370 | - | - | 48.2 | 39.9 | 0.504 | 2.7 | 139 | 202 | 2.42 | 1.48 | - |
+| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 169 | 266 | - | - | 17.5 | 14.5 | 0.0534 | 0.28 | 230 | 363 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); hold (tt, ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 122 | 185 | - | - | 25.0 | 20.5 | 0.119 | 0.618 | 212 | 332 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 200 | 314 | - | - | 21.8 | 17.5 | 0.144 | 0.719 | 137 | 199 | - | - | output slew (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_cpg_n](kp_cpg_n.md) | 23.59 | 140 | 211 | 261 | 427 | 47.2 | 37.4 | 0.351 | 1.88 | - | - | - | - | no kit counterpart |
+| [kp_cpg_w](kp_cpg_w.md) | 25.40 | 140 | 211 | 432 | 718 | 52.1 | 41.1 | 0.433 | 2.23 | - | - | - | - | no kit counterpart |
+| [kp_pdly](kp_pdly.md) | 16.33 | 583 | 963 | - | - | 10.1 | 8.1 | 0.252 | 1.22 | - | - | - | - | no kit counterpart |
+| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 190 | 289 | - | - | 16.4 | 13.4 | 0.15 | 0.785 | 117 | 175 | 4.72 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 190 | 290 | - | - | 24.2 | 19.9 | 0.245 | 1.25 | 139 | 185 | 4.66 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 220 | 340 | - | - | 18.2 | 14.7 | 0.158 | 0.867 | 151 | 247 | 4.55 | 2.81 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
+| [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 182 | 276 | - | - | 25.9 | 20.7 | 0.25 | 1.32 | 134 | 192 | 4.57 | 2.85 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 183 | 277 | - | - | 32.3 | 26.2 | 0.279 | 1.38 | 114 | 165 | 4.05 | 2.53 | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (tt, ss) |
+| [kp_cntbit](kp_cntbit.md) | 34.47 | 237 | 364 | - | - | 22.3 | 17.9 | 0.245 | 1.38 | 177 | 262 | 4.12 | 2.54 | delay (ss); output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
+| sg13g2_dlhq_1 | 30.84 | 240 | 364 | - | - | 41.1 | 33.1 | 0.33 | 1.68 | 126 | 176 | - | - | - |
+| sg13g2_dfrbp_1 | 52.62 | 238 | 360 | - | - | 49.0 | 39.2 | 0.504 | 2.7 | 139 | 202 | 2.42 | 1.48 | - |

@@ -10,9 +10,9 @@ TSPC counter bit, Q toggles on CLK rising when CI=1 (D = Q xor CI), CO = CI and 
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 5.63 / 6.47 |
-| CI | input |  | 6.03 / 5.77 |
-| RN | input | reset, active low | 2.21 / 2.31 |
+| CLK | input | clock | 5.69 / 6.50 |
+| CI | input |  | 6.05 / 5.81 |
+| RN | input | reset, active low | 2.23 / 2.32 |
 | Q | output | IQ | |
 | CO | output | CI & IQ | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,27 +24,28 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_cntbit tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_cntbit ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 34.47 | 30.84 | 52.62 | 34.47 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 239 | 243 | 240 | 367 | 372 | 370 |
-| output transition 20-80 % (mean) | ps | 93 | 40 | 39 | 144 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 21.8 | 40.7 | 48.2 | 17.9 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 237 | 240 | 238 | 364 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 85 | 34 | 34 | 135 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 22.3 | 41.1 | 49.0 | 17.9 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.245 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 6.05 | 3.68 | 4.31 | 5.59 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 6.09 | 3.71 | 4.34 | 5.61 | 3.49 | 4.08 |
 | setup (worst data edge) | ps | 145 | 135 | 135 | 202 | 201 | 221 |
-| hold (worst data edge) | ps | -12 | 0 | -95 | -19 | 0 | -151 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 179 | 126 | 139 | 273 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 78 | - | 167 | 118 | - | 262 |
+| hold (worst data edge) | ps | -11 | 0 | -95 | -17 | 0 | -151 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 177 | 126 | 139 | 262 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 92 | - | 167 | 126 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.12 | - | 2.42 | 2.54 | - | 1.48 |
 
 Where kp_cntbit is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 93 ps against 39 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 144 ps against 67 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 6.05 fF against 4.31 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 5.59 fF against 4.08 fF (sg13g2_dfrbp_1)
+- clock/enable -> output delay (mean of rise, fall; a pulse: its rise) at ss: 364 ps against 360 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 85 ps against 34 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 135 ps against 52 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 6.09 fF against 4.34 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 5.61 fF against 4.08 fF (sg13g2_dfrbp_1)
 - setup (worst data edge) at tt: 145 ps against 135 ps (sg13g2_dfrbp_1)
-- hold (worst data edge) at tt: -12 ps against -95 ps (sg13g2_dfrbp_1)
-- hold (worst data edge) at ss: -19 ps against -151 ps (sg13g2_dfrbp_1)
-- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 179 ps against 139 ps (sg13g2_dfrbp_1)
-- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 273 ps against 202 ps (sg13g2_dfrbp_1)
+- hold (worst data edge) at tt: -11 ps against -95 ps (sg13g2_dfrbp_1)
+- hold (worst data edge) at ss: -17 ps against -151 ps (sg13g2_dfrbp_1)
+- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 177 ps against 139 ps (sg13g2_dfrbp_1)
+- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 262 ps against 202 ps (sg13g2_dfrbp_1)
 
 ## Conditions
 
@@ -56,6 +57,6 @@ Where kp_cntbit is worse than sg13g2_dfrbp_1:
 - Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. Each is held by a 0 V source to the copy's own measured supply (a high net) or to ground (a low net), so the current that keeps a high net high is in the figure. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
 - Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
 - Setup, hold at 80 ps input slew and 5 fF: how long before CLK rises a data edge must come for Q to take it, and how long after it the data must stay for Q to keep it; recovery and removal (in the Liberty) alike, recovery letting Q's edge come 10 % later than with an early release. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
-- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, from each state (a low pulse with the clock risen 1.5 ns before), every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - fmax: the fastest clock (edges 20 ps, 20-80 %) that Q divides by 2 for 32 output cycles after a warm-up of 4, each output period 2T within 5 %, Q swinging past 20 % and 80 % of VDD every output cycle; 5 fF on every output, the other inputs held where every clock edge toggles the state; bisection on the period to a 1 % bracket, the passing side written.
 - Rounded down, so the page never claims more: fmax (higher is better).

@@ -10,7 +10,7 @@ clock-pulse generator, wide pulse: P = CLK and not(delayed CLK), delay = 3 long-
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 6.45 / 5.15 |
+| CLK | input | clock | 6.48 / 5.18 |
 | P | output | pulse on CLK rising | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -21,12 +21,12 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_cpg_w tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_cpg_w ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 25.40 | 30.84 | 52.62 | 25.40 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 243 | 240 | 211 | 372 | 370 |
-| output pulse width (50 % to 50 %) | ps | 435 | - | - | 720 | - | - |
-| output transition 20-80 % (mean) | ps | 49 | 40 | 39 | 74 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 53.3 | 40.7 | 48.2 | 40.9 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 240 | 238 | 211 | 364 | 360 |
+| output pulse width (50 % to 50 %) | ps | 432 | - | - | 718 | - | - |
+| output transition 20-80 % (mean) | ps | 41 | 34 | 34 | 65 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 52.1 | 41.1 | 49.0 | 41.1 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.433 | 0.33 | 0.504 | 2.23 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.80 | 3.68 | 4.31 | 5.27 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.83 | 3.71 | 4.34 | 5.29 | 3.49 | 4.08 |
 
 The kit has no counterpart of a pulse cell like this one; the kit's latch and flip-flop stand beside it for scale only.
 

@@ -10,9 +10,9 @@
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| D | input |  | 1.61 / 2.85 |
-| DB | input |  | 1.58 / 2.82 |
-| P | input | clock (pulse) | 5.81 / 4.75 |
+| D | input |  | 1.63 / 2.88 |
+| DB | input |  | 1.59 / 2.85 |
+| P | input | clock (pulse) | 5.83 / 4.79 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,22 +24,22 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_plat_x2 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_plat_x2 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 21.77 | 30.84 | 52.62 | 21.77 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 125 | 243 | 240 | 185 | 372 | 370 |
-| data -> Q through the open latch (mean) | ps | 181 | 242 | - | 268 | 370 | - |
-| output transition 20-80 % (mean) | ps | 78 | 40 | 39 | 118 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 25.9 | 40.7 | 48.2 | 20.1 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 122 | 240 | 238 | 185 | 364 | 360 |
+| data -> Q through the open latch (mean) | ps | 177 | 239 | - | 268 | 362 | - |
+| output transition 20-80 % (mean) | ps | 72 | 34 | 34 | 114 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 25.0 | 41.1 | 49.0 | 20.5 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.119 | 0.33 | 0.504 | 0.618 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.28 | 3.68 | 4.31 | 4.98 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.31 | 3.71 | 4.34 | 5.01 | 3.49 | 4.08 |
 | setup (worst data edge) | ps | 159 | 135 | 135 | 224 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 159 | 135 | - | 223 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 212 | 126 | 139 | 332 | 176 | 202 |
 
 Where kp_plat_x2 is worse than sg13g2_dlhq_1:
-- output transition 20-80 % (mean) at tt: 78 ps against 40 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at ss: 118 ps against 67 ps (sg13g2_dlhq_1)
-- clock/enable input capacitance at tt: 5.28 fF against 3.68 fF (sg13g2_dlhq_1)
-- clock/enable input capacitance at ss: 4.98 fF against 3.49 fF (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at tt: 72 ps against 34 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at ss: 114 ps against 53 ps (sg13g2_dlhq_1)
+- clock/enable input capacitance at tt: 5.31 fF against 3.71 fF (sg13g2_dlhq_1)
+- clock/enable input capacitance at ss: 5.01 fF against 3.49 fF (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 159 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 224 ps against 201 ps (sg13g2_dlhq_1)
 - hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)
@@ -59,5 +59,5 @@ Where kp_plat_x2 is worse than sg13g2_dlhq_1:
 - Leakage: the supply's power at the DC operating point of each state.
 - Input capacitance: the charge P's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
 - Setup and hold are one window, not two limits, at 80 ps input slew and 5 fF with P high 1.5 ns: setup with D removed as P falls, hold with D arriving at that setup. D valid from P-fall minus setup to P-fall plus hold writes the latch (each output crossing 50 % once); the data-valid window row is that time. Setup and hold each at its own limit, independently, was not measured. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
-- Minimum pulse width: the narrowest P pulse (50 % to 50 %), after which the latch holds the value written, each output crossing 50 % once, every output at max_capacitance (20 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest P pulse (50 % to 50 %), after which the latch holds the value written (each value), each output crossing 50 % once, every output at max_capacitance (20 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - DB is the complement of D in every constraint; the arcs D -> Q and DB -> Q are each measured with the other data input held low.

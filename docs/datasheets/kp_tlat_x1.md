@@ -10,9 +10,9 @@ temporary (slice-boundary) latch: SSASPL core with buffered differential outputs
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| D | input |  | 0.97 / 1.60 |
-| DB | input |  | 1.17 / 1.80 |
-| P | input | clock (pulse) | 3.06 / 2.47 |
+| D | input |  | 0.98 / 1.60 |
+| DB | input |  | 1.18 / 1.80 |
+| P | input | clock (pulse) | 3.07 / 2.49 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,20 +24,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tlat_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tlat_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 18.14 | 30.84 | 52.62 | 18.14 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 202 | 243 | 240 | 313 | 372 | 370 |
-| data -> Q through the open latch (mean) | ps | 142 | 242 | - | 209 | 370 | - |
-| output transition 20-80 % (mean) | ps | 60 | 40 | 39 | 94 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 22.7 | 40.7 | 48.2 | 17.2 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 200 | 240 | 238 | 314 | 364 | 360 |
+| data -> Q through the open latch (mean) | ps | 140 | 239 | - | 208 | 362 | - |
+| output transition 20-80 % (mean) | ps | 52 | 34 | 34 | 83 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 21.8 | 41.1 | 49.0 | 17.5 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.144 | 0.33 | 0.504 | 0.719 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 2.77 | 3.68 | 4.31 | 2.62 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 2.78 | 3.71 | 4.34 | 2.63 | 3.49 | 4.08 |
 | setup (worst data edge) | ps | 179 | 135 | 135 | 254 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 178 | 135 | - | 254 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 137 | 126 | 139 | 199 | 176 | 202 |
 
 Where kp_tlat_x1 is worse than sg13g2_dlhq_1:
-- output transition 20-80 % (mean) at tt: 60 ps against 40 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at ss: 94 ps against 67 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at tt: 52 ps against 34 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at ss: 83 ps against 53 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 179 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 254 ps against 201 ps (sg13g2_dlhq_1)
 - hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)
@@ -57,5 +57,5 @@ Where kp_tlat_x1 is worse than sg13g2_dlhq_1:
 - Leakage: the supply's power at the DC operating point of each state.
 - Input capacitance: the charge P's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
 - Setup and hold are one window, not two limits, at 80 ps input slew and 5 fF with P high 1.5 ns: setup with D removed as P falls, hold with D arriving at that setup. D valid from P-fall minus setup to P-fall plus hold writes the latch (each output crossing 50 % once); the data-valid window row is that time. Setup and hold each at its own limit, independently, was not measured. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
-- Minimum pulse width: the narrowest P pulse (50 % to 50 %), after which the latch holds the value written, each output crossing 50 % once, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest P pulse (50 % to 50 %), after which the latch holds the value written (each value), each output crossing 50 % once, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - DB is the complement of D in every constraint; the arcs D -> Q and DB -> Q are each measured with the other data input held low.

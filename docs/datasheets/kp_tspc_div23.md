@@ -10,8 +10,8 @@ TSPC divide-by-2/3 (two TSPC flip-flops, NOR/AND logic merged into the first sta
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 12.35 / 12.68 |
-| MC | input | mode (tables measured at MC = 0) | 2.06 / 2.04 |
+| CLK | input | clock | 12.39 / 12.67 |
+| MC | input | mode (tables measured at MC = 0) | 2.07 / 2.05 |
 | Q | output | the cell's state (its Verilog model) | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -22,22 +22,22 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div23 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div23 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 41.73 | 30.84 | 52.62 | 41.73 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 186 | 243 | 240 | 278 | 372 | 370 |
-| output transition 20-80 % (mean) | ps | 68 | 40 | 39 | 96 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 32.5 | 40.7 | 48.2 | 25.7 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 183 | 240 | 238 | 277 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 54 | 34 | 34 | 85 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 32.3 | 41.1 | 49.0 | 26.2 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.279 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 12.51 | 3.68 | 4.31 | 11.95 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 12.53 | 3.71 | 4.34 | 12.00 | 3.49 | 4.08 |
 | setup (worst data edge) | ps | 191 | 135 | 135 | 277 | 201 | 221 |
 | hold (worst data edge) | ps | -91 | 0 | -95 | -142 | 0 | -151 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 111 | 126 | 139 | 156 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 98 | - | 167 | 127 | - | 262 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 114 | 126 | 139 | 165 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 97 | - | 167 | 126 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.05 | - | 2.42 | 2.53 | - | 1.48 |
 
 Where kp_tspc_div23 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 68 ps against 39 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 96 ps against 67 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 12.51 fF against 4.31 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 11.95 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 54 ps against 34 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 85 ps against 52 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 12.53 fF against 4.34 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 12.00 fF against 4.08 fF (sg13g2_dfrbp_1)
 - setup (worst data edge) at tt: 191 ps against 135 ps (sg13g2_dfrbp_1)
 - setup (worst data edge) at ss: 277 ps against 221 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at tt: -91 ps against -95 ps (sg13g2_dfrbp_1)
@@ -53,6 +53,6 @@ Where kp_tspc_div23 is worse than sg13g2_dfrbp_1:
 - Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. Each is held by a 0 V source to the copy's own measured supply (a high net) or to ground (a low net), so the current that keeps a high net high is in the figure. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
 - Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
 - Setup, hold at 80 ps input slew and 5 fF: how long before CLK rises a data edge must come for Q to take it, and how long after it the data must stay for Q to keep it; MC from an internal state set by .ic, its level across one CLK edge judged by Q after the next. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
-- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, from each state (a low pulse with the clock risen 1.5 ns before), every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - fmax: the fastest clock (edges 20 ps, 20-80 %) that Q divides by 2 for 32 output cycles after a warm-up of 4, each output period 2T within 5 %, Q swinging past 20 % and 80 % of VDD every output cycle; 5 fF on every output, the other inputs held where every clock edge toggles the state (MC = 0); bisection on the period to a 1 % bracket, the passing side written.
 - Rounded down, so the page never claims more: fmax (higher is better).

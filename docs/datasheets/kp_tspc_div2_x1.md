@@ -10,7 +10,7 @@ TSPC divide-by-2 (9T true single-phase clock flip-flop, internal QB fed back to 
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 5.20 / 5.29 |
+| CLK | input | clock | 5.21 / 5.29 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -22,20 +22,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 19.96 | 30.84 | 52.62 | 19.96 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 196 | 243 | 240 | 290 | 372 | 370 |
-| output transition 20-80 % (mean) | ps | 83 | 40 | 39 | 116 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 16.2 | 40.7 | 48.2 | 13.0 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 190 | 240 | 238 | 289 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 71 | 34 | 34 | 111 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 16.4 | 41.1 | 49.0 | 13.4 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.15 | 0.33 | 0.504 | 0.785 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.25 | 3.68 | 4.31 | 4.91 | 3.49 | 4.08 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 118 | 126 | 139 | 172 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 75 | - | 167 | 108 | - | 262 |
+| clock/enable input capacitance | fF | 5.25 | 3.71 | 4.34 | 4.93 | 3.49 | 4.08 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 117 | 126 | 139 | 175 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 88 | - | 167 | 118 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.72 | - | 2.42 | 2.94 | - | 1.48 |
 
 Where kp_tspc_div2_x1 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 83 ps against 39 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 116 ps against 67 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 5.25 fF against 4.31 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 4.91 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 71 ps against 34 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 111 ps against 52 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 5.25 fF against 4.34 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 4.93 fF against 4.08 fF (sg13g2_dfrbp_1)
 
 ## Conditions
 
@@ -46,6 +46,6 @@ Where kp_tspc_div2_x1 is worse than sg13g2_dfrbp_1:
 - Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of CLK falling where it moves no output.
 - Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. Each is held by a 0 V source to the copy's own measured supply (a high net) or to ground (a low net), so the current that keeps a high net high is in the figure. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
 - Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
-- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, from each state (a low pulse with the clock risen 1.5 ns before), every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - fmax: the fastest clock (edges 20 ps, 20-80 %) that Q divides by 2 for 32 output cycles after a warm-up of 4, each output period 2T within 5 %, Q swinging past 20 % and 80 % of VDD every output cycle; 5 fF on every output, the other inputs held where every clock edge toggles the state; bisection on the period to a 1 % bracket, the passing side written.
 - Rounded down, so the page never claims more: fmax (higher is better).

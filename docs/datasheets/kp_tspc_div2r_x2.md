@@ -10,8 +10,8 @@ TSPC divide-by-2 with active-low asynchronous reset RN (11T true single-phase cl
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 7.77 / 7.83 |
-| RN | input | reset, active low | 3.57 / 3.68 |
+| CLK | input | clock | 7.80 / 7.85 |
+| RN | input | reset, active low | 3.59 / 3.70 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -23,20 +23,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2r_x2 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2r_x2 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 30.84 | 30.84 | 52.62 | 30.84 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 185 | 243 | 240 | 276 | 372 | 370 |
-| output transition 20-80 % (mean) | ps | 65 | 40 | 39 | 93 | 67 | 67 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 25.7 | 40.7 | 48.2 | 20.5 | 33.6 | 39.9 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 182 | 240 | 238 | 276 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 55 | 34 | 34 | 84 | 53 | 52 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 25.9 | 41.1 | 49.0 | 20.7 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.25 | 0.33 | 0.504 | 1.32 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 7.80 | 3.68 | 4.31 | 7.29 | 3.49 | 4.08 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 123 | 126 | 139 | 174 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 79 | - | 167 | 113 | - | 262 |
+| clock/enable input capacitance | fF | 7.82 | 3.71 | 4.34 | 7.32 | 3.49 | 4.08 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 134 | 126 | 139 | 192 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 105 | - | 167 | 135 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.57 | - | 2.42 | 2.85 | - | 1.48 |
 
 Where kp_tspc_div2r_x2 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 65 ps against 39 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 93 ps against 67 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 7.80 fF against 4.31 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 7.29 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 55 ps against 34 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 84 ps against 52 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 7.82 fF against 4.34 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 7.32 fF against 4.08 fF (sg13g2_dfrbp_1)
 
 ## Conditions
 
@@ -47,6 +47,6 @@ Where kp_tspc_div2r_x2 is worse than sg13g2_dfrbp_1:
 - Energy: the supply's charge from the input's ramp to the next input event, less the quiet current at the end of that gap over the same time, times VDD, less load x VDD^2 for each rising output (the load's own switching energy); the mean over the delay row's events, plus the energy of CLK falling where it moves no output.
 - Leakage: the supply's power at the DC operating point of each state, with every net that drives a gate held at the logic level the edge that set the state left it at: the state as designed. Each is held by a 0 V source to the copy's own measured supply (a high net) or to ground (a low net), so the current that keeps a high net high is in the figure. With the clock stopped the dynamic nodes drift, and with CLK high a decaying or charge-shared node can open the gate it drives: the cell then draws more, growing with time (see kudu_pulse/char/leakage.py).
 - Input capacitance: the charge CLK's source gives from the start of its ramp to one ramp after its 50 % point, over VDD, at 80 ps and 5 fF; the mean of its rise and fall.
-- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
+- Minimum pulse width: the narrowest CLK pulse, high or low (50 % to 50 %), after which the state has toggled, from each state (a low pulse with the clock risen 1.5 ns before), every output at max_capacitance (60 fF); a pulse narrower than its ramp is a runt that peaks below VDD, so the search reaches widths that fail. The table at 80 ps, the Liberty at 20 ps and 80 ps. Found by bisection to a 2 ps bracket, the passing side written (a search that passes at its own bound is an error).
 - fmax: the fastest clock (edges 20 ps, 20-80 %) that Q divides by 2 for 32 output cycles after a warm-up of 4, each output period 2T within 5 %, Q swinging past 20 % and 80 % of VDD every output cycle; 5 fF on every output, the other inputs held where every clock edge toggles the state; bisection on the period to a 1 % bracket, the passing side written.
 - Rounded down, so the page never claims more: fmax (higher is better).

@@ -1,0 +1,10 @@
+# check-liberty time
+
+`make bench-check` runs `kudu-pulse check-liberty` on both committed Liberty files
+(every cell, the datasheets' figures too) into an empty run folder, pinned to 2
+cores with `taskset -c 0,1`, and adds a row below. The target `check_time` of
+`targets.toml` reads the last row.
+
+| date | commit | cores | check (s) | check (min) | outcome |
+|---|---|---|---|---|---|
+| 2026-12-17 | e70cb16 | 2 | 564 | 9.4 | every entry agrees |
