@@ -17,6 +17,11 @@ SLEWS = (0.02e-9, 0.08e-9, 0.3e-9, 0.9e-9)    # 20-80 % input slews (s)
 FIXED_LOADS = (1e-15, 5e-15, 15e-15)          # output loads (F) below the cell's max load, then it
 NOMINAL = (1, 1)                              # (slew, load) indices: 80 ps, 5 fF
 GAP = 4e-9                                    # time between input events
+# The step follows the waves' curvature (a tight truncation-error tolerance), not a
+# small fixed bound: a 35 ps transition within 1-3 % of a 2 ps step's at 100 ps and
+# trtol 0.1, in the time a 10 ps bound takes for 5 % (at 50 ps and the default
+# trtol it came out 23 % long: check-liberty found it).
+TMAX, STEP_CONTROL = 100e-12, "trtol=0.1"
 
 
 @dataclass(frozen=True)
@@ -159,7 +164,7 @@ def measure(spec: CharSpec, netlist: str, corner: str, runs: Path,
     grid = [(i, j) for i in range(len(t.slews)) for j in range(len(t.loads))]
     copies = [Copy(events, t.slews[i], t.loads[j]) for i, j in grid]
     d = deck(f"{spec.cell}_{corner}_timing{tag}", corner, spec.cell, spec.pins, list(spec.outputs),
-             netlist, copies, seq.tstop, runs, subdir="timing")
+             netlist, copies, seq.tstop, runs, subdir="timing", tmax=TMAX, options=STEP_CONTROL)
     result = simulate(d)
     for k, (i, j) in enumerate(grid):
         _measure_copy(spec, seq, Probe(result, k), t, i, j)

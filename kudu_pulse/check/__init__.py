@@ -24,9 +24,12 @@ from .library import Cell, Library, LibertyError, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
 
-ARC_TMAX = "10p"             # transitions within 0.4 % of a 2 ps step
-CONSTRAINT_TMAX = {"latch": "5p"}    # a latch's write resolves out of metastability at this step
-CONSTRAINT_TMAX_DEFAULT = "10p"
+# The arcs' and leakage walks' step follows the waves' curvature (a tight truncation-error
+# tolerance) rather than a small fixed bound: within 0.6 % of a 10 ps bound, in half
+# its time; a 10 ps bound is within 0.4 % of a 2 ps one.
+STEP, STEP_CONTROL = "100p", "trtol=0.1"
+CONSTRAINT_STEP = "10p"       # a latch's write moves by 0.3 ps from a 5 ps step (the file's values keep
+                             # 1 ps on their passing side for it)
 COPIES_PER_DECK = 8
 
 
@@ -95,8 +98,10 @@ def _jobs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, dyna
         out.append(Job(cell.name, f"constraints {i + 1}",
                        lambda chunk=chunk, i=i: _constraints(lib, cell, corner, netlist, runs, chunk, i)))
     if cell.leakages:
-        out.append(Job(cell.name, "leakage", lambda: leakage.check(cell, lib, _deck(cell, corner, netlist, "walk"),
-                                                                  netlist, dynamic, runs)))
+        walk = _deck(cell, corner, netlist, "walk")
+        walk.options = STEP_CONTROL
+        out.append(Job(cell.name, "leakage", lambda: leakage.check(cell, lib, walk, netlist, dynamic, runs,
+                                                                  STEP)))
     claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
     if "fmax" in claims:
         out.append(Job(cell.name, "fmax", lambda: _fmax(cell, corner, netlist, runs, claims["fmax"])))
@@ -126,7 +131,8 @@ def _arcs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path,
     claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
     plan = figures.add(deck, cell, claims)
     stop = max([e.t for c in copies for e in c.events] + [e.t for t in tours for e in t.events] + [4e-9]) + 3e-9
-    res = run(deck, f"tran 5p {stop:.4e} 0 {ARC_TMAX}", runs)
+    deck.options = STEP_CONTROL
+    res = run(deck, f"tran 5p {stop:.4e} 0 {STEP}", runs)
     out = arcs.judge(cell, lib, res.meas, deck.corner.vdd, copies, tours)
     if "pulse_width" in plan:
         out.append(figures.pulse_entry(cell, res.waves, deck, plan["pulse_width"], claims["pulse_width"]))
@@ -141,8 +147,7 @@ def _constraints(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Pat
     out = []
     if live:
         stop = max(r for c in live for t in c.all() if t is not None for r in t.reads) + 0.5e-9
-        tmax = CONSTRAINT_TMAX.get(cell.logic.kind, CONSTRAINT_TMAX_DEFAULT)
-        res = run(deck, f"tran 1p {stop:.4e} 0 {tmax}", runs)
+        res = run(deck, f"tran 1p {stop:.4e} 0 {CONSTRAINT_STEP}", runs)
         out = constraints.judge(cell, res.waves, deck.corner.vdd, deck, live)
     return out + constraints.judge(cell, {}, 0.0, deck, [c for c in chunk if c.safe is None])
 

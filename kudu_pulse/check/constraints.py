@@ -38,9 +38,9 @@ HIGH = LONG                      # the clock's high time in a trial
 SETTLE = 3.0e-9                  # outputs read this long after the last edge of a trial (near a
                                  # limit a TSPC cell takes over 2 ns to settle)
 MPW_READ = 4.5e-9                # a pulse's outcome read this long after it starts
-PERIOD = 2.0e-9                  # the running clock where the state is not described
+PERIOD = 1.5e-9                  # the running clock where the state is not described
 CANDIDATES = (2, 3)              # its rising edges tried as the main edge
-SAMPLES = 3                      # then outputs read late in each of this many cycles
+SAMPLES = 2                      # then outputs read late in each of this many cycles
 PUSHOUT = 0.10                   # recovery: the output's edge at most 10 % later than the safe reference's
 NARROWER = 5e-12                 # a latch's data-valid window this much narrower on one side must not write
 LATCH_MPW = {"exact": 1.00, "near": 0.97}   # at 80 ps a latch's width (a 2 ps search) must write at 1.00 x

@@ -77,7 +77,8 @@ def gate_nets(netlist: Path, cell: str) -> set[str]:
             if line[:1] in "XxMm" and len(line.split()) > 5 and "sg13_" in line}
 
 
-def check(cell: Cell, lib: Library, deck: Deck, netlist: Path, dynamic: bool, runs: Path) -> list[Entry]:
+def check(cell: Cell, lib: Library, deck: Deck, netlist: Path, dynamic: bool, runs: Path,
+          step: str = "10p") -> list[Entry]:
     vdd = deck.corner.vdd
     routes: list[Route] = []
     for when, _ in cell.leakages:
@@ -87,7 +88,8 @@ def check(cell: Cell, lib: Library, deck: Deck, netlist: Path, dynamic: bool, ru
             copy, end = _copy(cell, moves)
             routes.append(Route(when, deck.add(copy), end))
     stop = max(r.end for r in routes) + GAP
-    walk = run(deck, f"tran 1p {stop:.6e} {stop - 1e-12:.6e} 10p\nwrdata end.txt all", runs, extra=("end.txt",))
+    walk = run(deck, f"tran 1p {stop:.6e} {stop - 1e-12:.6e} {step}\nwrdata end.txt all", runs,
+               extra=("end.txt",))
     end = {n: v[-1] for n, v in walk.files["end.txt"].items() if n != "time"}
     chosen: dict[str, Route] = {}
     for r in routes:

@@ -91,6 +91,7 @@ class Deck:
     meas: list[str] = field(default_factory=list)
     waves: list[str] = field(default_factory=list)          # vectors written by wrdata
     nodesets: dict[str, float] = field(default_factory=dict)
+    options: str = ""                                        # more `.option`s (step control)
 
     def add(self, copy: Copy) -> int:
         self.copies.append(copy)
@@ -106,7 +107,7 @@ class Deck:
     def text(self, analysis: str) -> str:
         c = self.corner
         lines = [f"* {self.title}", f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {c.models}",
-                 f".include {self.netlist}", f".temp {c.temp}", ".option noinit"]
+                 f".include {self.netlist}", f".temp {c.temp}", f".option noinit {self.options}".rstrip()]
         for k, cp in enumerate(self.copies):
             lines.append(f"vvdd_{k} vdd_{k} 0 {c.vdd}")
             for pin, level in cp.initial.items():

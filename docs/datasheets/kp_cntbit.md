@@ -10,9 +10,9 @@ TSPC counter bit, Q toggles on CLK rising when CI=1 (D = Q xor CI), CO = CI and 
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 5.69 / 6.50 |
-| CI | input |  | 6.05 / 5.81 |
-| RN | input | reset, active low | 2.23 / 2.32 |
+| CLK | input | clock | 5.67 / 6.49 |
+| CI | input |  | 6.08 / 5.80 |
+| RN | input | reset, active low | 2.24 / 2.31 |
 | Q | output | IQ | |
 | CO | output | CI & IQ | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,11 +24,11 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_cntbit tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_cntbit ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 34.47 | 30.84 | 52.62 | 34.47 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 237 | 240 | 238 | 364 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 85 | 34 | 34 | 135 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 22.3 | 41.1 | 49.0 | 17.9 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 237 | 239 | 237 | 365 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 86 | 33 | 32 | 135 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 22.2 | 41.1 | 48.9 | 17.9 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.245 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 6.09 | 3.71 | 4.34 | 5.61 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 6.08 | 3.71 | 4.33 | 5.59 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 145 | 135 | 135 | 202 | 201 | 221 |
 | hold (worst data edge) | ps | -11 | 0 | -95 | -17 | 0 | -151 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 177 | 126 | 139 | 262 | 176 | 202 |
@@ -36,11 +36,11 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | maximum toggle frequency (divide by 2) | GHz | 4.12 | - | 2.42 | 2.54 | - | 1.48 |
 
 Where kp_cntbit is worse than sg13g2_dfrbp_1:
-- clock/enable -> output delay (mean of rise, fall; a pulse: its rise) at ss: 364 ps against 360 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at tt: 85 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 135 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 6.09 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 5.61 fF against 4.08 fF (sg13g2_dfrbp_1)
+- clock/enable -> output delay (mean of rise, fall; a pulse: its rise) at ss: 365 ps against 360 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 86 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 135 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 6.08 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 5.59 fF against 4.09 fF (sg13g2_dfrbp_1)
 - setup (worst data edge) at tt: 145 ps against 135 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at tt: -11 ps against -95 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at ss: -17 ps against -151 ps (sg13g2_dfrbp_1)

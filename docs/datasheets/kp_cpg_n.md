@@ -21,12 +21,12 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_cpg_n tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_cpg_n ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 23.59 | 30.84 | 52.62 | 23.59 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 240 | 238 | 211 | 364 | 360 |
-| output pulse width (50 % to 50 %) | ps | 261 | - | - | 427 | - | - |
-| output transition 20-80 % (mean) | ps | 40 | 34 | 34 | 63 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 47.2 | 41.1 | 49.0 | 37.4 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 239 | 237 | 211 | 364 | 360 |
+| output pulse width (50 % to 50 %) | ps | 261 | - | - | 428 | - | - |
+| output transition 20-80 % (mean) | ps | 39 | 33 | 32 | 62 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 47.1 | 41.1 | 48.9 | 37.4 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.351 | 0.33 | 0.504 | 1.88 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.05 | 3.71 | 4.34 | 4.65 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.05 | 3.71 | 4.33 | 4.64 | 3.47 | 4.09 |
 
 The kit has no counterpart of a pulse cell like this one; the kit's latch and flip-flop stand beside it for scale only.
 

@@ -10,7 +10,7 @@ clock-pulse generator, wide pulse: P = CLK and not(delayed CLK), delay = 3 long-
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 6.48 / 5.18 |
+| CLK | input | clock | 6.48 / 5.17 |
 | P | output | pulse on CLK rising | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -21,12 +21,12 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_cpg_w tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_cpg_w ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 25.40 | 30.84 | 52.62 | 25.40 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 240 | 238 | 211 | 364 | 360 |
-| output pulse width (50 % to 50 %) | ps | 432 | - | - | 718 | - | - |
-| output transition 20-80 % (mean) | ps | 41 | 34 | 34 | 65 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 52.1 | 41.1 | 49.0 | 41.1 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 140 | 239 | 237 | 211 | 364 | 360 |
+| output pulse width (50 % to 50 %) | ps | 432 | - | - | 719 | - | - |
+| output transition 20-80 % (mean) | ps | 40 | 33 | 32 | 65 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 52.1 | 41.1 | 48.9 | 41.1 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.433 | 0.33 | 0.504 | 2.23 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.83 | 3.71 | 4.34 | 5.29 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.83 | 3.71 | 4.33 | 5.28 | 3.47 | 4.09 |
 
 The kit has no counterpart of a pulse cell like this one; the kit's latch and flip-flop stand beside it for scale only.
 

@@ -10,7 +10,7 @@ pulse-interval delay (non-inverting, two long-L inverters L=0.7u plus two-invert
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| A | input |  | 4.70 / 4.42 |
+| A | input |  | 4.71 / 4.41 |
 | Y | output | A | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -21,11 +21,11 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_pdly tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_pdly ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 16.33 | 30.84 | 52.62 | 16.33 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 583 | 240 | 238 | 963 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 56 | 34 | 34 | 88 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 10.1 | 41.1 | 49.0 | 8.1 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 583 | 239 | 237 | 962 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 56 | 33 | 32 | 89 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 10.1 | 41.1 | 48.9 | 8.1 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.252 | 0.33 | 0.504 | 1.22 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 4.56 | 3.71 | 4.34 | 4.13 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 4.56 | 3.71 | 4.33 | 4.13 | 3.47 | 4.09 |
 
 The kit has no counterpart of a comb cell like this one; the kit's latch and flip-flop stand beside it for scale only.
 

@@ -10,9 +10,9 @@
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| D | input |  | 0.93 / 1.57 |
-| DB | input |  | 0.82 / 1.44 |
-| P | input | clock (pulse) | 2.80 / 2.38 |
+| D | input |  | 0.92 / 1.56 |
+| DB | input |  | 0.81 / 1.44 |
+| P | input | clock (pulse) | 2.80 / 2.37 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,22 +24,22 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_plat_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_plat_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 14.52 | 30.84 | 52.62 | 14.52 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 169 | 240 | 238 | 266 | 364 | 360 |
-| data -> Q through the open latch (mean) | ps | 253 | 239 | - | 400 | 362 | - |
-| output transition 20-80 % (mean) | ps | 111 | 34 | 34 | 179 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 17.5 | 41.1 | 49.0 | 14.5 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 168 | 239 | 237 | 265 | 364 | 360 |
+| data -> Q through the open latch (mean) | ps | 253 | 238 | - | 399 | 362 | - |
+| output transition 20-80 % (mean) | ps | 111 | 33 | 32 | 180 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 17.5 | 41.1 | 48.9 | 14.4 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.0534 | 0.33 | 0.504 | 0.28 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 2.59 | 3.71 | 4.34 | 2.45 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 2.58 | 3.71 | 4.33 | 2.43 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 207 | 135 | 135 | 307 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 207 | 135 | - | 307 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 230 | 126 | 139 | 363 | 176 | 202 |
 
 Where kp_plat_x1 is worse than sg13g2_dlhq_1:
-- data -> Q through the open latch (mean) at tt: 253 ps against 239 ps (sg13g2_dlhq_1)
-- data -> Q through the open latch (mean) at ss: 400 ps against 362 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at tt: 111 ps against 34 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at ss: 179 ps against 53 ps (sg13g2_dlhq_1)
+- data -> Q through the open latch (mean) at tt: 253 ps against 238 ps (sg13g2_dlhq_1)
+- data -> Q through the open latch (mean) at ss: 399 ps against 362 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at tt: 111 ps against 33 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at ss: 180 ps against 52 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 207 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 307 ps against 201 ps (sg13g2_dlhq_1)
 - hold (worst data edge) at tt: 0 ps against 0 ps (sg13g2_dlhq_1)

@@ -10,9 +10,9 @@
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| D | input |  | 1.63 / 2.88 |
+| D | input |  | 1.62 / 2.88 |
 | DB | input |  | 1.59 / 2.85 |
-| P | input | clock (pulse) | 5.83 / 4.79 |
+| P | input | clock (pulse) | 5.83 / 4.75 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,22 +24,22 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_plat_x2 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_plat_x2 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 21.77 | 30.84 | 52.62 | 21.77 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 122 | 240 | 238 | 185 | 364 | 360 |
-| data -> Q through the open latch (mean) | ps | 177 | 239 | - | 268 | 362 | - |
-| output transition 20-80 % (mean) | ps | 72 | 34 | 34 | 114 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 25.0 | 41.1 | 49.0 | 20.5 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 121 | 239 | 237 | 185 | 364 | 360 |
+| data -> Q through the open latch (mean) | ps | 177 | 238 | - | 268 | 362 | - |
+| output transition 20-80 % (mean) | ps | 72 | 33 | 32 | 114 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 24.9 | 41.1 | 48.9 | 20.4 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.119 | 0.33 | 0.504 | 0.618 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.31 | 3.71 | 4.34 | 5.01 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.29 | 3.71 | 4.33 | 4.96 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 159 | 135 | 135 | 224 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 159 | 135 | - | 223 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 212 | 126 | 139 | 332 | 176 | 202 |
 
 Where kp_plat_x2 is worse than sg13g2_dlhq_1:
-- output transition 20-80 % (mean) at tt: 72 ps against 34 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at ss: 114 ps against 53 ps (sg13g2_dlhq_1)
-- clock/enable input capacitance at tt: 5.31 fF against 3.71 fF (sg13g2_dlhq_1)
-- clock/enable input capacitance at ss: 5.01 fF against 3.49 fF (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at tt: 72 ps against 33 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at ss: 114 ps against 52 ps (sg13g2_dlhq_1)
+- clock/enable input capacitance at tt: 5.29 fF against 3.71 fF (sg13g2_dlhq_1)
+- clock/enable input capacitance at ss: 4.96 fF against 3.47 fF (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 159 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 224 ps against 201 ps (sg13g2_dlhq_1)
 - hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)

@@ -10,9 +10,9 @@ temporary (slice-boundary) latch: SSASPL core with buffered differential outputs
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| D | input |  | 0.98 / 1.60 |
-| DB | input |  | 1.18 / 1.80 |
-| P | input | clock (pulse) | 3.07 / 2.49 |
+| D | input |  | 0.97 / 1.60 |
+| DB | input |  | 1.17 / 1.80 |
+| P | input | clock (pulse) | 3.07 / 2.47 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -24,20 +24,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tlat_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tlat_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 18.14 | 30.84 | 52.62 | 18.14 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 200 | 240 | 238 | 314 | 364 | 360 |
-| data -> Q through the open latch (mean) | ps | 140 | 239 | - | 208 | 362 | - |
-| output transition 20-80 % (mean) | ps | 52 | 34 | 34 | 83 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 21.8 | 41.1 | 49.0 | 17.5 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 199 | 239 | 237 | 313 | 364 | 360 |
+| data -> Q through the open latch (mean) | ps | 140 | 238 | - | 208 | 362 | - |
+| output transition 20-80 % (mean) | ps | 52 | 33 | 32 | 83 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 21.7 | 41.1 | 48.9 | 17.5 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.144 | 0.33 | 0.504 | 0.719 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 2.78 | 3.71 | 4.34 | 2.63 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 2.77 | 3.71 | 4.33 | 2.60 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 179 | 135 | 135 | 254 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 178 | 135 | - | 254 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 137 | 126 | 139 | 199 | 176 | 202 |
 
 Where kp_tlat_x1 is worse than sg13g2_dlhq_1:
-- output transition 20-80 % (mean) at tt: 52 ps against 34 ps (sg13g2_dlhq_1)
-- output transition 20-80 % (mean) at ss: 83 ps against 53 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at tt: 52 ps against 33 ps (sg13g2_dlhq_1)
+- output transition 20-80 % (mean) at ss: 83 ps against 52 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 179 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 254 ps against 201 ps (sg13g2_dlhq_1)
 - hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)

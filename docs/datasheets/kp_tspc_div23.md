@@ -10,8 +10,8 @@ TSPC divide-by-2/3 (two TSPC flip-flops, NOR/AND logic merged into the first sta
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 12.39 / 12.67 |
-| MC | input | mode (tables measured at MC = 0) | 2.07 / 2.05 |
+| CLK | input | clock | 12.42 / 12.68 |
+| MC | input | mode (tables measured at MC = 0) | 2.05 / 2.03 |
 | Q | output | the cell's state (its Verilog model) | |
 | VDD, VSS | supply | rails on Metal1 | |
 
@@ -22,11 +22,11 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div23 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div23 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 41.73 | 30.84 | 52.62 | 41.73 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 183 | 240 | 238 | 277 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 54 | 34 | 34 | 85 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 32.3 | 41.1 | 49.0 | 26.2 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 182 | 239 | 237 | 277 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 54 | 33 | 32 | 85 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 32.2 | 41.1 | 48.9 | 26.2 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.279 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 12.53 | 3.71 | 4.34 | 12.00 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 12.55 | 3.71 | 4.33 | 11.95 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 191 | 135 | 135 | 277 | 201 | 221 |
 | hold (worst data edge) | ps | -91 | 0 | -95 | -142 | 0 | -151 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 114 | 126 | 139 | 165 | 176 | 202 |
@@ -34,10 +34,10 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | maximum toggle frequency (divide by 2) | GHz | 4.05 | - | 2.42 | 2.53 | - | 1.48 |
 
 Where kp_tspc_div23 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 54 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 85 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 12.53 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 12.00 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 54 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 85 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 12.55 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 11.95 fF against 4.09 fF (sg13g2_dfrbp_1)
 - setup (worst data edge) at tt: 191 ps against 135 ps (sg13g2_dfrbp_1)
 - setup (worst data edge) at ss: 277 ps against 221 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at tt: -91 ps against -95 ps (sg13g2_dfrbp_1)

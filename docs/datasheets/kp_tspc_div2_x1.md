@@ -10,7 +10,7 @@ TSPC divide-by-2 (9T true single-phase clock flip-flop, internal QB fed back to 
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 5.21 / 5.29 |
+| CLK | input | clock | 5.22 / 5.26 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -22,20 +22,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 19.96 | 30.84 | 52.62 | 19.96 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 190 | 240 | 238 | 289 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 71 | 34 | 34 | 111 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 16.4 | 41.1 | 49.0 | 13.4 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 189 | 239 | 237 | 289 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 70 | 33 | 32 | 111 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 16.4 | 41.1 | 48.9 | 13.3 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.15 | 0.33 | 0.504 | 0.785 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.25 | 3.71 | 4.34 | 4.93 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.24 | 3.71 | 4.33 | 4.91 | 3.47 | 4.09 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 117 | 126 | 139 | 175 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 88 | - | 167 | 118 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.72 | - | 2.42 | 2.94 | - | 1.48 |
 
 Where kp_tspc_div2_x1 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 71 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 111 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 5.25 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 4.93 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 70 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 111 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 5.24 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 4.91 fF against 4.09 fF (sg13g2_dfrbp_1)
 
 ## Conditions
 

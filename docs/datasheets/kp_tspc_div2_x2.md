@@ -10,7 +10,7 @@ TSPC divide-by-2 (9T true single-phase clock flip-flop, internal QB fed back to 
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 5.20 / 5.41 |
+| CLK | input | clock | 5.22 / 5.37 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -22,20 +22,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2_x2 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2_x2 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 23.59 | 30.84 | 52.62 | 23.59 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 190 | 240 | 238 | 290 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 60 | 34 | 34 | 94 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 24.2 | 41.1 | 49.0 | 19.9 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 190 | 239 | 237 | 290 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 59 | 33 | 32 | 94 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 24.1 | 41.1 | 48.9 | 19.9 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.245 | 0.33 | 0.504 | 1.25 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.31 | 3.71 | 4.34 | 5.00 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.29 | 3.71 | 4.33 | 4.97 | 3.47 | 4.09 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 139 | 126 | 139 | 185 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 107 | - | 167 | 137 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.66 | - | 2.42 | 2.94 | - | 1.48 |
 
 Where kp_tspc_div2_x2 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 60 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 94 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 5.31 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 5.00 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 59 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 94 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 5.29 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 4.97 fF against 4.09 fF (sg13g2_dfrbp_1)
 
 ## Conditions
 

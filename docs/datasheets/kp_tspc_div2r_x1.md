@@ -10,8 +10,8 @@ TSPC divide-by-2 with active-low asynchronous reset RN (11T true single-phase cl
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 4.99 / 5.63 |
-| RN | input | reset, active low | 2.34 / 2.67 |
+| CLK | input | clock | 4.97 / 5.61 |
+| RN | input | reset, active low | 2.35 / 2.64 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -23,20 +23,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2r_x1 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2r_x1 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 21.77 | 30.84 | 52.62 | 21.77 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 220 | 240 | 238 | 340 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 76 | 34 | 34 | 120 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 18.2 | 41.1 | 49.0 | 14.7 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 220 | 239 | 237 | 340 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 76 | 33 | 32 | 120 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 18.2 | 41.1 | 48.9 | 14.7 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.158 | 0.33 | 0.504 | 0.867 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 5.31 | 3.71 | 4.34 | 4.96 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 5.29 | 3.71 | 4.33 | 4.94 | 3.47 | 4.09 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 151 | 126 | 139 | 247 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 92 | - | 167 | 124 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.55 | - | 2.42 | 2.81 | - | 1.48 |
 
 Where kp_tspc_div2r_x1 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 76 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 120 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 5.31 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 4.96 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 76 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 120 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 5.29 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 4.94 fF against 4.09 fF (sg13g2_dfrbp_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 151 ps against 139 ps (sg13g2_dfrbp_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 247 ps against 202 ps (sg13g2_dfrbp_1)
 

@@ -10,8 +10,8 @@ TSPC divide-by-2 with active-low asynchronous reset RN (11T true single-phase cl
 
 | pin | direction | function | capacitance rise / fall (fF, tt) |
 |---|---|---|---|
-| CLK | input | clock | 7.80 / 7.85 |
-| RN | input | reset, active low | 3.59 / 3.70 |
+| CLK | input | clock | 7.76 / 7.81 |
+| RN | input | reset, active low | 3.60 / 3.66 |
 | Q | output | IQ | |
 | QB | output | IQN | |
 | VDD, VSS | supply | rails on Metal1 | |
@@ -23,20 +23,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | figure | unit | kp_tspc_div2r_x2 tt | sg13g2_dlhq_1 tt | sg13g2_dfrbp_1 tt | kp_tspc_div2r_x2 ss | sg13g2_dlhq_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 30.84 | 30.84 | 52.62 | 30.84 | 30.84 | 52.62 |
-| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 182 | 240 | 238 | 276 | 364 | 360 |
-| output transition 20-80 % (mean) | ps | 55 | 34 | 34 | 84 | 53 | 52 |
-| energy per operation (one output edge + clock fall, internal) | fJ | 25.9 | 41.1 | 49.0 | 20.7 | 33.1 | 39.2 |
+| clock/enable -> output delay (mean of rise, fall; a pulse: its rise) | ps | 181 | 239 | 237 | 275 | 364 | 360 |
+| output transition 20-80 % (mean) | ps | 54 | 33 | 32 | 84 | 52 | 51 |
+| energy per operation (one output edge + clock fall, internal) | fJ | 25.9 | 41.1 | 48.9 | 20.7 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.25 | 0.33 | 0.504 | 1.32 | 1.68 | 2.7 |
-| clock/enable input capacitance | fF | 7.82 | 3.71 | 4.34 | 7.32 | 3.49 | 4.08 |
+| clock/enable input capacitance | fF | 7.78 | 3.71 | 4.33 | 7.30 | 3.47 | 4.09 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 134 | 126 | 139 | 192 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 105 | - | 167 | 135 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.57 | - | 2.42 | 2.85 | - | 1.48 |
 
 Where kp_tspc_div2r_x2 is worse than sg13g2_dfrbp_1:
-- output transition 20-80 % (mean) at tt: 55 ps against 34 ps (sg13g2_dfrbp_1)
-- output transition 20-80 % (mean) at ss: 84 ps against 52 ps (sg13g2_dfrbp_1)
-- clock/enable input capacitance at tt: 7.82 fF against 4.34 fF (sg13g2_dfrbp_1)
-- clock/enable input capacitance at ss: 7.32 fF against 4.08 fF (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at tt: 54 ps against 32 ps (sg13g2_dfrbp_1)
+- output transition 20-80 % (mean) at ss: 84 ps against 51 ps (sg13g2_dfrbp_1)
+- clock/enable input capacitance at tt: 7.78 fF against 4.33 fF (sg13g2_dfrbp_1)
+- clock/enable input capacitance at ss: 7.30 fF against 4.09 fF (sg13g2_dfrbp_1)
 
 ## Conditions
 
