@@ -295,7 +295,7 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   that names, for each cell, the figures where it is worse than its kit
   counterpart.
 
-`make test` re-extracts and re-characterizes (14 to 18 minutes of the run on
+`make test` re-extracts and re-characterizes (23 minutes of the run on
 2 cores) and checks: each extracted cell against its Verilog model at tt and ss
 (`tests/cases/schematic_vectors`, or `tests/cases/extracted_vectors` where the
 extracted timing needs other sample times), D/DB swapped caught; two extractions
