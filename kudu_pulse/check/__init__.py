@@ -61,8 +61,8 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
         raise CheckError(f"{path}: no cell {', '.join(missing)}")
     work = []
     for name in names:
-        work += _jobs(lib, lib.cells[name], corner, _netlist(netlist, name), Path(runs), name in dynamic,
-                      datasheets)
+        work += _jobs(lib, lib.cells[name], corner, _netlist(lib.cells[name], netlist), Path(runs),
+                      name in dynamic, datasheets)
     report = Report(lib.name, corner)
     results = _run(work, jobs, log)
     for job in work:
@@ -70,29 +70,36 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
     return report
 
 
-def _netlist(netlist: Callable[[str], Path], name: str) -> Path:
-    path = Path(netlist(name))
+@dataclass(frozen=True)
+class Netlist:
+    """A cell's netlist and the port order of its .subckt."""
+    path: Path
+    ports: list[str]
+
+
+def _netlist(cell: Cell, netlist: Callable[[str], Path]) -> Netlist:
+    """The cell's netlist, read once: its .subckt must have the Liberty pins and VDD, VSS."""
+    path = Path(netlist(cell.name))
     if not path.is_file():
-        raise CheckError(f"{name}: netlist {path} does not exist")
+        raise CheckError(f"{cell.name}: netlist {path} does not exist")
     try:
-        ports(path, name)
+        found = ports(path, cell.name)
     except FileNotFoundError as e:
         raise CheckError(str(e)) from None
-    return path.resolve()
-
-
-def _deck(cell: Cell, corner: str, netlist: Path, what: str) -> Deck:
-    found = ports(netlist, cell.name)
     supplies = [p for p in found if p not in cell.pins]
     if sorted(supplies) != ["VDD", "VSS"]:
-        raise CheckError(f"{cell.name}: {netlist} gives supply ports {supplies}, not VDD and VSS")
-    return Deck(f"{cell.name}_{corner}_{what}", cell.name, found, netlist, CORNERS[corner])
+        raise CheckError(f"{cell.name}: {path} gives supply ports {supplies}, not VDD and VSS")
+    return Netlist(path.resolve(), found)
 
 
-def _jobs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, dynamic: bool,
+def _deck(cell: Cell, corner: str, netlist: Netlist, what: str) -> Deck:
+    return Deck(f"{cell.name}_{corner}_{what}", cell.name, netlist.ports, netlist.path, CORNERS[corner])
+
+
+def _jobs(lib: Library, cell: Cell, corner: str, netlist: Netlist, runs: Path, dynamic: bool,
           datasheets: Path | None) -> list[Job]:
-    out = [Job(cell.name, "arcs, energy, capacitance",
-               lambda: _arcs(lib, cell, corner, netlist, runs, datasheets))]
+    claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
+    out = [Job(cell.name, "arcs, energy, capacitance", lambda: _arcs(lib, cell, corner, netlist, runs, claims))]
     cases = constraints.cases(cell, lib)
     for i, chunk in enumerate(_chunks(cases)):
         out.append(Job(cell.name, f"constraints {i + 1}",
@@ -100,9 +107,8 @@ def _jobs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, dyna
     if cell.leakages:
         walk = _deck(cell, corner, netlist, "walk")
         walk.options = STEP_CONTROL
-        out.append(Job(cell.name, "leakage", lambda: leakage.check(cell, lib, walk, netlist, dynamic, runs,
+        out.append(Job(cell.name, "leakage", lambda: leakage.check(cell, lib, walk, netlist.path, dynamic, runs,
                                                                   STEP)))
-    claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
     if "fmax" in claims:
         out.append(Job(cell.name, "fmax", lambda: _fmax(cell, corner, netlist, runs, claims["fmax"])))
     return out
@@ -115,7 +121,7 @@ def _chunks(cases: list) -> list[list]:
         groups.setdefault((id(c.entry), c.table), []).append(c)
     chunks, current, size = [], [], 0
     for group in groups.values():
-        n = sum(len([t for t in c.all() if t is not None]) for c in group)
+        n = sum(len(c.all()) for c in group)
         if current and size + n > COPIES_PER_DECK:
             chunks.append(current)
             current, size = [], 0
@@ -124,11 +130,9 @@ def _chunks(cases: list) -> list[list]:
     return chunks + ([current] if current else [])
 
 
-def _arcs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path,
-          datasheets: Path | None) -> list[Entry]:
+def _arcs(lib: Library, cell: Cell, corner: str, netlist: Netlist, runs: Path, claims: dict) -> list[Entry]:
     deck = _deck(cell, corner, netlist, "arcs")
     copies, tours = arcs.build(cell, lib, deck)
-    claims = figures.claims(datasheets / f"{cell.name}.md", cell.name, corner) if datasheets else {}
     plan = figures.add(deck, cell, claims)
     stop = max([e.t for c in copies for e in c.events] + [e.t for t in tours for e in t.events] + [4e-9]) + 3e-9
     deck.options = STEP_CONTROL
@@ -139,20 +143,20 @@ def _arcs(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path,
     return out
 
 
-def _constraints(lib: Library, cell: Cell, corner: str, netlist: Path, runs: Path, chunk: list,
+def _constraints(lib: Library, cell: Cell, corner: str, netlist: Netlist, runs: Path, chunk: list,
                  i: int) -> list[Entry]:
     deck = _deck(cell, corner, netlist, f"constraints{i + 1}")
     live = [c for c in chunk if c.safe is not None]
     constraints.add(deck, cell, live)
     out = []
     if live:
-        stop = max(r for c in live for t in c.all() if t is not None for r in t.reads) + 0.5e-9
+        stop = max(r for c in live for t in c.all() for r in t.reads) + 0.5e-9
         res = run(deck, f"tran 1p {stop:.4e} 0 {CONSTRAINT_STEP}", runs)
         out = constraints.judge(cell, res.waves, deck.corner.vdd, deck, live)
     return out + constraints.judge(cell, {}, 0.0, deck, [c for c in chunk if c.safe is None])
 
 
-def _fmax(cell: Cell, corner: str, netlist: Path, runs: Path, fmax: float) -> list[Entry]:
+def _fmax(cell: Cell, corner: str, netlist: Netlist, runs: Path, fmax: float) -> list[Entry]:
     deck = _deck(cell, corner, netlist, "fmax")
     stop, tmax, periods = figures.fmax_deck(deck, cell, fmax)
     res = run(deck, f"tran 0.1p {stop:.9e} 0 {tmax:.4e}", runs)

@@ -162,10 +162,10 @@ def liberty_energy(cell: Cell, seen: Seen, levels: dict, slew: float, load: floa
     return total
 
 
-def _fired(c: ArcCopy, seen: list[Seen]) -> list[Seen]:
+def _fired(c: ArcCopy, seen: list[Seen]) -> list[int]:
     """The copy's events in which the arc's output made the arc's edge."""
     o = c.arc.pin
-    return [seen[i] for i in c.marks if seen[i].event.edge in input_edges(c.arc, c.out_edge)
+    return [i for i in c.marks if seen[i].event.edge in input_edges(c.arc, c.out_edge)
             and c.out_edge in seen[i].edges.get(o, {})]
 
 
@@ -179,7 +179,7 @@ def judge(cell: Cell, lib: Library, meas: dict, vdd: float, copies: list[ArcCopy
         c0 = group[0]
         arc, o, edge_kind = c0.arc, c0.arc.pin, c0.out_edge
         runs = [(c, seen_events(meas, c.k, cell, c.events, vdd, c.load, c.slew)) for c in group]
-        fired = [(c, seen, s) for c, seen in runs for s in _fired(c, seen)]
+        fired = [(c, i, seen[i]) for c, seen in runs for i in _fired(c, seen)]
         edges = [s.edges[o][edge_kind] for _, _, s in fired]
         out.append(in_range(cell.name, f"cell_{edge_kind}", f"{arc.related} -> {o}",
                             arc.tables[f"cell_{edge_kind}"].at(*c0.point) * lib.time, [e.t50 for e in edges],
@@ -189,8 +189,7 @@ def judge(cell: Cell, lib: Library, meas: dict, vdd: float, copies: list[ArcCopy
             out.append(in_range(cell.name, f"{edge_kind}_transition", f"{arc.related} -> {o}",
                                 table.at(*c0.point) * lib.time, [e.transition for e in edges], "ps", 1e-12))
         out += _sense_and_type(cell, group, runs, [s for _, _, s in fired])
-        for c, seen, s in fired:
-            i = seen.index(s)
+        for c, i, s in fired:
             key = (s.event.pin, s.event.edge, tuple(sorted((x, k) for x, f in s.edges.items() for k in f)))
             liberty = liberty_energy(cell, s, _levels(cell, c.events, i, s), *c.point) * lib.energy
             energies.setdefault(key, []).append((liberty, s.energy))
@@ -198,8 +197,9 @@ def judge(cell: Cell, lib: Library, meas: dict, vdd: float, copies: list[ArcCopy
         liberty, simulated = min(pairs, key=lambda p: abs(p[0] - p[1]) / max(abs(p[1]), 1e-30))
         what = f"{pin} {edge}: " + ", ".join(f"{x} {k}" for x, k in moved)
         out.append(in_range(cell.name, "internal_power", what, liberty, [simulated], "fJ", 1e-15))
-    out += _passive(cell, lib, meas, vdd, tours)
-    out += _capacitance(cell, lib, meas, vdd, tours)
+    toured = [(t, seen_events(meas, t.k, cell, t.events, vdd, CAP_LOAD, CAP_SLEW)) for t in tours]
+    out += _passive(cell, lib, toured)
+    out += _capacitance(cell, lib, vdd, toured)
     return out
 
 
@@ -229,26 +229,25 @@ def _sense_and_type(cell: Cell, group: list[ArcCopy], runs: list, fired: list[Se
     return entries
 
 
-def _tour_events(cell: Cell, meas: dict, vdd: float, tours: list[Tour], pin: str, edge: str,
+def _tour_events(cell: Cell, toured: list[tuple[Tour, list[Seen]]], pin: str, edge: str,
                  quiet: bool = False) -> list[tuple[dict, Seen]]:
     """(levels before, Seen) of every event of the pin's edge the tours are for (only
     those where no output moved, if `quiet`)."""
     hits = []
-    for t in tours:
-        seen = seen_events(meas, t.k, cell, t.events, vdd, CAP_LOAD, CAP_SLEW)
+    for t, seen in toured:
         hits += [(_levels(cell, t.events, i, seen[i]), seen[i]) for i in t.marks
                  if seen[i].event.edge_of(pin) == edge and not (quiet and seen[i].edges)]
     return hits
 
 
-def _passive(cell: Cell, lib: Library, meas: dict, vdd: float, tours: list[Tour]) -> list[Entry]:
+def _passive(cell: Cell, lib: Library, toured: list) -> list[Entry]:
     """An input's own power where no output moves (at 80 ps): within 10 % of the
     nearest of the states it applies to."""
     out = []
     for p in [p for p in cell.powers if p.related is None]:
         for kind, table in p.tables.items():
             edge = kind.split("_")[0]
-            hits = _tour_events(cell, meas, vdd, tours, p.pin, edge, quiet=True)
+            hits = _tour_events(cell, toured, p.pin, edge, quiet=True)
             # a group with `when` in its states; one without, in every state (a timer's default)
             energies = [s.energy for levels, s in hits if not p.when or evaluate(p.when, levels) == 1]
             what = f"{p.pin} {edge}" + (f" when {p.when}" if p.when else "") + " (no output moves)"
@@ -257,12 +256,12 @@ def _passive(cell: Cell, lib: Library, meas: dict, vdd: float, tours: list[Tour]
     return out
 
 
-def _capacitance(cell: Cell, lib: Library, meas: dict, vdd: float, tours: list[Tour]) -> list[Entry]:
+def _capacitance(cell: Cell, lib: Library, vdd: float, toured: list) -> list[Entry]:
     """Each input edge's charge over VDD in every working state the tours reach;
     `capacitance` (the mean of rise and fall) within the spread of both."""
     out = []
     for pin in cell.inputs:
-        found = {edge: [s.input_charge[pin] / vdd for _, s in _tour_events(cell, meas, vdd, tours, pin, edge)]
+        found = {edge: [s.input_charge[pin] / vdd for _, s in _tour_events(cell, toured, pin, edge)]
                  for edge in ("rise", "fall")}
         caps = cell.pins[pin].capacitance
         for edge in ("rise", "fall"):

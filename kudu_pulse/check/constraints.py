@@ -28,7 +28,7 @@ from .library import Cell, Constraint, Library
 from .logic import Change, Logic, State, apply, evaluate, output, plan, power_up
 from .report import MARGIN, MPW_FACTORS, Entry
 from .spice import Copy, Deck, crossings, level_at
-from .walk import GAP, START, single
+from .walk import GAP, START, pin_edges, single, timed
 
 SLEW, LOAD = 80e-12, 5e-15       # setup, hold, recovery, removal (the file's header)
 MPW_MAX_SLEW = 0.3e-9            # pulse widths at each of the table's slews up to this
@@ -111,10 +111,7 @@ def _inputs_low(cell: Cell) -> dict[str, int]:
 def _planned_trial(cell: Cell, moves: list[Change], around, slew: float, loads: dict, after: float) -> Trial:
     """The planned moves one GAP apart from START, then `around(T)` -> {pin: [(t, level)]}
     about the main edge T; outputs read `after` + SETTLE past T or past the last edge."""
-    edges: dict[str, list[tuple[float, int]]] = {}
-    for i, change in enumerate(moves):
-        for pin, level in change:
-            edges.setdefault(pin, []).append((START + i * GAP, level))
+    edges = pin_edges(timed(moves))
     main = START + len(moves) * GAP + FAR + LONG
     for pin, evs in around(main).items():
         edges.setdefault(pin, []).extend(evs)
@@ -257,7 +254,11 @@ def _mpw(cell: Cell, lib: Library, c: Constraint, table: str) -> list[Case]:
         if logic.kind == "latch" or (logic.kind == "ff" and pin not in (logic.clocked_on or "")):
             cases += _write_widths(cell, c, table, width, slew, loads, base)
         else:
-            cases += [_clock_width(cell, c, table, width, slew, loads, base, n) for n in _histories(cell, pin)]
+            moves = _clock_preamble(cell, pin) if logic.planned else None
+            # clock pulses before the one tried: 0 and 1 from a known state, 1 and 2 where
+            # the state is not known (the first settles it): either way both states
+            cases += [_clock_width(cell, c, table, width, slew, loads, base, n, moves)
+                      for n in ((0, 1) if moves is not None else (1, 2))]
     return cases
 
 
@@ -291,13 +292,6 @@ RELEASED = 0.25e-9
 TRIAL_AFTER = 3.75e-9            # the pulse tried, this long after the history starts
 
 
-def _histories(cell: Cell, pin: str) -> tuple[int, ...]:
-    """Clock pulses before the one tried: 0 and 1 from a known state, 1 and 2 where the
-    state is not known (the first pulse settles it): either way both states."""
-    known = cell.logic.planned and _clock_preamble(cell, pin) is not None
-    return (0, 1) if known else (1, 2)
-
-
 def _clock_preamble(cell: Cell, pin: str):
     """Planned moves to a working state with the clock low and the state known, in which
     a clock edge changes it; None where the file does not tell."""
@@ -308,16 +302,13 @@ def _clock_preamble(cell: Cell, pin: str):
 
 
 def _clock_width(cell: Cell, c: Constraint, table: str, width: float, slew: float, loads: dict,
-                 base: int, history: int) -> Case:
-    """`history` 500 ps clock pulses every 1 ns, then the pulse tried (a low pulse: the
-    clock rises 1.5 ns before it), the data following the state 250 ps after each
-    rising edge so that every edge toggles it, as the file's header says."""
+                 base: int, history: int, moves: list[Change] | None) -> Case:
+    """`history` 500 ps clock pulses every 1 ns after the planned `moves` (None: from
+    power-up), then the pulse tried (a low pulse: the clock rises 1.5 ns before it),
+    the data following the state 250 ps after each rising edge so that every edge
+    toggles it, as the file's header says."""
     logic, pin = cell.logic, c.pin
-    moves = _clock_preamble(cell, pin) if logic.planned else None
-    edges: dict[str, list[tuple[float, int]]] = {}
-    for i, change in enumerate(moves or []):
-        for p, level in change:
-            edges.setdefault(p, []).append((START + i * GAP, level))
+    edges = pin_edges(timed(moves or []))
     # the history starts RELEASED after the last planned move (a reset let go), or at
     # HISTORY_START from power-up
     t0 = START + (len(moves) - 1) * GAP + RELEASED if moves else HISTORY_START
@@ -371,9 +362,9 @@ def cases(cell: Cell, lib: Library) -> list[Case]:
             elif c.kind in ("setup", "hold"):
                 out += _setup_hold(cell, lib, c, table, _value(lib, c.tables[table]))
             elif c.kind in ("recovery", "removal"):
-                found = _recovery_removal(cell, c, table, _value(lib, c.tables[table]))
-                out += found or [Case(c, table, _value(lib, c.tables[table]), SLEW, None, None, {},
-                                      label="no state")]
+                value = _value(lib, c.tables[table])
+                out += _recovery_removal(cell, c, table, value) or [
+                    Case(c, table, value, SLEW, None, None, {}, label="no state")]
     return out
 
 
@@ -382,8 +373,6 @@ def add(deck: Deck, cell: Cell, all_cases: list[Case]) -> None:
     seen: dict[str, int] = {}
     for case in all_cases:
         for trial in case.all():
-            if trial is None:
-                continue
             key = repr((sorted(trial.initial.items()), sorted(trial.edges.items()), trial.slew,
                         sorted(trial.loads.items())))
             if key not in seen:

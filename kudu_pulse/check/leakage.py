@@ -21,7 +21,7 @@ from .library import Cell, Library
 from .logic import State, apply, output, plan, when_levels
 from .report import Entry, figure
 from .spice import Copy, Deck, run
-from .walk import GAP, START, single
+from .walk import GAP, START, pin_edges, single, timed
 
 LOAD = 5e-15
 SLEW = 80e-12
@@ -60,11 +60,7 @@ def _clocked(cell: Cell, when: str, cycles: int) -> list:
 
 
 def _copy(cell: Cell, moves: list) -> tuple[Copy, float]:
-    edges: dict[str, list[tuple[float, int]]] = {}
-    for i, change in enumerate(moves):
-        for pin, level in change:
-            edges.setdefault(pin, []).append((START + i * GAP, level))
-    copy = Copy({p: 0 for p in cell.inputs}, edges, SLEW, {o: LOAD for o in cell.outputs})
+    copy = Copy({p: 0 for p in cell.inputs}, pin_edges(timed(moves)), SLEW, {o: LOAD for o in cell.outputs})
     return copy, START + len(moves) * GAP
 
 

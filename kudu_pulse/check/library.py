@@ -38,9 +38,6 @@ class Table:
         rows = [_interpolate(self.index[1], list(row), point[1]) for row in self.values]
         return _interpolate(self.index[0], rows, point[0])
 
-    def scaled(self, factor: float) -> "Table":
-        return Table(self.variables, self.index, tuple(tuple(v * factor for v in row) for row in self.values))
-
 
 def _interpolate(xs: tuple[float, ...], ys: list[float], x: float) -> float:
     """Linear in the segment around x, the end segments extended (as OpenSTA does)."""

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 import re
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 Levels = dict[str, int | None]
 
@@ -93,10 +93,6 @@ def evaluate(expr: str, levels: Levels) -> int | None:
     return result
 
 
-def names(expr: str) -> set[str]:
-    return {t for t in _tokens(expr) if t[0].isalpha() or t[0] == "_"}
-
-
 def _not(a):
     return None if a is None else 1 - a
 
@@ -134,7 +130,7 @@ class Logic:
     data_in: str | None = None
     clear: str | None = None
     preset: str | None = None
-    pair: tuple[str, str] | None = field(default=None)   # differential latch data (X, Y) of `X & !Y`
+    pair: tuple[str, str] | None = None         # differential latch data (X, Y) of `X & !Y`
     # (pin, clock) of each removal_falling: the clear or preset is let go only while the clock is low
     release_low: tuple[tuple[str, str], ...] = ()
 
@@ -230,24 +226,16 @@ def output(logic: Logic, s: State, out: str) -> int | None:
     return None if fn is None else evaluate(fn, _with_state(dict(s.levels), s.iq, logic))
 
 
-def levels_of(logic: Logic, s: State) -> Levels:
-    """Inputs, outputs and the state variables of a state."""
-    base = _with_state(dict(s.levels), s.iq, logic)
-    return {**base, **{o: output(logic, s, o) for o in logic.functions}}
-
-
 Moves = list[Change]
 
 
-def plan(logic: Logic, goal, start: State | None = None, depth: int = 8) -> tuple[Moves, State] | None:
-    """The shortest list of moves from `start` (power-up) to a state where
-    `goal(state)` holds, and that state; None when no such list exists."""
-    start = start or power_up(logic)
+def _explore(logic: Logic, start: State, depth: int):
+    """(state, the moves from `start` to it) of every state within `depth` moves,
+    nearest first (breadth first, each state once)."""
     seen, queue = {start}, deque([(start, [])])
     while queue:
         s, moves = queue.popleft()
-        if goal(s):
-            return moves, s
+        yield s, moves
         if len(moves) >= depth:
             continue
         for change in changes_of(logic, s):
@@ -255,22 +243,14 @@ def plan(logic: Logic, goal, start: State | None = None, depth: int = 8) -> tupl
             if nxt is not None and nxt not in seen:
                 seen.add(nxt)
                 queue.append((nxt, moves + [change]))
-    return None
+
+
+def plan(logic: Logic, goal, start: State | None = None, depth: int = 8) -> tuple[Moves, State] | None:
+    """The shortest list of moves from `start` (power-up) to a state where
+    `goal(state)` holds, and that state; None when no such list exists."""
+    return next(((moves, s) for s, moves in _explore(logic, start or power_up(logic), depth) if goal(s)), None)
 
 
 def reachable_states(logic: Logic, depth: int = 8) -> list[State]:
     """Every state the moves reach from power-up, nearest first."""
-    start = power_up(logic)
-    seen, order = {start}, [start]
-    frontier = [start]
-    for _ in range(depth):
-        nxt = []
-        for s in frontier:
-            for change in changes_of(logic, s):
-                x = apply(logic, s, change)
-                if x is not None and x not in seen:
-                    seen.add(x)
-                    order.append(x)
-                    nxt.append(x)
-        frontier = nxt
-    return order
+    return [s for s, _ in _explore(logic, power_up(logic), depth)]

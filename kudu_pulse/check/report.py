@@ -33,13 +33,8 @@ def within(liberty: float, simulated: float, tolerance: float = TOLERANCE) -> bo
 
 def figure(cell: str, type_: str, what: str, liberty: float, simulated: float | None, unit: str,
            scale: float, tolerance: float = TOLERANCE) -> Entry:
-    """A figure compared: liberty and simulated in SI, shown in `unit` (SI / scale)."""
-    if simulated is None or math.isnan(simulated):
-        return Entry(cell, type_, what, f"{liberty / scale:.4g} {unit}", "not seen", None, False,
-                     "the simulation shows no such event")
-    ratio = liberty / simulated if simulated else math.inf
-    return Entry(cell, type_, what, f"{liberty / scale:.4g} {unit}", f"{simulated / scale:.4g} {unit}", ratio,
-                 within(liberty, simulated, tolerance))
+    """A figure compared with one simulated value (None: not seen): in_range of one state."""
+    return in_range(cell, type_, what, liberty, [] if simulated is None else [simulated], unit, scale, tolerance)
 
 
 def in_range(cell: str, type_: str, what: str, liberty: float, simulated: list[float], unit: str,

@@ -57,12 +57,17 @@ def timed(moves: Moves, start: float = START) -> list[Event]:
     return [Event(start + i * GAP, change) for i, change in enumerate(moves)]
 
 
-def copy_of(cell: Cell, events: list[Event], slew: float, load: float) -> Copy:
+def pin_edges(events: list[Event]) -> dict[str, list[tuple[float, int]]]:
+    """Each input's edges (time, level) in the events."""
     edges: dict[str, list[tuple[float, int]]] = {}
     for e in events:
         for pin, level in e.change:
             edges.setdefault(pin, []).append((e.t, level))
-    return Copy({p: 0 for p in cell.inputs}, edges, slew, {o: load for o in cell.outputs})
+    return edges
+
+
+def copy_of(cell: Cell, events: list[Event], slew: float, load: float) -> Copy:
+    return Copy({p: 0 for p in cell.inputs}, pin_edges(events), slew, {o: load for o in cell.outputs})
 
 
 def measure_events(deck: Deck, k: int, cell: Cell, events: list[Event]) -> None:
