@@ -17,7 +17,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONHASHSEED := 0
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: all cells test time release block extraction klayout clean check-liberty bench-check calibration
+.PHONY: all cells test time release block extraction klayout clean check-liberty bench-check calibration bench-char
 
 all: cells
 
@@ -66,6 +66,13 @@ bench-check: $(VENV)/.installed
 	outcome=$$( [ $$rc = 0 ] && echo "every entry agrees" || echo "disagreements: build/bench-check"); \
 	$(PYTHON) -m kudu_pulse.targets record-check $$(( $$(date +%s) - start )) "$$outcome" \
 	  --commit $$(git rev-parse --short HEAD) --cores 2; exit $$rc
+
+# `kudu-pulse char` on the built cells from an empty folder, pinned to 2 cores: its CPU
+# seconds by kind of job into docs/char-time.md (target char_cpu)
+bench-char: $(VENV)/.installed
+	@rm -rf build/bench-char; mkdir -p build/bench-char; \
+	taskset -c 0,1 $(BIN)/python -m kudu_pulse.char.benchtime build/bench-char \
+	  --commit $$(git rev-parse --short HEAD) --cores 2
 
 # check-liberty on the kit's own latch, flip-flop and inverter: docs/calibration.md
 calibration: $(VENV)/.installed

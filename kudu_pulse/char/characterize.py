@@ -16,7 +16,7 @@ from ..jobs import log
 from .constraints import Constraint, constraints, search
 from .leakage import leakage
 from .spec import CharSpec
-from .spice import workers
+from .spice import LEDGER, workers
 from .timing import Tables, measure
 from .toggle import fmax
 
@@ -58,6 +58,9 @@ class CellChar:
                 and (edge is None or x["edge"] == edge) and (slew is None or x["slew"] == slew)]
 
 
+CPU_RECORD = "cpu.json"     # in the results folder: the CPU seconds of every job
+
+
 def result_path(results: Path, cell: str, corner: str) -> Path:
     return Path(results) / corner / f"{cell}.json"
 
@@ -78,14 +81,16 @@ def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list
     states: dict[tuple[str, str], list] = {}
     fmaxes: dict[tuple[str, str], tuple[float, list[float]]] = {}
     limits: dict[tuple[str, str], list[dict]] = {(s.cell, c): [] for s in specs for c in corners}
+    cpu: list[dict] = []
     start = time.monotonic()
     log(f"characterizing {len(specs)} cells at {', '.join(corners)}: {len(jobs)} jobs")
     with ThreadPoolExecutor(max_workers=parallel or workers()) as pool:
         futures = {pool.submit(_run, job, runs): job for job in jobs}
         for n, future in enumerate(as_completed(futures), 1):
             kind, spec, corner, _, c = futures[future]
-            value = future.result()
+            value, decks = future.result()
             key = (spec.cell, corner)
+            cpu += _cpu_records(kind, spec, corner, decks, value)
             log(f"  [{n}/{len(jobs)}] {spec.cell} {corner}: {_done(kind, value)} "
                 f"({time.monotonic() - start:.0f} s)")
             if kind == "timing":
@@ -96,29 +101,54 @@ def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list
                 fmaxes[key] = value
             else:
                 limits[key] += [_limit_record(found, v) for found, v in value]
+    _write_json(Path(results) / CPU_RECORD, sorted(cpu, key=lambda r: tuple(map(str, r.values()))))
     out = {}
     for key, t in tables.items():
         t.leakage = {s.when: s.value for s in states[key]}
         f, bounds = fmaxes.get(key, (None, None))
         result = CellChar(key[0], key[1], t, sorted(limits[key], key=_limit_key), f, bounds,
                           [s.to_json() for s in states[key]])
-        path = result_path(results, *key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result.to_json(), indent=1) + "\n")
+        _write_json(result_path(results, *key), result.to_json())
         out[key] = result
     log(f"characterized in {time.monotonic() - start:.0f} s")
     return out
 
 
+def _write_json(path: Path, data) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
 def _run(job, runs: Path):
+    """The job's value, and (deck name, CPU seconds) of each ngspice run it made."""
     kind, spec, corner, text, c = job
+    decks: list[tuple[str, float]] = []
+    LEDGER.set(decks)          # this worker thread's own: every deck the job runs is noted
     if kind == "timing":
-        return measure(spec, text, corner, runs)
+        return measure(spec, text, corner, runs), decks
     if kind == "leakage":
-        return leakage(spec, text, corner, runs)
+        return leakage(spec, text, corner, runs), decks
     if kind == "fmax":
-        return fmax(spec, text, corner, runs)
-    return search(spec, text, corner, c, runs)
+        return fmax(spec, text, corner, runs), decks
+    return search(spec, text, corner, c, runs), decks
+
+
+def _cpu_records(kind: str, spec: CharSpec, corner: str, decks: list[tuple[str, float]], value) -> list[dict]:
+    """One record per search (a latch's setup and the hold it leads to apart), or per
+    timing, leakage or fmax job: the decks it ran and their CPU seconds.  A search's
+    decks are told apart by the constraint kind their names carry (run_trial)."""
+    def record(what: str, mine: list[tuple[str, float]]) -> dict:
+        return {"cell": spec.cell, "corner": corner, "job": what, "searches": int(kind == "limit" or kind == "fmax"),
+                "decks": len(mine), "cpu": round(sum(s for _, s in mine), 3)}
+    if kind != "limit":
+        return [record(kind, decks)]
+    prefix = f"{spec.cell}_{corner}_"
+    records = [record(found.kind, [d for d in decks if d[0].startswith(f"{prefix}{found.kind}_")])
+               for found, _ in value]
+    if sum(r["decks"] for r in records) != len(decks):
+        raise RuntimeError(f"{spec.cell} {corner}: decks of a search not named after its constraint: "
+                           f"{[name for name, _ in decks]}")
+    return records
 
 
 def _done(kind: str, value) -> str:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import contextvars
 import os
 import re
 import subprocess
@@ -172,6 +173,7 @@ class Result:
     log: str
     time: list[float] = field(default_factory=list)
     data: dict[str, list[float]] = field(default_factory=dict)
+    cpu: float = 0.0                  # ngspice's own CPU seconds (user + system)
 
     def wave(self, probe: str) -> "Wave":
         from .measure import Wave
@@ -214,25 +216,47 @@ def parse_print(log: str) -> dict[str, list[float]]:
             for m in re.finditer(r"^(\S+) = ([-+0-9.eE]+)$", log, re.M)}
 
 
+# Where run_deck notes each deck's CPU seconds: a list set by the caller (one per
+# job, in the job's own thread), or None to note nothing.
+LEDGER: contextvars.ContextVar[list | None] = contextvars.ContextVar("ledger", default=None)
+
+
 def run_deck(deck: Deck) -> Result:
     exe = tool("ngspice")
     p = deck.write()
     dat = p.parent / f"{deck.name}.dat"
     dat.unlink(missing_ok=True)     # a failed run must not read an earlier run's waves
     t0 = time.time()
-    proc = subprocess.run([exe, "-b", p.name], cwd=p.parent, env=_env(),
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    returncode, log, cpu = _ngspice(exe, p)
     dt = time.time() - t0
-    log = proc.stdout + proc.stderr
     (p.parent / f"{deck.name}.log").write_text(log)
+    ledger = LEDGER.get()
+    if ledger is not None:
+        ledger.append((deck.name, cpu))
     if deck.analysis == "op":
         data = parse_print(log)
         found = all(_vector_name(p) in data for p in deck.probes)
-        return Result(deck, proc.returncode == 0 and found, dt, log, [0.0], data)
-    if proc.returncode != 0 or not dat.exists():
-        return Result(deck, False, dt, log)
+        return Result(deck, returncode == 0 and found, dt, log, [0.0], data, cpu)
+    if returncode != 0 or not dat.exists():
+        return Result(deck, False, dt, log, cpu=cpu)
     t, d = parse_wrdata(dat)
-    return Result(deck, bool(t), dt, log, t, d)
+    return Result(deck, bool(t), dt, log, t, d, cpu)
+
+
+def _ngspice(exe: str, deck_file: Path) -> tuple[int, str, float]:
+    """Run ngspice on a deck in its folder: exit code, stdout then stderr, and the CPU
+    seconds (user + system) of that process alone, from its own rusage (wait4), so that
+    decks run side by side are each counted once."""
+    out, err = (deck_file.with_suffix(s) for s in (".stdout", ".stderr"))
+    with out.open("w") as fo, err.open("w") as fe:
+        proc = subprocess.Popen([exe, "-b", deck_file.name], cwd=deck_file.parent, env=_env(),
+                                stdin=subprocess.DEVNULL, stdout=fo, stderr=fe)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    log = out.read_text() + err.read_text()
+    out.unlink()
+    err.unlink()
+    return proc.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def workers() -> int:
