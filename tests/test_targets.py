@@ -30,6 +30,7 @@ SPECIFIED = {
     "shift_rate_k4_tt": (1.2, "GHz", "at least"),
     "test_time": (30.0, "min", "at most"),
     "check_time": (10.0, "min", "at most"),     # issue 13: the whole check-liberty on 2 cores
+    "char_cpu": (19.59, "min", "at most"),      # issue 30: half of `kudu-pulse char`'s 2351 CPU s on 4022a1d
 }
 # the issue's brief (issue 22): every cell, proof, block, view and planted fault, built or not
 SPECIFIED_BRIEF = {

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .measure import Wave
-from .spice import CORNERS, Deck, Result, digital_pwl, fmt, run_deck
+from .spice import CORNERS, Deck, Result, Sessions, digital_pwl, fmt, run_deck
 
 SLEW_SPAN = 0.6                 # a 20-80 % slew is 0.6 of a linear 0-100 % ramp
 TMAX = 50e-12                   # largest time step: delays within 2 % of a 5 ps step, 5x faster
@@ -70,10 +70,12 @@ def deck(name: str, corner: str, cell: str, pins: tuple[str, ...], outputs: list
                 tstep=tstep, tmax=tmax or TMAX, ic=ic, subdir=subdir, **options)
 
 
-def simulate(d: Deck) -> Result:
-    r = run_deck(d)
+def simulate(d: Deck, sessions: Sessions | None = None) -> Result:
+    """The deck's waves, run alone or in one of `sessions`; RuntimeError naming its
+    folder when ngspice did not run it to its end."""
+    r = run_deck(d, sessions)
     if not r.ok:
-        raise RuntimeError(f"ngspice failed on {d.name}: see {d.dir}")
+        raise RuntimeError(f"ngspice failed on {d.name}: see {r.folder}")
     return r
 
 

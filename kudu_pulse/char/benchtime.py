@@ -41,6 +41,19 @@ def run_char(cells: Path, out: Path) -> dict:
     return {"wall": round(time.monotonic() - start), "cpu": round(usage.ru_utime + usage.ru_stime, 1)}
 
 
+def read_records(output: Path) -> list[dict]:
+    """The characterizer's record of a run into `output`; ValueError naming the file
+    when it is missing or not a list of records."""
+    path = Path(output) / "results" / CPU_RECORD
+    try:
+        records = json.loads(path.read_text())
+        if all({"cell", "corner", "job", "decks", "cpu"} <= set(r) for r in records) and records:
+            return records
+    except (OSError, ValueError, TypeError):
+        pass
+    raise ValueError(f"{path}: no record of the run's jobs (kudu-pulse char writes it)")
+
+
 def by_kind(records: list[dict]) -> list[dict]:
     """Searches (jobs), decks and ngspice CPU seconds per kind of job and corner."""
     sums: dict[tuple[str, str], list[float]] = defaultdict(lambda: [0, 0, 0.0])
@@ -63,8 +76,9 @@ def page(runs: list[dict]) -> str:
         "flip-flop at tt and ss, Liberty and datasheets) into an empty folder, pinned to 2 cores",
         "(`taskset -c 0,1`), and adds a run below. The command's CPU seconds are its rusage (every",
         "process it waited for: ngspice, Magic, its own Python); each ngspice run's are its own",
-        "(wait4), summed by kind of job. The target `char_cpu` of `targets.toml` reads the last",
-        "run's CPU (s). Written from docs/char-time.json by `make bench-char`.", "",
+        "(wait4; in a session, the process's between one run and the next), summed by kind of job.",
+        "The target `char_cpu` of `targets.toml` reads the last run's CPU (s). Written from",
+        "docs/char-time.json by `make bench-char`.", "",
         "| date | commit | cores | CPU (s) | CPU (min) | wall (s) | decks | decks' CPU (s) |",
         "|---|---|---|---|---|---|---|---|",
     ]
@@ -118,8 +132,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.output.exists() and any(args.output.iterdir()):
         p.error(f"{args.output} is not empty")
     measured = run_char(args.cells, args.output)
-    records = json.loads((args.output / "results" / CPU_RECORD).read_text())
-    run = record(measured, records, args.commit, args.cores)
+    run = record(measured, read_records(args.output), args.commit, args.cores)
     print(f"kudu-pulse char: {run['cpu']:.0f} CPU s ({run['cpu'] / 60:.1f} min), {run['wall']} s wall "
           f"on {args.cores} cores; {PAGE.relative_to(REPO)}")
     return 0

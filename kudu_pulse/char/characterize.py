@@ -8,16 +8,16 @@ from __future__ import annotations
 
 import json
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..jobs import log
-from .constraints import Constraint, constraints, search
+from .constraints import Constraint, chains, deck_prefix, search_chain
 from .leakage import leakage
 from .spec import CharSpec
 from .spice import LEDGER, workers
-from .timing import Tables, measure
+from .timing import Tables, delay_ratio, measure
 from .toggle import fmax
 
 
@@ -65,18 +65,43 @@ def result_path(results: Path, cell: str, corner: str) -> Path:
     return Path(results) / corner / f"{cell}.json"
 
 
+@dataclass(frozen=True)
+class Job:
+    """One job of a cell at a corner: its timing deck, its leakage, its fmax search or
+    one chain of constraint searches (`chain`, the index in constraints.chains).  At
+    a corner after the first, fmax and each chain start from the first corner's
+    values (`after`: the jobs whose results it needs)."""
+    kind: str
+    spec: CharSpec
+    corner: str
+    first: str                  # the corner whose values predict this one's
+    chain: int = -1
+
+    @property
+    def key(self) -> tuple:
+        return self.kind, self.spec.cell, self.corner, self.chain
+
+    def at(self, corner: str, kind: str | None = None) -> tuple:
+        return (kind or self.kind, self.spec.cell, corner, -1 if kind else self.chain)
+
+    @property
+    def after(self) -> list[tuple]:
+        if self.corner == self.first or self.kind not in ("fmax", "limits"):
+            return []
+        return [self.at(self.first), self.at(self.first, "timing"), self.at(self.corner, "timing")]
+
+
 def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list[str], runs: Path,
                  results: Path, parallel: int | None = None) -> dict[tuple[str, str], CellChar]:
     """Every spec at every corner, its decks under `runs`; writes results/<corner>/<cell>.json."""
+    texts = {s.cell: Path(netlists[s.cell]).read_text() for s in specs}
     jobs = []
     for corner in corners:
         for spec in specs:
-            text = Path(netlists[spec.cell]).read_text()
-            jobs.append(("timing", spec, corner, text, None))
-            jobs.append(("leakage", spec, corner, text, None))
-            jobs += [("limit", spec, corner, text, c) for c in constraints(spec)]
+            jobs += [Job("timing", spec, corner, corners[0]), Job("leakage", spec, corner, corners[0])]
+            jobs += [Job("limits", spec, corner, corners[0], i) for i in range(len(chains(spec)))]
             if spec.kind == "flop":
-                jobs.append(("fmax", spec, corner, text, None))
+                jobs.append(Job("fmax", spec, corner, corners[0]))
     tables: dict[tuple[str, str], Tables] = {}
     states: dict[tuple[str, str], list] = {}
     fmaxes: dict[tuple[str, str], tuple[float, list[float]]] = {}
@@ -84,23 +109,22 @@ def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list
     cpu: list[dict] = []
     start = time.monotonic()
     log(f"characterizing {len(specs)} cells at {', '.join(corners)}: {len(jobs)} jobs")
-    with ThreadPoolExecutor(max_workers=parallel or workers()) as pool:
-        futures = {pool.submit(_run, job, runs): job for job in jobs}
-        for n, future in enumerate(as_completed(futures), 1):
-            kind, spec, corner, _, c = futures[future]
-            value, decks = future.result()
-            key = (spec.cell, corner)
-            cpu += _cpu_records(kind, spec, corner, decks, value)
-            log(f"  [{n}/{len(jobs)}] {spec.cell} {corner}: {_done(kind, value)} "
-                f"({time.monotonic() - start:.0f} s)")
-            if kind == "timing":
-                tables[key] = value
-            elif kind == "leakage":
-                states[key] = value
-            elif kind == "fmax":
-                fmaxes[key] = value
-            else:
-                limits[key] += [_limit_record(found, v) for found, v in value]
+
+    def done(n: int, job: Job, value, decks) -> None:
+        key = (job.spec.cell, job.corner)
+        cpu.extend(_cpu_records(job, decks, value))
+        log(f"  [{n}/{len(jobs)}] {job.spec.cell} {job.corner}: {_done(job.kind, value)} "
+            f"({time.monotonic() - start:.0f} s)")
+        if job.kind == "timing":
+            tables[key] = value
+        elif job.kind == "leakage":
+            states[key] = value
+        elif job.kind == "fmax":
+            fmaxes[key] = value
+        else:
+            limits[key] += [_limit_record(found, v) for found, v in value]
+
+    _run_all(jobs, lambda job, before: _run(job, texts[job.spec.cell], before, runs), parallel or workers(), done)
     _write_json(Path(results) / CPU_RECORD, sorted(cpu, key=lambda r: tuple(map(str, r.values()))))
     out = {}
     for key, t in tables.items():
@@ -114,39 +138,63 @@ def characterize(specs: list[CharSpec], netlists: dict[str, Path], corners: list
     return out
 
 
+def _run_all(jobs: list[Job], run, parallel: int, done) -> None:
+    """Each job in a pool of `parallel` threads once the jobs it comes after have
+    finished (it gets their values by key); done(n, job, value, decks) as each lands."""
+    values: dict[tuple, object] = {}
+    waiting, running, n = list(jobs), {}, 0
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        while waiting or running:
+            ready = [j for j in waiting if all(k in values for k in j.after)]
+            for job in ready:
+                waiting.remove(job)
+                running[pool.submit(run, job, {k: values[k] for k in job.after})] = job
+            if not running:
+                raise RuntimeError(f"jobs waiting on jobs that never run: {[j.key for j in waiting]}")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job = running.pop(future)
+                value, decks = future.result()
+                values[job.key] = value
+                n += 1
+                done(n, job, value, decks)
+
+
 def _write_json(path: Path, data) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1) + "\n")
 
 
-def _run(job, runs: Path):
+def _run(job: Job, netlist: str, before: dict[tuple, object], runs: Path):
     """The job's value, and (deck name, CPU seconds) of each ngspice run it made."""
-    kind, spec, corner, text, c = job
+    spec, corner = job.spec, job.corner
     decks: list[tuple[str, float]] = []
     LEDGER.set(decks)          # this worker thread's own: every deck the job runs is noted
-    if kind == "timing":
-        return measure(spec, text, corner, runs), decks
-    if kind == "leakage":
-        return leakage(spec, text, corner, runs), decks
-    if kind == "fmax":
-        return fmax(spec, text, corner, runs), decks
-    return search(spec, text, corner, c, runs), decks
+    if job.kind == "timing":
+        return measure(spec, netlist, corner, runs), decks
+    if job.kind == "leakage":
+        return leakage(spec, netlist, corner, runs), decks
+    ratio = delay_ratio(*(before[job.at(c, "timing")] for c in (corner, job.first))) if before else 1.0
+    if job.kind == "fmax":
+        guess = before[job.at(job.first)][0] / ratio if before else None
+        return fmax(spec, netlist, corner, runs, guess), decks
+    reference = {c.key: v for c, v in before[job.at(job.first)]} if before else None
+    return search_chain(spec, netlist, corner, chains(spec)[job.chain], runs, reference, ratio), decks
 
 
-def _cpu_records(kind: str, spec: CharSpec, corner: str, decks: list[tuple[str, float]], value) -> list[dict]:
-    """One record per search (a latch's setup and the hold it leads to apart), or per
-    timing, leakage or fmax job: the decks it ran and their CPU seconds.  A search's
-    decks are told apart by the constraint kind their names carry (run_trial)."""
+def _cpu_records(job: Job, decks: list[tuple[str, float]], value) -> list[dict]:
+    """One record per search (a latch's hold apart from the setup it starts from), or
+    per timing, leakage or fmax job: the decks it ran and their CPU seconds.  A
+    search's decks are told apart by their names (constraints.deck_prefix)."""
     def record(what: str, mine: list[tuple[str, float]]) -> dict:
-        return {"cell": spec.cell, "corner": corner, "job": what, "searches": int(kind == "limit" or kind == "fmax"),
-                "decks": len(mine), "cpu": round(sum(s for _, s in mine), 3)}
-    if kind != "limit":
-        return [record(kind, decks)]
-    prefix = f"{spec.cell}_{corner}_"
-    records = [record(found.kind, [d for d in decks if d[0].startswith(f"{prefix}{found.kind}_")])
-               for found, _ in value]
+        return {"cell": job.spec.cell, "corner": job.corner, "job": what, "decks": len(mine),
+                "cpu": round(sum(s for _, s in mine), 3)}
+    if job.kind != "limits":
+        return [record(job.kind, decks)]
+    records = [record(c.kind, [d for d in decks if d[0].startswith(deck_prefix(job.spec.cell, job.corner, c))])
+               for c, _ in value]
     if sum(r["decks"] for r in records) != len(decks):
-        raise RuntimeError(f"{spec.cell} {corner}: decks of a search not named after its constraint: "
+        raise RuntimeError(f"{job.spec.cell} {job.corner}: decks of a search not named after its constraint: "
                            f"{[name for name, _ in decks]}")
     return records
 

@@ -1,6 +1,7 @@
 """Setup, hold, recovery, removal and minimum pulse widths, each found by
 bisection on a one-copy deck (copies at different offsets in one deck would
-force every copy onto every other copy's time steps).
+force every copy onto every other copy's time steps); the decks of a chain run
+in one ngspice session (spice.Session: the same waves, the circuit read once).
 
 Each constraint is a trial: input events as a function of the offset x, and a
 pass test on the state at the end.  Setup, hold, recovery and removal are the
@@ -9,6 +10,14 @@ for setup, after it for hold); a pulse width is the least width that passes.
 Every value is the passing side of a bracket no wider than RESOLUTION (see
 there); a search whose bound passes (or whose other bound fails) is an error,
 never a value.
+
+A search starts where an earlier one predicts (predict): the same constraint at
+the first corner, scaled by the cell's delays from that corner to this one; or,
+at the first corner, the nearest constraint of its chain already found (the
+other case, slew or edge).  It steps out of the guess, doubling, until it has
+a failing and a passing offset, never past its own bounds (measure.bisect_from),
+then halves that bracket as a search from its bounds would.  The first of a
+chain at the first corner, with nothing to go by, starts from its bounds.
 
 Setup, hold, recovery and removal are measured at the nominal input slew and
 load (timing.NOMINAL).  A latch's setup and hold hold together: setup with D
@@ -27,8 +36,9 @@ from pathlib import Path
 from typing import Callable
 
 from .bench import Copy, Probe, deck, final_level, simulate
-from .measure import Unbracketed, bisect
+from .measure import Unbracketed, bisect, bisect_from
 from .spec import CharSpec, SpecError, evaluate, toggling_inputs
+from .spice import Sessions
 from .timing import NOMINAL, SLEWS, loads, slews
 
 # A value is the passing end of a bracket no wider than RESOLUTION: bisection to
@@ -44,6 +54,9 @@ T_END = 9e-9
 T_KNOWN = 3e-9              # a latch's state is written and settled by then
 LONG = 1.5e-9               # a pulse long enough to write at any corner
 PUSHOUT = 0.10              # recovery: the clock -> Q delay at most 10 % longer than with an early release
+GUESS_STEP = 0.05           # a search's first step out of its guess: this much of the guess (at least
+                            # RESOLUTION); at the slow corner the constraints are 1.3-1.8 times the
+                            # typical ones where the delays are 1.5 times, so a few steps find the bracket
 
 Events = dict[str, list[tuple[float, int]]]
 NOMINAL_SLEW = SLEWS[NOMINAL[0]]
@@ -67,6 +80,32 @@ class Constraint:
     pushout: float = 0.0                # also pass only if Q's edge after T_MAIN is at most this
                                         # much later (relative) than at the upper bound
     then: Callable[[float], "Constraint"] | None = None  # the constraint measured with this one's value
+    near: float | None = None           # an offset known to lie near the answer, where nothing else predicts it
+
+    @property
+    def key(self) -> tuple:
+        """What tells apart the constraints of a cell (as the results list them)."""
+        return self.kind, self.pin, self.edge, self.case, self.slew
+
+
+@dataclass(frozen=True)
+class Guess:
+    """Where a search starts, and its first step out."""
+    value: float
+    step: float
+
+    @staticmethod
+    def around(value: float, step: float = GUESS_STEP) -> "Guess":
+        return Guess(value, max(RESOLUTION, step * abs(value)))
+
+
+def chains(spec: CharSpec) -> list[list[Constraint]]:
+    """The cell's constraints in chains, each searched in order, one predicting the
+    next: a kind on one pin (a pulse width: one level), its cases, slews and edges."""
+    found: dict[tuple, list[Constraint]] = {}
+    for c in constraints(spec):
+        found.setdefault((c.kind, c.pin, c.edge if c.kind == "mpw" else ""), []).append(c)
+    return list(found.values())
 
 
 def constraints(spec: CharSpec) -> list[Constraint]:
@@ -131,9 +170,10 @@ def _latch(spec: CharSpec) -> list[Constraint]:
             return [(0.0, 0), (1e-9, 1), (2.5e-9, 0), (T_MAIN, 1), (T_MAIN + width, 0)]
 
         def hold(setup: float, data=data, v=v, edge=edge) -> Constraint:
+            # the setup was found with D leaving as P falls: hold 0 lies at the answer
             return Constraint("hold", d, edge, e, "fall", NARROWEST - setup, 1.0e-9,
                               lambda x: data([(fall - setup, v), (fall + x, 1 - v)]) | {e: pulse(LONG)},
-                              _written(spec, v))
+                              _written(spec, v), near=0.0)
 
         out.append(Constraint("setup", d, edge, e, "fall", -0.5e-9, 1.5e-9,
                               lambda x, data=data, v=v: data([(fall - x, v), (fall, 1 - v)]) | {e: pulse(LONG)},
@@ -278,15 +318,20 @@ def _removal(spec: CharSpec, toggle: Events, released: dict[str, int]) -> Constr
 # ------------------------------------------------------------------ search
 
 def run_trial(spec: CharSpec, netlist: str, corner: str, c: Constraint, x: float, runs: Path,
-              tag: str = "") -> Probe:
-    """One copy of the cell run with offset x, its deck under `runs`."""
+              tag: str = "", sessions: Sessions | None = None) -> Probe:
+    """One copy of the cell run with offset x, its deck under `runs` (run in one of
+    `sessions` where given)."""
     load = spec.max_load if c.at_max_load else loads(spec.max_load)[NOMINAL[1]]
-    name = (f"{spec.cell}_{corner}_{c.kind}_{c.pin}_{c.edge}{c.case}_s{round(c.slew * 1e12)}{tag}"
-            f"_{round(x * 1e15)}fs")
+    name = f"{deck_prefix(spec.cell, corner, c, tag)}{round(x * 1e15)}fs"
     d = deck(name, corner, spec.cell, spec.pins, list(spec.outputs), netlist,
-             [Copy(c.events(x), c.slew, load, ic=c.ic)], T_END + 0.5e-9, runs, subdir="constraints",
+             [Copy(c.events(x), c.slew, load, ic=c.ic)], T_END, runs, subdir="constraints",
              tmax=TMAX.get(spec.kind, TMAX_DEFAULT), currents=False, ties=spec.tie)
-    return Probe(simulate(d), 0)
+    return Probe(simulate(d, sessions), 0)
+
+
+def deck_prefix(cell: str, corner: str, c: Constraint, tag: str = "") -> str:
+    """How the names of a search's decks begin (the offset follows)."""
+    return f"{cell}_{corner}_{c.kind}_{c.pin}_{c.edge}{c.case}_s{round(c.slew * 1e12)}{tag}_"
 
 
 def trial(spec: CharSpec, netlist: str, corner: str, c: Constraint, x: float, runs: Path,
@@ -300,15 +345,50 @@ def _q_edge(spec: CharSpec, p: Probe) -> float:
     return found[0] if found else float("inf")
 
 
-def search(spec: CharSpec, netlist: str, corner: str, c: Constraint, runs: Path,
-           tag: str = "") -> list[tuple[Constraint, float]]:
-    """The least passing offset (to RESOLUTION) of c, then of the constraint it leads to."""
-    probe = functools.cache(lambda x: run_trial(spec, netlist, corner, c, x, runs, tag))
+def predict(c: Constraint, found: list[tuple[Constraint, float]], reference: dict[tuple, float],
+            ratio: float) -> Guess | None:
+    """Where c's search starts: its value at the first corner (`reference`, by key)
+    times `ratio`, the cell's delays at this corner over that one's; else the nearest
+    constraint of its own chain `found` so far (same kind and pin: the other case at
+    its slew and edge, its other slew, its other edge); else c.near; else None (from
+    its bounds)."""
+    if c.key in reference:
+        return Guess.around(reference[c.key] * ratio)
+    mine = [(d, v) for d, v in found if (d.kind, d.pin) == (c.kind, c.pin)]
+    for alike in (lambda d: d.edge == c.edge and d.slew == c.slew, lambda d: d.edge == c.edge, lambda d: True):
+        near = [v for d, v in mine if alike(d)]
+        if near:
+            return Guess.around(near[-1])
+    return None if c.near is None else Guess(c.near, RESOLUTION)
+
+
+def search_chain(spec: CharSpec, netlist: str, corner: str, chain: list[Constraint], runs: Path,
+                 reference: dict[tuple, float] | None = None, ratio: float = 1.0) -> list[tuple[Constraint, float]]:
+    """The constraints of a chain in order, each started where predict puts it, their
+    decks in ngspice sessions (the circuit read once for the trials that share it)."""
+    found: list[tuple[Constraint, float]] = []
+    with Sessions() as sessions:
+        for c in chain:
+            found += search(spec, netlist, corner, c, runs, guess=lambda c: predict(c, found, reference or {}, ratio),
+                            sessions=sessions)
+    return found
+
+
+def search(spec: CharSpec, netlist: str, corner: str, c: Constraint, runs: Path, tag: str = "",
+           guess: Callable[[Constraint], Guess | None] = lambda c: None,
+           sessions: Sessions | None = None) -> list[tuple[Constraint, float]]:
+    """The least passing offset (to RESOLUTION) of c, then of the constraint it leads to;
+    each search from where `guess` puts it, or from its bounds."""
+    probe = functools.cache(lambda x: run_trial(spec, netlist, corner, c, x, runs, tag, sessions))
     # pushout: Q's edge at most that much later than at the upper bound
     edge_by = T_MAIN + (1 + c.pushout) * (_q_edge(spec, probe(c.hi)) - T_MAIN) if c.pushout else None
     passes = lambda x: c.passes(probe(x)) and (edge_by is None or _q_edge(spec, probe(x)) <= edge_by)
+    start = guess(c)
     try:
-        value = bisect(c.lo, c.hi, passes, RESOLUTION / 2)[1] + RESOLUTION / 2
+        if start is None:
+            value = bisect(c.lo, c.hi, passes, RESOLUTION / 2)[1] + RESOLUTION / 2
+        else:
+            value = bisect_from(start.value, start.step, c.lo, c.hi, passes, RESOLUTION / 2)[1] + RESOLUTION / 2
     except Unbracketed as e:
         what = f"{spec.cell} {corner}: {c.kind} of {c.pin} ({c.edge}{', ' + c.case if c.case else ''}, " \
                f"{c.slew * 1e12:.0f} ps slew)"
@@ -317,5 +397,5 @@ def search(spec: CharSpec, netlist: str, corner: str, c: Constraint, runs: Path,
                                 "find where it fails") from None
     found = [(c, value)]
     if c.then:
-        found += search(spec, netlist, corner, c.then(value), runs, tag)
+        found += search(spec, netlist, corner, c.then(value), runs, tag, guess, sessions)
     return found

@@ -79,17 +79,53 @@ class Unbracketed(ValueError):
 def bisect(lo: float, hi: float, passes, tol: float, max_iter: int = 40) -> tuple[float, float]:
     """Smallest x in [lo, hi] with passes(x) True, assuming monotone (fails at
     lo, passes at hi, else Unbracketed).  Returns the final (fail, pass)
-    bracket, no wider than tol."""
-    if not passes(hi):
+    bracket, no wider than tol.  A bound is tried only where the halving ends
+    beside it (every trial passed, or every one failed): the trials inside are
+    those of a bisection that tried its bounds first, and the bracket the same."""
+    fail, good = _narrow(lo, hi, passes, tol, max_iter)
+    if good == hi and not passes(hi):
         raise Unbracketed("upper", hi)
-    if passes(lo):
+    if fail == lo and passes(lo):
         raise Unbracketed("lower", lo)
+    return fail, good
+
+
+def bisect_from(guess: float, step: float, lo: float, hi: float, passes, tol: float,
+                max_iter: int = 40) -> tuple[float, float]:
+    """As bisect, starting from a guess: the guess is tried first, then steps away
+    from it (step, 2 step, 4 step, ...) towards the side where the answer lies until
+    the other verdict is found, never past lo or hi: a bound reached that passes
+    (lo) or fails (hi) is Unbracketed, as in bisect.  The bracket found is then
+    halved to tol.  A guess within a few steps of the answer takes a few runs where
+    bisect from lo and hi takes log2((hi - lo) / tol)."""
+    x = min(max(guess, lo), hi)
+    if passes(x):
+        good = x
+        while True:
+            y = max(good - step, lo)
+            if not passes(y):
+                return _narrow(y, good, passes, tol, max_iter)
+            if y == lo:
+                raise Unbracketed("lower", lo)
+            good, step = y, 2 * step
+    bad = x
+    while True:
+        y = min(bad + step, hi)
+        if passes(y):
+            return _narrow(bad, y, passes, tol, max_iter)
+        if y == hi:
+            raise Unbracketed("upper", hi)
+        bad, step = y, 2 * step
+
+
+def _narrow(fail: float, good: float, passes, tol: float, max_iter: int) -> tuple[float, float]:
+    """Halve a (fail, pass) bracket until it is no wider than tol."""
     for _ in range(max_iter):
-        if hi - lo <= tol:
+        if good - fail <= tol:
             break
-        mid = 0.5 * (lo + hi)
+        mid = 0.5 * (fail + good)
         if passes(mid):
-            hi = mid
+            good = mid
         else:
-            lo = mid
-    return lo, hi
+            fail = mid
+    return fail, good

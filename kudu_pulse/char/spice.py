@@ -86,6 +86,10 @@ def _meet(a0, a1, b0, b1) -> tuple[float, float]:
     return t, a0[1] + sa * (t - a0[0])
 
 
+_PWL = re.compile(r"PWL\([^)]*\)")
+_SOURCE = re.compile(r"^(V\S+) \S+ \S+ PWL\(([^)]*)\)$", re.M)
+
+
 @dataclass
 class Deck:
     """One transient deck.  ``body`` holds sources/instances using the
@@ -116,6 +120,11 @@ class Deck:
         return Path(self.runs) / self.subdir / self.name
 
     def text(self) -> str:
+        """The deck: its circuit, then the control block that runs it."""
+        return "\n".join([self.circuit(), "", ".control", *self.commands(), "quit", ".endc", ".end", ""])
+
+    def circuit(self) -> str:
+        """Title, models, subcircuits, sources, instances, initial conditions."""
         c = self.corner
         parts = [f"* kudu_pulse.char deck {self.name} corner {c.name}",
                  f".lib {models_dir() / 'cornerMOSlv.lib'} {c.lib}",
@@ -134,23 +143,26 @@ class Deck:
             parts.append(".ic " + " ".join(f"v({n})={fmt(v)}" for n, v in self.ic.items()))
         if self.nodeset:
             parts.append(".nodeset " + " ".join(f"v({n})={fmt(v)}" for n, v in self.nodeset.items()))
-        vecs = " ".join(p if "(" in p else f"v({p})" for p in self.probes)
-        if self.analysis == "op":     # one point: printed as `name = value` lines
-            run = f"op\nprint {'all' if self.every_node else vecs}"
-        else:
-            run = (f"tran {fmt(self.tstep)} {fmt(self.tstop)} 0 {fmt(self.tmax or self.tstep)}\n"
-                   f"wrdata {self.name}.dat {'all' if self.every_node else vecs}")
-        parts.append(f"""
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-{run}
-quit
-.endc
-.end
-""")
         return "\n".join(parts)
+
+    def commands(self) -> list[str]:
+        """What the control block does: the analysis and the waves it writes."""
+        vecs = "all" if self.every_node else " ".join(p if "(" in p else f"v({p})" for p in self.probes)
+        if self.analysis == "op":     # one point: printed as `name = value` lines
+            run = ["op", f"print {vecs}"]
+        else:
+            run = [f"tran {fmt(self.tstep)} {fmt(self.tstop)} 0 {fmt(self.tmax or self.tstep)}",
+                   f"wrdata {self.name}.dat {vecs}"]
+        return ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", *run]
+
+    def frame(self) -> str:
+        """The circuit without its title and with every PWL source's points left out:
+        what decks must share to run in one Session."""
+        return _PWL.sub("PWL()", self.circuit().split("\n", 1)[1])
+
+    def pwl_sources(self) -> dict[str, str]:
+        """Each PWL source of the body: its name and its points."""
+        return {m.group(1): m.group(2) for m in _SOURCE.finditer(self.body)}
 
     def write(self) -> Path:
         d = self.dir
@@ -174,6 +186,7 @@ class Result:
     time: list[float] = field(default_factory=list)
     data: dict[str, list[float]] = field(default_factory=dict)
     cpu: float = 0.0                  # ngspice's own CPU seconds (user + system)
+    folder: Path | None = None        # where its files are (a session's: the session's folder)
 
     def wave(self, probe: str) -> "Wave":
         from .measure import Wave
@@ -221,7 +234,10 @@ def parse_print(log: str) -> dict[str, list[float]]:
 LEDGER: contextvars.ContextVar[list | None] = contextvars.ContextVar("ledger", default=None)
 
 
-def run_deck(deck: Deck) -> Result:
+def run_deck(deck: Deck, sessions: "Sessions | None" = None) -> Result:
+    """Run a deck alone, or in one of `sessions` (the same waves, bit for bit)."""
+    if sessions is not None and deck.analysis == "tran":
+        return sessions.run(deck)
     exe = tool("ngspice")
     p = deck.write()
     dat = p.parent / f"{deck.name}.dat"
@@ -230,17 +246,136 @@ def run_deck(deck: Deck) -> Result:
     returncode, log, cpu = _ngspice(exe, p)
     dt = time.time() - t0
     (p.parent / f"{deck.name}.log").write_text(log)
-    ledger = LEDGER.get()
-    if ledger is not None:
-        ledger.append((deck.name, cpu))
+    _note(deck.name, cpu)
     if deck.analysis == "op":
         data = parse_print(log)
         found = all(_vector_name(p) in data for p in deck.probes)
-        return Result(deck, returncode == 0 and found, dt, log, [0.0], data, cpu)
-    if returncode != 0 or not dat.exists():
-        return Result(deck, False, dt, log, cpu=cpu)
+        return Result(deck, returncode == 0 and found, dt, log, [0.0], data, cpu, deck.dir)
+    return _waves(deck, dat, returncode == 0, dt, log, cpu)
+
+
+def _note(name: str, cpu: float) -> None:
+    ledger = LEDGER.get()
+    if ledger is not None:
+        ledger.append((name, cpu))
+
+
+def _waves(deck: Deck, dat: Path, ran: bool, seconds: float, log: str, cpu: float) -> Result:
+    """The waves a transient wrote; not ok when it did not run, wrote nothing, or stopped
+    short of its end (a transient that gave up part way writes the points it reached)."""
+    if not ran or not dat.exists():
+        return Result(deck, False, seconds, log, cpu=cpu, folder=dat.parent)
     t, d = parse_wrdata(dat)
-    return Result(deck, bool(t), dt, log, t, d, cpu)
+    end = float(fmt(deck.tstop))            # as the deck gives it to ngspice
+    return Result(deck, bool(t) and t[-1] >= end * (1 - 1e-9), seconds, log, t, d, cpu, dat.parent)
+
+
+class Session:
+    """One ngspice process in pipe mode (-p) holding one circuit.  Each run sets the
+    deck's PWL sources (`alter`) and runs the deck's own commands: the waves are those
+    of the deck run alone, bit for bit, but the kit's model files (0.15 s of CPU) are
+    read once for all the decks of a search instead of once for each.  The folder,
+    named after the first deck, holds the circuit (session.sp), every deck as it
+    would run alone (<deck>.sp), its waves (<deck>.dat) and ngspice's output
+    (session.log)."""
+
+    def __init__(self, first: Deck):
+        self.frame = first.frame()
+        self.folder = first.dir
+        first.write()                       # the folder, .spiceinit, the first deck
+        (self.folder / "session.sp").write_text(first.circuit() + "\n.end\n")
+        self.log = (self.folder / "session.log").open("w")
+        self.proc = subprocess.Popen([tool("ngspice"), "-p", "session.sp"], cwd=self.folder, env=_env(),
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     text=True, bufsize=1)
+        self.sent = 0
+        self.sampled = 0.0                  # the process's CPU seconds at the end of the last run
+        self.last = -1                      # its last run's place in the ledger
+
+    def fits(self, deck: Deck) -> bool:
+        return deck.frame() == self.frame
+
+    def run(self, deck: Deck) -> Result:
+        path = self.folder / f"{deck.name}.sp"
+        path.write_text(deck.text())
+        dat = self.folder / f"{deck.name}.dat"
+        dat.unlink(missing_ok=True)
+        t0 = time.time()
+        alters = [f"alter @{name.lower()}[pwl] = [ {points} ]" for name, points in deck.pwl_sources().items()]
+        ran, log = self._send(alters + deck.commands() + ["destroy all"])
+        now = self._cpu()
+        cpu, self.sampled = now - self.sampled, now
+        _note(deck.name, cpu)
+        ledger = LEDGER.get()
+        self.last = len(ledger) - 1 if ledger is not None else -1
+        # an alter ngspice refused leaves the last run's points in place: no waves
+        refused = re.search(r"^\s*Error\b", log, re.M | re.I) is not None
+        return _waves(deck, dat, ran and not refused, time.time() - t0, log, cpu)
+
+    def _send(self, commands: list[str]) -> tuple[bool, str]:
+        """The commands, then a marker echoed back: whether it came (ngspice still
+        runs) and what ngspice printed on the way."""
+        self.sent += 1
+        marker = f"@@kudu-pulse-{self.sent}"
+        lines, line = [], ""
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.proc.stdin.flush()
+            while (line := self.proc.stdout.readline()) and line.strip() != marker:
+                lines.append(line)
+        except BrokenPipeError:
+            pass
+        self.log.writelines(lines)
+        return bool(line), "".join(lines)
+
+    def _cpu(self) -> float:
+        """The process's CPU seconds so far (user + system, /proc/PID/stat)."""
+        try:
+            fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return self.sampled
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self) -> None:
+        """Quit; the CPU seconds since the last sample go to the last run's entry."""
+        for step in (lambda: self.proc.stdin.write("quit\n"), self.proc.stdin.close):
+            try:
+                step()
+            except BrokenPipeError:         # ngspice has gone: nothing more to tell it
+                pass
+        rest = self.proc.stdout.read()
+        _, _, usage = os.wait4(self.proc.pid, 0)
+        self.log.write(rest)
+        self.log.close()
+        ledger = LEDGER.get()
+        if ledger is not None and self.last >= 0:
+            name, cpu = ledger[self.last]
+            ledger[self.last] = (name, cpu + usage.ru_utime + usage.ru_stime - self.sampled)
+
+
+class Sessions:
+    """Decks run in sessions: a deck goes to the open session holding its circuit, or
+    to a new one (the one before is closed).  A context manager: all closed at exit."""
+
+    def __init__(self):
+        self.open: Session | None = None
+
+    def run(self, deck: Deck) -> Result:
+        if self.open is None or not self.open.fits(deck):
+            self.close()
+            self.open = Session(deck)
+        return self.open.run(deck)
+
+    def close(self) -> None:
+        if self.open is not None:
+            self.open.close()
+            self.open = None
+
+    def __enter__(self) -> "Sessions":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
 
 
 def _ngspice(exe: str, deck_file: Path) -> tuple[int, str, float]:

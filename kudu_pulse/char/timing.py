@@ -7,6 +7,7 @@ states by leakage.py.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -170,6 +171,17 @@ def measure(spec: CharSpec, netlist: str, corner: str, runs: Path,
         _measure_copy(spec, seq, Probe(result, k), t, i, j)
     _check_complete(spec, t)
     return t
+
+
+def delay_ratio(this: Tables, reference: Tables) -> float:
+    """How much slower the cell is at this corner than at the reference one: the
+    geometric mean, over the arcs both have, of the delay at the nominal slew and
+    load here over the reference's."""
+    i, j = NOMINAL
+    ratios = [this.arcs[a]["delay"][i][j] / reference.arcs[a]["delay"][i][j] for a in this.arcs if a in reference.arcs]
+    if not ratios:
+        raise RuntimeError("no arc measured at both corners: nothing to scale a constraint by")
+    return math.exp(sum(map(math.log, ratios)) / len(ratios))
 
 
 def _measure_copy(spec: CharSpec, seq: Sequence, p: Probe, t: Tables, i: int, j: int) -> None:

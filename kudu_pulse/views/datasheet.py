@@ -134,7 +134,9 @@ def counterpart(spec: CharSpec) -> str | None:
 
 def worse(spec: CharSpec, ours: dict[str, dict], kit: dict[str, dict], corners: list[str],
           short: bool = False) -> list[str]:
-    """Plain statements of every figure where the cell is worse than its kit counterpart."""
+    """Plain statements of every figure where the cell is worse than its kit counterpart
+    as the page gives them (two figures that print alike are a tie: hold 0 ps against
+    0 ps is no claim)."""
     other = counterpart(spec)
     if other is None:
         return []
@@ -143,7 +145,7 @@ def worse(spec: CharSpec, ours: dict[str, dict], kit: dict[str, dict], corners: 
         bad = []
         for corner in corners[:1] if key == "area" else corners:
             a, b = ours[corner].get(key), kit[other][corner].get(key)
-            if a is not None and b is not None and a != b and (a > b) == lower_better:
+            if a is not None and b is not None and _fmt(key, a) != _fmt(key, b) and (a > b) == lower_better:
                 bad.append((corner, a, b))
         if not bad:
             continue

@@ -9,7 +9,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+**Status.** Built and proved: Release 1, Release 2. Open: 9 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time, char_cpu) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
 <!-- end of status -->
 
 ```sh
@@ -32,6 +32,7 @@ make release    # tag v<version> with notes; refused while UNMET.md holds a row 
 make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
 make check-liberty  # every entry of both Liberty files against decks of its own (exit 1 naming any)
 make bench-check    # the same pinned to 2 cores from an empty run folder: docs/check-time.md
+make bench-char     # kudu-pulse char pinned to 2 cores, its CPU seconds by kind of job: docs/char-time.md
 make calibration    # check-liberty on the kit's latch, flip-flop and inverter: docs/calibration.md
 ```
 
@@ -161,17 +162,17 @@ definitions. Sizing at schematic level: `docs/sizing.md`
 | cell | transistors | width in sites | after extraction, tt / ss | layout |
 |---|---|---|---|---|
 | [`kp_plat_x1`](docs/datasheets/kp_plat_x1.md) | 7 | 8 (3.84 um) | min pulse high 230 / 363 ps; setup 207 / 307 ps | ![kp_plat_x1](docs/img/cells/kp_plat_x1.png) |
-| [`kp_plat_x2`](docs/datasheets/kp_plat_x2.md) | 7 | 12 (5.76 um) | min pulse high 212 / 332 ps; setup 159 / 224 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
-| [`kp_tlat_x1`](docs/datasheets/kp_tlat_x1.md) | 11 | 10 (4.8 um) | min pulse high 137 / 199 ps; setup 179 / 254 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
+| [`kp_plat_x2`](docs/datasheets/kp_plat_x2.md) | 7 | 12 (5.76 um) | min pulse high 212 / 332 ps; setup 159 / 223 ps | ![kp_plat_x2](docs/img/cells/kp_plat_x2.png) |
+| [`kp_tlat_x1`](docs/datasheets/kp_tlat_x1.md) | 11 | 10 (4.8 um) | min pulse high 137 / 200 ps; setup 178 / 254 ps | ![kp_tlat_x1](docs/img/cells/kp_tlat_x1.png) |
 | [`kp_cpg_n`](docs/datasheets/kp_cpg_n.md) | 12 | 13 (6.24 um) | pulse width 261 / 428 ps | ![kp_cpg_n](docs/img/cells/kp_cpg_n.png) |
 | [`kp_cpg_w`](docs/datasheets/kp_cpg_w.md) | 12 | 14 (6.72 um) | pulse width 432 / 719 ps | ![kp_cpg_w](docs/img/cells/kp_cpg_w.png) |
 | [`kp_pdly`](docs/datasheets/kp_pdly.md) | 8 | 9 (4.32 um) | delay 583 / 962 ps | ![kp_pdly](docs/img/cells/kp_pdly.png) |
-| [`kp_tspc_div2_x1`](docs/datasheets/kp_tspc_div2_x1.md) | 13 | 11 (5.28 um) | fmax 4.72 / 2.94 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
+| [`kp_tspc_div2_x1`](docs/datasheets/kp_tspc_div2_x1.md) | 13 | 11 (5.28 um) | fmax 4.72 / 2.93 GHz | ![kp_tspc_div2_x1](docs/img/cells/kp_tspc_div2_x1.png) |
 | [`kp_tspc_div2_x2`](docs/datasheets/kp_tspc_div2_x2.md) | 13 | 13 (6.24 um) | fmax 4.66 / 2.94 GHz | ![kp_tspc_div2_x2](docs/img/cells/kp_tspc_div2_x2.png) |
-| [`kp_tspc_div2r_x1`](docs/datasheets/kp_tspc_div2r_x1.md) | 15 | 12 (5.76 um) | fmax 4.55 / 2.81 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
+| [`kp_tspc_div2r_x1`](docs/datasheets/kp_tspc_div2r_x1.md) | 15 | 12 (5.76 um) | fmax 4.55 / 2.80 GHz | ![kp_tspc_div2r_x1](docs/img/cells/kp_tspc_div2r_x1.png) |
 | [`kp_tspc_div2r_x2`](docs/datasheets/kp_tspc_div2r_x2.md) | 15 | 17 (8.16 um) | fmax 4.57 / 2.85 GHz | ![kp_tspc_div2r_x2](docs/img/cells/kp_tspc_div2r_x2.png) |
 | [`kp_tspc_div23`](docs/datasheets/kp_tspc_div23.md) | 28 | 23 (11.04 um) | fmax 4.05 / 2.53 GHz | ![kp_tspc_div23](docs/img/cells/kp_tspc_div23.png) |
-| [`kp_cntbit`](docs/datasheets/kp_cntbit.md) | 25 | 19 (9.12 um) | fmax 4.12 / 2.54 GHz | ![kp_cntbit](docs/img/cells/kp_cntbit.png) |
+| [`kp_cntbit`](docs/datasheets/kp_cntbit.md) | 25 | 19 (9.12 um) | fmax 4.12 / 2.55 GHz | ![kp_cntbit](docs/img/cells/kp_cntbit.png) |
 <!-- end of cell table -->
 
 Each figure is the one in the cell's datasheet (linked from its name), measured after extraction
@@ -219,6 +220,31 @@ and ss (mos_ss, 1.08 V, 125 C), one ngspice per CPU, with progress:
 Magic writes the parasitics in an order that changes from run to run, so the
 extracted netlists are written in a canonical order, and two regenerations give
 the same Liberty files byte for byte.
+
+What the characterization costs is `make bench-char` (docs/char-time.md: CPU
+seconds by kind of job, decks per search, each ngspice run's seconds from its own
+rusage). Three things keep it down without other numbers:
+
+- A search starts where an earlier one puts it: at ss, the constraint's value at
+  tt times the cell's own ss/tt delay ratio (fmax: the period likewise); at tt,
+  the nearest constraint of its chain already found (the other case at the same
+  slew, then the other slew, then the other edge; a latch's hold at 0, where its
+  setup was found). It steps out of the guess (5 % of it, doubling) until it has a
+  failing and a passing offset, never past its own bounds, then halves that
+  bracket to the same 2 ps (`measure.bisect_from`); a search with nothing to go
+  by halves from its bounds and tries a bound only where it ends beside it.
+- The trials of a chain run in one ngspice process (`spice.Session`, pipe mode):
+  the circuit is read once, each trial sets its PWL sources with `alter` and
+  runs its own `tran`, and the waves are those of the deck run alone, bit for bit
+  (`tests/test_search.py`). The kit's model files take 0.15 s of CPU to read,
+  about a third of a one-copy constraint deck.
+- fmax first runs each clock for the warm-up and 4 output cycles: a run cut
+  short takes the same steps as the whole run up to its last one, so a clock
+  that fails there fails, and only one that passes runs all 73 cycles.
+
+`tests/test_same_numbers.py` compares the regenerated Liberty files, datasheets
+and cell table with those made before (tests/cases/char_before): every searched
+value within its 2 ps bracket (fmax 1 %), every table value within 1 %.
 
 ### Extraction
 

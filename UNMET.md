@@ -11,13 +11,14 @@ release` refuses while either table holds a row.
 | target | figure | goal | measured | measured by |
 |---|---|---|---|---|
 | plat_mpw_tt | kp_plat_x1 min_pulse_width / sg13g2_dlhq_1 min pulse width on GATE, tt | at most 0.6 ratio | 1.83 ratio | `kudu-pulse char && kudu-pulse targets` |
-| plat_mpw_ss | kp_plat_x1 min_pulse_width / sg13g2_dlhq_1 min pulse width on GATE, ss | at most 0.6 ratio | 2.061 ratio | `kudu-pulse char && kudu-pulse targets` |
+| plat_mpw_ss | kp_plat_x1 min_pulse_width / sg13g2_dlhq_1 min pulse width on GATE, ss | at most 0.6 ratio | 2.068 ratio | `kudu-pulse char && kudu-pulse targets` |
 | plat_clock_cap_tt | kp_plat_x1 P capacitance / sg13g2_dfrbp_1 CLK capacitance, tt | at most 0.35 ratio | 0.5964 ratio | `kudu-pulse char && kudu-pulse targets` |
 | plat_area | kp_plat_x1 area / sg13g2_dfrbpq_1 area | at most 0.25 ratio | 0.2963 ratio | `kudu-pulse targets` |
 | div2_fmax_tt | kp_tspc_div2_x1 fmax after extraction, tt | at least 8 GHz | 4.73 GHz | `kudu-pulse char && kudu-pulse targets` |
-| div2_fmax_ss | kp_tspc_div2_x1 fmax after extraction, ss | at least 4.5 GHz | 2.941 GHz | `kudu-pulse char && kudu-pulse targets` |
+| div2_fmax_ss | kp_tspc_div2_x1 fmax after extraction, ss | at least 4.5 GHz | 2.931 GHz | `kudu-pulse char && kudu-pulse targets` |
 | shift_rate_k4_tt | shift rate of paper 000's K=4 register from the Liberty, 1 / (Tcp + 4 x Tdelay + Tcq), tt | at least 1.2 GHz | 0.3672 GHz | `kudu-pulse char && kudu-pulse targets` |
 | test_time | make test pinned to 2 cores (taskset -c 0,1) | at most 30 min | 53.27 min | `make time` |
+| char_cpu | kudu-pulse char CPU seconds, pinned to 2 cores (taskset -c 0,1), at most half of 4022a1d's 2351 s | at most 19.59 min | 39.18 min | `make bench-char` |
 
 ## Promised, not built yet
 

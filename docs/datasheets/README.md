@@ -4,17 +4,17 @@ Every figure measured on the extracted layout by the same benches; the kit's D l
 
 | cell | area (um^2) | delay (ps) tt | delay (ps) ss | pulse width (ps) tt | pulse width (ps) ss | energy (fJ) tt | energy (fJ) ss | leakage (nW) tt | leakage (nW) ss | min pulse high (ps) tt | min pulse high (ps) ss | fmax (GHz) tt | fmax (GHz) ss | worse than the kit in |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 168 | 265 | - | - | 17.5 | 14.4 | 0.0534 | 0.28 | 230 | 363 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); hold (tt, ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 121 | 185 | - | - | 24.9 | 20.4 | 0.119 | 0.618 | 212 | 332 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
-| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 199 | 313 | - | - | 21.7 | 17.5 | 0.144 | 0.719 | 137 | 199 | - | - | output slew (tt, ss); setup (tt, ss); hold (ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_plat_x1](kp_plat_x1.md) | 14.52 | 168 | 265 | - | - | 17.5 | 14.4 | 0.0534 | 0.28 | 230 | 363 | - | - | D->Q (tt, ss); output slew (tt, ss); setup (tt, ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_plat_x2](kp_plat_x2.md) | 21.77 | 121 | 185 | - | - | 24.9 | 20.4 | 0.119 | 0.618 | 212 | 332 | - | - | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); window (tt, ss); min pulse high (tt, ss) |
+| [kp_tlat_x1](kp_tlat_x1.md) | 18.14 | 199 | 313 | - | - | 21.7 | 17.5 | 0.144 | 0.719 | 137 | 200 | - | - | output slew (tt, ss); setup (tt, ss); window (tt, ss); min pulse high (tt, ss) |
 | [kp_cpg_n](kp_cpg_n.md) | 23.59 | 140 | 211 | 261 | 428 | 47.1 | 37.4 | 0.351 | 1.88 | - | - | - | - | no kit counterpart |
 | [kp_cpg_w](kp_cpg_w.md) | 25.40 | 140 | 211 | 432 | 719 | 52.1 | 41.1 | 0.433 | 2.23 | - | - | - | - | no kit counterpart |
 | [kp_pdly](kp_pdly.md) | 16.33 | 583 | 962 | - | - | 10.1 | 8.1 | 0.252 | 1.22 | - | - | - | - | no kit counterpart |
-| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 189 | 289 | - | - | 16.4 | 13.3 | 0.15 | 0.785 | 117 | 175 | 4.72 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
+| [kp_tspc_div2_x1](kp_tspc_div2_x1.md) | 19.96 | 189 | 289 | - | - | 16.4 | 13.3 | 0.15 | 0.785 | 117 | 174 | 4.72 | 2.93 | output slew (tt, ss); clock cap (tt, ss) |
 | [kp_tspc_div2_x2](kp_tspc_div2_x2.md) | 23.59 | 190 | 290 | - | - | 24.1 | 19.9 | 0.245 | 1.25 | 139 | 185 | 4.66 | 2.94 | output slew (tt, ss); clock cap (tt, ss) |
-| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 220 | 340 | - | - | 18.2 | 14.7 | 0.158 | 0.867 | 151 | 247 | 4.55 | 2.81 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
+| [kp_tspc_div2r_x1](kp_tspc_div2r_x1.md) | 21.77 | 220 | 340 | - | - | 18.2 | 14.7 | 0.158 | 0.867 | 152 | 247 | 4.55 | 2.80 | output slew (tt, ss); clock cap (tt, ss); min pulse high (tt, ss) |
 | [kp_tspc_div2r_x2](kp_tspc_div2r_x2.md) | 30.84 | 181 | 275 | - | - | 25.9 | 20.7 | 0.25 | 1.32 | 134 | 192 | 4.57 | 2.85 | output slew (tt, ss); clock cap (tt, ss) |
 | [kp_tspc_div23](kp_tspc_div23.md) | 41.73 | 182 | 277 | - | - | 32.2 | 26.2 | 0.279 | 1.38 | 114 | 165 | 4.05 | 2.53 | output slew (tt, ss); clock cap (tt, ss); setup (tt, ss); hold (tt, ss) |
-| [kp_cntbit](kp_cntbit.md) | 34.47 | 237 | 365 | - | - | 22.2 | 17.9 | 0.245 | 1.38 | 177 | 262 | 4.12 | 2.54 | delay (ss); output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
+| [kp_cntbit](kp_cntbit.md) | 34.47 | 237 | 365 | - | - | 22.2 | 17.9 | 0.245 | 1.38 | 177 | 262 | 4.12 | 2.55 | delay (ss); output slew (tt, ss); clock cap (tt, ss); setup (tt); hold (tt, ss); min pulse high (tt, ss) |
 | sg13g2_dlhq_1 | 30.84 | 239 | 364 | - | - | 41.1 | 33.1 | 0.33 | 1.68 | 126 | 176 | - | - | - |
 | sg13g2_dfrbp_1 | 52.62 | 237 | 360 | - | - | 48.9 | 39.2 | 0.504 | 2.7 | 139 | 202 | 2.42 | 1.48 | - |

@@ -29,11 +29,11 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | energy per operation (one output edge + clock fall, internal) | fJ | 22.2 | 41.1 | 48.9 | 17.9 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.245 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 6.08 | 3.71 | 4.33 | 5.59 | 3.47 | 4.09 |
-| setup (worst data edge) | ps | 145 | 135 | 135 | 202 | 201 | 221 |
+| setup (worst data edge) | ps | 146 | 135 | 135 | 202 | 201 | 221 |
 | hold (worst data edge) | ps | -11 | 0 | -95 | -17 | 0 | -151 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 177 | 126 | 139 | 262 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 92 | - | 167 | 126 | - | 262 |
-| maximum toggle frequency (divide by 2) | GHz | 4.12 | - | 2.42 | 2.54 | - | 1.48 |
+| maximum toggle frequency (divide by 2) | GHz | 4.12 | - | 2.42 | 2.55 | - | 1.48 |
 
 Where kp_cntbit is worse than sg13g2_dfrbp_1:
 - clock/enable -> output delay (mean of rise, fall; a pulse: its rise) at ss: 365 ps against 360 ps (sg13g2_dfrbp_1)
@@ -41,7 +41,7 @@ Where kp_cntbit is worse than sg13g2_dfrbp_1:
 - output transition 20-80 % (mean) at ss: 135 ps against 51 ps (sg13g2_dfrbp_1)
 - clock/enable input capacitance at tt: 6.08 fF against 4.33 fF (sg13g2_dfrbp_1)
 - clock/enable input capacitance at ss: 5.59 fF against 4.09 fF (sg13g2_dfrbp_1)
-- setup (worst data edge) at tt: 145 ps against 135 ps (sg13g2_dfrbp_1)
+- setup (worst data edge) at tt: 146 ps against 135 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at tt: -11 ps against -95 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at ss: -17 ps against -151 ps (sg13g2_dfrbp_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 177 ps against 139 ps (sg13g2_dfrbp_1)

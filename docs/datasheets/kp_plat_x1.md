@@ -32,7 +32,7 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | clock/enable input capacitance | fF | 2.58 | 3.71 | 4.33 | 2.43 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 207 | 135 | 135 | 307 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
-| data-valid window, setup + hold (worst data edge) | ps | 207 | 135 | - | 307 | 201 | - |
+| data-valid window, setup + hold (worst data edge) | ps | 206 | 135 | - | 306 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 230 | 126 | 139 | 363 | 176 | 202 |
 
 Where kp_plat_x1 is worse than sg13g2_dlhq_1:
@@ -42,10 +42,8 @@ Where kp_plat_x1 is worse than sg13g2_dlhq_1:
 - output transition 20-80 % (mean) at ss: 180 ps against 52 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 207 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 307 ps against 201 ps (sg13g2_dlhq_1)
-- hold (worst data edge) at tt: 0 ps against 0 ps (sg13g2_dlhq_1)
-- hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)
-- data-valid window, setup + hold (worst data edge) at tt: 207 ps against 135 ps (sg13g2_dlhq_1)
-- data-valid window, setup + hold (worst data edge) at ss: 307 ps against 201 ps (sg13g2_dlhq_1)
+- data-valid window, setup + hold (worst data edge) at tt: 206 ps against 135 ps (sg13g2_dlhq_1)
+- data-valid window, setup + hold (worst data edge) at ss: 306 ps against 201 ps (sg13g2_dlhq_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 230 ps against 126 ps (sg13g2_dlhq_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 363 ps against 176 ps (sg13g2_dlhq_1)
 

@@ -30,7 +30,7 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | energy per operation (one output edge + clock fall, internal) | fJ | 24.9 | 41.1 | 48.9 | 20.4 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.119 | 0.33 | 0.504 | 0.618 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 5.29 | 3.71 | 4.33 | 4.96 | 3.47 | 4.09 |
-| setup (worst data edge) | ps | 159 | 135 | 135 | 224 | 201 | 221 |
+| setup (worst data edge) | ps | 159 | 135 | 135 | 223 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 159 | 135 | - | 223 | 201 | - |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 212 | 126 | 139 | 332 | 176 | 202 |
@@ -41,8 +41,7 @@ Where kp_plat_x2 is worse than sg13g2_dlhq_1:
 - clock/enable input capacitance at tt: 5.29 fF against 3.71 fF (sg13g2_dlhq_1)
 - clock/enable input capacitance at ss: 4.96 fF against 3.47 fF (sg13g2_dlhq_1)
 - setup (worst data edge) at tt: 159 ps against 135 ps (sg13g2_dlhq_1)
-- setup (worst data edge) at ss: 224 ps against 201 ps (sg13g2_dlhq_1)
-- hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)
+- setup (worst data edge) at ss: 223 ps against 201 ps (sg13g2_dlhq_1)
 - data-valid window, setup + hold (worst data edge) at tt: 159 ps against 135 ps (sg13g2_dlhq_1)
 - data-valid window, setup + hold (worst data edge) at ss: 223 ps against 201 ps (sg13g2_dlhq_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 212 ps against 126 ps (sg13g2_dlhq_1)

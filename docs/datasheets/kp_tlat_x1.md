@@ -30,21 +30,20 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | energy per operation (one output edge + clock fall, internal) | fJ | 21.7 | 41.1 | 48.9 | 17.5 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.144 | 0.33 | 0.504 | 0.719 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 2.77 | 3.71 | 4.33 | 2.60 | 3.47 | 4.09 |
-| setup (worst data edge) | ps | 179 | 135 | 135 | 254 | 201 | 221 |
+| setup (worst data edge) | ps | 178 | 135 | 135 | 254 | 201 | 221 |
 | hold (worst data edge) | ps | 0 | 0 | -95 | 0 | 0 | -151 |
 | data-valid window, setup + hold (worst data edge) | ps | 178 | 135 | - | 254 | 201 | - |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 137 | 126 | 139 | 199 | 176 | 202 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 137 | 126 | 139 | 200 | 176 | 202 |
 
 Where kp_tlat_x1 is worse than sg13g2_dlhq_1:
 - output transition 20-80 % (mean) at tt: 52 ps against 33 ps (sg13g2_dlhq_1)
 - output transition 20-80 % (mean) at ss: 83 ps against 52 ps (sg13g2_dlhq_1)
-- setup (worst data edge) at tt: 179 ps against 135 ps (sg13g2_dlhq_1)
+- setup (worst data edge) at tt: 178 ps against 135 ps (sg13g2_dlhq_1)
 - setup (worst data edge) at ss: 254 ps against 201 ps (sg13g2_dlhq_1)
-- hold (worst data edge) at ss: 0 ps against 0 ps (sg13g2_dlhq_1)
 - data-valid window, setup + hold (worst data edge) at tt: 178 ps against 135 ps (sg13g2_dlhq_1)
 - data-valid window, setup + hold (worst data edge) at ss: 254 ps against 201 ps (sg13g2_dlhq_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 137 ps against 126 ps (sg13g2_dlhq_1)
-- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 199 ps against 176 ps (sg13g2_dlhq_1)
+- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 200 ps against 176 ps (sg13g2_dlhq_1)
 
 ## Conditions
 

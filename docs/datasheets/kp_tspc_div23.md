@@ -28,7 +28,7 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | leakage (mean over the states in the Liberty) | nW | 0.279 | 0.33 | 0.504 | 1.38 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 12.55 | 3.71 | 4.33 | 11.95 | 3.47 | 4.09 |
 | setup (worst data edge) | ps | 191 | 135 | 135 | 277 | 201 | 221 |
-| hold (worst data edge) | ps | -91 | 0 | -95 | -142 | 0 | -151 |
+| hold (worst data edge) | ps | -91 | 0 | -95 | -141 | 0 | -151 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 114 | 126 | 139 | 165 | 176 | 202 |
 | minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 97 | - | 167 | 126 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.05 | - | 2.42 | 2.53 | - | 1.48 |
@@ -41,7 +41,7 @@ Where kp_tspc_div23 is worse than sg13g2_dfrbp_1:
 - setup (worst data edge) at tt: 191 ps against 135 ps (sg13g2_dfrbp_1)
 - setup (worst data edge) at ss: 277 ps against 221 ps (sg13g2_dfrbp_1)
 - hold (worst data edge) at tt: -91 ps against -95 ps (sg13g2_dfrbp_1)
-- hold (worst data edge) at ss: -142 ps against -151 ps (sg13g2_dfrbp_1)
+- hold (worst data edge) at ss: -141 ps against -151 ps (sg13g2_dfrbp_1)
 
 ## Conditions
 

@@ -27,9 +27,9 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | energy per operation (one output edge + clock fall, internal) | fJ | 16.4 | 41.1 | 48.9 | 13.3 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.15 | 0.33 | 0.504 | 0.785 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 5.24 | 3.71 | 4.33 | 4.91 | 3.47 | 4.09 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 117 | 126 | 139 | 175 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 88 | - | 167 | 118 | - | 262 |
-| maximum toggle frequency (divide by 2) | GHz | 4.72 | - | 2.42 | 2.94 | - | 1.48 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 117 | 126 | 139 | 174 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 89 | - | 167 | 118 | - | 262 |
+| maximum toggle frequency (divide by 2) | GHz | 4.72 | - | 2.42 | 2.93 | - | 1.48 |
 
 Where kp_tspc_div2_x1 is worse than sg13g2_dfrbp_1:
 - output transition 20-80 % (mean) at tt: 70 ps against 32 ps (sg13g2_dfrbp_1)

@@ -28,16 +28,16 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | energy per operation (one output edge + clock fall, internal) | fJ | 18.2 | 41.1 | 48.9 | 14.7 | 33.1 | 39.2 |
 | leakage (mean over the states in the Liberty) | nW | 0.158 | 0.33 | 0.504 | 0.867 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 5.29 | 3.71 | 4.33 | 4.94 | 3.47 | 4.09 |
-| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 151 | 126 | 139 | 247 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 92 | - | 167 | 124 | - | 262 |
-| maximum toggle frequency (divide by 2) | GHz | 4.55 | - | 2.42 | 2.81 | - | 1.48 |
+| minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 152 | 126 | 139 | 247 | 176 | 202 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 92 | - | 167 | 123 | - | 262 |
+| maximum toggle frequency (divide by 2) | GHz | 4.55 | - | 2.42 | 2.80 | - | 1.48 |
 
 Where kp_tspc_div2r_x1 is worse than sg13g2_dfrbp_1:
 - output transition 20-80 % (mean) at tt: 76 ps against 32 ps (sg13g2_dfrbp_1)
 - output transition 20-80 % (mean) at ss: 120 ps against 51 ps (sg13g2_dfrbp_1)
 - clock/enable input capacitance at tt: 5.29 fF against 4.33 fF (sg13g2_dfrbp_1)
 - clock/enable input capacitance at ss: 4.94 fF against 4.09 fF (sg13g2_dfrbp_1)
-- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 151 ps against 139 ps (sg13g2_dfrbp_1)
+- minimum pulse width, high (80 ps slew, outputs at max_capacitance) at tt: 152 ps against 139 ps (sg13g2_dfrbp_1)
 - minimum pulse width, high (80 ps slew, outputs at max_capacitance) at ss: 247 ps against 202 ps (sg13g2_dfrbp_1)
 
 ## Conditions

@@ -29,7 +29,7 @@ Magic extraction (every capacitance once, docs/extraction.md), ngspice with the 
 | leakage (mean over the states in the Liberty) | nW | 0.25 | 0.33 | 0.504 | 1.32 | 1.68 | 2.7 |
 | clock/enable input capacitance | fF | 7.78 | 3.71 | 4.33 | 7.30 | 3.47 | 4.09 |
 | minimum pulse width, high (80 ps slew, outputs at max_capacitance) | ps | 134 | 126 | 139 | 192 | 176 | 202 |
-| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 105 | - | 167 | 135 | - | 262 |
+| minimum pulse width, low (80 ps slew, outputs at max_capacitance) | ps | 105 | - | 167 | 136 | - | 262 |
 | maximum toggle frequency (divide by 2) | GHz | 4.57 | - | 2.42 | 2.85 | - | 1.48 |
 
 Where kp_tspc_div2r_x2 is worse than sg13g2_dfrbp_1:
