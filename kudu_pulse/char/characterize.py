@@ -1,8 +1,11 @@
 """Characterize cells from their extracted netlists: the delay/power deck of each
-cell and corner and every constraint search, all side by side (one ngspice per
-CPU), with progress.  The decks run under the caller's run folder; the numbers
-are kept as JSON in the caller's results folder (<corner>/<cell>.json) so that
-the Liberty files and the datasheets are written from one measurement.
+cell and corner, its leakage, its fmax and its chains of constraint searches, all
+side by side (one ngspice per CPU), with progress; at a corner after the first,
+fmax and each chain start from the first corner's values once those are in.  The
+decks run under the caller's run folder; the numbers are kept as JSON in the
+caller's results folder (<corner>/<cell>.json) so that the Liberty files and the
+datasheets are written from one measurement, and the CPU seconds of every job
+beside them (cpu.json, for `make bench-char`).
 """
 from __future__ import annotations
 

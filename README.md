@@ -9,7 +9,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 9 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time, char_cpu) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
 <!-- end of status -->
 
 ```sh
