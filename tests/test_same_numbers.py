@@ -324,3 +324,22 @@ def test_a_summary_verdict_may_change_only_for_a_tie():
     assert not page_differences(summary, moved, {"hold"})
     assert page_differences(summary, moved, set())
     assert page_differences(summary, summary.replace("setup (tt, ss); hold (tt, ss)", "hold (tt, ss)", 1), {"hold"})
+
+
+# ------------------------------------------------------------------ the datasheet's verdict
+
+@pytest.mark.parametrize("ours, kit, worse", [
+    (0.3e-12, -0.2e-12, False),     # both print 0: a tie, no claim
+    (-0.2e-12, 0.3e-12, False),
+    (1.6e-12, 0.0, True),           # 2 against 0: worse (a hold is better lower)
+    (0.0, 1.6e-12, False),          # 0 against 2: better
+])
+def test_a_verdict_is_never_a_printed_tie(ours, kit, worse):
+    """kp_plat_x1's hold against sg13g2_dlhq_1's, in both orders: worse only where the
+    page prints them apart."""
+    from kudu_pulse.char.spec import reference_specs, row_cell_specs
+    from kudu_pulse.views.datasheet import worse as worse_than
+    spec = next(s for s in row_cell_specs() if s.cell == "kp_plat_x1")
+    kit_cells = {s.cell: {"tt": {"hold": kit}} for s in reference_specs()}
+    found = worse_than(spec, {"tt": {"hold": ours}}, kit_cells, ["tt"])
+    assert bool(found) == worse, found

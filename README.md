@@ -9,7 +9,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
 <!-- end of status -->
 
 ```sh
@@ -319,10 +319,10 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
 - `docs/datasheets/`: a page per cell (picture, pins, every figure at tt and ss
   beside the kit's latch and flip-flop) and [a summary](docs/datasheets/README.md)
   that names, for each cell, the figures where it is worse than its kit
-  counterpart.
+  counterpart as the pages print them (two figures that print alike tie).
 
-`make test` re-extracts and re-characterizes (23 minutes of the run on
-2 cores) and checks: each extracted cell against its Verilog model at tt and ss
+`make test` re-extracts and re-characterizes (7.4 minutes of the run on
+2 cores: `make time` on cd3fff5) and checks: each extracted cell against its Verilog model at tt and ss
 (`tests/cases/schematic_vectors`, or `tests/cases/extracted_vectors` where the
 extracted timing needs other sample times), D/DB swapped caught; two extractions
 in fresh folders byte-identical, and the committed Liberty files and datasheets
