@@ -145,11 +145,11 @@ def _verdict_lines(lines: list[str]) -> list[int]:
     return out
 
 
-def page_differences(before: str, after: str, ties: set[str] | None = None) -> list[str]:
+def page_differences(before: str, after: str, ties: dict[str, set[str]] | None = None) -> list[str]:
     """Where two pages (a datasheet, the summary, the cell table) differ beyond the
-    limits.  The 'worse than the kit' verdicts may differ only in ties; `ties` (briefs
-    of figures that tie on the cell's own page) may come and go in a table's list of
-    them."""
+    limits.  The 'worse than the kit' verdicts may differ only in ties; in a table's
+    list of them, a figure may come or go only where it ties on that cell's own page
+    (`ties`: cell -> the short names of those figures)."""
     b_lines, a_lines = before.splitlines(), after.splitlines()
     out = _verdicts(b_lines, a_lines)
     keep = lambda lines: [l for i, l in enumerate(lines) if i not in set(_verdict_lines(lines))]
@@ -162,9 +162,10 @@ def page_differences(before: str, after: str, ties: set[str] | None = None) -> l
             header = b.strip("|").split("|")
         if not b.startswith("|"):
             header = None
+        cell = re.match(r"\| \[(\w+)\]", b)
         for (pb, key), (pa, _) in zip(_pieces(b, header), _pieces(a, header), strict=False):
             if _worse_list(pb) is not None:
-                if not _worse_list_near(pb, pa, ties or set()):
+                if not _worse_list_near(pb, pa, (ties or {}).get(cell.group(1) if cell else "", set())):
                     out.append(f"{b!r} -> {a!r}")
             elif not _numbers_near(pb, pa, key):
                 out.append(f"{b!r} -> {a!r}")
@@ -187,10 +188,14 @@ def _worse_list_near(b: str, a: str, ties: set[str]) -> bool:
 
 
 def _verdicts(b_lines: list[str], a_lines: list[str]) -> list[str]:
-    """The bullets of one side that the other lacks must be ties; those of both, near."""
+    """The bullets of one side that the other lacks must be ties; those of both, near;
+    the line above them equal, or changed only where every bullet under it is a tie."""
     bullets = lambda lines: {_skeleton(lines[i]): lines[i] for i in _verdict_lines(lines) if lines[i].startswith("- ")}
+    heads = lambda lines: [lines[i] for i in _verdict_lines(lines) if not lines[i].startswith("- ")]
     b, a = bullets(b_lines), bullets(a_lines)
-    out = [f"verdict {line!r} gone" for s, line in b.items() if s not in a and not _is_tie(line)]
+    out = [] if heads(b_lines) == heads(a_lines) or all(map(_is_tie, [*b.values(), *a.values()])) else \
+        [f"verdict {heads(b_lines)} -> {heads(a_lines)}"]
+    out += [f"verdict {line!r} gone" for s, line in b.items() if s not in a and not _is_tie(line)]
     out += [f"verdict {line!r} new" for s, line in a.items() if s not in b and not _is_tie(line)]
     out += [f"{b[s]!r} -> {a[s]!r}" for s in b.keys() & a.keys() if not _numbers_near(b[s], a[s], _figure(b[s]))]
     return out
@@ -216,13 +221,13 @@ def test_datasheets_keep_the_numbers_of_before(library):
     the README's cell table."""
     fresh = library / "datasheets"
     assert sorted(p.name for p in fresh.glob("*.md")) == sorted(p.name for p in (BEFORE / "datasheets").glob("*.md"))
-    ties: set[str] = set()
+    ties: dict[str, set[str]] = {}
     differences = []
     for page in sorted((BEFORE / "datasheets").glob("*.md")):
         if page.name == "README.md":
             continue
         before, after = page.read_text(), (fresh / page.name).read_text()
-        ties |= ties_of(before, after)
+        ties[page.stem] = ties_of(before, after)
         differences += [f"{page.name}: {d}" for d in page_differences(before, after)]
     differences += [f"README.md: {d}" for d in page_differences((BEFORE / "datasheets" / "README.md").read_text(),
                                                                  (fresh / "README.md").read_text(), ties)]
@@ -313,6 +318,7 @@ def test_a_verdict_comes_and_goes_only_between_ties():
     tie_dropped = "\n".join(l for l in plat.splitlines() if "hold (worst data edge) at tt: 0 ps against 0 ps" not in l)
     assert not page_differences(plat, tie_dropped)
     assert page_differences(plat, plat.replace("Magic extraction", "KLayout extraction"))
+    assert page_differences(plat, plat.replace("worse than sg13g2_dlhq_1:", "worse than sg13g2_dfrbp_1:"))
 
 
 def test_a_summary_verdict_may_change_only_for_a_tie():
@@ -321,9 +327,11 @@ def test_a_summary_verdict_may_change_only_for_a_tie():
     summary = (BEFORE / "datasheets" / "README.md").read_text()
     moved = summary.replace("setup (tt, ss); hold (tt, ss); window (tt, ss)", "setup (tt, ss); window (tt, ss)", 1)
     assert moved != summary
-    assert not page_differences(summary, moved, {"hold"})
-    assert page_differences(summary, moved, set())
-    assert page_differences(summary, summary.replace("setup (tt, ss); hold (tt, ss)", "hold (tt, ss)", 1), {"hold"})
+    assert not page_differences(summary, moved, {"kp_plat_x1": {"hold"}})
+    assert page_differences(summary, moved, {})
+    assert page_differences(summary, moved, {"kp_plat_x2": {"hold"}})
+    assert page_differences(summary, summary.replace("setup (tt, ss); hold (tt, ss)", "hold (tt, ss)", 1),
+                            {"kp_plat_x1": {"hold"}})
 
 
 # ------------------------------------------------------------------ the datasheet's verdict

@@ -2,7 +2,9 @@
 numbers: a search started from a predicted offset finds the bracket a search from
 its bounds finds, fails on its own bounds the same way, and runs fewer trials near
 its guess; a deck run in an ngspice session gives the waves it gives alone, bit for
-bit, and a session run that ngspice did not carry out gives no waves.
+bit, and a session run that ngspice did not carry out gives no waves; fmax's
+screen of a clock's first output cycles fails only what the whole rule fails, on a
+shorter run whose steps are the whole run's.
 """
 from __future__ import annotations
 
