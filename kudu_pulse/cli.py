@@ -14,7 +14,7 @@
                                 [--cells CELL ...]  every entry against ngspice decks of its own
   kudu-pulse targets [--library DIR] [-o FILE] [--targets TABLE] [--publish]
                                 measure targets.toml on the characterized library, find the
-                                promises of its brief not built yet: UNMET.md
+                                promises of the specification not built yet: UNMET.md
   kudu-pulse build              every cell and view into build/ (what `make cells` runs)
   kudu-pulse block [-o DIR] [--cells-dir DIR] [-j N]
                                 the test block flow/ through OpenROAD, DRC, LVS, simulation

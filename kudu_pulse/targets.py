@@ -1,4 +1,4 @@
-"""What the library owes: the targets and the promises of the brief in
+"""What the library owes: the targets and the promises of the specification in
 targets.toml, the one list of those not met or not built (UNMET.md), and the
 release that waits for that list to be empty.
 
@@ -89,7 +89,7 @@ def load_targets(path: Path = TARGETS) -> list[Target]:
 
 @dataclass(frozen=True)
 class Promise:
-    """One cell, proof, block, view or planted fault of the brief."""
+    """One cell, proof, block, view or planted fault the specification promises."""
     id: str
     release: str
     promise: str
@@ -101,14 +101,14 @@ class Promise:
         return all(node in cases for node in self.proved_by)
 
 
-def load_brief(path: Path = TARGETS) -> list[Promise]:
-    brief = _entries(path, "brief", ("id", "release", "promise", "proved_by"), {"release": RELEASES})
-    for raw in brief:
+def load_promises(path: Path = TARGETS) -> list[Promise]:
+    promises = _entries(path, "promise", ("id", "release", "promise", "proved_by"), {"release": RELEASES})
+    for raw in promises:
         malformed = [n for n in raw["proved_by"] if not NODE_ID.match(n)]
         if malformed:
-            raise TargetError(f"{path}: brief {raw['id']}: proved_by {malformed} is not "
+            raise TargetError(f"{path}: promise {raw['id']}: proved_by {malformed} is not "
                               "tests/test_FILE.py::test_NAME")
-    return [Promise(raw["id"], raw["release"], raw["promise"], tuple(raw["proved_by"])) for raw in brief]
+    return [Promise(raw["id"], raw["release"], raw["promise"], tuple(raw["proved_by"])) for raw in promises]
 
 
 def collected_tests(repo: Path = REPO) -> set[str]:
@@ -131,8 +131,8 @@ HEADER = """# Not met yet
 
 The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
 checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
-measurement on the characterized library misses, and every promise of the brief
-(`[[brief]]` in `targets.toml`) whose proving tests do not exist yet. `make
+measurement on the characterized library misses, and every promise of the specification
+(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet. `make
 release` refuses while either table holds a row.
 """
 FIGURES_HEADING = "## Target figures not met"
@@ -143,7 +143,7 @@ PROMISE_COLUMNS = "| promise | release | what | proved by (pytest) |\n|---|---|-
 MEASURED = re.compile(r"^(\| \S+ \| [^|]* \| [^|]* \| )([-+0-9.eE]+)( [^|]* \| [^|]* \|)$")
 PROMISE_ROW = re.compile(r"^\| (\S+) \| (\S+) \| [^|]* \| [^|]* \|$")
 NO_FIGURES = "Every target figure is met."
-NO_PROMISES = "Every promise of the brief is built and proved."
+NO_PROMISES = "Every promise of the specification is built and proved."
 
 
 def unmet_text(targets: list[Target], measured: dict[str, float], unbuilt: list[Promise]) -> str:
@@ -221,15 +221,15 @@ RELEASE_NAMES = {"1": "Release 1", "2": "Release 2", "3": "Release 3", "4": "Rel
                  "next": "the next release", "later": "the other papers"}
 
 
-def status_text(brief: list[Promise], unmet: str) -> str:
+def status_text(promised: list[Promise], unmet: str) -> str:
     """The README's status paragraph: the releases built, then what UNMET.md holds."""
     figures, promises = owed(unmet)
-    open_by_release = {r: [p.id for p in brief if p.release == r and p.id in promises] for r in RELEASES}
-    built = [RELEASE_NAMES[r] for r in RELEASES if not open_by_release[r] and any(p.release == r for p in brief)]
+    open_by_release = {r: [p.id for p in promised if p.release == r and p.id in promises] for r in RELEASES}
+    built = [RELEASE_NAMES[r] for r in RELEASES if not open_by_release[r] and any(p.release == r for p in promised)]
     open_lines = "; ".join(f"{RELEASE_NAMES[r]}: {', '.join(ids)}" for r, ids in open_by_release.items() if ids)
     return (f"**Status.** Built and proved: {', '.join(built) or 'nothing yet'}. "
             f"Open: {len(figures)} target figure(s) not met ({', '.join(figures) or 'none'}) and "
-            f"{len(promises)} promise(s) of the brief not built yet ({open_lines or 'none'}). "
+            f"{len(promises)} promise(s) of the specification not built yet ({open_lines or 'none'}). "
             "[UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.")
 
 
@@ -324,16 +324,16 @@ def release(version: str, repo: Path = REPO) -> Path:
     notes = repo / "build" / "release" / f"{tag}.md"
     notes.parent.mkdir(parents=True, exist_ok=True)
     table = repo / "targets.toml"
-    notes.write_text(_notes(tag, load_targets(table), load_brief(table), git("log", "--oneline", "-n", "30")))
+    notes.write_text(_notes(tag, load_targets(table), load_promises(table), git("log", "--oneline", "-n", "30")))
     git("tag", "-a", tag, "-F", str(notes))
     return notes
 
 
-def _notes(tag: str, targets: list[Target], brief: list[Promise], log: str) -> str:
+def _notes(tag: str, targets: list[Target], promised: list[Promise], log: str) -> str:
     goals = "".join(f"- {t.figure}: {t.goal}\n" for t in targets)
-    built = "".join(f"- {p.promise}\n" for p in brief)
+    built = "".join(f"- {p.promise}\n" for p in promised)
     return (f"kudu-pulse {tag}\n\nEvery target of targets.toml is met:\n{goals}\n"
-            f"Every promise of the brief is built and proved:\n{built}\nChanges:\n{log}")
+            f"Every promise of the specification is built and proved:\n{built}\nChanges:\n{log}")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,4 +1,4 @@
-"""`make bench-char` (issue 30): the characterization's CPU seconds by kind of job.
+"""`make bench-char`: the characterization's CPU seconds by kind of job.
 Every ngspice run the characterizer makes is in its record, each with its own CPU
 seconds; the page sets the first run's kinds beside the last's and the target reads
 its last run.

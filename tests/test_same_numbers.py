@@ -1,4 +1,4 @@
-"""The characterization made cheaper (issue 30) gives the numbers it gave before:
+"""The characterization made cheaper gives the numbers it gave before:
 the Liberty files, datasheets and README cell table this run regenerated equal
 those committed before the change (tests/cases/char_before, from 13622dc), every
 searched value within its search's bracket (setup, hold, recovery, removal and

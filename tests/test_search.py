@@ -1,4 +1,4 @@
-"""The characterization's searches and decks made cheaper (issue 30) without other
+"""The characterization's searches and decks made cheaper without other
 numbers: a search started from a predicted offset finds the bracket a search from
 its bounds finds, fails on its own bounds the same way, and runs fewer trials near
 its guess; a deck run in an ngspice session gives the waves it gives alone, bit for

@@ -1,4 +1,4 @@
-"""The targets and the brief of targets.toml, the one list of those not met or not
+"""The targets and the promises of targets.toml, the one list of those not met or not
 built (UNMET.md), and the release that waits for it: the list is measured on the
 characterized library and the collected tests, and must equal the committed one;
 every gate fails just past its limit."""
@@ -15,11 +15,11 @@ from conftest import BUILD, REPO, kudu
 from kudu_pulse.char.targets import PROCEDURES, UNIT_SCALE, interpolate
 from kudu_pulse.markers import MarkersMissing
 from kudu_pulse.targets import (MEASURED_REL_TOL, NO_FIGURES, NO_PROMISES, README, STATUS_BEGIN, STATUS_END,
-                                UNMET, Promise, Target, TargetError, collected_tests, last_test_time, load_brief,
+                                UNMET, Promise, Target, TargetError, collected_tests, last_test_time, load_promises,
                                 load_targets, owed, record_test_time, status_text, unbuilt_rows,
                                 unmet_differences, unmet_rows, unmet_text, with_status)
 
-# the issue's targets (issue 11): id -> (value, unit, direction)
+# the specified targets: id -> (value, unit, direction)
 SPECIFIED = {
     "plat_mpw_tt": (0.6, "ratio", "at most"),
     "plat_mpw_ss": (0.6, "ratio", "at most"),
@@ -29,11 +29,11 @@ SPECIFIED = {
     "div2_fmax_ss": (4.5, "GHz", "at least"),
     "shift_rate_k4_tt": (1.2, "GHz", "at least"),
     "test_time": (30.0, "min", "at most"),
-    "check_time": (10.0, "min", "at most"),     # issue 13: the whole check-liberty on 2 cores
-    "char_cpu": (19.59, "min", "at most"),      # issue 30: half of `kudu-pulse char`'s 2351 CPU s on 4022a1d
+    "check_time": (10.0, "min", "at most"),     # the whole check-liberty on 2 cores
+    "char_cpu": (19.59, "min", "at most"),      # half of `kudu-pulse char`'s 2351 CPU s on 4022a1d
 }
-# the issue's brief (issue 22): every cell, proof, block, view and planted fault, built or not
-SPECIFIED_BRIEF = {
+# the specification's promises: every cell, proof, block, view and planted fault, built or not
+SPECIFIED_PROMISES = {
     # Releases 1 and 2, built
     "r1_pcells", "r1_klayout_library", "r1_placement_beside", "r1_rule_table", "r1_fault_rule_cut",
     "r2_row_cells", "r2_abutment", "r2_no_kit_copy", "r2_lef", "r2_models", "r2_extraction",
@@ -47,7 +47,7 @@ SPECIFIED_BRIEF = {
     "r4_shuttle_block", "r4_fill", "r4_equation2",
     # the next release, and the other papers' systems
     "next_bidir_latch", "next_presc89",
-    "paper002_tg_latch", "paper002_counter_decoder", "paper003_n512", "paper004_cbs_ipdff",
+    "other_tg_pulsed_latch", "other_counter_decoder_pulses", "other_register_n512", "other_cbs_ip_flipflop",
 }
 BUILT_EXAMPLE = "r2_liberty_latch"      # the row cells' Liberty latch group
 GIT_ID = {"GIT_AUTHOR_NAME": "kudu-pulse test", "GIT_AUTHOR_EMAIL": "test@kudu-pulse.invalid",
@@ -100,21 +100,21 @@ def test_unmet_lists_exactly_the_missed_targets(measured_unmet):
     assert rows == [i for i in ids if i in rows]
 
 
-# ------------------------------------------------------------------ the brief
+# ------------------------------------------------------------------ the promises
 
 def _promise(pid: str, proved_by: tuple[str, ...] = ("tests/test_a.py::test_b",)) -> Promise:
     return Promise(pid, "3", f"promise {pid}", proved_by)
 
 
-def test_brief_holds_the_specified_promises():
-    assert {p.id for p in load_brief()} == SPECIFIED_BRIEF
+def test_targets_toml_holds_the_specified_promises():
+    assert {p.id for p in load_promises()} == SPECIFIED_PROMISES
 
 
 def test_releases_1_and_2_are_built_and_the_rest_is_not():
     """Every proving test named for Releases 1 and 2 exists; none of the later ones yet."""
     collected = collected_tests()
-    assert {p.id for p in load_brief() if not p.built(collected)} == \
-        {p.id for p in load_brief() if p.release not in ("1", "2")}
+    assert {p.id for p in load_promises() if not p.built(collected)} == \
+        {p.id for p in load_promises() if p.release not in ("1", "2")}
 
 
 @pytest.mark.parametrize("proved_by, built", [
@@ -129,7 +129,7 @@ def test_a_promise_is_built_only_with_every_proving_test(proved_by, built):
     assert _promise("p", proved_by).built(collected) is built
 
 
-BRIEF_ENTRY = '[[brief]]\nid = "a"\nrelease = "3"\npromise = "a cell"\nproved_by = ["tests/test_a.py::test_b"]\n'
+PROMISE_ENTRY = '[[promise]]\nid = "a"\nrelease = "3"\npromise = "a cell"\nproved_by = ["tests/test_a.py::test_b"]\n'
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -137,20 +137,20 @@ BRIEF_ENTRY = '[[brief]]\nid = "a"\nrelease = "3"\npromise = "a cell"\nproved_by
     ('release = "3"', 'release = "6"', "release '6'"),
     ('"tests/test_a.py::test_b"', '"test_a.py::test_b"', "is not tests/test_FILE.py::test_NAME"),
     ('promise = "a cell"', 'promise = "a | cell"', "holds '|'"),
-    (BRIEF_ENTRY, BRIEF_ENTRY * 2, "appears twice"),
+    (PROMISE_ENTRY, PROMISE_ENTRY * 2, "appears twice"),
 ])
 def test_a_malformed_promise_is_refused(tmp_path, old, new, message):
     path = tmp_path / "targets.toml"
-    path.write_text(BRIEF_ENTRY)
-    assert [p.id for p in load_brief(path)] == ["a"]
-    path.write_text(BRIEF_ENTRY.replace(old, new))
+    path.write_text(PROMISE_ENTRY)
+    assert [p.id for p in load_promises(path)] == ["a"]
+    path.write_text(PROMISE_ENTRY.replace(old, new))
     with pytest.raises(TargetError, match=message):
-        load_brief(path)
+        load_promises(path)
 
 
 def test_a_missing_table_is_named(tmp_path):
     with pytest.raises(TargetError, match="nokit.toml"):
-        load_brief(tmp_path / "nokit.toml")
+        load_promises(tmp_path / "nokit.toml")
 
 
 def _unmet_from(library: Path, tmp_path: Path, table_text: str) -> str:
@@ -163,7 +163,7 @@ def _unmet_from(library: Path, tmp_path: Path, table_text: str) -> str:
 
 def test_a_promise_whose_proof_is_renamed_comes_back_as_a_row(library, tmp_path, measured_unmet):
     assert BUILT_EXAMPLE not in unbuilt_rows(measured_unmet)           # with its real ids: built
-    node = next(p for p in load_brief() if p.id == BUILT_EXAMPLE).proved_by[0]
+    node = next(p for p in load_promises() if p.id == BUILT_EXAMPLE).proved_by[0]
     text = (REPO / "targets.toml").read_text()
     assert text.count(f'"{node}"') == 1
     renamed = _unmet_from(library, tmp_path, text.replace(f'"{node}"', f'"{node}_gone"'))
@@ -181,7 +181,7 @@ def test_a_list_without_a_table_is_not_read_as_empty(none):
 
 def test_readme_status_is_written_from_unmet():
     readme, unmet = README.read_text(), UNMET.read_text()
-    status = status_text(load_brief(), unmet)
+    status = status_text(load_promises(), unmet)
     assert with_status(readme, status) == readme, "README status differs: `kudu-pulse targets --publish`"
     assert all(row in status for row in unmet_rows(unmet) + unbuilt_rows(unmet))
     with pytest.raises(MarkersMissing, match="end of status"):
@@ -285,7 +285,7 @@ def test_release_refused_while_unmet_holds_rows(release_repo):
 
 def test_release_refused_with_a_promise_row_and_no_figure_row(release_repo):
     table = release_repo / "targets.toml"
-    targets, last = load_targets(table), load_brief(table)[-1]
+    targets, last = load_targets(table), load_promises(table)[-1]
     (release_repo / "UNMET.md").write_text(unmet_text(targets, {t.id: t.value for t in targets}, [last]))
     _commit(release_repo)
     proc = _release(release_repo)

@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..jobs import log
-from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collected_tests, last_test_time, load_brief,
+from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collected_tests, last_test_time, load_promises,
                        load_targets, status_text, unmet_text, with_status)
 from ..views.datasheet import figures
 from ..views.gds import write_text
@@ -82,22 +82,22 @@ def measure(target: Target, library: Library) -> float:
 
 def write_unmet(folder: Path, output: Path, publish: bool = False, table: Path = TARGETS) -> dict[str, float]:
     """Measure every target of `table` on the library in `folder` and find the promises
-    of its brief not built yet; UNMET.md to `output` (and, when publishing, the
+    of the specification not built yet; UNMET.md to `output` (and, when publishing, the
     committed copy and the README's status paragraph)."""
-    targets, brief, library = load_targets(table), load_brief(table), Library(folder)
+    targets, promised, library = load_targets(table), load_promises(table), Library(folder)
     measured = {}
     for t in targets:
         measured[t.id] = measure(t, library)
         log(f"  {t.id}: {measured[t.id]:.4g} {t.unit} ({t.goal}): {'met' if t.met(measured[t.id]) else 'UNMET'}")
     collected = collected_tests()
-    unbuilt = [p for p in brief if not p.built(collected)]
+    unbuilt = [p for p in promised if not p.built(collected)]
     text = unmet_text(targets, measured, unbuilt)
     for path in [output] + ([UNMET] if publish else []):
         write_text(path, text)
     if publish:
-        write_text(README, with_status(README.read_text(), status_text(brief, text)))
+        write_text(README, with_status(README.read_text(), status_text(promised, text)))
     log(f"{sum(not t.met(measured[t.id]) for t in targets)} of {len(targets)} targets unmet, "
-        f"{len(unbuilt)} of {len(brief)} promises not built: {output}")
+        f"{len(unbuilt)} of {len(promised)} promises not built: {output}")
     return measured
 
 
@@ -122,8 +122,10 @@ def _area_ratio(lib: Library, cell: str, reference: str) -> float:
 @procedure("shift_rate")
 def _shift_rate(lib: Library, k: int, corner: str, slew_ns: float, load_pf: float,
                 pulse: str, delay: str, latch: str) -> float:
-    """1 / T_CLK_MIN of paper 000's register, T_CLK_MIN = T_CP + K T_DELAY + T_CQ, each
-    read from the Liberty as a timer reads it (interpolated at slew_ns, load_pf)."""
+    """1 / T_CLK_MIN of the register of Low-Power and Area-Efficient Shift Register
+    Using Digital Pulsed Latches (Section II.A, Fig. 7), T_CLK_MIN = T_CP + K T_DELAY
+    + T_CQ, each read from the Liberty as a timer reads it (interpolated at slew_ns,
+    load_pf)."""
     liberty = lib.liberty(corner)
 
     def delay_ns(cell: str, pin: str, outs: list[str], edges: list[str]) -> float:

@@ -1,15 +1,16 @@
 # kudu-pulse
 
 A cell library for the open IHP SG13G2 130 nm kit: KLayout PCells and standard
-cells for the pulsed-latch shift register of paper 000 in `../shared/papers`
-(static differential sense-amplifier shared pulsed latches, delayed pulses fired
-in reverse order), and TSPC dividers that make and count its clock.
+cells for the pulsed-latch shift register of "Low-Power and Area-Efficient Shift
+Register Using Digital Pulsed Latches" (Sections II.A and II.B: static
+differential sense-amplifier shared pulsed latches, delayed pulses fired in
+reverse order), and TSPC dividers that make and count its clock.
 Every cell is generated: devices are placed and Metal1/Metal2 routed by OR-Tools
 CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the brief not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: paper002_tg_latch, paper002_counter_decoder, paper003_n512, paper004_cbs_ipdff). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
 <!-- end of status -->
 
 ```sh
@@ -48,11 +49,11 @@ Every run is deterministic: CP-SAT with one worker, a fixed seed and
 deterministic-time limits, `PYTHONHASHSEED=0`, `OR_SEED` in the flow; ngspice
 one thread a run, KLayout's DRC with as many threads as the CPU affinity gives.
 
-## Targets, the brief, and what is not met yet
+## Targets, the promises, and what is not met yet
 
 [targets.toml](targets.toml) lists each figure the library owes (value, unit,
-at most / at least, the command that measures it), every promise of the brief
-(`[[brief]]`: each cell, proof, block, view and planted fault, built or not,
+at most / at least, the command that measures it), every promise of the specification
+(`[[promise]]`: each cell, proof, block, view and planted fault, built or not,
 with the pytest node ids that prove it) and the test block's constraints.
 `kudu-pulse targets` measures every figure on the characterized library (the
 same results as the datasheets; `make cells` runs it last), asks pytest which
@@ -385,11 +386,12 @@ write slows with the load on Q and QB. The TSPC cells' leakage holds their
 dynamic nets at their levels; with the clock stopped high their floating nodes
 decay and the current grows with time past it.
 
-## The test block (issue 5)
+## The test block
 
 `flow/kp_block.v` is a small block that instantiates every laid-out row cell
-next to kit cells. It is the paper's shift register (paper 000 in
-`../shared/papers`, Figs. 5 and 6) with N = 6 and K = 3: two sub-registers of three
+next to kit cells. It is the paper's shift register ("Low-Power and
+Area-Efficient Shift Register Using Digital Pulsed Latches", Section II.A,
+Figs. 5 and 6) with N = 6 and K = 3: two sub-registers of three
 pulsed latches and one temporary latch. Four pulses come from `kp_cpg_w`/`kp_cpg_n`
 generators on the taps of a `kp_pdly` chain and fire in the reverse order of the
 latches. Data enter and leave through kit flip-flops. Beside it there are a TSPC

@@ -2,8 +2,8 @@
 
 The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
 checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
-measurement on the characterized library misses, and every promise of the brief
-(`[[brief]]` in `targets.toml`) whose proving tests do not exist yet. `make
+measurement on the characterized library misses, and every promise of the specification
+(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet. `make
 release` refuses while either table holds a row.
 
 ## Target figures not met
@@ -16,7 +16,7 @@ release` refuses while either table holds a row.
 | plat_area | kp_plat_x1 area / sg13g2_dfrbpq_1 area | at most 0.25 ratio | 0.2963 ratio | `kudu-pulse targets` |
 | div2_fmax_tt | kp_tspc_div2_x1 fmax after extraction, tt | at least 8 GHz | 4.73 GHz | `kudu-pulse char && kudu-pulse targets` |
 | div2_fmax_ss | kp_tspc_div2_x1 fmax after extraction, ss | at least 4.5 GHz | 2.931 GHz | `kudu-pulse char && kudu-pulse targets` |
-| shift_rate_k4_tt | shift rate of paper 000's K=4 register from the Liberty, 1 / (Tcp + 4 x Tdelay + Tcq), tt | at least 1.2 GHz | 0.3672 GHz | `kudu-pulse char && kudu-pulse targets` |
+| shift_rate_k4_tt | shift rate of the K=4 register of Low-Power and Area-Efficient Shift Register Using Digital Pulsed Latches (Section II.A), from the Liberty, 1 / (Tcp + 4 x Tdelay + Tcq), tt | at least 1.2 GHz | 0.3672 GHz | `kudu-pulse char && kudu-pulse targets` |
 
 ## Promised, not built yet
 
@@ -34,10 +34,10 @@ release` refuses while either table holds a row.
 | r3_fault_swapped_latch | 3 | planted fault: a latch of the chain with D and DB swapped corrupts the chain's data | `tests/test_release3_proof.py::test_swapped_latch_corrupts_the_chain` |
 | r4_shuttle_block | 4 | the 64-bit K=4 shuttle block beside a kit flip-flop reference chain and the TSPC divider chain, placed and routed by OpenROAD, DRC and LVS clean | `tests/test_shuttle.py::test_shuttle_routed_drc_lvs_clean`, `tests/test_shuttle.py::test_shuttle_simulated` |
 | r4_fill | 4 | a make target that fills the shuttle block and runs the kit's density deck clean | `tests/test_shuttle.py::test_filled_block_density_clean` |
-| r4_equation2 | 4 | the report of equation (2) of paper 000 from the measured areas, beside the routed block | `tests/test_shuttle.py::test_equation2_from_measured_areas` |
-| next_bidir_latch | next | the bidirectional pulsed latch with left and right pulse chains (paper 001) | `tests/test_bidir.py::test_bidir_latch_shifts_both_ways` |
+| r4_equation2 | 4 | the report of equation (2) of Low-Power and Area-Efficient Shift Register Using Digital Pulsed Latches (Section II.C) from the measured areas, beside the routed block | `tests/test_shuttle.py::test_equation2_from_measured_areas` |
+| next_bidir_latch | next | the bidirectional pulsed latch with left and right pulse chains of Design and Implementation of Low Power Area Efficient Shift Register Using Modified Clock Pulse Generator (Section II.A) | `tests/test_bidir.py::test_bidir_latch_shifts_both_ways` |
 | next_presc89 | next | the 8/9 dual-modulus prescaler | `tests/test_presc89.py::test_presc89_ratios_exact` |
-| paper002_tg_latch | later | the transmission-gate pulsed latch of paper 002, measured beside ours | `tests/test_papers.py::test_paper002_tg_latch_beside_ours` |
-| paper002_counter_decoder | later | the counter + 2:4 decoder pulse source of paper 002, measured beside ours | `tests/test_papers.py::test_paper002_counter_decoder_beside_ours` |
-| paper003_n512 | later | the register generated at N = 512 (paper 003), measured | `tests/test_papers.py::test_paper003_register_n512` |
-| paper004_cbs_ipdff | later | the clock-branch-sharing implicit-pulsed double-edge flip-flop of paper 004, measured beside ours | `tests/test_papers.py::test_paper004_cbs_ipdff_beside_ours` |
+| other_tg_pulsed_latch | later | the transmission-gate pulsed latch of Power And Area Optimization of Pulse Latch Shift Register (Section III), measured beside ours | `tests/test_other_papers.py::test_tg_pulsed_latch_beside_ours` |
+| other_counter_decoder_pulses | later | the counter + 2:4 decoder pulse source of Power And Area Optimization of Pulse Latch Shift Register (Section II), measured beside ours | `tests/test_other_papers.py::test_counter_decoder_pulses_beside_ours` |
+| other_register_n512 | later | the register generated at N = 512, as in Design of a Low Power and High Speed 512-Bit Shift Register Using Static Differential Sense Amplifier Shared Pulsed Latch (Section IV), measured | `tests/test_other_papers.py::test_register_n512` |
+| other_cbs_ip_flipflop | later | the clock-branch-sharing implicit-pulsed double-edge flip-flop (CBS_ip) of the untitled paper whose abstract begins 'The Shift register can be designed by using double edge triggering method' (Section III), measured beside ours | `tests/test_other_papers.py::test_cbs_ip_flipflop_beside_ours` |
