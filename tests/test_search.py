@@ -273,11 +273,7 @@ def _q(rises: list[float], low: float = 0.0, high: float = VDD) -> Wave:
 
 
 def _divides(q: Wave) -> bool:
-    """divides' whole rule on a wave."""
-    rises = q.crossings(VDD / 2, "rise", T0)
-    counted = rises[:toggle.OUTPUT_CYCLES + 1]
-    return toggle.divides_by_two(rises, T, T0) and all(toggle._swings(q, VDD, a, b)
-                                                       for a, b in zip(counted, counted[1:]))
+    return toggle.divides_wave(q, VDD, T, T0)
 
 
 CLEAN = [T0 + T / 2 + 2 * T * k for k in range(toggle.OUTPUT_CYCLES + 2)]
@@ -322,6 +318,7 @@ def test_a_run_cut_short_takes_the_steps_of_the_whole_run(library, runs):
     end = (2 * (toggle.WARMUP + toggle.SCREEN_CYCLES) + 1.5) * 250e-12
     with Sessions() as sessions:
         short = toggle._run(spec, netlist.read_text(), "tt", 250e-12, end, runs, "_short", sessions)
-        whole = toggle._run(spec, netlist.read_text(), "tt", 250e-12, 73.5 * 250e-12, runs, "", sessions)
+        whole = toggle._run(spec, netlist.read_text(), "tt", 250e-12, (toggle.CLOCK_CYCLES + 0.5) * 250e-12, runs, "",
+                            sessions)
     n = sum(t <= end - 250e-12 for t in short.t)
     assert n > 1000 and short.t[:n] == whole.t[:n] and short.v[:n] == whole.v[:n]

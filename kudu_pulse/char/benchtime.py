@@ -21,6 +21,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .characterize import CPU_RECORD
+from .spice import wait_cpu
 
 REPO = Path(__file__).resolve().parents[2]
 PAGE = REPO / "docs" / "char-time.md"
@@ -32,13 +33,11 @@ KIND_NAMES = {"mpw": "min pulse width"}
 def run_char(cells: Path, out: Path) -> dict:
     """`kudu-pulse char --cells CELLS -o OUT` as a child: its wall and CPU seconds."""
     start = time.monotonic()
-    proc = subprocess.Popen([sys.executable, "-m", "kudu_pulse.cli", "char", "--cells", str(cells),
-                             "-o", str(out)], cwd=REPO)
-    _, status, usage = os.wait4(proc.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
+    code, cpu = wait_cpu(subprocess.Popen([sys.executable, "-m", "kudu_pulse.cli", "char", "--cells", str(cells),
+                                           "-o", str(out)], cwd=REPO))
     if code != 0:
         raise RuntimeError(f"kudu-pulse char exited {code}: no time recorded")
-    return {"wall": round(time.monotonic() - start), "cpu": round(usage.ru_utime + usage.ru_stime, 1)}
+    return {"wall": round(time.monotonic() - start), "cpu": round(cpu, 1)}
 
 
 def read_records(output: Path) -> list[dict]:

@@ -344,13 +344,13 @@ class Session:
             except BrokenPipeError:         # ngspice has gone: nothing more to tell it
                 pass
         rest = self.proc.stdout.read()
-        _, _, usage = os.wait4(self.proc.pid, 0)
+        _, total = wait_cpu(self.proc)
         self.log.write(rest)
         self.log.close()
         ledger = LEDGER.get()
         if ledger is not None and self.last >= 0:
             name, cpu = ledger[self.last]
-            ledger[self.last] = (name, cpu + usage.ru_utime + usage.ru_stime - self.sampled)
+            ledger[self.last] = (name, cpu + total - self.sampled)
 
 
 class Sessions:
@@ -379,19 +379,25 @@ class Sessions:
 
 
 def _ngspice(exe: str, deck_file: Path) -> tuple[int, str, float]:
-    """Run ngspice on a deck in its folder: exit code, stdout then stderr, and the CPU
-    seconds (user + system) of that process alone, from its own rusage (wait4), so that
-    decks run side by side are each counted once."""
+    """Run ngspice on a deck in its folder: exit code, stdout then stderr, and its CPU
+    seconds (wait_cpu)."""
     out, err = (deck_file.with_suffix(s) for s in (".stdout", ".stderr"))
     with out.open("w") as fo, err.open("w") as fe:
-        proc = subprocess.Popen([exe, "-b", deck_file.name], cwd=deck_file.parent, env=_env(),
-                                stdin=subprocess.DEVNULL, stdout=fo, stderr=fe)
-        _, status, usage = os.wait4(proc.pid, 0)
-    proc.returncode = os.waitstatus_to_exitcode(status)
+        code, cpu = wait_cpu(subprocess.Popen([exe, "-b", deck_file.name], cwd=deck_file.parent, env=_env(),
+                                              stdin=subprocess.DEVNULL, stdout=fo, stderr=fe))
     log = out.read_text() + err.read_text()
     out.unlink()
     err.unlink()
-    return proc.returncode, log, usage.ru_utime + usage.ru_stime
+    return code, log, cpu
+
+
+def wait_cpu(proc: subprocess.Popen) -> tuple[int, float]:
+    """Wait for a child: its exit code and the CPU seconds (user + system) of it and
+    every process it waited for, from its own rusage (wait4), so that children run
+    side by side are each counted once."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
 def workers() -> int:

@@ -37,6 +37,7 @@ SLOWEST = 2e-9                          # the search's slowest clock period
 TMAX = 20e-12                           # largest time step; T/50 near fmax, where a coarser one moves Q's swing
 GUESS_STEP = 0.02                       # the first step out of a predicted period: 2 % of it
 SCREEN_CYCLES = 4                       # output cycles after the warm-up in the first, shorter run
+CLOCK_CYCLES = 2 * (WARMUP + OUTPUT_CYCLES) + 1     # clock cycles of the whole run (half a cycle more)
 
 
 def fastest() -> float:
@@ -55,7 +56,19 @@ def divides_by_two(rises: list[float], period: float, t0: float) -> bool:
     counted = [t for t in rises if t0 <= t < t0 + 2 * period * OUTPUT_CYCLES]
     if len(counted) != OUTPUT_CYCLES:
         return False
-    return all(abs(b - a - 2 * period) <= PERIOD_TOLERANCE * 2 * period for a, b in zip(counted, counted[1:]))
+    return all(_two_periods_apart(a, b, period) for a, b in zip(counted, counted[1:]))
+
+
+def _two_periods_apart(a: float, b: float, period: float) -> bool:
+    return abs(b - a - 2 * period) <= PERIOD_TOLERANCE * 2 * period
+
+
+def divides_wave(q: Wave, vdd: float, period: float, t0: float) -> bool:
+    """The whole rule on Q's wave: divides_by_two after t0, and Q swinging past 20 and
+    80 % of VDD in every counted output cycle."""
+    rises = q.crossings(vdd / 2, "rise", t0)
+    counted = rises[:OUTPUT_CYCLES + 1]
+    return divides_by_two(rises, period, t0) and all(_swings(q, vdd, a, b) for a, b in zip(counted, counted[1:]))
 
 
 def divides(spec: CharSpec, netlist: str, corner: str, period: float, runs: Path, tag: str = "",
@@ -69,12 +82,8 @@ def divides(spec: CharSpec, netlist: str, corner: str, period: float, runs: Path
     # the last period of the shorter run is left out: its last steps land on its end
     if fails_early(first, vdd, period, t0, screen_end - period):
         return False
-    q = _run(spec, netlist, corner, period, (2 * (WARMUP + OUTPUT_CYCLES) + 1.5) * period, runs, tag, sessions)
-    rises = q.crossings(vdd / 2, "rise", t0)
-    if not divides_by_two(rises, period, t0):
-        return False
-    counted = rises[:OUTPUT_CYCLES + 1]
-    return all(_swings(q, vdd, a, b) for a, b in zip(counted, counted[1:]))
+    whole = _run(spec, netlist, corner, period, (CLOCK_CYCLES + 0.5) * period, runs, tag, sessions)
+    return divides_wave(whole, vdd, period, t0)
 
 
 def _run(spec: CharSpec, netlist: str, corner: str, period: float, end: float, runs: Path, tag: str,
@@ -83,8 +92,7 @@ def _run(spec: CharSpec, netlist: str, corner: str, period: float, end: float, r
     static = toggling_inputs(spec, None, wired=True)
     if spec.clear:
         static[spec.reset_pin()] = 1
-    cycles = 2 * (WARMUP + OUTPUT_CYCLES) + 1
-    events = {spec.clock: clock_events(period, cycles)} | {p: [(0.0, v)] for p, v in static.items()}
+    events = {spec.clock: clock_events(period, CLOCK_CYCLES)} | {p: [(0.0, v)] for p, v in static.items()}
     name = f"{spec.cell}_{corner}_toggle{tag}_{round(period * 1e15)}fs"
     d = deck(name, corner, spec.cell, spec.pins, list(spec.outputs), netlist,
              [Copy(events, EDGE_SLEW, LOAD, wires=spec.toggle)],
@@ -104,7 +112,7 @@ def fails_early(q: Wave, vdd: float, period: float, t0: float, until: float) -> 
     rises = q.crossings(vdd / 2, "rise", t0, until)
     longest = 2 * period * (1 + PERIOD_TOLERANCE)
     for a, b in zip(rises, rises[1:]):
-        if abs(b - a - 2 * period) > PERIOD_TOLERANCE * 2 * period or not _swings(q, vdd, a, b):
+        if not (_two_periods_apart(a, b, period) and _swings(q, vdd, a, b)):
             return True
     if rises:
         return until - rises[-1] > longest
