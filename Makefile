@@ -79,7 +79,7 @@ calibration: $(VENV)/.installed
 	$(BIN)/python -c "from pathlib import Path; from kudu_pulse.check.calibration import write; \
 	  print(write(Path('docs/calibration.md'), Path('build/calibration')))"
 
-# tag v$(VERSION) with release notes; refused while UNMET.md holds a row in either table
+# tag v$(VERSION) with release notes; refused while UNMET.md holds a row in any table
 release:
 	$(PYTHON) -m kudu_pulse.targets release $(VERSION)
 

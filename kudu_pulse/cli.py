@@ -141,7 +141,8 @@ def _parser() -> argparse.ArgumentParser:
                        help="`char` output: the extracted netlists under DIR/extract (default build/library)")
     where.add_argument("--spice", type=Path, help="one SPICE file with every cell's .subckt (a kit's schematics)")
     cc.add_argument("--datasheets", type=Path, help="also check these datasheets' pulse widths and fmax")
-    cc.add_argument("--cells", nargs="+", metavar="CELL", help="only these cells")
+    cc.add_argument("--cells", nargs="+", metavar="CELL",
+                    help="only these cells (without it, against --library, the file must hold every cell of cells.toml)")
     cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check", help="run folders (default build/check)")
     cc.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: the CPUs this process may use)")
     cc.set_defaults(run=_check_liberty)
@@ -282,9 +283,11 @@ def _check_liberty(args) -> int:
     else:
         netlist = lambda cell: args.library / "extract" / cell / f"{cell}.spice"
     dynamic = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}
+    # a file checked whole against the library must hold every cell the library characterized
+    expected = [] if args.spice or args.cells else [e.name for e in laid_out() if e.char]
     try:
         report = check_liberty(args.liberty, args.corner, netlist, args.runs, args.cells, dynamic,
-                               args.datasheets, args.jobs)
+                               args.datasheets, args.jobs, expected=expected)
     except CheckError as e:
         raise InputMissing(str(e)) from None
     print(report.table())

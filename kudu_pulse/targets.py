@@ -1,6 +1,7 @@
 """What the library owes: the targets and the promises of the specification in
-targets.toml, the one list of those not met or not built (UNMET.md), and the
-release that waits for that list to be empty.
+targets.toml, with the faults found and not fixed, the one list of those not met,
+not built or not fixed (UNMET.md), and the release that waits for that list to be
+empty.
 
 Standard library only, so that `make release` runs without the venv.  The
 measuring procedures are in kudu_pulse.char.targets; a promise counts as built
@@ -121,6 +122,18 @@ def collected_tests(repo: Path = REPO) -> set[str]:
     return {line for line in proc.stdout.splitlines() if "::" in line}
 
 
+@dataclass(frozen=True)
+class Find:
+    """A fault found in the library and not fixed yet, and why."""
+    id: str
+    found: str
+    why: str
+
+
+def load_finds(path: Path = TARGETS) -> list[Find]:
+    return [Find(raw["id"], raw["found"], raw["why"]) for raw in _entries(path, "find", ("id", "found", "why"), {})]
+
+
 def block_constraints(path: Path = TARGETS) -> dict:
     return read_table(path)["block"]
 
@@ -131,23 +144,30 @@ HEADER = """# Not met yet
 
 The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
 checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
-measurement on the characterized library misses, and every promise of the specification
-(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet. `make
-release` refuses while either table holds a row.
+measurement on the characterized library misses, every promise of the specification
+(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet, and every
+fault found and not fixed (`[[find]]`). `make release` refuses while any table
+holds a row.
 """
 FIGURES_HEADING = "## Target figures not met"
 PROMISES_HEADING = "## Promised, not built yet"
+FINDS_HEADING = "## Found, not fixed"
 FIGURE_COLUMNS = "| target | figure | goal | measured | measured by |\n|---|---|---|---|---|\n"
 PROMISE_COLUMNS = "| promise | release | what | proved by (pytest) |\n|---|---|---|---|\n"
+FIND_COLUMNS = "| find | what was found | why it is not fixed |\n|---|---|---|\n"
 # a figure row: | id | figure | goal | <measured> unit | command |   (no '|' inside a field)
 MEASURED = re.compile(r"^(\| \S+ \| [^|]* \| [^|]* \| )([-+0-9.eE]+)( [^|]* \| [^|]* \|)$")
 PROMISE_ROW = re.compile(r"^\| (\S+) \| (\S+) \| [^|]* \| [^|]* \|$")
+FIND_ROW = re.compile(r"^\| (\S+) \| [^|]* \| [^|]* \|$")
 NO_FIGURES = "Every target figure is met."
 NO_PROMISES = "Every promise of the specification is built and proved."
+NO_FINDS = "No fault found is left unfixed."
 
 
-def unmet_text(targets: list[Target], measured: dict[str, float], unbuilt: list[Promise]) -> str:
-    """UNMET.md: the targets missed and the promises not built, in the table's order."""
+def unmet_text(targets: list[Target], measured: dict[str, float], unbuilt: list[Promise],
+               finds: list[Find] = ()) -> str:
+    """UNMET.md: the targets missed, the promises not built and the faults found and not
+    fixed, in the table's order."""
     missed = [t for t in targets if not t.met(measured[t.id])]
     figures = FIGURE_COLUMNS + "".join(
         f"| {t.id} | {t.figure} | {t.goal} | {measured[t.id]:.4g} {t.unit} | `{t.command}` |\n"
@@ -155,7 +175,9 @@ def unmet_text(targets: list[Target], measured: dict[str, float], unbuilt: list[
     promises = PROMISE_COLUMNS + "".join(
         f"| {p.id} | {p.release} | {p.promise} | {', '.join(f'`{n}`' for n in p.proved_by)} |\n"
         for p in unbuilt) if unbuilt else NO_PROMISES + "\n"
-    return f"{HEADER}\n{FIGURES_HEADING}\n\n{figures}\n{PROMISES_HEADING}\n\n{promises}"
+    found = FIND_COLUMNS + "".join(f"| {f.id} | {f.found} | {f.why} |\n" for f in finds) if finds else NO_FINDS + "\n"
+    return (f"{HEADER}\n{FIGURES_HEADING}\n\n{figures}\n{PROMISES_HEADING}\n\n{promises}\n"
+            f"{FINDS_HEADING}\n\n{found}")
 
 
 def _section(text: str, heading: str) -> list[str]:
@@ -178,15 +200,23 @@ def unbuilt_rows(text: str) -> list[str]:
             if (m := PROMISE_ROW.match(line)) and m.group(1) != "promise"]
 
 
-def owed(text: str) -> tuple[list[str], list[str]]:
-    """(figure rows, promise rows) of an UNMET.md text; an error unless each table is
-    there, as rows or as its sentence of none, so a damaged list never reads as empty."""
-    figures, promises = unmet_rows(text), unbuilt_rows(text)
-    for heading, rows, none in ((FIGURES_HEADING, figures, NO_FIGURES), (PROMISES_HEADING, promises, NO_PROMISES)):
+def found_rows(text: str) -> list[str]:
+    """The id of each row of the third table (faults found, not fixed) of an UNMET.md text."""
+    return [m.group(1) for line in _section(text, FINDS_HEADING)
+            if (m := FIND_ROW.match(line)) and m.group(1) != "find"]
+
+
+def owed(text: str) -> tuple[list[str], list[str], list[str]]:
+    """(figure rows, promise rows, find rows) of an UNMET.md text; an error unless each
+    table is there, as rows or as its sentence of none, so a damaged list never reads
+    as empty."""
+    figures, promises, finds = unmet_rows(text), unbuilt_rows(text), found_rows(text)
+    for heading, rows, none in ((FIGURES_HEADING, figures, NO_FIGURES), (PROMISES_HEADING, promises, NO_PROMISES),
+                                (FINDS_HEADING, finds, NO_FINDS)):
         if not rows and none not in _section(text, heading):
             raise TargetError(f"UNMET.md has no table or sentence under {heading!r}: "
                               "`kudu-pulse targets --publish` writes it")
-    return figures, promises
+    return figures, promises, finds
 
 
 def _skeleton(text: str) -> tuple[list[str], list[float]]:
@@ -223,14 +253,15 @@ RELEASE_NAMES = {"1": "Release 1", "2": "Release 2", "3": "Release 3", "4": "Rel
 
 def status_text(promised: list[Promise], unmet: str) -> str:
     """The README's status paragraph: the releases built, then what UNMET.md holds."""
-    figures, promises = owed(unmet)
+    figures, promises, finds = owed(unmet)
     open_by_release = {r: [p.id for p in promised if p.release == r and p.id in promises] for r in RELEASES}
     built = [RELEASE_NAMES[r] for r in RELEASES if not open_by_release[r] and any(p.release == r for p in promised)]
     open_lines = "; ".join(f"{RELEASE_NAMES[r]}: {', '.join(ids)}" for r, ids in open_by_release.items() if ids)
     return (f"**Status.** Built and proved: {', '.join(built) or 'nothing yet'}. "
             f"Open: {len(figures)} target figure(s) not met ({', '.join(figures) or 'none'}) and "
-            f"{len(promises)} promise(s) of the specification not built yet ({open_lines or 'none'}). "
-            "[UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.")
+            f"{len(promises)} promise(s) of the specification not built yet ({open_lines or 'none'}), and "
+            f"{len(finds)} fault(s) found and not fixed ({', '.join(finds) or 'none'}). "
+            "[UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.")
 
 
 def with_status(readme: str, status: str) -> str:
@@ -302,7 +333,7 @@ class ReleaseRefused(RuntimeError):
 
 def release(version: str, repo: Path = REPO) -> Path:
     """Tag HEAD v<version> with release notes; refused while the committed UNMET.md
-    holds a row in either table, or the work tree differs from HEAD."""
+    holds a row in any table, or the work tree differs from HEAD."""
     def git(*args: str) -> str:
         return subprocess.run(["git", *args], cwd=repo, capture_output=True, text=True, check=True).stdout
 
@@ -310,12 +341,13 @@ def release(version: str, repo: Path = REPO) -> Path:
         unmet = git("show", "HEAD:UNMET.md")
     except subprocess.CalledProcessError:
         raise ReleaseRefused("HEAD has no UNMET.md: `kudu-pulse targets --publish` writes it") from None
-    figures, promises = owed(unmet)
-    if figures or promises:
-        raise ReleaseRefused(f"UNMET.md holds {len(figures) + len(promises)} row(s): "
+    figures, promises, finds = owed(unmet)
+    if figures or promises or finds:
+        raise ReleaseRefused(f"UNMET.md holds {len(figures) + len(promises) + len(finds)} row(s): "
                              f"{len(figures)} target figure(s) not met ({', '.join(figures) or '-'}), "
-                             f"{len(promises)} promise(s) not built ({', '.join(promises) or '-'}); "
-                             "no release while either table holds a row")
+                             f"{len(promises)} promise(s) not built ({', '.join(promises) or '-'}), "
+                             f"{len(finds)} fault(s) not fixed ({', '.join(finds) or '-'}); "
+                             "no release while any table holds a row")
     if git("status", "--porcelain", "--untracked-files=no"):
         raise ReleaseRefused("the work tree differs from HEAD: commit first")
     tag = f"v{version}"
@@ -342,7 +374,7 @@ def main(argv: list[str] | None = None) -> int:
     import datetime
     p = argparse.ArgumentParser(prog="python -m kudu_pulse.targets")
     sub = p.add_subparsers(required=True, dest="command")
-    r = sub.add_parser("release", help="tag v<version>, refused while UNMET.md holds a row in either table")
+    r = sub.add_parser("release", help="tag v<version>, refused while UNMET.md holds a row in any table")
     r.add_argument("version")
     t = sub.add_parser("record-time", help="add a CI log's `make test` time to docs/test-time.md")
     t.add_argument("log", type=Path)

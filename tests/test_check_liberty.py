@@ -13,6 +13,8 @@ from __future__ import annotations
 import ast
 import json
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -260,6 +262,11 @@ def char_imports(source: str, package: str = "kudu_pulse.check") -> list[str]:
 def test_the_checker_imports_nothing_of_the_characterizer():
     faults = {p.name: char_imports(p.read_text()) for p in CHECK.glob("*.py")}
     assert not any(faults.values()), faults
+    # nor through another package: a fresh interpreter that loads the checker loads no module of char
+    loaded = subprocess.run([sys.executable, "-c", "import sys, kudu_pulse.check, kudu_pulse.check.calibration; "
+                             "print(' '.join(m for m in sys.modules if m.startswith('kudu_pulse.char')))"],
+                            cwd=REPO, capture_output=True, text=True, check=True).stdout.split()
+    assert not loaded, f"importing kudu_pulse.check loads {loaded}"
     # the gate itself: each way of importing the characterizer is seen
     for text in ("from ..char import spice", "from ..char.timing import GAP", "import kudu_pulse.char.bench",
                  "from kudu_pulse.char import spec", "from .. import char"):

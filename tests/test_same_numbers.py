@@ -20,6 +20,7 @@ import pytest
 from conftest import CASES
 from kudu_pulse.views.datasheet import FIGURES
 from kudu_pulse.views.liberty import library_name, parse
+from kudu_pulse.views.liberty_syntax import LibertySyntaxError
 
 BEFORE = CASES / "char_before"
 CORNERS = ["tt", "ss"]
@@ -38,7 +39,7 @@ def liberty_differences(before: str, after: str) -> list[str]:
     out: list[str] = []
     try:
         trees = parse(before), parse(after)
-    except (AssertionError, IndexError) as e:      # the views' parser stops on what is not Liberty
+    except LibertySyntaxError as e:                # the views' parser stops on what is not Liberty
         return [f"not read as Liberty: {e}"]
     _group(*trees, "library", False, out)
     return out

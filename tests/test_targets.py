@@ -14,10 +14,10 @@ import pytest
 from conftest import BUILD, REPO, kudu
 from kudu_pulse.char.targets import PROCEDURES, UNIT_SCALE, interpolate
 from kudu_pulse.markers import MarkersMissing
-from kudu_pulse.targets import (MEASURED_REL_TOL, NO_FIGURES, NO_PROMISES, README, STATUS_BEGIN, STATUS_END,
-                                UNMET, Promise, Target, TargetError, collected_tests, last_test_time, load_promises,
-                                load_targets, owed, record_test_time, status_text, unbuilt_rows,
-                                unmet_differences, unmet_rows, unmet_text, with_status)
+from kudu_pulse.targets import (MEASURED_REL_TOL, NO_FIGURES, NO_FINDS, NO_PROMISES, README, STATUS_BEGIN,
+                                STATUS_END, UNMET, Find, Promise, Target, TargetError, collected_tests, found_rows,
+                                last_test_time, load_finds, load_promises, load_targets, owed, record_test_time,
+                                status_text, unbuilt_rows, unmet_differences, unmet_rows, unmet_text, with_status)
 
 # the specified targets: id -> (value, unit, direction)
 SPECIFIED = {
@@ -171,19 +171,33 @@ def test_a_promise_whose_proof_is_renamed_comes_back_as_a_row(library, tmp_path,
     assert unmet_rows(renamed) == unmet_rows(measured_unmet)
 
 
-@pytest.mark.parametrize("none", [NO_FIGURES, NO_PROMISES])
+@pytest.mark.parametrize("none", [NO_FIGURES, NO_PROMISES, NO_FINDS])
 def test_a_list_without_a_table_is_not_read_as_empty(none):
     text = unmet_text([], {}, [])
-    assert owed(text) == ([], [])
+    assert owed(text) == ([], [], [])
     with pytest.raises(TargetError, match="no table or sentence"):
         owed(text.replace(none, ""))
+
+
+def test_each_find_of_the_table_is_a_row_until_it_is_removed(tmp_path):
+    """A fault found and not fixed ([[find]]) is a row of the third table, with its why."""
+    finds = load_finds()
+    text = unmet_text([], {}, [], finds)
+    assert found_rows(text) == [f.id for f in finds] and all(f.why in text for f in finds)
+    assert found_rows(unmet_text([], {}, [], [Find("a", "seen", "not here")])) == ["a"]
+    assert owed(unmet_text([], {}, [], []))[2] == []
+    assert found_rows(UNMET.read_text()) == [f.id for f in finds], "UNMET.md: `kudu-pulse targets --publish`"
+    table = tmp_path / "t.toml"
+    table.write_text('[[find]]\nid = "a"\nfound = "seen"\n')
+    with pytest.raises(TargetError, match="find a has no why"):
+        load_finds(table)
 
 
 def test_readme_status_is_written_from_unmet():
     readme, unmet = README.read_text(), UNMET.read_text()
     status = status_text(load_promises(), unmet)
     assert with_status(readme, status) == readme, "README status differs: `kudu-pulse targets --publish`"
-    assert all(row in status for row in unmet_rows(unmet) + unbuilt_rows(unmet))
+    assert all(row in status for row in unmet_rows(unmet) + unbuilt_rows(unmet) + found_rows(unmet))
     with pytest.raises(MarkersMissing, match="end of status"):
         with_status(readme.replace(STATUS_END, ""), status)
     with pytest.raises(MarkersMissing, match="status: written"):
@@ -276,7 +290,7 @@ def _release(repo: Path) -> subprocess.CompletedProcess:
 
 def test_release_refused_while_unmet_holds_rows(release_repo):
     text = (release_repo / "UNMET.md").read_text()
-    rows = unmet_rows(text) + unbuilt_rows(text)
+    rows = unmet_rows(text) + unbuilt_rows(text) + found_rows(text)
     assert rows, "the committed UNMET.md holds no row: this case needs one"
     proc = _release(release_repo)
     assert proc.returncode != 0 and f"UNMET.md holds {len(rows)} row(s)" in proc.stderr, proc.stderr
@@ -291,6 +305,16 @@ def test_release_refused_with_a_promise_row_and_no_figure_row(release_repo):
     proc = _release(release_repo)
     assert proc.returncode != 0, proc.stdout
     assert f"0 target figure(s) not met (-), 1 promise(s) not built ({last.id})" in proc.stderr, proc.stderr
+    assert not _git(release_repo, "tag", "--list")
+
+
+def test_release_refused_with_a_find_row_alone(release_repo):
+    targets = load_targets(release_repo / "targets.toml")
+    (release_repo / "UNMET.md").write_text(unmet_text(targets, {t.id: t.value for t in targets}, [],
+                                                      [Find("seen", "a fault", "not fixed here")]))
+    _commit(release_repo)
+    proc = _release(release_repo)
+    assert proc.returncode != 0 and "1 fault(s) not fixed (seen)" in proc.stderr, proc.stderr
     assert not _git(release_repo, "tag", "--list")
 
 

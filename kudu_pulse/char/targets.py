@@ -12,8 +12,8 @@ from pathlib import Path
 from typing import Callable
 
 from ..jobs import log
-from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collected_tests, last_test_time, load_promises,
-                       load_targets, status_text, unmet_text, with_status)
+from ..targets import (README, REPO, TARGETS, UNMET, Target, TargetError, collected_tests, last_test_time, load_finds,
+                       load_promises, load_targets, status_text, unmet_text, with_status)
 from ..views.datasheet import figures
 from ..views.gds import write_text
 from ..views.liberty import library_name, parse, table
@@ -81,8 +81,9 @@ def measure(target: Target, library: Library) -> float:
 
 
 def write_unmet(folder: Path, output: Path, publish: bool = False, table: Path = TARGETS) -> dict[str, float]:
-    """Measure every target of `table` on the library in `folder` and find the promises
-    of the specification not built yet; UNMET.md to `output` (and, when publishing, the
+    """Measure every target of `table` on the library in `folder`, find the promises
+    of the specification not built yet, and list the faults found and not fixed;
+    UNMET.md to `output` (and, when publishing, the
     committed copy and the README's status paragraph)."""
     targets, promised, library = load_targets(table), load_promises(table), Library(folder)
     measured = {}
@@ -91,13 +92,14 @@ def write_unmet(folder: Path, output: Path, publish: bool = False, table: Path =
         log(f"  {t.id}: {measured[t.id]:.4g} {t.unit} ({t.goal}): {'met' if t.met(measured[t.id]) else 'UNMET'}")
     collected = collected_tests()
     unbuilt = [p for p in promised if not p.built(collected)]
-    text = unmet_text(targets, measured, unbuilt)
+    finds = load_finds(table)
+    text = unmet_text(targets, measured, unbuilt, finds)
     for path in [output] + ([UNMET] if publish else []):
         write_text(path, text)
     if publish:
         write_text(README, with_status(README.read_text(), status_text(promised, text)))
     log(f"{sum(not t.met(measured[t.id]) for t in targets)} of {len(targets)} targets unmet, "
-        f"{len(unbuilt)} of {len(promised)} promises not built: {output}")
+        f"{len(unbuilt)} of {len(promised)} promises not built, {len(finds)} fault(s) not fixed: {output}")
     return measured
 
 

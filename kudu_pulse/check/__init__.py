@@ -20,7 +20,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import arcs, constraints, figures, leakage
-from .library import Cell, Library, LibertyError, read
+from .library import Cell, Library, LibertyError, gaps, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
 
@@ -31,6 +31,7 @@ STEP, STEP_CONTROL = "100p", "trtol=0.1"
 CONSTRAINT_STEP = "10p"       # a latch's write moves by 0.3 ps from a 5 ps step (the file's values keep
                              # 1 ps on their passing side for it)
 COPIES_PER_DECK = 8
+SUPPLIES = ("VDD", "VSS")      # the ports of a cell's netlist that are no Liberty pins
 
 
 class CheckError(RuntimeError):
@@ -47,8 +48,26 @@ class Job:
 def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs: Path,
                   cells: list[str] | None = None, dynamic: set[str] = frozenset(),
                   datasheets: Path | None = None, jobs: int | None = None,
-                  log: Callable[[str], None] = lambda m: print(m, file=sys.stderr, flush=True)) -> Report:
-    """Every entry of the file's cells (or of `cells`) against simulation at `corner`."""
+                  log: Callable[[str], None] = lambda m: print(m, file=sys.stderr, flush=True),
+                  expected: list[str] = ()) -> Report:
+    """Every entry of the file's cells (or of `cells`) against simulation at `corner`;
+    a file without each of `expected` (the cells its library characterized) is refused."""
+    lib, netlists = readable(path, corner, netlist, cells, expected)
+    work = []
+    for name, cell_netlist in netlists.items():
+        work += _jobs(lib, lib.cells[name], corner, cell_netlist, Path(runs), name in dynamic, datasheets)
+    report = Report(lib.name, corner, not_judged=lib.not_judged)
+    results = _run(work, jobs, log)
+    for job in work:
+        report.entries += results[id(job)]
+    return report
+
+
+def readable(path: Path, corner: str, netlist: Callable[[str], Path], cells: list[str] | None = None,
+             expected: list[str] = ()) -> tuple[Library, dict[str, "Netlist"]]:
+    """The library and each checked cell's netlist, before any deck runs; CheckError
+    naming every part that keeps the file from being checked whole: a part it cannot
+    read, a cell missing, a part a cell's logic needs, a pin its netlist lacks."""
     if corner not in CORNERS:
         raise CheckError(f"corner {corner!r}: check-liberty knows {', '.join(CORNERS)}")
     try:
@@ -56,18 +75,14 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
     except (OSError, LibertyError) as e:
         raise CheckError(str(e)) from None
     names = cells or sorted(lib.cells)
-    missing = [n for n in names if n not in lib.cells]
+    missing = [n for n in [*names, *expected] if n not in lib.cells]
     if missing:
-        raise CheckError(f"{path}: no cell {', '.join(missing)}")
-    work = []
-    for name in names:
-        work += _jobs(lib, lib.cells[name], corner, _netlist(lib.cells[name], netlist), Path(runs),
-                      name in dynamic, datasheets)
-    report = Report(lib.name, corner)
-    results = _run(work, jobs, log)
-    for job in work:
-        report.entries += results[id(job)]
-    return report
+        raise CheckError(f"{path}: no cell {', '.join(dict.fromkeys(missing))}")
+    unread = [g for name in names for g in gaps(lib.cells[name])]
+    if unread:
+        raise CheckError(f"{path}: check-liberty cannot judge every part of the cells checked:\n"
+                         + "\n".join(f"  {g}" for g in unread))
+    return lib, {name: _netlist(lib.cells[name], netlist) for name in names}
 
 
 @dataclass(frozen=True)
@@ -86,9 +101,14 @@ def _netlist(cell: Cell, netlist: Callable[[str], Path]) -> Netlist:
         found = ports(path, cell.name)
     except FileNotFoundError as e:
         raise CheckError(str(e)) from None
-    supplies = [p for p in found if p not in cell.pins]
-    if sorted(supplies) != ["VDD", "VSS"]:
-        raise CheckError(f"{cell.name}: {path} gives supply ports {supplies}, not VDD and VSS")
+    absent = [p for p in cell.pins if p not in found]
+    if absent:
+        raise CheckError(f"{cell.name}: the Liberty pin(s) {', '.join(absent)} are no ports of {path}")
+    unpinned = [p for p in found if p not in cell.pins and p not in SUPPLIES]
+    if unpinned:
+        raise CheckError(f"{cell.name}: the port(s) {', '.join(unpinned)} of {path} have no pin in the file")
+    if sorted(p for p in found if p not in cell.pins) != list(SUPPLIES):
+        raise CheckError(f"{cell.name}: {path} does not have both supply ports {' and '.join(SUPPLIES)}")
     return Netlist(path.resolve(), found)
 
 

@@ -1,6 +1,12 @@
 """A Liberty file read into what check-liberty compares: each cell's pins, arcs,
 constraints, internal power, leakage and logic, with the library's units, and
-table lookup as a timer does it (bilinear, extrapolated at the edges)."""
+table lookup as a timer does it (bilinear, extrapolated at the edges).
+
+The file is read whole and strictly (schema.py): a group or attribute the checker
+does not know, a value outside its kind or a part a group must hold is a
+LibertyError naming the line.  What a checked cell's own logic says the file must
+hold for it (an arc for each output edge an input moves, setup and hold of each
+data input, the clock's pulse width) is `gaps`."""
 from __future__ import annotations
 
 import bisect as _bisect
@@ -8,11 +14,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..views.liberty import parse
-from .logic import Logic, differential_pair
+from ..views.liberty_syntax import LibertySyntaxError, parse
+from . import schema
+from .schema import CONSTRAINT_TABLES, CONSTRAINT_TYPES, DELAY_TABLES, POWER_TABLES
+from .logic import Logic, State, apply, changes_of, differential_pair, output, power_up, reachable_states
 
-SLEW_VARIABLES = {"input_net_transition", "input_transition_time", "constrained_pin_transition",
-                  "related_pin_transition"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
 
 
@@ -104,6 +110,7 @@ class Cell:
     powers: list[Power]
     leakages: list[tuple[str, float]]          # (when, value)
     logic: Logic
+    beyond: tuple[str, ...] = ()               # behaviour it carries that the checker does not judge
 
     @property
     def inputs(self) -> list[str]:
@@ -124,6 +131,7 @@ class Library:
     voltage: float
     temperature: float
     cells: dict[str, Cell]
+    not_judged: dict[str, str] = field(default_factory=dict)   # read and passed over: name -> why
 
     @property
     def energy(self) -> float:
@@ -174,12 +182,6 @@ def _tables(group: dict, templates: dict, names: tuple[str, ...]) -> dict[str, T
     return {kind: _table(body, template, templates) for kind, template, body in group["groups"] if kind in names}
 
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-POWER_TABLES = ("rise_power", "fall_power")
-CONSTRAINT_TYPES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
-
-
 def _logic(cell: dict, pins: dict[str, Pin], constraints: list[Constraint]) -> Logic:
     release_low = tuple((c.pin, c.related) for c in constraints if c.timing_type == "removal_falling")
     inputs = tuple(p for p, pin in pins.items() if pin.direction == "input")
@@ -195,7 +197,7 @@ def _logic(cell: dict, pins: dict[str, Pin], constraints: list[Constraint]) -> L
     return Logic(inputs, functions, release_low=release_low)
 
 
-def _cell(name: str, body: dict, templates: dict) -> Cell:
+def _cell(name: str, body: dict, templates: dict, beyond: tuple[str, ...] = ()) -> Cell:
     pins, arcs, constraints, powers = {}, [], [], []
     for pname, pbody in _groups(body, "pin"):
         caps = {k: float(_attr(pbody, k)) for k in ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -206,7 +208,7 @@ def _cell(name: str, body: dict, templates: dict) -> Cell:
         for _, t in _groups(pbody, "timing"):
             ttype = _attr(t, "timing_type") or "combinational"
             related = _attr(t, "related_pin") or pname
-            if ttype.startswith(CONSTRAINT_TYPES):
+            if ttype in CONSTRAINT_TYPES:
                 constraints.append(Constraint(pname, related, ttype, _tables(t, templates, CONSTRAINT_TABLES)))
             else:
                 arcs.append(Arc(pname, related, ttype, _attr(t, "timing_sense"),
@@ -215,29 +217,156 @@ def _cell(name: str, body: dict, templates: dict) -> Cell:
             powers.append(Power(pname, _attr(p, "related_pin"), _attr(p, "when"),
                                 _tables(p, templates, POWER_TABLES)))
     leakages = [(_attr(b, "when"), float(_attr(b, "value"))) for _, b in _groups(body, "leakage_power")]
-    return Cell(name, pins, arcs, constraints, powers, leakages, _logic(body, pins, constraints))
+    return Cell(name, pins, arcs, constraints, powers, leakages, _logic(body, pins, constraints), beyond)
 
 
 def read(path: Path) -> Library:
-    """The library of a Liberty file; LibertyError naming the file when it is not one."""
+    """The library of a Liberty file; LibertyError naming the file, and each line it
+    cannot read, when it is not one check-liberty reads whole."""
     path = Path(path)
     try:
         top = parse(path.read_text())
-        kind, name, lib = top["groups"][0]
-    except (AssertionError, IndexError, UnicodeDecodeError) as e:
-        raise LibertyError(f"{path} is not a Liberty file ({e or 'no library group'})") from None
-    if kind != "library":
-        raise LibertyError(f"{path}: no library group")
+    except (LibertySyntaxError, UnicodeDecodeError) as e:
+        raise LibertyError(f"{path} is not a Liberty file ({e})") from None
+    found = schema.problems(top)
+    if found.problems:
+        raise LibertyError(f"{path}: check-liberty cannot read {len(found.problems)} part(s) of it:\n"
+                           + "\n".join(f"  {p}" for p in found.problems))
+    kind, name, lib = top["groups"][0]
     templates = _templates(lib)
-    try:
-        cap_args = lib["attrs"]["capacitive_load_unit"][0]
-        cap = float(cap_args[0]) * _unit("1" + cap_args[1])
-        conditions = _groups(lib, "operating_conditions")
-        cond = conditions[0][1] if conditions else lib
-        voltage = float(_attr(cond, "voltage") or _attr(lib, "nom_voltage"))
-        temperature = float(_attr(cond, "temperature") or _attr(lib, "nom_temperature"))
-        cells = {n: _cell(n, b, templates) for n, b in _groups(lib, "cell")}
-        return Library(name, path, _unit(_attr(lib, "time_unit")), cap, _unit(_attr(lib, "leakage_power_unit")),
-                       voltage, temperature, cells)
-    except (KeyError, TypeError) as e:
-        raise LibertyError(f"{path}: library attribute {e} missing") from None
+    cap_args = lib["attrs"]["capacitive_load_unit"][0]
+    cap = float(cap_args[0]) * _unit("1" + cap_args[1])
+    conditions = _groups(lib, "operating_conditions")
+    cond = conditions[0][1] if conditions else lib
+    voltage, temperature = _attr(cond, "voltage") or _attr(lib, "nom_voltage"), \
+        _attr(cond, "temperature") or _attr(lib, "nom_temperature")
+    if voltage is None or temperature is None:
+        raise LibertyError(f"{path}: neither operating_conditions nor nom_voltage and nom_temperature")
+    cells = {n: _cell(n, b, templates, tuple(found.beyond.get(n, ()))) for n, b in _groups(lib, "cell")}
+    return Library(name, path, _unit(_attr(lib, "time_unit")), cap, _unit(_attr(lib, "leakage_power_unit")),
+                   float(voltage), float(temperature), cells, found.not_judged)
+
+
+# ------------------------------------------------------------------ what a cell's logic says it must hold
+
+def gaps(cell: Cell) -> list[str]:
+    """What keeps the checker from judging the whole cell: behaviour beyond it, or a
+    part its own logic says the file must hold and the file does not."""
+    if not cell.pins:
+        return [f"{cell.name}: no pin, nothing to check"]
+    out = [f"{cell.name}: {b}" for b in cell.beyond]
+    if out:
+        return out
+    return (_unstated_functions(cell) + _untimed_outputs(cell) + _arcs_against_logic(cell)
+            + _missing_constraints(cell))
+
+
+def _unstated_functions(cell: Cell) -> list[str]:
+    """An output of a cell with an ff or latch group, or with a combinational arc, is a
+    function of the state or the inputs, which the checker plans from."""
+    combinational = {a.pin for a in cell.arcs if a.timing_type == "combinational"}
+    return [f"{cell.name}: output {o} has no function" for o in cell.outputs
+            if not cell.pins[o].function and (cell.logic.kind or o in combinational)]
+
+
+def _states(logic: Logic) -> list:
+    """Every state the cell reaches: from power-up, and where power-up leaves the state
+    unknown (a divider without reset), from each of its two values as well."""
+    start = power_up(logic)
+    if logic.kind is None or start.iq is not None:
+        return reachable_states(logic)
+    found = {}
+    for iq in (None, 0, 1):
+        for s in reachable_states(logic, start=State(start.levels, iq)):
+            found.setdefault(s, None)
+    return list(found)
+
+
+def _edges_moved(cell: Cell) -> dict[tuple[str, str], set[str]]:
+    """(output, input) -> the output edges the logic shows when that input moves alone
+    from a state the cell reaches (outputs without a function: none known)."""
+    logic, out = cell.logic, {}
+    for s in _states(logic):
+        for change in changes_of(logic, s):
+            nxt = apply(logic, s, change) if len(change) == 1 else None
+            if nxt is None:
+                continue
+            for o in cell.outputs:
+                before, after = output(logic, s, o), output(logic, nxt, o)
+                if None not in (before, after) and before != after:
+                    out.setdefault((o, change[0][0]), set()).add("rise" if after else "fall")
+    return out
+
+
+def _tabled(cell: Cell) -> dict[tuple[str, str], set[str]]:
+    """(output, related pin) -> the output edges its arcs give delay tables for."""
+    out: dict[tuple[str, str], set[str]] = {}
+    for a in cell.arcs:
+        out.setdefault((a.pin, a.related), set()).update(t[5:] for t in a.tables if t.startswith("cell_"))
+    return out
+
+
+def _untimed_outputs(cell: Cell) -> list[str]:
+    """An output must rise and fall through its arcs, or no timer can time it."""
+    out, tabled = [], _tabled(cell)
+    for o in cell.outputs:
+        edges = set().union(*[e for (pin, _), e in tabled.items() if pin == o])
+        if edges != {"rise", "fall"}:
+            out.append(f"{cell.name}: output {o} has no arc giving cell_{' or cell_'.join(sorted({'rise', 'fall'} - edges))}")
+    return out
+
+
+def _arcs_against_logic(cell: Cell) -> list[str]:
+    """Each output edge the logic shows an input making has that input's arc, and each
+    arc of an output with a function is one the logic shows."""
+    moved, tabled = _edges_moved(cell), _tabled(cell)
+    out = [f"{cell.name}: {pin} {edge}s when {related} moves, "
+           f"and no {related} -> {pin} arc gives cell_{edge}"
+           for (pin, related), edges in sorted(moved.items()) for edge in sorted(edges - tabled.get((pin, related), set()))]
+    out += [f"{cell.name}: the arc {related} -> {pin} gives cell_{edge}, which the cell's logic never shows"
+            for (pin, related), edges in sorted(tabled.items()) if cell.logic.functions.get(pin)
+            for edge in sorted(edges - moved.get((pin, related), set()))]
+    return out
+
+
+def _names(expr: str | None) -> list[str]:
+    return re.findall(r"[A-Za-z_]\w*", expr or "")
+
+
+def _clocking(cell: Cell) -> tuple[list[str], list[tuple[str, str]], set[str]]:
+    """(clock pins, (pin, constraint kind) each clock needs, the min_pulse_width tables a
+    clock needs).  A flip-flop: setup and hold of each input of next_state, recovery
+    and removal of its clear and preset, a pulse high and low; a latch: setup and hold
+    of each input of data_in, its open pulse.  A clocked cell whose state the file does
+    not describe (no ff or latch group) is taken as edge-triggered: setup and hold of
+    each input that is neither a clock nor a clear or preset, a pulse high and low.
+    Which edge a constraint is against, simulation judges."""
+    logic = cell.logic
+    both = {"rise_constraint", "fall_constraint"}
+    if logic.kind == "ff":
+        asynchronous = [r for e in (logic.clear, logic.preset) for r in _names(e)]
+        return (_names(logic.clocked_on)[:1],
+                [(d, k) for d in _names(logic.next_state) if d in cell.pins for k in ("setup", "hold")]
+                + [(r, k) for r in asynchronous for k in ("recovery", "removal")], both)
+    if logic.kind == "latch":
+        opens = "fall_constraint" if logic.enable.strip().startswith("!") else "rise_constraint"
+        return (_names(logic.enable)[:1],
+                [(d, k) for d in _names(logic.data_in) if d in cell.pins for k in ("setup", "hold")], {opens})
+    clocks = sorted({a.related for a in cell.arcs if a.timing_type in ("rising_edge", "falling_edge")})
+    asynchronous = {a.related for a in cell.arcs if a.timing_type in ("clear", "preset")}
+    return clocks, [(d, k) for d in cell.inputs if d not in clocks and d not in asynchronous
+                    for k in ("setup", "hold")], both
+
+
+def _missing_constraints(cell: Cell) -> list[str]:
+    """Each constraint and pulse width the cell's clocking needs, and the clock a clock pin."""
+    clocks, needs, pulses = _clocking(cell)
+    missing = []
+    for c in clocks:
+        missing += [f"{cell.name}: no {kind} of {d} against {c}" for d, kind in needs
+                    if not any(x.pin == d and x.related == c and x.kind == kind for x in cell.constraints)]
+        if not cell.pins[c].clock:
+            missing.append(f"{cell.name}: {c} clocks the cell and is not `clock : true`")
+        widths = set().union(*[x.tables for x in cell.constraints if x.kind == "min_pulse_width" and x.pin == c])
+        missing += [f"{cell.name}: no min_pulse_width {t} of {c}" for t in sorted(pulses - widths)]
+    return missing

@@ -251,6 +251,6 @@ def plan(logic: Logic, goal, start: State | None = None, depth: int = 8) -> tupl
     return next(((moves, s) for s, moves in _explore(logic, start or power_up(logic), depth) if goal(s)), None)
 
 
-def reachable_states(logic: Logic, depth: int = 8) -> list[State]:
-    """Every state the moves reach from power-up, nearest first."""
-    return [s for s, _ in _explore(logic, power_up(logic), depth)]
+def reachable_states(logic: Logic, depth: int = 8, start: State | None = None) -> list[State]:
+    """Every state the moves reach from power-up (or `start`), nearest first."""
+    return [s for s, _ in _explore(logic, start or power_up(logic), depth)]

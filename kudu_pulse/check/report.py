@@ -60,6 +60,7 @@ class Report:
     library: str
     corner: str
     entries: list[Entry] = field(default_factory=list)
+    not_judged: dict[str, str] = field(default_factory=dict)   # what the file carries and no entry judges
 
     @property
     def failed(self) -> list[Entry]:
@@ -82,6 +83,11 @@ class Report:
         lines = [f"{self.library} ({self.corner}): {len(self.entries)} entries checked, "
                  f"{len(self.failed)} disagree",
                  "  per type: " + ", ".join(f"{t} {n}" for t, n in sorted(by_type.items()))]
+        if self.not_judged:
+            reasons: dict[str, list[str]] = {}
+            for name, why in sorted(self.not_judged.items()):
+                reasons.setdefault(why, []).append(name)
+            lines.append("  read, not judged: " + "; ".join(f"{', '.join(n)} ({why})" for why, n in reasons.items()))
         lines += [f"  DISAGREES: {e.name}: Liberty {e.liberty}, simulated {e.simulated}"
                   + (f" ({e.note})" if e.note else "") for e in self.failed]
         return "\n".join(lines)

@@ -230,23 +230,245 @@ def verilog_directions(path: Path) -> dict[str, str]:
     return {name: DIRECTIONS[kind] for kind, name in decl.findall(code)}
 
 
+# --- reading a LEF back, strictly ----------------------------------------------
+
+# The statements a cell LEF of this library holds, by block: each simple statement
+# with the number of words after its keyword (None: any), and the blocks it opens.
+STATEMENTS = {
+    "LIBRARY": {"VERSION": 1, "BUSBITCHARS": 1, "DIVIDERCHAR": 1},
+    "SITE": {"CLASS": 1, "SYMMETRY": None, "SIZE": 3},
+    "MACRO": {"CLASS": 1, "ORIGIN": 2, "FOREIGN": 3, "SIZE": 3, "SYMMETRY": None, "SITE": 1},
+    "PIN": {"DIRECTION": 1, "USE": 1, "SHAPE": 1, "NETEXPR": 1},
+    "PORT": {"LAYER": 1, "RECT": 4},
+    "OBS": {"LAYER": 1, "RECT": 4},
+}
+BLOCKS = {"LIBRARY": ("SITE", "MACRO"), "MACRO": ("PIN", "OBS"), "PIN": ("PORT",)}
+NAMED_BLOCKS = ("SITE", "MACRO", "PIN")
+
+
+class Block:
+    """One LEF block: its simple statements (keyword -> words), inner blocks in order,
+    and the (layer, rect) of each RECT in it."""
+
+    def __init__(self, kind: str, name: str | None, line: int):
+        self.kind, self.name, self.line = kind, name, line
+        self.statements: dict[str, list[str]] = {}
+        self.blocks: list[Block] = []
+        self.rects: list[tuple[str, tuple[float, ...]]] = []
+
+    def inner(self, kind: str) -> list["Block"]:
+        return [b for b in self.blocks if b.kind == kind]
+
+    def named(self, kind: str) -> dict[str, "Block"]:
+        return {b.name: b for b in self.inner(kind)}
+
+
+def _lef_tokens(text: str) -> list[tuple[str, int]]:
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        code = line.split("#", 1)[0]
+        for m in re.finditer(r'"[^"]*"|;|[^\s;"]+|"', code):
+            if m.group() == '"':
+                raise LefError(f"line {n}: an unclosed string")
+            out.append((m.group(), n))
+    return out
+
+
+def parse_lef(text: str) -> Block:
+    """A LEF file of this library's kind, every statement read: a keyword no block
+    of it may hold, a statement without its ';' or with other words, a RECT before
+    its LAYER, a block that does not end with its name or a file that ends before
+    END LIBRARY is a LefError naming the line."""
+    tokens, pos = _lef_tokens(text), 0
+    last = tokens[-1][1] if tokens else 1
+
+    def statement() -> tuple[list[str], int]:
+        nonlocal pos
+        words, line = [], tokens[pos][1] if pos < len(tokens) else last
+        while pos < len(tokens) and tokens[pos][0] != ";":
+            words.append(tokens[pos][0])
+            pos += 1
+        if pos == len(tokens):
+            raise LefError(f"line {line}: '{' '.join(words[:3])}' does not end with ';'")
+        pos += 1
+        return words, line
+
+    def block(kind: str, name: str | None, line: int) -> Block:
+        nonlocal pos
+        node, layer = Block(kind, name, line), None
+        while True:
+            if pos == len(tokens):
+                raise LefError(f"line {last}: the file ends inside {kind} {name or ''} of line {line}".rstrip())
+            word, at = tokens[pos]
+            if word == "END":
+                ending = tokens[pos + 1][0] if pos + 1 < len(tokens) else None
+                want = "LIBRARY" if kind == "LIBRARY" else name
+                if want is not None and ending != want:
+                    raise LefError(f"line {at}: END {ending or ''} closes {kind} {name or ''} of line {line}")
+                pos += 2 if want is not None else 1
+                return node
+            if word in BLOCKS.get(kind, ()):
+                pos += 1
+                inner_name = None
+                if word in NAMED_BLOCKS:
+                    if pos == len(tokens) or tokens[pos][0] == ";":
+                        raise LefError(f"line {at}: {word} without a name")
+                    inner_name = tokens[pos][0]
+                    pos += 1
+                    if inner_name in node.named(word):
+                        raise LefError(f"line {at}: {word} {inner_name} given twice")
+                node.blocks.append(block(word, inner_name, at))
+                continue
+            words, at = statement()
+            allowed = STATEMENTS.get(kind, {})
+            if words[0] not in allowed:
+                raise LefError(f"line {at}: {words[0]} is no statement of a {kind} block "
+                               f"(it may hold {', '.join([*allowed, *BLOCKS.get(kind, ())])})")
+            count = allowed[words[0]]
+            if count is not None and len(words) - 1 != count:
+                raise LefError(f"line {at}: {words[0]} takes {count} word(s), not {len(words) - 1}")
+            if words[0] == "LAYER":
+                layer = words[1]
+            elif words[0] == "RECT":
+                if layer is None:
+                    raise LefError(f"line {at}: RECT before any LAYER")
+                node.rects.append((layer, _floats(words[1:], at)))
+                continue
+            if words[0] in node.statements and words[0] != "LAYER":
+                raise LefError(f"line {at}: {words[0]} given twice in {kind} {name or ''}".rstrip())
+            node.statements[words[0]] = words[1:]
+
+    top = block("LIBRARY", None, 1)
+    if pos != len(tokens):
+        raise LefError(f"line {tokens[pos][1]}: text after END LIBRARY")
+    return top
+
+
+def _floats(words: list[str], line: int) -> tuple[float, ...]:
+    try:
+        return tuple(float(w) for w in words)
+    except ValueError:
+        raise LefError(f"line {line}: {' '.join(words)} are not numbers") from None
+
+
+def read_macro(text: str, cell: str) -> dict | None:
+    """One MACRO: {'size': (w, h), 'rects': [(net, layer, (x0, y0, x1, y1))] of its pins,
+    'supplies': the pins with USE POWER/GROUND, 'obs': [(layer, rect)]}; None if the file
+    has no such MACRO, LefError where it cannot be read whole."""
+    macro = parse_lef(text).named("MACRO").get(cell)
+    if macro is None:
+        return None
+    size = macro.statements.get("SIZE")
+    pins = macro.inner("PIN")
+    return {"size": (_um(float(size[0])), _um(float(size[2]))) if size else None,
+            "rects": [(p.name, layer, rect) for p in pins for port in p.inner("PORT") for layer, rect in port.rects],
+            "supplies": {p.name for p in pins if p.statements.get("USE", [""])[0] in ("POWER", "GROUND")},
+            "obs": [r for obs in macro.inner("OBS") for r in obs.rects]}
+
+
 # --- checking a LEF against the GDS ------------------------------------------
 
 def check_lef(lef: Path, gds: Path, cell: str, rules=None) -> list[str]:
-    """Problems of `lef` against the GDS: SIZE off the prBoundary, pin rects off their net's metal."""
-    shapes = CellShapes(gds, cell, rules)
-    macro = read_macro(Path(lef).read_text(), cell)
+    """Problems of `lef` against the LEF the GDS gives (`lef_text`): a statement it
+    cannot read, a header, SITE or MACRO statement that differs, a Verilog port with
+    no PIN or a PIN that is no port, a pin statement that differs, a pin RECT off its
+    net's drawn metal, pin shape of the GDS the LEF leaves out, and OBS that leaves
+    drawn metal out or covers none."""
+    try:
+        given = parse_lef(Path(lef).read_text())
+    except LefError as e:
+        return [f"{lef}: {e}"]
+    want = parse_lef(lef_text(gds, cell, rules))
+    macro = given.named("MACRO").get(cell)
     if macro is None:
         return [f"{lef}: no MACRO {cell}"]
-    problems = []
-    box, dbu = shapes.boundary, shapes.dbu
-    want = (_um(box.width() * dbu), _um(box.height() * dbu))
-    if macro["size"] != want:
-        problems.append(f"{cell}: SIZE {' BY '.join(macro['size'] or ('?', '?'))} "
-                        f"!= prBoundary {want[0]} BY {want[1]}")
-    for net, layer, rect in macro["rects"]:
-        problems += _check_rect(shapes, net, layer, rect)
+    shapes = CellShapes(gds, cell, rules)
+    built = want.named("MACRO")[cell]
+    problems = _statements(f"{lef}", given, want) + _check_sites(f"{lef}", given, want)
+    problems += _macro_statements(cell, macro, built)
+    problems += _check_pins(shapes, cell, macro, built)
+    problems += _check_obs(shapes, cell, macro, built)
     return problems
+
+
+def _statements(where: str, given: Block, want: Block) -> list[str]:
+    keys = dict.fromkeys([*want.statements, *given.statements])
+    return [f"{where}: {k} {' '.join(given.statements.get(k, ['(none)']))}, the GDS gives "
+            f"{' '.join(want.statements.get(k, ['(none)']))}"
+            for k in keys if given.statements.get(k) != want.statements.get(k)]
+
+
+def _check_sites(where: str, given: Block, want: Block) -> list[str]:
+    have, sites = given.named("SITE"), want.named("SITE")
+    out = [f"{where}: no SITE {name}" for name in sites if name not in have]
+    out += [f"{where}: SITE {name}, which the GDS's LEF does not define" for name in have if name not in sites]
+    return out + [p for name in sites if name in have for p in _statements(f"{where}: SITE {name}", have[name], sites[name])]
+
+
+def _macro_statements(cell: str, macro: Block, built: Block) -> list[str]:
+    out = []
+    for k in dict.fromkeys([*built.statements, *macro.statements]):
+        have, want = macro.statements.get(k), built.statements.get(k)
+        if k == "SIZE" and have and want and _same_numbers(have, want):
+            continue
+        if have != want:
+            shown = " ".join(have) if have else "(none)"
+            against = "prBoundary" if k == "SIZE" else "the GDS gives"
+            out.append(f"{cell}: {k} {shown} != {against} {' '.join(want) if want else '(none)'}")
+    return out
+
+
+def _same_numbers(a: list[str], b: list[str]) -> bool:
+    try:
+        return [w if w == "BY" else float(w) for w in a] == [w if w == "BY" else float(w) for w in b]
+    except ValueError:
+        return False
+
+
+def _check_pins(shapes: CellShapes, cell: str, macro: Block, built: Block) -> list[str]:
+    given, want = macro.named("PIN"), built.named("PIN")
+    out = [f"{cell}: port {p} of {entry(cell).verilog.name} has no PIN in the LEF" for p in want if p not in given]
+    out += [f"{cell}: PIN {p} is no port of {entry(cell).verilog.name}" for p in given if p not in want]
+    for name in [p for p in want if p in given]:
+        out += _statements(f"{cell}: pin {name}", given[name], want[name])
+        rects = [(layer, rect) for port in given[name].inner("PORT") for layer, rect in port.rects]
+        if not rects:
+            out.append(f"{cell}: pin {name} has no RECT")
+        for layer, rect in rects:
+            out += _check_rect(shapes, name, layer, rect)
+        drawn = [(layer, rect) for port in want[name].inner("PORT") for layer, rect in port.rects]
+        out += _left_out(shapes, f"pin {name}", rects, drawn)
+    return out
+
+
+def _check_obs(shapes: CellShapes, cell: str, macro: Block, built: Block) -> list[str]:
+    given = [r for b in macro.inner("OBS") for r in b.rects]
+    drawn = [r for b in built.inner("OBS") for r in b.rects]
+    out = _left_out(shapes, "OBS", given, drawn)
+    for layer, region in _regions(shapes, given).items():
+        extra = region - (shapes.region(layer) if shapes.has(layer) else kdb.Region())
+        if not extra.is_empty():
+            out.append(f"{cell}: OBS on {layer} covers {extra.area() * shapes.dbu ** 2:.4f} um2 with no drawn {layer}")
+    return out
+
+
+def _regions(shapes: CellShapes, rects) -> dict[str, kdb.Region]:
+    out: dict[str, kdb.Region] = {}
+    for layer, rect in rects:
+        out.setdefault(layer, kdb.Region()).insert(kdb.Box(*(round(v / shapes.dbu) for v in rect)))
+    return {k: v.merged() for k, v in out.items()}
+
+
+def _left_out(shapes: CellShapes, what: str, given, drawn) -> list[str]:
+    """What the GDS gives (`drawn`) that the LEF (`given`) leaves out, per layer."""
+    have, want = _regions(shapes, given), _regions(shapes, drawn)
+    out = []
+    for layer, region in want.items():
+        missing = region - have.get(layer, kdb.Region())
+        if not missing.is_empty():
+            out.append(f"{shapes.top.name}: {what} leaves out {missing.area() * shapes.dbu ** 2:.4f} um2 of "
+                       f"{layer} the GDS gives it")
+    return out
 
 
 def _check_rect(shapes: CellShapes, net: str, layer: str, rect: tuple[float, ...]) -> list[str]:
@@ -258,36 +480,6 @@ def _check_rect(shapes: CellShapes, net: str, layer: str, rect: tuple[float, ...
     if off.is_empty():
         return []
     return [f"{shapes.top.name}: {where} is not on drawn {layer} of net {net} (off by {off.area() * shapes.dbu ** 2:.4f} um2)"]
-
-
-def read_macro(text: str, cell: str) -> dict | None:
-    """One MACRO: {'size': (w, h), 'rects': [(net, layer, (x0, y0, x1, y1))] of its pins,
-    'supplies': the pins with USE POWER/GROUND, 'obs': [(layer, rect)]}."""
-    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not m:
-        return None
-    body = m.group(1)
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-    rects, supplies = [], set()
-    for pin in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.M | re.S):
-        rects += [(pin.group(1), layer, rect) for layer, rect in _layer_rects(pin.group(2))]
-        if re.search(r"USE\s+(POWER|GROUND)", pin.group(2)):
-            supplies.add(pin.group(1))
-    obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.M | re.S)
-    return {"size": (_um(float(size[1])), _um(float(size[2]))) if size else None, "rects": rects,
-            "supplies": supplies, "obs": _layer_rects(obs.group(1)) if obs else []}
-
-
-def _layer_rects(text: str) -> list[tuple[str, tuple[float, ...]]]:
-    """(layer, rect) of every RECT in a PORT or OBS body."""
-    out, layer = [], None
-    for line in text.splitlines():
-        words = line.replace(";", " ").split()
-        if words[:1] == ["LAYER"]:
-            layer = words[1]
-        elif words[:1] == ["RECT"]:
-            out.append((layer, tuple(float(v) for v in words[1:5])))
-    return out
 
 if __name__ == "__main__":   # python -m kudu_pulse.views.lef build/cells
     import sys

@@ -25,6 +25,7 @@ from ..char.constraints import LONG, PULSE_SLEWS, PUSHOUT, RESOLUTION, T_END, T_
 from ..char.spec import CharSpec
 from ..char.spice import CORNERS
 from ..char.timing import FIXED_LOADS, NOMINAL, SLEWS
+from .liberty_syntax import parse  # noqa: F401  (the one Liberty reader, for the views and the tests)
 
 LIB_DIR = Path(__file__).resolve().parents[1] / "cells" / "liberty"
 CORNER_LIBS = {"tt": "kudu_pulse_typ_1p20V_25C", "ss": "kudu_pulse_slow_1p08V_125C",
@@ -334,44 +335,6 @@ library ({name}) {{
 
 
 # ------------------------------------------------------------------ reading back
-
-def parse(text: str) -> dict:
-    """A Liberty file as nested dicts: groups under 'groups' as (type, name, body),
-    simple and complex attributes under 'attrs' (name -> list of values)."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
-    tokens = re.findall(r'"[^"]*"|[A-Za-z_0-9.\-+!&|^]+|[{}();:,]', text)
-    pos = 0
-
-    def group() -> dict:
-        nonlocal pos
-        node = {"groups": [], "attrs": {}}
-        while pos < len(tokens) and tokens[pos] != "}":
-            name = tokens[pos]
-            pos += 1
-            if tokens[pos] == ":":
-                node["attrs"].setdefault(name, []).append(tokens[pos + 1].strip('"'))
-                pos += 3 if tokens[pos + 2] == ";" else 2
-                continue
-            assert tokens[pos] == "(", f"liberty: '(' expected after {name}"
-            args = []
-            pos += 1
-            while tokens[pos] != ")":
-                if tokens[pos] != ",":
-                    args.append(tokens[pos].strip('"'))
-                pos += 1
-            pos += 1
-            if tokens[pos] == "{":
-                pos += 1
-                node["groups"].append((name, ",".join(args), group()))
-                pos += 1
-            else:
-                node["attrs"].setdefault(name, []).append(args)
-                if tokens[pos] == ";":
-                    pos += 1
-        return node
-
-    return group()
-
 
 def _named_groups(node: dict, kind: str, name: str | None = None) -> list[dict]:
     return [body for k, n, body in node["groups"] if k == kind and (name is None or n == name)]

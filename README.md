@@ -10,7 +10,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop). [UNMET.md](UNMET.md) lists each with its goal or the tests that will prove it.
+**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 1 fault(s) found and not fixed (leakage_states). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
 <!-- end of status -->
 
 ```sh
@@ -29,7 +29,7 @@ naming the kit path and what is missing, writing nothing.
 
 ```sh
 make time       # make test on a clean clone of HEAD, pinned to 2 cores: docs/test-time.md
-make release    # tag v<version> with notes; refused while UNMET.md holds a row (either table)
+make release    # tag v<version> with notes; refused while UNMET.md holds a row (any table)
 make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
 make check-liberty  # every entry of both Liberty files against decks of its own (exit 1 naming any)
 make bench-check    # the same pinned to 2 cores from an empty run folder: docs/check-time.md
@@ -54,16 +54,17 @@ one thread a run, KLayout's DRC with as many threads as the CPU affinity gives.
 [targets.toml](targets.toml) lists each figure the library owes (value, unit,
 at most / at least, the command that measures it), every promise of the specification
 (`[[promise]]`: each cell, proof, block, view and planted fault, built or not,
-with the pytest node ids that prove it) and the test block's constraints.
+with the pytest node ids that prove it), every fault found and not fixed yet
+(`[[find]]`: what was found and why it is not fixed) and the test block's constraints.
 `kudu-pulse targets` measures every figure on the characterized library (the
 same results as the datasheets; `make cells` runs it last), asks pytest which
 tests it collects (`pytest --collect-only`), and writes [UNMET.md](UNMET.md):
-one table of the targets not met and one of the promises whose proving tests
-do not all exist yet. A promise leaves the list only when its tests exist, and
-one whose proof is removed comes back. `tests/test_targets.py` fails when the
-committed list differs from the one written now (other rows, other text, or a
-value more than 2 % away), and `make release` refuses while either table holds
-a row. The status paragraph at the top is written from UNMET.md by
+one table of the targets not met, one of the promises whose proving tests
+do not all exist yet, and one of the faults found and not fixed. A promise
+leaves the list only when its tests exist, and one whose proof is removed comes
+back. `tests/test_targets.py` fails when the committed list differs from the one
+written now (other rows, other text, or a value more than 2 % away), and `make
+release` refuses while any table holds a row. The status paragraph at the top is written from UNMET.md by
 `kudu-pulse targets --publish`. Test time is measured by `make time`, never by
 a test.
 
@@ -113,6 +114,9 @@ rule; no partial GDS or netlist is left. A missing or unreadable input (GDS,
 netlist, cases file, rule table, the built cells, the characterized library,
 targets.toml) stops every command with exit 2 and a message naming the file,
 before anything is written; an unknown PCell or cell name lists the known ones.
+A Liberty file that `check-liberty` cannot read whole (a group or attribute it
+does not know, a part missing; see [check-liberty](#check-liberty-every-entry-against-decks-of-its-own))
+is exit 2 too, naming each line and part, before any deck runs.
 A DRC or LVS deck that does not run to its end (a crash, an input that is not a
 GDS, a report missing or cut short) is exit 2 naming the deck, never counted as
 a violation or a mismatch; `block` exits 2 when any of its steps did not run to
@@ -151,7 +155,16 @@ labels. Each cell is its hand-written schematic
 (`kudu_pulse/cells/verilog/<cell>.v`) and one entry in `cells.toml`; its committed
 views are `kudu_pulse/cells/placement/<cell>.placement.json` and
 `kudu_pulse/cells/lef/<cell>.lef` (`make cells` rewrites them; the tests check
-they equal a fresh build). The cell router keeps every signal pin reachable by a
+they equal a fresh build). `check_lef` (`kudu_pulse/views/lef.py`) judges any LEF
+of a cell against its GDS: it reads every statement (one that no block of a cell
+LEF holds, a statement without its `;`, a block not closed by its name is named
+with its line), compares the header, SITE and MACRO statements and each pin's
+with those of the LEF the GDS gives, and names a Verilog port with no PIN, a PIN
+that is no port, a pin RECT off its net's drawn metal, pin shape or OBS metal of
+the GDS that the LEF leaves out, and OBS where nothing is drawn; the pin-access
+check below reads LEFs with the same reader. `tests/test_unreadable.py`
+misspells and removes each kind of statement of every cell's LEF, and every PIN,
+and each must be named. The cell router keeps every signal pin reachable by a
 block's router: each pin net has at least one Via1 landing whose Metal1 pad is
 clear of other nets (M1_b) and whose Metal2 pad is clear of all of the cell's
 Metal2 (M2_b), a constraint of the CP-SAT model (`RouteModel._pin_access`);
@@ -337,8 +350,8 @@ paper's reverse order both checks are met.
 ### check-liberty: every entry against decks of its own
 
 `kudu-pulse check-liberty FILE.lib --corner tt|ss` (`make check-liberty` for both
-committed files) reads a Liberty file and checks every entry type it carries on
-the cells' netlists (the extracted ones under `build/library/extract`, or a kit's
+committed files) reads a Liberty file whole and checks every entry type it carries
+that describes the cells' behaviour on the cells' netlists (the extracted ones under `build/library/extract`, or a kit's
 schematics with `--spice FILE`) with ngspice decks of its own: `kudu_pulse/check`
 imports nothing of `kudu_pulse.char`. It plans each stimulus from the file's own
 logic (the ff / latch group and the pin functions; a differential latch's D = DB = 0
@@ -346,6 +359,46 @@ holds and D = DB = 1 is never applied), one thread a run, each deck in a folder
 named after the hash of its text (`-o`, default `build/check`: a deck already run
 is read back), progress on stderr; it prints a table of every entry (Liberty,
 simulated, ratio, verdict) and exits 1 naming each that disagrees.
+
+It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
+Each group and attribute it knows is listed there under the group that may hold
+it, as used (judged, or read to plan the stimuli), as read and not judged (each
+with its reason: names and notes, limits the designer sets such as
+`max_transition`, synthesis and SDF annotations, wire-load models, `area`,
+`cell_leakage_power`; the summary lists those the file carries), or as beyond its
+decks (state tables, scan, clock gating, three-state and bus-hold pins,
+state-dependent arcs, a leakage state that is not a product of pin levels). It
+stops with exit 2, naming the file, each line and part, on: a group or attribute
+it does not know; text that is not Liberty syntax; an attribute given twice; a
+value outside its kind (`timing_type`, `timing_sense`, `direction`, a threshold
+other than the 50 % and 20-80 % its decks measure at); a name that is no pin of
+the cell; a part a group must hold (a table's own index for each variable of its
+template and values that fit them, a delay and a transition for each edge an arc
+gives, both tables of a setup or hold, the `timing_sense` of a combinational,
+clear or preset arc, an input's capacitance). For each cell it checks, the cell's
+own logic says what else the file must hold, and a part missing is exit 2 as
+well: an arc for each output edge that an input's move makes, and no arc the
+logic never shows; arcs that make each output rise and fall; a function on each
+output of a cell with state or a combinational arc; setup and hold of each data
+input against the clock, a flip-flop's recovery and removal, `clock : true` on
+the clock and its `min_pulse_width` (high and low for a flip-flop or an
+edge-triggered cell, the open pulse for a latch); every Liberty pin a port of
+the cell's netlist, and every port but VDD and VSS a pin; and, checked against
+the library without `--cells`, every cell of `cells.toml` in the file. A cell
+carrying behaviour beyond the checker is refused when it is checked (the kit's
+sg13g2_mux2_1 or sg13g2_sdfrbp_1; and the kit's sg13g2_dllr_1, whose file lacks
+the RESET_B -> Q arc its own logic gives).
+
+What it cannot miss: a part Liberty lets a file leave out, which the file alone
+does not show was ever there: `capacitance`, `rise_capacitance` or
+`fall_capacitance` where the others remain, `max_capacitance` (pulse widths are
+then judged at 5 fF), an `internal_power` group or one of its `rise_power` /
+`fall_power` tables, a `leakage_power` group, a `when` (the group then stands for
+every state), a `timing_type` of combinational (the default), and
+`operating_conditions` or `nom_voltage` / `nom_temperature` where the other
+remains. Such a file is judged as it is. The committed files are also compared
+byte for byte with a fresh characterization by `make test`, which fails on any
+such removal there.
 
 | entry | how it is checked |
 |---|---|
@@ -369,6 +422,13 @@ sg13g2_dfrbp_1 and sg13g2_inv_1 (`make calibration`), it reproduces the kit's
 delay and transition tables within 6 % (the inverter's fall within 18 %) and
 lists where the kit's decks differ from ours, each with its size and why:
 [docs/calibration.md](docs/calibration.md).
+
+`tests/test_unreadable.py` runs the damaged copies of `tests/fixtures/c-01`
+(each must be exit 2 naming its part), then misspells each kind of group and
+attribute of every cell of both files and removes each (every pin, timing group
+and table of the typical file one at a time), and garbles the syntax; each must
+be refused, but for the parts named above that a file may leave out. The kit's
+calibration cells are read whole, and kit cells beyond the checker are refused.
 
 `tests/test_figures.py` reads the committed files as they are: no leakage zero
 or negative, the kit's cells beside ours carrying the kit's own leakage, the DB ->

@@ -2,9 +2,10 @@
 
 The one list of what kudu-pulse still owes, written by `kudu-pulse targets` and
 checked by `tests/test_targets.py`: every target figure of `targets.toml` that its
-measurement on the characterized library misses, and every promise of the specification
-(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet. `make
-release` refuses while either table holds a row.
+measurement on the characterized library misses, every promise of the specification
+(`[[promise]]` in `targets.toml`) whose proving tests do not exist yet, and every
+fault found and not fixed (`[[find]]`). `make release` refuses while any table
+holds a row.
 
 ## Target figures not met
 
@@ -41,3 +42,9 @@ release` refuses while either table holds a row.
 | other_counter_decoder_pulses | later | the counter + 2:4 decoder pulse source of Power And Area Optimization of Pulse Latch Shift Register (Section II), measured beside ours | `tests/test_other_papers.py::test_counter_decoder_pulses_beside_ours` |
 | other_register_n512 | later | the register generated at N = 512, as in Design of a Low Power and High Speed 512-Bit Shift Register Using Static Differential Sense Amplifier Shared Pulsed Latch (Section IV), measured | `tests/test_other_papers.py::test_register_n512` |
 | other_cbs_ip_flipflop | later | the clock-branch-sharing implicit-pulsed double-edge flip-flop (CBS_ip) of the untitled paper whose abstract begins 'The Shift register can be designed by using double edge triggering method' (Section III), measured beside ours | `tests/test_other_papers.py::test_cbs_ip_flipflop_beside_ours` |
+
+## Found, not fixed
+
+| find | what was found | why it is not fixed |
+|---|---|---|
+| leakage_states | both Liberty files give leakage_power only for the states the timing sequence passes through (kudu_pulse/char/leakage.py), not for every state a cell reaches: kp_plat_x1, kp_plat_x2 and kp_tlat_x1 have none for P low with D = DB = 0 (the latch holding between pulses, where a shift register's latches stay), kp_tspc_div2r_x1 and _x2 none for RN low with CLK high, kp_cntbit five of its states | seen while making check-liberty read a file whole (its logic lists each state a cell reaches); measuring the other states changes the characterizer, both Liberty files and the datasheets, which that change does not touch |
