@@ -114,14 +114,14 @@ def one_cell_file(corner: str, cell: str) -> str:
 
 def first_of_each(text: str) -> list[tuple[int, int, str]]:
     """The first statement of each keyword under each parent keyword (every kind of part once)."""
-    seen, out, groups = set(), [], []
+    seen, out, groups, lines = set(), [], [], text.splitlines()
     for i, j, kw in statements(text):
         groups = [g for g in groups if g[1] >= i]            # the groups still open at line i
         key = (groups[-1][2] if groups else None, kw)
         if key not in seen:
             seen.add(key)
             out.append((i, j, kw))
-        if j > i or text.splitlines()[i].rstrip().endswith("{"):
+        if j > i or lines[i].rstrip().endswith("{"):
             groups.append((i, j, kw))
     return out
 

@@ -330,7 +330,7 @@ def _arcs_against_logic(cell: Cell) -> list[str]:
 
 
 def _names(expr: str | None) -> list[str]:
-    return re.findall(r"[A-Za-z_]\w*", expr or "")
+    return schema.EXPRESSION_NAME.findall(expr or "")
 
 
 def _clocking(cell: Cell) -> tuple[list[str], list[tuple[str, str]], set[str]]:

@@ -33,7 +33,7 @@ class CellShapes:
     """The GDS of one cell: boundary, metal and pin regions, and net connectivity."""
 
     def __init__(self, gds: Path, cell: str, rules=None):
-        self.rules = rules_mod.load(rules)
+        self.rules, self.gds = rules_mod.load(rules), gds
         self.layout = kdb.Layout()
         self.layout.read(str(gds))
         top = self.layout.cell(cell)
@@ -120,12 +120,16 @@ def _inside_point(poly: kdb.Polygon) -> kdb.Point:
 
 def lef_text(gds: Path, cell: str, rules=None) -> str:
     """The LEF file of `cell` as text (header, CoreSite, one MACRO)."""
-    shapes = CellShapes(gds, cell, rules)
+    return _abstract(CellShapes(gds, cell, rules), cell)
+
+
+def _abstract(shapes: CellShapes, cell: str) -> str:
+    """The LEF text of a cell's GDS already read."""
     directions = verilog_directions(entry(cell).verilog)
     pins = shapes.pins()
     missing = sorted(set(directions) - set(pins))
     if missing:
-        raise LefError(f"{cell}: ports {', '.join(missing)} have no pin shape in {gds}")
+        raise LefError(f"{cell}: ports {', '.join(missing)} have no pin shape in {shapes.gds}")
     extra = sorted(set(pins) - set(directions))
     if extra:
         raise LefError(f"{cell}: pin shapes {', '.join(extra)} are no ports of {entry(cell).verilog}")
@@ -378,11 +382,11 @@ def check_lef(lef: Path, gds: Path, cell: str, rules=None) -> list[str]:
         given = parse_lef(Path(lef).read_text())
     except LefError as e:
         return [f"{lef}: {e}"]
-    want = parse_lef(lef_text(gds, cell, rules))
     macro = given.named("MACRO").get(cell)
     if macro is None:
         return [f"{lef}: no MACRO {cell}"]
     shapes = CellShapes(gds, cell, rules)
+    want = parse_lef(_abstract(shapes, cell))
     built = want.named("MACRO")[cell]
     problems = _statements(f"{lef}", given, want) + _check_sites(f"{lef}", given, want)
     problems += _macro_statements(cell, macro, built)
