@@ -18,6 +18,10 @@ if str(REPO) not in sys.path:
 BUILD = REPO / "build"
 CASES = REPO / "tests" / "cases"
 SWEEP_CASES = CASES / "pcell_sweep.toml"
+SCHEMATIC_VECTORS = CASES / "schematic_vectors"
+EXTRACTED_VECTORS = CASES / "extracted_vectors"     # where the extracted timing needs other sample times
+LATCH_CASE = REPO / "tests" / "fixtures" / "c-02" / "kp_plat_x1.vec"   # transparency, hold with D = DB = 0
+VIEWS = ("schematic", "extracted")
 
 
 def kudu(*args, cwd: Path = REPO, check: bool = False,
@@ -69,6 +73,25 @@ def library(cells_dir) -> Path:
         kudu("char", "--cells", cells_dir, "-o", out, check=True)
         print(f"\n[characterized into {out.relative_to(REPO)} in {time.monotonic() - start:.0f} s]")
     return out
+
+
+def stimuli(cell: str, view: str) -> list:
+    """Every stimulus a model test applies to the cell's schematic or extracted
+    netlist: its own vector file for the view and, for each latch of cells.toml,
+    the latch case with the cell's own loads and initial state."""
+    from kudu_pulse.cells import entry
+    from kudu_pulse.char import vectors
+    if view not in VIEWS:
+        raise ValueError(f"no view {view!r}")
+    own_file = EXTRACTED_VECTORS / f"{cell}.vec"
+    if view == "schematic" or not own_file.exists():
+        own_file = SCHEMATIC_VECTORS / f"{cell}.vec"
+    own = vectors.parse(own_file)
+    if own.cell != cell:
+        raise ValueError(f"{own_file} drives {own.cell}, not {cell}")
+    if entry(cell).char["kind"] == "latch":
+        return [own, vectors.for_cell(vectors.parse(LATCH_CASE), own)]
+    return [own]
 
 
 def within(measured: float, reference: float, tolerance: float) -> bool:

@@ -1,4 +1,4 @@
-"""Release 2 characterization (issue 4): every laid-out row cell extracted with
+"""Release 2 characterization: every laid-out row cell extracted with
 Magic (every capacitance once: tests/test_extraction.py), checked against its
 Verilog model after extraction, characterized into Liberty beside the kit's
 latch and flip-flop, and the Liberty checked.
@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, REPO, kudu, run_folder, within
+from conftest import CASES, REPO, kudu, run_folder, stimuli, within
 from kudu_pulse.cells import laid_out
 from kudu_pulse.char import spice, vectors
 from kudu_pulse.char.constraints import constraints, search, trial
@@ -31,8 +31,6 @@ from kudu_pulse.views.datasheet import CELL_TABLE, CELL_TABLE_END, CELL_TABLE_ST
 from kudu_pulse.views.liberty import committed, library_name, parse
 
 CORNERS = ["tt", "ss"]
-VECTORS = CASES / "schematic_vectors"
-EXTRACTED_VECTORS = CASES / "extracted_vectors"     # where the extracted timing needs other sample times
 CELLS = [e.name for e in laid_out()]
 SPECS = {s.cell: s for s in row_cell_specs()}
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
@@ -43,24 +41,20 @@ def netlist(library: Path, cell: str) -> Path:
     return library / "extract" / cell / f"{cell}.spice"
 
 
-def stimulus(cell: str) -> vectors.Vectors:
-    own = EXTRACTED_VECTORS / f"{cell}.vec"
-    return vectors.parse(own if own.exists() else VECTORS / f"{cell}.vec")
-
-
 @pytest.fixture(scope="module")
 def functional(library):
-    """Every extracted cell against its model, at tt and ss; the swapped latch too."""
-    jobs = [(c, k, None) for c in CELLS for k in CORNERS] + [("kp_plat_x1", k, {"D": "DB", "DB": "D"})
-                                                             for k in CORNERS]
+    """Every extracted cell against its model on every stimulus, at tt and ss; the swapped latch too.
+    Keyed by (cell, stimulus name, corner, swapped)."""
+    jobs = [(v, k, None) for c in CELLS for v in stimuli(c, "extracted") for k in CORNERS]
+    jobs += [(stimuli("kp_plat_x1", "extracted")[0], k, {"D": "DB", "DB": "D"}) for k in CORNERS]
     runs = run_folder(__name__, "functional")
 
     def run(job):
-        cell, corner, swap = job
-        return vectors.spice_samples(stimulus(cell), corner, runs, swap=swap, netlist=netlist(library, cell))
+        vec, corner, swap = job
+        return vectors.spice_samples(vec, corner, runs, swap=swap, netlist=netlist(library, vec.cell))
 
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        return {(c, k, bool(s)): r for (c, k, s), r in zip(jobs, pool.map(run, jobs))}
+        return {(v.cell, v.name, k, bool(s)): r for (v, k, s), r in zip(jobs, pool.map(run, jobs))}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -68,20 +62,20 @@ def functional(library):
 def test_extracted_cell_matches_model(functional, library, runs, cell, corner):
     text = netlist(library, cell).read_text()
     assert re.search(r"^C\d", text, re.M), "no parasitic capacitance extracted"
-    vec = stimulus(cell)
-    model = vectors.verilog_samples(vec, runs)
-    for k, out in enumerate(vec.outputs):       # the stimulus shows both values of every output
-        assert {m[k] for m in model} == {"0", "1"}, f"{out} does not take both values in the model"
-    got = functional[(cell, corner, False)]
-    bad = [(f"{t * 1e9:.2f}ns", s, m) for t, s, m in zip(vec.samples, got, model) if s != m]
-    assert not bad, f"{cell} {corner} extracted != model at (time, spice, model): {bad[:8]}"
+    for vec in stimuli(cell, "extracted"):
+        model = vectors.verilog_samples(vec, runs)
+        for k, out in enumerate(vec.outputs):       # the stimulus shows both values of every output
+            assert {m[k] for m in model} == {"0", "1"}, f"{vec.name}: {out} does not take both values in the model"
+        got = functional[(cell, vec.name, corner, False)]
+        bad = [(f"{t * 1e9:.2f}ns", s, m) for t, s, m in zip(vec.samples, got, model) if s != m]
+        assert not bad, f"{cell} {corner} {vec.name}: extracted != model at (time, spice, model): {bad[:8]}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_swapped_latch_fails_after_extraction(functional, runs, corner):
     """kp_plat_x1's extracted netlist with D and DB swapped writes the inverse."""
-    vec = stimulus("kp_plat_x1")
-    assert functional[("kp_plat_x1", corner, True)] != vectors.verilog_samples(vec, runs)
+    vec = stimuli("kp_plat_x1", "extracted")[0]
+    assert functional[("kp_plat_x1", vec.name, corner, True)] != vectors.verilog_samples(vec, runs)
 
 
 def _first_difference(a: str, b: str) -> str:

@@ -1,10 +1,12 @@
 """Schematic (ngspice, kit models) versus behavioural Verilog (Icarus).
 
 Every cell's hand-written CDL schematic and its Verilog model are driven
-with the same stimulus vectors (tests/cases/schematic_vectors/<cell>.vec);
-outputs are sampled at the times listed there and the sequences must be
-identical at the typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V,
-125 C) corners.  A copy of kp_plat_x1 with D and DB swapped must not match.
+with the same stimuli (conftest.stimuli: tests/cases/schematic_vectors/<cell>.vec,
+and for the latches the case of tests/fixtures/c-02); outputs are sampled at the
+times listed there and the sequences must be identical at the typical (mos_tt,
+1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C) corners.  A copy of kp_plat_x1
+with D and DB swapped must not match.  tests/test_model_faults.py shows that
+these stimuli tell every fault of the catalogue apart from each model.
 
 All simulations run once, in parallel (one ngspice per CPU), in a
 module-scoped fixture (runs in build/tests/test_schematic_sim/results); the
@@ -24,11 +26,10 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from conftest import run_folder  # noqa: E402
+from conftest import SCHEMATIC_VECTORS, run_folder, stimuli  # noqa: E402
 from kudu_pulse.cells import entry  # noqa: E402
 from kudu_pulse.char import netlist, spice, vectors  # noqa: E402
 
-VEC_DIR = REPO / "tests" / "cases" / "schematic_vectors"
 CELLS = [
     "kp_plat_x1", "kp_plat_x2", "kp_tlat_x1", "kp_cpg_n", "kp_cpg_w", "kp_pdly",
     "kp_tspc_div2_x1", "kp_tspc_div2_x2", "kp_tspc_div2r_x1", "kp_tspc_div2r_x2",
@@ -36,30 +37,30 @@ CELLS = [
 ]
 CORNERS = ["tt", "ss"]
 SWAP = {"D": "DB", "DB": "D"}
+OWN = {c: vectors.parse(SCHEMATIC_VECTORS / f"{c}.vec") for c in CELLS}
 
 
 @pytest.fixture(scope="module")
 def results():
+    """Samples keyed by (kind, cell, stimulus name, corner)."""
     runs = run_folder(__name__, "results")
-    jobs = [("spice", c, k) for c in CELLS for k in CORNERS]
-    jobs += [("swapped", "kp_plat_x1", k) for k in CORNERS]
-    jobs += [("verilog", c, None) for c in CELLS]
-    vecs = {c: vectors.parse(VEC_DIR / f"{c}.vec") for c in CELLS}
+    jobs = [("spice", v, k) for c in CELLS for v in stimuli(c, "schematic") for k in CORNERS]
+    jobs += [("swapped", OWN["kp_plat_x1"], k) for k in CORNERS]
+    jobs += [("verilog", v, None) for c in CELLS for v in stimuli(c, "schematic")]
 
     def run(job):
-        kind, cell, corner = job
-        v = vecs[cell]
+        kind, vec, corner = job
         if kind == "spice":
-            return vectors.spice_samples(v, corner, runs)
+            return vectors.spice_samples(vec, corner, runs)
         if kind == "swapped":
-            return vectors.spice_samples(v, corner, runs, swap=SWAP)
-        return vectors.verilog_samples(v, runs)
+            return vectors.spice_samples(vec, corner, runs, swap=SWAP)
+        return vectors.verilog_samples(vec, runs)
 
     t0 = time.time()
     out = {}
     with ThreadPoolExecutor(max_workers=spice.workers()) as ex:
-        for job, res in zip(jobs, ex.map(run, jobs)):
-            out[job] = res
+        for (kind, vec, corner), res in zip(jobs, ex.map(run, jobs)):
+            out[(kind, vec.cell, vec.name, corner)] = res
     print(f"\n{len(jobs)} simulations in {time.time() - t0:.1f}s", file=sys.stderr)
     return out
 
@@ -77,29 +78,29 @@ def test_schematic_rules(cell):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_matches_model(results, cell, corner):
-    sim = results[("spice", cell, corner)]
-    model = results[("verilog", cell, None)]
-    vec = vectors.parse(VEC_DIR / f"{cell}.vec")
-    assert len(model) == len(vec.samples), "model printed a wrong number of samples"
-    assert all("x" not in s for s in model), f"model has unknowns: {model}"
-    # the stimulus must exercise both values on every output
-    for i, out in enumerate(vec.outputs):
-        seen = {s[i] for s in model}
-        assert seen == {"0", "1"}, f"{out} never takes both values"
-    bad = [(f"{t * 1e9:.3f}ns", s, m) for t, s, m in zip(vec.samples, sim, model) if s != m]
-    assert not bad, f"{cell} {corner}: schematic != model at (time, spice, model): {bad[:8]}"
+    for vec in stimuli(cell, "schematic"):
+        sim = results[("spice", cell, vec.name, corner)]
+        model = results[("verilog", cell, vec.name, None)]
+        assert len(model) == len(vec.samples), f"{vec.name}: model printed a wrong number of samples"
+        assert all("x" not in s for s in model), f"{vec.name}: model has unknowns: {model}"
+        # the stimulus must exercise both values on every output
+        for i, out in enumerate(vec.outputs):
+            seen = {s[i] for s in model}
+            assert seen == {"0", "1"}, f"{vec.name}: {out} never takes both values"
+        bad = [(f"{t * 1e9:.3f}ns", s, m) for t, s, m in zip(vec.samples, sim, model) if s != m]
+        assert not bad, f"{cell} {corner} {vec.name}: schematic != model at (time, spice, model): {bad[:8]}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_swapped_latch_is_caught(results, corner):
     """Negative test: kp_plat_x1 with D and DB swapped must not match."""
-    sim = results[("swapped", "kp_plat_x1", corner)]
-    good = results[("spice", "kp_plat_x1", corner)]
-    model = results[("verilog", "kp_plat_x1", None)]
+    vec = OWN["kp_plat_x1"]
+    sim = results[("swapped", "kp_plat_x1", vec.name, corner)]
+    good = results[("spice", "kp_plat_x1", vec.name, corner)]
+    model = results[("verilog", "kp_plat_x1", vec.name, None)]
     assert good == model
     assert sim != model
     # the written values are inverted after every write
-    vec = vectors.parse(VEC_DIR / "kp_plat_x1.vec")
     after_first_write = [i for i, t in enumerate(vec.samples) if t > 1.5e-9]
     assert all(sim[i] != model[i] for i in after_first_write)
 
@@ -109,9 +110,9 @@ def test_dividers_divide_exactly(results):
     expected period over all sampled cycles (tt and ss)."""
     for corner in CORNERS:
         for cell in ("kp_tspc_div2_x1", "kp_tspc_div2_x2"):
-            q = [s[0] for s in results[("spice", cell, corner)]]
+            q = [s[0] for s in results[("spice", cell, cell, corner)]]
             assert q == ["1", "0"] * (len(q) // 2), (cell, corner, q)  # first sample after edge 1
-        q = "".join(s[0] for s in results[("spice", "kp_tspc_div23", corner)])
+        q = "".join(s[0] for s in results[("spice", "kp_tspc_div23", "kp_tspc_div23", corner)])
         # MC=1 up to edge 24: period 3 (one cycle high); MC=0 up to edge 42:
         # period 2; then period 3 again
         assert q[:24] == "010" * 8, (corner, q)

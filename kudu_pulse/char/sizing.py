@@ -473,9 +473,9 @@ DESIGN_NOTES = """## Circuits and sizing rationale
 - **Verilog models** (`kudu_pulse/cells/verilog/`): module and port names equal
   the schematic's, VDD and VSS included as `inout` ports without function.
   Latches are transparent while P=1; kp_cpg_* and kp_pdly carry the typical
-  (tt) pulse width / delays measured here as parameters (transport delays).
-  Cells without reset start at X; tests set the state by hierarchical
-  assignment.
+  (tt) pulse width / delays measured here as parameters (transport delays;
+  tests/test_model_faults.py holds them to the tt rows above). Cells without
+  reset start at X; tests set the state by hierarchical assignment.
 
 """.splitlines()
 
@@ -581,7 +581,7 @@ def write_doc(res: dict, corners: list[str], seconds: float) -> None:
         L.append(f"| {cell} | " + " | ".join(_ps(res[f'reset/{cell}/{k}']) for k in K) + " |")
     L += ["", "Reset rule (by construction, not a measured number): RN pulls the internal node qbi high "
           "and cuts its clocked pull-down, so reset is not ratioed. Release RN while CLK=0 (the test "
-          "vectors release it 300 ps before a rising edge): in reset qbi=1 makes D=1 (kp_tspc_div2r; "
+          "vectors release it 300 ps or more before a rising edge): in reset qbi=1 makes D=1 (kp_tspc_div2r; "
           "kp_cntbit with CI=1), stage 2 stays high while CLK=1, and a release during CLK=1 would let "
           "stage 3 discharge qbi at once (an early toggle).", ""]
     L += DESIGN_NOTES

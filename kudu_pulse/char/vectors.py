@@ -23,14 +23,18 @@ SPICE suffixes n/p, e.g. 1.5n, 250p):
     samples 1.7n 800p 48        48 samples starting at 1.7n, 800p apart
 
 A sample is '1' above 0.7 VDD, '0' below 0.3 VDD and 'x' in between (an
-'x' never matches the model).
+'x' never matches the model).  A model run whose outputs change more than
+CHANGES_PER_EVENT times per event and sample is stopped as one that never
+settles (a limit by count); one that does not compile or exits with an error
+raises.  ``for_cell`` applies one cell's vector file to another with the same
+ports (the latch case to every latch).
 """
 
 from __future__ import annotations
 
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .measure import logic
@@ -39,6 +43,9 @@ from ..circuit import Circuit, spice_number
 from ..signoff.kit import tool
 from .netlist import to_ngspice
 from .spice import CORNERS, Deck, digital_pwl, run_deck
+
+CHANGES_PER_EVENT = 16      # output changes a model may make per input event or sample
+
 
 @dataclass
 class Vectors:
@@ -53,10 +60,11 @@ class Vectors:
     params: dict[str, str] = field(default_factory=dict)
     events: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
     samples: list[float] = field(default_factory=list)
+    label: str = ""         # the name of a stimulus made from another file (for_cell)
 
     @property
     def name(self) -> str:
-        return self.path.stem
+        return self.label or self.path.stem
 
     def _add(self, sig: str, t: float, v: int) -> None:
         self.events.setdefault(sig, []).append((t, v))
@@ -123,6 +131,15 @@ def parse(path: Path | str) -> Vectors:
     return vec
 
 
+def for_cell(case: Vectors, own: Vectors) -> Vectors:
+    """The events and samples of ``case`` applied to the cell of ``own``, a cell with
+    the same ports: with that cell's own loads, initial state and model parameters."""
+    if model_ports(case.cell) != model_ports(own.cell):
+        raise ValueError(f"{case.path}: {own.cell}'s ports are not {case.cell}'s")
+    return replace(case, cell=own.cell, loads=own.loads, ic=own.ic, vinit=own.vinit, params=own.params,
+                   label=f"{case.path.parent.name}_{own.cell}")
+
+
 # ---------------------------------------------------------------- spice side
 
 def spice_deck(vec: Vectors, corner: str, runs: Path, swap: dict[str, str] | None = None,
@@ -152,7 +169,8 @@ def spice_deck(vec: Vectors, corner: str, runs: Path, swap: dict[str, str] | Non
         name = f"xdut.{node[1:]}" if node.startswith(".") else node.lower()
         ic[name] = v * c.vdd
     view = "extracted" if netlist else "schematic"
-    return Deck(name=f"{subname}_{view}_{corner}", corner=c, body="\n".join(body),
+    stimulus = "" if vec.name == vec.cell else f"{vec.name}_"
+    return Deck(name=f"{stimulus}{subname}_{view}_{corner}", corner=c, body="\n".join(body),
                 tstop=vec.tstop, probes=[o.lower() for o in vec.outputs], runs=runs,
                 extra_subckts=_dut_text(circuit, subname, swap, netlist), ic=ic,
                 subdir=view, tstep=10e-12)
@@ -195,6 +213,7 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
     conn = ", ".join(f".{p}({p})" for p in ports)
     params = ", ".join(f".{k}({v})" for k, v in vec.params.items())
     lines.append(f"    {vec.cell} {'#(' + params + ') ' if params else ''}dut ({conn});")
+    lines += _watchdog(vec)
     # stimulus: all events merged in time order
     allev = sorted((round(t * 1e12), s, v) for s, ev in vec.events.items() for t, v in ev)
     lines.append("    initial begin")
@@ -220,6 +239,42 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _watchdog(vec: Vectors) -> list[str]:
+    """Ends a run whose outputs change more often than its events and samples could
+    make them (a model that oscillates without time passing would never return):
+    a limit by count, the same on every host."""
+    limit = CHANGES_PER_EVENT * (sum(len(ev) for ev in vec.events.values()) + len(vec.samples))
+    return ["    integer changes = 0;",
+            f"    always @({' or '.join(vec.outputs)}) begin",
+            "        changes = changes + 1;",
+            f"        if (changes > {limit}) begin $display(\"E outputs changed {limit} times\"); $fflush; end",
+            "    end"]
+
+
+class ModelError(RuntimeError):
+    """A model that stops with an error or never settles."""
+
+
+class ModelDoesNotCompile(ModelError):
+    """iverilog refuses the model."""
+
+
+def _simulate(vvp: str, folder: Path) -> list[str]:
+    """vvp's output lines; a run the watchdog stops is killed (Icarus's $finish waits
+    for the time step to end, which an oscillation in zero time never does)."""
+    with subprocess.Popen([vvp, "-n", str(folder / "sim.vvp")], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, cwd=folder) as proc:
+        lines = []
+        for line in proc.stdout:
+            if line.startswith("E "):
+                proc.kill()
+                raise ModelError(f"{folder}: {line[2:].strip()}: the model never settles")
+            lines.append(line)
+        if proc.wait() != 0:
+            raise ModelError(f"vvp exited {proc.returncode} in {folder}:\n{''.join(lines)}")
+    return lines
+
+
 def model_ports(cell: str) -> list[str]:
     text = entry(cell).verilog.read_text()
     m = re.search(r"module\s+" + re.escape(cell) + r"\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);",
@@ -234,19 +289,18 @@ def model_ports(cell: str) -> list[str]:
     return names
 
 
-def verilog_samples(vec: Vectors, runs: Path) -> list[str]:
-    """The model's samples, from an Icarus run in runs/verilog/<vectors>."""
+def verilog_samples(vec: Vectors, runs: Path, model: Path | None = None) -> list[str]:
+    """The samples of the cell's model (or of the model file ``model``, a copy with
+    the cell's module), from an Icarus run in runs/verilog/<vectors>."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
     d = Path(runs) / "verilog" / vec.name
     d.mkdir(parents=True, exist_ok=True)
     ports = model_ports(vec.cell)
     (d / "tb.v").write_text(testbench(vec, ports))
-    model = entry(vec.cell).verilog
+    model = model or entry(vec.cell).verilog
     comp = subprocess.run([iverilog, "-g2012", "-o", str(d / "sim.vvp"), str(d / "tb.v"), str(model)],
                           capture_output=True, text=True)
     if comp.returncode != 0:
-        raise RuntimeError(f"iverilog failed:\n{comp.stderr}")
-    run = subprocess.run([vvp, "-n", str(d / "sim.vvp")], capture_output=True, text=True, cwd=d)
-    out = [ln.split()[1] if len(ln.split()) > 1 else "" for ln in run.stdout.splitlines()
-           if ln.startswith("S ")]
+        raise ModelDoesNotCompile(f"iverilog failed on {model}:\n{comp.stderr}")
+    out = [ln.split()[1] if len(ln.split()) > 1 else "" for ln in _simulate(vvp, d) if ln.startswith("S ")]
     return [s.lower().replace("z", "x") for s in out]

@@ -338,7 +338,9 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
 `make test` re-extracts and re-characterizes (7.4 minutes of the run on
 2 cores: `make time` on cd3fff5) and checks: each extracted cell against its Verilog model at tt and ss
 (`tests/cases/schematic_vectors`, or `tests/cases/extracted_vectors` where the
-extracted timing needs other sample times), D/DB swapped caught; two extractions
+extracted timing needs other sample times; for each latch also the case of
+`tests/fixtures/c-02`: P held high while D and DB change, and pulses with
+D = DB = 0), D/DB swapped caught; two extractions
 in fresh folders byte-identical, and the committed Liberty files and datasheets
 byte-identical to the regenerated ones; our
 leakage code on the kit's own schematic netlists within 15 % of the kit's
@@ -346,6 +348,27 @@ Liberty; the divide-by-2/3's MC missing the edge 20 ps after its Liberty setup
 and caught 20 ps before it; a latch-to-latch path in OpenSTA (`tests/cases/sta`):
 on one pulse the same-pulse race is reported (hold violated at tt), in the
 paper's reverse order both checks are met.
+
+What the comparison with the models proves is itself tested
+(`tests/test_model_faults.py`, Icarus only). Every fault of a fixed catalogue
+(`kudu_pulse/char/mutants.py`, the same rules for every model: a level-sensitive
+block made edge-triggered, an edge's sense changed, an event dropped, a case
+label or assigned value, an operator, a negation, a constant or an operand
+changed, two operands swapped) and each planted fault of
+`tests/cases/model_faults.toml` (stated behaviours that take more than one change
+to break: a pulse on both CLK edges, a reset that acts in one CLK phase only) is
+put in a copy of the model, and must give other samples than the model on the
+stimuli of the schematic test and, by themselves, on those of the extracted test.
+So a model that hides a latch's transparency while P=1 or its hold through a
+pulse with D = DB = 0, a divider that moves on CLK falling, or a reset that waits
+for the clock fails `make test`; the same test checks that every line of a model
+that assigns or decides a known value has faults of its own. What the stimuli do
+not judge: the models' delays (kp_cpg_*'s WIDTH and DELAY, kp_pdly's DELAY, the
+typical schematic numbers, which no sample valid at both tt and ss can pin down;
+the same test holds them to docs/sizing.md's tt rows to the picosecond), a latch
+given D = DB = 1 during a pulse and any input at x (the models give x there, and
+the catalogue leaves those branches as written), and the models' power-up values
+(each vector file sets the state it starts from).
 
 ### check-liberty: every entry against decks of its own
 
