@@ -20,3 +20,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-17 | 236746a | 2 | 3196 | 53.3 | 438 passed |
 | 2026-12-17 | cd3fff5 | 2 | 1699 | 28.3 | 544 passed |
 | 2026-12-18 | d6e8730 | 2 | 1773 | 29.6 | 651 passed |
+| 2026-12-18 | 4f77201 | 2 | 1631 | 27.2 | 721 passed |
