@@ -26,7 +26,7 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from conftest import SCHEMATIC_VECTORS, run_folder, stimuli  # noqa: E402
+from conftest import run_folder, stimuli  # noqa: E402
 from kudu_pulse.cells import entry  # noqa: E402
 from kudu_pulse.char import netlist, spice, vectors  # noqa: E402
 
@@ -37,7 +37,6 @@ CELLS = [
 ]
 CORNERS = ["tt", "ss"]
 SWAP = {"D": "DB", "DB": "D"}
-OWN = {c: vectors.parse(SCHEMATIC_VECTORS / f"{c}.vec") for c in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +44,7 @@ def results():
     """Samples keyed by (kind, cell, stimulus name, corner)."""
     runs = run_folder(__name__, "results")
     jobs = [("spice", v, k) for c in CELLS for v in stimuli(c, "schematic") for k in CORNERS]
-    jobs += [("swapped", OWN["kp_plat_x1"], k) for k in CORNERS]
+    jobs += [("swapped", stimuli("kp_plat_x1", "schematic")[0], k) for k in CORNERS]
     jobs += [("verilog", v, None) for c in CELLS for v in stimuli(c, "schematic")]
 
     def run(job):
@@ -94,7 +93,7 @@ def test_schematic_matches_model(results, cell, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_swapped_latch_is_caught(results, corner):
     """Negative test: kp_plat_x1 with D and DB swapped must not match."""
-    vec = OWN["kp_plat_x1"]
+    vec = stimuli("kp_plat_x1", "schematic")[0]
     sim = results[("swapped", "kp_plat_x1", vec.name, corner)]
     good = results[("spice", "kp_plat_x1", vec.name, corner)]
     model = results[("verilog", "kp_plat_x1", vec.name, None)]
