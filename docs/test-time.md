@@ -21,3 +21,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-17 | cd3fff5 | 2 | 1699 | 28.3 | 544 passed |
 | 2026-12-18 | d6e8730 | 2 | 1773 | 29.6 | 651 passed |
 | 2026-12-18 | 4f77201 | 2 | 1631 | 27.2 | 721 passed |
+| 2026-12-18 | c4af70a | 2 | 1499 | 25.0 | 721 passed |
