@@ -202,10 +202,11 @@ args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
 run_dir, stem, mode = Path(args["run_dir"]), Path(args["path"]).stem, {mode!r}
 calls = run_dir / "calls"
 calls.write_text(str(int(calls.read_text()) + 1 if calls.exists() else 1))
-if mode == "segfault_once" and calls.read_text() == "1":
+(run_dir / "argv").write_text("\\n".join(sys.argv[1:]))
+if mode == "segfault":
     sys.exit(11)
 (run_dir / f"{{stem}}_top_main.log").write_text("KLayout DRC run for tables 'main' completed in 4 seconds\\n")
-if mode == "crash_second" or (mode == "crash_second_once" and calls.read_text() == "1"):
+if mode == "crash_second":
     print("subprocess.CalledProcessError: Command 'klayout -b -r sg13g2_maximal.drc' "
           "returned non-zero exit status -11.")
     sys.exit(1)
@@ -243,11 +244,13 @@ def test_a_truncated_report_is_exit_2_not_a_count(monkeypatch, tmp_path, capsys)
     assert "DRC error(s)" not in out, out
 
 
-def test_a_crashed_deck_is_a_deck_failure_naming_it(monkeypatch, tmp_path):
-    """Crashed twice: run once more, then no verdict."""
-    with pytest.raises(DeckFailed, match="deck sg13g2_maximal .*exit status -11"):
-        _fake_drc(monkeypatch, tmp_path, "crash_second")
-    assert (tmp_path / "drc" / "calls").read_text() == "2"
+@pytest.mark.parametrize("mode,deck", [("segfault", "main"), ("crash_second", "sg13g2_maximal")])
+def test_a_crashed_deck_is_a_deck_failure_naming_it(monkeypatch, tmp_path, mode, deck):
+    """run_drc.py itself exiting 11, or exiting 1 after its second deck crashed: no
+    verdict, and no second run that could hide the crash."""
+    with pytest.raises(DeckFailed, match=f"deck {deck} "):
+        _fake_drc(monkeypatch, tmp_path, mode)
+    assert (tmp_path / "drc" / "calls").read_text() == "1"
 
 
 def test_a_report_dropped_from_the_merge_is_a_deck_failure(monkeypatch, tmp_path):
@@ -255,12 +258,10 @@ def test_a_report_dropped_from_the_merge_is_a_deck_failure(monkeypatch, tmp_path
         _fake_drc(monkeypatch, tmp_path, "dropped")
 
 
-@pytest.mark.parametrize("mode", ["segfault_once", "crash_second_once"])
-def test_a_crash_is_run_once_more(monkeypatch, tmp_path, mode):
-    """run_drc.py itself exiting 11, or exiting 1 after its second deck crashed."""
-    result = _fake_drc(monkeypatch, tmp_path, mode)
-    assert (tmp_path / "drc" / "calls").read_text() == "2"
-    assert result.counts == {"M1.b": 2, "Act.a": 1} and not result.clean
+def test_the_kit_drc_runs_on_one_thread(monkeypatch, tmp_path):
+    """KLayout's threaded deep mode crashes in the kit's maximal deck (drc.DRC_THREADS)."""
+    _fake_drc(monkeypatch, tmp_path, "clean_with_errors")
+    assert (tmp_path / "drc" / "argv").read_text().split("\n").count("--density_thr=1") == 1
 
 
 @pytest.mark.parametrize("log,code,expected", [

@@ -12,7 +12,6 @@ it has no verdict, so it is never counted as a violation.
 from __future__ import annotations
 
 import glob
-import os
 import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -43,36 +42,29 @@ class DrcResult:
         return sum(self.counts.values())
 
 
-# KLayout's threaded deep mode rarely segfaults (exit 11; run_drc.py reports a crash of
-# its second deck as its own exit 1): a run that did not reach its end is run once more
-CRASH_RETRIES = 1
+# KLayout's threads for every deck (run_drc.py's --density_thr is its `threads` switch).
+# KLayout 0.30.8's threaded deep mode segfaults in the kit's sg13g2_maximal deck (a
+# race in a worker thread; 3 runs in 40 crashed at 8 threads, none of 190 at one), and
+# one thread is no slower on a cell or a block here (kp_block: 33.5 s against 34.3 s at
+# 8 threads, 29.7 s against 40.0 s at 2 on 2 cores).
+DRC_THREADS = 1
 
 
-def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, threads: int | None = None) -> DrcResult:
-    """`threads`: KLayout threads per deck, by default the CPUs this process may use
-    (pass fewer when several DRCs run at once).  DeckFailed when a deck did not run
-    to its end."""
+def run_drc(gds: Path, run_dir: Path, topcell: str | None = None) -> DrcResult:
+    """DeckFailed when a deck did not run to its end (a crash is never a verdict)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise FileNotFoundError(f"DRC needs {gds}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    # run_drc.py's --density_thr is KLayout's `threads` switch for every deck; its
-    # default, os.cpu_count(), ignores the CPU affinity (taskset)
-    threads = threads or len(os.sched_getaffinity(0))
     cmd = [kit_python(), str(drc_runner()), f"--path={gds}", "--no_density", f"--run_dir={run_dir}",
-           f"--density_thr={threads}"]
+           f"--density_thr={DRC_THREADS}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    for attempt in range(CRASH_RETRIES + 1):
-        _clear_previous(run_dir, gds)
-        with (run_dir / "drc.log").open("w") as log:
-            proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
-        try:
-            return DrcResult(gds, run_dir, count_lyrdb(finished_report(run_dir, gds, proc.returncode)),
-                             proc.returncode)
-        except DeckFailed:
-            if attempt == CRASH_RETRIES:
-                raise
+    _clear_previous(run_dir, gds)
+    with (run_dir / "drc.log").open("w") as log:
+        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    return DrcResult(gds, run_dir, count_lyrdb(finished_report(run_dir, gds, proc.returncode)),
+                     proc.returncode)
 
 
 def _clear_previous(run_dir: Path, gds: Path) -> None:

@@ -47,7 +47,8 @@ so the PCell library loads inside `klayout` as well. Python packages, pinned in
 `klayout`, `pytest`. All are served under their own names; none is replaced.
 Every run is deterministic: CP-SAT with one worker, a fixed seed and
 deterministic-time limits, `PYTHONHASHSEED=0`, `OR_SEED` in the flow; ngspice
-one thread a run, KLayout's DRC with as many threads as the CPU affinity gives.
+one thread a run, the kit's KLayout DRC on one thread (KLayout's threaded deep
+mode crashes at random in the kit's maximal deck; one thread is no slower here).
 
 ## Targets, the promises, and what is not met yet
 
