@@ -39,12 +39,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells import SUPPLIES
 from .vectors import ModelDoesNotCompile, ModelError, Vectors, verilog_samples
 
 OPERATORS = ("level_to_edge", "edge_sense", "edge_to_level", "drop_event", "case_label", "assigned_value",
              "logic_operator", "negation", "constant", "operand", "concat_order")
 
-SUPPLY_PORTS = ("VDD", "VSS")
 _PORT = re.compile(r"^\s*(input|output|inout)\s+(?:wire|reg)?\s*(\w+)\s*,?\s*(?://.*)?$")
 _OUTPUT_REG = re.compile(r"^\s*output\s+reg\s+(\w+)")
 _REG = re.compile(r"^\s*reg\s+([\w\s,]+);")
@@ -101,7 +101,7 @@ def read_model(cell: str, text: str) -> Model:
     for i in range(start, len(lines)):
         line = _code(lines[i])
         port = _PORT.match(line)
-        if port and port.group(2) not in SUPPLY_PORTS:
+        if port and port.group(2) not in SUPPLIES.values():
             if port.group(1) == "input":
                 inputs.append(port.group(2))
             if _OUTPUT_REG.match(line):
