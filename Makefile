@@ -85,9 +85,9 @@ release:
 
 # the test block (flow/): ORFS synthesis to GDS with every laid-out row cell, then
 # OpenSTA, the kit's DRC and LVS on the merged GDS and a gate-level simulation;
-# everything under build/block (report.json)
+# everything under build/block (report.json), and the README's block figures from it
 block: $(VENV)/.installed
-	$(BIN)/kudu-pulse block
+	$(BIN)/kudu-pulse block --publish
 
 # Magic beside klayout-pex on every cell that `make cells` characterized: docs/extraction.md
 extraction: $(VENV)/.installed $(PEX_VENV)/.installed

@@ -2,7 +2,8 @@
 # each corner of the flow's CORNERS): the corner's Liberty (ORFS's
 # <CORNER>_LIB_FILES: kit + kudu_pulse), the final database and SDC, the RC file
 # the flow's steps source, and the extracted parasitics, unscaled.  Prints
-# "KP_STA ..." lines for the Python side and the full path reports after them.
+# "KP_STA ..." lines for the Python side (clocks, latch pins, check_setup, limit
+# violations, worst slacks) and the full path reports after them.
 #   env: KP_ODB KP_SDC KP_SPEF KP_RC KP_CORNER KP_LIBS (list)
 #
 # One corner a session: with two corners defined in one session (OpenROAD 26Q2)
@@ -41,6 +42,11 @@ foreach latch [all_registers -level_sensitive] {
 puts "KP_STA check_setup begin"
 check_setup -verbose -unconstrained_endpoints -generated_clocks -loops
 puts "KP_STA check_setup end"
+# the design's max_transition and max_fanout (the SDC) and each pin's max_capacitance
+# (Liberty); report_check_types runs the checks first: without it OpenROAD 26Q2
+# segfaults in max_fanout_violation_count
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "KP_STA limits max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
 puts "KP_STA worst setup [worst_slack -max]"
 puts "KP_STA worst hold [worst_slack -min]"
 

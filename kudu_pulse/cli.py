@@ -16,9 +16,10 @@
                                 measure targets.toml on the characterized library, find the
                                 promises of the specification not built yet: UNMET.md
   kudu-pulse build              every cell and view into build/ (what `make cells` runs)
-  kudu-pulse block [-o DIR] [--cells-dir DIR] [-j N]
+  kudu-pulse block [-o DIR] [--cells-dir DIR] [-j N] [--publish]
                                 the test block flow/ through OpenROAD, DRC, LVS, simulation
-                                (exit 2 when a step did not run to its end)
+                                (exit 2 when a step did not run to its end; --publish: the
+                                README's block figures from its report)
 
 Exit status: 0 success, 1 a check failed (DRC errors, LVS mismatch), 2 bad input
 (a parameter, a missing or unreadable file), a missing kit ($PDK_ROOT/ihp-sg13g2)
@@ -165,6 +166,8 @@ def _parser() -> argparse.ArgumentParser:
     bl.add_argument("--cells-dir", type=Path, default=BUILD / "cells",
                     help="where the cells' GDS are (built there when missing)")
     bl.add_argument("-j", "--jobs", type=int, help="NUM_CORES of the flow (default: nproc)")
+    bl.add_argument("--publish", action="store_true",
+                    help="also write the README's block figures from this run's report")
     bl.set_defaults(run=_block)
     return p
 
@@ -308,12 +311,17 @@ def _build(args) -> int:
 
 
 def _block(args) -> int:
-    from .flow.block import problems, run_block, summary
+    from .flow.block import problems, publish, publishable, run_block, summary
+    if args.publish:
+        publishable()
     report = run_block(args.output, args.cells_dir, args.jobs)
     print(summary(report))
     print(f"report: {args.output / 'report.json'}")
     if report.errors:                 # a step that did not run to its end (the flow, a deck) has no verdict
         return 2
+    if args.publish:
+        publish(report)
+        print("README.md: block figures written")
     return 1 if problems(report) else 0
 
 

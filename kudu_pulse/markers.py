@@ -5,6 +5,11 @@ Standard library only: `make release` imports it without the venv.
 """
 from __future__ import annotations
 
+import textwrap
+from pathlib import Path
+
+WIDTH = 88          # the README's prose lines
+
 
 class MarkersMissing(ValueError):
     pass
@@ -23,3 +28,13 @@ def replace_between(text: str, start: str, end: str, body: str) -> str:
     between(text, start, end)
     head, rest = text.split(start)
     return f"{head}{start}\n{body}{end}{rest.split(end)[1]}"
+
+
+def paragraph(text: str) -> str:
+    """One generated paragraph, wrapped as the README's prose is (ending in a newline)."""
+    return textwrap.fill(text, width=WIDTH, break_on_hyphens=False, break_long_words=False) + "\n"
+
+
+def rewrite(path: Path, start: str, end: str, body: str) -> None:
+    """The file at `path` with what lies between the markers replaced by `body`."""
+    path.write_text(replace_between(path.read_text(), start, end, body))

@@ -4,16 +4,20 @@ One run of kudu_pulse.flow.block (what `make block` does; conftest's block_repor
 shared with test_constraints) feeds every test: ORFS from synthesis to merged GDS,
 the detailed router's violations, OpenSTA on the routed netlist at each corner, the
 kit's DRC (--no_density) and KLayout LVS on the merged GDS, and Icarus simulations
-of the RTL and of the routed netlist.  The times of each step are printed.
+of the RTL and of the routed netlist.  The times of each step are printed.  The
+README's block figures are this run's (issue 43), and OpenSTA's limit checks are
+shown to count a violation of each kind.
 """
 from __future__ import annotations
 
+import copy
 import re
 
 import pytest
 
 from kudu_pulse.cells import laid_out
 from kudu_pulse.flow import block as blk
+from kudu_pulse.markers import between
 from kudu_pulse.targets import block_constraints
 
 from conftest import BUILD, show
@@ -100,3 +104,74 @@ def test_gate_level_simulation(block_report):
 def test_block_time_printed(request, block_report):
     show(request, "kp_block step times (s): " + ", ".join(f"{k} {v:.0f}" for k, v in block_report.seconds.items()))
     assert "flow" in block_report.seconds
+
+
+# ------------------------------------------------------------------ limits (issue 43)
+
+# one limit of the SDC set past what the routed block meets, each alone
+TIGHT = {"max_slew": "set_max_transition 0.01 [current_design]",
+         "max_fanout": "set_max_fanout 1 [current_design]",
+         "max_capacitance": "set_max_capacitance 0.0001 [current_design]"}
+
+
+@pytest.mark.parametrize("kind", sorted(TIGHT))
+def test_sta_counts_each_limit_violated(block_report, kind):
+    """The final SDC with one limit made tight: at every corner that limit, and only
+    it, has violations, and sta_problems names it."""
+    _flow_ran(block_report)
+    out = BUILD / "block"
+    sdc = out / f"tight_{kind}.sdc"
+    sdc.write_text((blk.results(out) / "6_final.sdc").read_text() + TIGHT[kind] + "\n")
+    for corner, sta in blk.run_sta(out, block_report.settings["make"], sdc).items():
+        assert sta["limits"][kind] > 0, (corner, sta["limits"])
+        assert not [k for k, n in sta["limits"].items() if n and k != kind], (corner, sta["limits"])
+        assert [p for p in blk.sta_problems(sta) if "violations" in p] == [f"{sta['limits'][kind]} {kind} violations"]
+
+
+def sta_log(limits: str | None = "max_slew 0 max_capacitance 0 max_fanout 0") -> str:
+    lines = ["KP_STA latch a_l1 kp_plat_x1", "KP_STA latch_pin a_l1/D setup_paths 1 hold_paths 1 "
+             "setup_slack 1.0 hold_slack 0.1", "KP_STA check_setup begin", "KP_STA check_setup end",
+             "KP_STA worst setup 1.0", "KP_STA worst hold 0.1"]
+    return "\n".join(lines + ([f"KP_STA limits {limits}"] if limits is not None else []))
+
+
+def test_sta_with_every_limit_met_has_no_problem():
+    sta = blk.parse_sta(sta_log())
+    assert sta["limits"] == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
+    assert blk.sta_problems(sta) == []
+
+
+@pytest.mark.parametrize("kind", blk.LIMITS)
+def test_one_limit_violation_of_one_kind_is_a_problem(kind):
+    counts = {k: 1 if k == kind else 0 for k in blk.LIMITS}
+    sta = blk.parse_sta(sta_log(" ".join(f"{k} {n}" for k, n in counts.items())))
+    assert blk.sta_problems(sta) == [f"1 {kind} violations"]
+
+
+@pytest.mark.parametrize("limits", [None, "max_slew 0 max_capacitance 0"])
+def test_limits_not_reported_is_a_problem(limits):
+    assert [p for p in blk.sta_problems(blk.parse_sta(sta_log(limits))) if "limit violations not reported" in p]
+
+
+# ------------------------------------------------------------------ the README's figures (issue 43)
+
+def test_readme_block_figures_are_this_runs(block_report):
+    """The README's block figures are this run's, as `make block` writes them."""
+    _flow_ran(block_report)
+    fresh = blk.readme_figures(block_report)
+    assert between(blk.README.read_text(), blk.FIGURES_START, blk.FIGURES_END) == fresh, \
+        f"README block figures are not this run's: run `make block`\n{fresh}"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_slack_one_picosecond_off_is_another_readme_figure(block_report, corner, kind):
+    _flow_ran(block_report)
+    other = copy.deepcopy(block_report)
+    other.sta[corner]["worst"][kind] += 0.001
+    assert blk.readme_figures(other) != between(blk.README.read_text(), blk.FIGURES_START, blk.FIGURES_END)
+
+
+def test_a_block_that_did_not_finish_has_no_figures():
+    with pytest.raises(blk.FlowError, match="no figures to publish"):
+        blk.readme_figures(blk.BlockReport("out", [], errors=["flow: ORFS flow failed"]))

@@ -15,6 +15,7 @@ import json
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -26,8 +27,9 @@ from kudu_pulse.check.constraints import decide
 from kudu_pulse.check.library import Table, read
 from kudu_pulse.check.logic import apply, differential_pair, evaluate, power_up, reachable_states
 from kudu_pulse.check.figures import divides_by_two
-from kudu_pulse.check.report import in_range, within
+from kudu_pulse.check.report import Entry, Report, in_range, within
 from kudu_pulse.check.spice import crossings, pwl, ramp
+from kudu_pulse.markers import between
 from kudu_pulse.views.liberty import committed, parse
 
 CORNERS = ["tt", "ss"]
@@ -35,6 +37,7 @@ DATASHEETS = REPO / "docs" / "datasheets"
 CHECK = REPO / "kudu_pulse" / "check"
 DYNAMIC = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}
 CALIBRATION = REPO / "docs" / "calibration.md"
+README = REPO / "README.md"
 
 
 def extracted(library: Path):
@@ -388,8 +391,37 @@ def test_the_kit_disagrees_exactly_where_calibration_md_says(request, runs):
     live = {(c, e.cell, e.type, e.what) for c, e, _ in found}
     assert live == listed_exceptions(CALIBRATION.read_text()), \
         "docs/calibration.md does not list what the checker finds: make calibration"
+    fresh = calibration.readme_figures(reports)
+    assert between(README.read_text(), calibration.FIGURES_START, calibration.FIGURES_END) == fresh, \
+        f"README calibration figures are not this run's: make calibration\n{fresh}"
     timing = [(c, e.name) for c, r in reports.items() for e in r.entries if e.cell != "sg13g2_inv_1"
               and e.type in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense",
                              "timing_type")]
     assert timing and not [x for x in found if (x[0], x[1].name) in timing], \
         "the kit's latch and flip-flop delay tables no longer agree with the checker"
+
+
+def kit_report(corner: str, ratios: dict[str, list[float]]) -> Report:
+    """A report of the kit's cells with one cell_rise entry per ratio (kit / checker)."""
+    report = Report("kit.lib", corner)
+    report.entries = [Entry(cell, "cell_rise", f"A -> Y {k}", "1 ns", "1 ns", ratio, True)
+                      for cell, values in ratios.items() for k, ratio in enumerate(values)]
+    return report
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibration_table_deviation_is_the_largest_over_corners_and_sides(order):
+    """Unequal entries in both orders, and over both corners: the largest |ratio - 1|,
+    whether the kit's value is below or above the checker's."""
+    reports = {"tt": kit_report("tt", {"c": [1.02, 0.95][::order]}),
+               "ss": kit_report("ss", {"c": [1.04, 0.99][::order]})}
+    assert calibration.table_deviation(reports, "c") == pytest.approx(0.05)
+    reports["ss"] = kit_report("ss", {"c": [1.07, 0.99][::order], "d": [1.5]})
+    assert calibration.table_deviation(reports, "c") == pytest.approx(0.07)
+
+
+def test_calibration_without_a_judged_table_fails():
+    reports = {"tt": kit_report("tt", {"c": [1.0]})}
+    reports["tt"].entries = [replace(e, type="capacitance") for e in reports["tt"].entries]
+    with pytest.raises(calibration.CalibrationError, match="no delay or transition table of c"):
+        calibration.table_deviation(reports, "c")

@@ -4,8 +4,8 @@ Magic's netlists, as the characterizer extracts them, hold each capacitance of
 the `.ext` file once, net by net; a flattened abutment holds each net's own
 capacitance and at most the coupling across the shared edge besides;
 klayout-pex, a second extractor, agrees within 20 % per net or the net is
-explained by the calibration lines; and docs/extraction.md is what a fresh run
-writes.  Each gate has its cases just past the limit on both sides.
+explained by the calibration lines; and docs/extraction.md and the README's
+extraction figures are what a fresh run writes (issue 43).  Each gate has its cases just past the limit on both sides.
 """
 from __future__ import annotations
 
@@ -18,7 +18,9 @@ import pytest
 
 from conftest import kudu, run_folder
 from kudu_pulse.char.characterize import load_results
-from kudu_pulse.char.extraction import DOC, NetRow, agree, calibration_span, markdown, reason
+from kudu_pulse.char.extraction import (DOC, FIGURES_END, FIGURES_START, README, NetRow, agree, calibration_span,
+                                        ground_deviation, markdown, readme_figures, reason, sidewall_factor)
+from kudu_pulse.markers import between
 from kudu_pulse.char.spec import reference_specs, row_cell_specs
 from kudu_pulse.signoff.extract import extract, extract_row_cell
 from kudu_pulse.signoff.parasitics import (UNNAMED, Capacitances, ParasiticsError, differences, read_ext,
@@ -240,6 +242,38 @@ def test_extraction_doc_is_regenerated(comparison):
     diff = next((f"line {k + 1}: committed {a!r}, fresh {b!r}" for k, (a, b)
                  in enumerate(zip(committed.splitlines(), fresh.splitlines())) if a != b), "lengths differ")
     assert fresh == committed, f"docs/extraction.md is not the regenerated one ({diff}): run `make extraction`"
+
+
+def test_readme_extraction_figures_are_this_runs(comparison):
+    """Issue 43: the README's extraction figures are what this run gives, as
+    `kudu-pulse extraction --publish` writes them."""
+    fresh = readme_figures(json.loads((comparison / "extraction.json").read_text()))
+    assert between(README.read_text(), FIGURES_START, FIGURES_END) == fresh, \
+        f"README extraction figures are not this run's: run `make extraction`\n{fresh}"
+
+
+@pytest.mark.parametrize("name", ["magic", "kpex_cc", "kpex_rc", "liberty"])
+def test_a_delay_a_tenth_of_a_picosecond_off_is_another_readme_figure(comparison, name):
+    report = json.loads((comparison / "extraction.json").read_text())
+    report["latch_delays"][name]["rise"] += 0.1
+    assert readme_figures(report) != between(README.read_text(), FIGURES_START, FIGURES_END)
+
+
+def calibration_lines(ground_ratios: list[float], coupling_ratios: list[float]) -> list[dict]:
+    return [{"magic_ground": 1.0, "pex_ground": g, "magic_coupling": 2.0 if c else 0.0, "pex_coupling": 2.0 * c}
+            for g, c in zip(ground_ratios, coupling_ratios)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_readme_ground_deviation_is_the_largest_either_side(order):
+    """Unequal lines in both orders: the largest |klayout-pex / Magic - 1|, below or above 1."""
+    assert ground_deviation(calibration_lines([1.0, 0.97, 1.02][::order], [0, 0, 0])) == pytest.approx(0.03)
+    assert ground_deviation(calibration_lines([1.0, 0.99, 1.04][::order], [0, 0, 0])) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_readme_sidewall_factor_is_the_largest_magic_over_klayout_pex(order):
+    assert sidewall_factor(calibration_lines([1, 1, 1], [0, 0.5, 0.25][::order])) == pytest.approx(4.0)
 
 
 def test_every_net_agrees_within_20_percent_or_is_explained(comparison):

@@ -16,6 +16,7 @@ import klayout.db as kdb
 
 from ..cells import entry
 from ..jobs import log
+from ..markers import between, paragraph, rewrite
 from ..rules import load
 from ..signoff.extract import extract
 from ..signoff.kit import require, stdcell
@@ -29,6 +30,10 @@ from .targets import REPO, interpolate
 from .timing import NOMINAL, SLEWS, measure
 
 DOC = REPO / "docs" / "extraction.md"
+README = REPO / "README.md"
+FIGURES_START = "<!-- extraction figures: written by `kudu-pulse extraction --publish` -->"
+FIGURES_END = "<!-- end of extraction figures -->"
+DOUBLED_NET = ("kp_tspc_div2_x1", "QBI")   # the README's example of a net whose coupling the resistance step doubles
 AGREE = 0.20            # each net's totals within 20 % of each other ...
 SMALL_FF = 1.0          # ... where the larger is above 1 fF
 DELAY_CELL, DELAY_LOAD = "sg13g2_dlhq_1", 5e-15
@@ -70,6 +75,17 @@ def calibration_span(calibration: list[dict]) -> tuple[float, float]:
     ratios = [c["pex_ground"] / c["magic_ground"] for c in calibration]
     ratios += [c["pex_coupling"] / c["magic_coupling"] for c in calibration if c["magic_coupling"]]
     return min(ratios), max(ratios)
+
+
+def ground_deviation(calibration: list[dict]) -> float:
+    """The largest |klayout-pex / Magic - 1| of line A's capacitance to ground over
+    the calibration lines: how closely the two agree on plain wires."""
+    return max(abs(c["pex_ground"] / c["magic_ground"] - 1) for c in calibration)
+
+
+def sidewall_factor(calibration: list[dict]) -> float:
+    """How many times klayout-pex's coupling Magic's is, at most, on the calibration lines."""
+    return 1 / min(c["pex_coupling"] / c["magic_coupling"] for c in calibration if c["magic_coupling"])
 
 
 def reason(row: NetRow, span: tuple[float, float], limit: float = AGREE) -> str | None:
@@ -177,6 +193,8 @@ def latch_delays(spec: CharSpec, netlists: dict[str, str], runs: Path) -> dict[s
 def compare(cells_dir: Path, library: Path, out: Path, publish: bool = False) -> dict:
     """Both extractors on every characterized cell; extraction.md and .json into `out`."""
     require("magic", "ngspice")
+    if publish:                 # the markers, before anything runs
+        between(README.read_text(), FIGURES_START, FIGURES_END)
     out = Path(out)
     specs = row_cell_specs() + reference_specs()
     exts = {s.cell: Path(library) / "extract" / s.cell / f"{s.cell}.ext" for s in specs}
@@ -207,6 +225,8 @@ def compare(cells_dir: Path, library: Path, out: Path, publish: bool = False) ->
     text = markdown(rows, calibration, delays)
     for path in [out / "extraction.md"] + ([DOC] if publish else []):
         write_text(path, text)
+    if publish:
+        rewrite(README, FIGURES_START, FIGURES_END, readme_figures(report))
     return report
 
 
@@ -215,7 +235,6 @@ def compare(cells_dir: Path, library: Path, out: Path, publish: bool = False) ->
 def markdown(rows: list[NetRow], calibration: list[dict], delays: dict[str, dict[str, float]]) -> str:
     beyond = [r for r in rows if not agree(r)]
     span = calibration_span(calibration)
-    sidewall = min(c["pex_coupling"] / c["magic_coupling"] for c in calibration if c["magic_coupling"])
     lines = [
         "# Extraction: Magic beside klayout-pex", "",
         "Written by `make extraction` (`kudu-pulse extraction --publish`) from the cells and the",
@@ -249,7 +268,7 @@ def markdown(rows: list[NetRow], calibration: list[dict], delays: dict[str, dict
                         ("liberty", "the kit's Liberty (typ 1.20 V 25 C)")):
         lines.append(f"| {label} | {delays[name]['rise']:.1f} | {delays[name]['fall']:.1f} |")
     lines += ["", f"On these lines the two agree on the capacitance to ground; Magic's sidewall coupling "
-              f"is {1 / sidewall:.1f} times klayout-pex's. A cell's net mixes both, so its klayout-pex / "
+              f"is {sidewall_factor(calibration):.1f} times klayout-pex's. A cell's net mixes both, so its klayout-pex / "
               f"Magic ratio lies between {span[0]:.2f} and {span[1]:.2f} where nothing else parts them."]
     lines += ["", f"## Nets beyond {AGREE:.0%}", "",
               f"Every net whose larger total is above {SMALL_FF:g} fF and whose totals differ by more "
@@ -271,3 +290,26 @@ def markdown(rows: list[NetRow], calibration: list[dict], delays: dict[str, dict
                   for r in rows if r.cell == cell]
         lines.append("")
     return "\n".join(lines)
+
+
+def readme_figures(report: dict) -> str:
+    """The README's paragraph of this comparison's figures (`report`: what `compare`
+    returns, or its extraction.json)."""
+    calibration, delays = report["calibration"], report["latch_delays"]
+    cell, net = DOUBLED_NET
+    row = next((r for r in report["nets"] if (r["cell"], r["net"]) == DOUBLED_NET), None)
+    if row is None:
+        raise KeyError(f"the comparison has no net {net} of {cell}")
+    rise = {name: d["rise"] for name, d in delays.items()}
+    extra = rise["kpex_rc"] - rise["kpex_cc"]
+    text = (f"What `kudu-pulse extraction` gives (docs/extraction.md has every net): on the "
+            f"calibration lines the two agree on capacitance to ground within "
+            f"{100 * ground_deviation(calibration):.1f} %, and Magic's sidewall coupling is "
+            f"{sidewall_factor(calibration):.1f} times klayout-pex's. {cell}'s {net} in Magic's "
+            f"`.ext`: {row['magic_ground']:.2f} fF to ground and {row['magic_coupling']:.2f} fF of "
+            f"coupling (the coupling that the resistance step writes a second time, to ground). The kit's "
+            f"{DELAY_CELL} D -> Q rise at tt ({SLEWS[NOMINAL[0]] * 1e12:g} ps, {DELAY_LOAD * 1e15:g} fF): "
+            f"{rise['magic']:.1f} ps on Magic's netlist, {rise['kpex_cc']:.1f} ps on klayout-pex's, "
+            f"{rise['liberty']:.1f} ps in the kit's Liberty; klayout-pex with wire and via resistance "
+            f"makes it {extra:.1f} ps ({100 * extra / rise['kpex_cc']:.1f} %) slower than without.")
+    return paragraph(text)

@@ -16,6 +16,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..markers import between, paragraph, rewrite
 from ..signoff.kit import pdk_root
 from . import check_liberty
 from .report import Entry, Report
@@ -23,6 +24,10 @@ from .report import Entry, Report
 CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_1", "sg13g2_inv_1"]
 LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 REASONS = Path(__file__).with_name("calibration.toml")
+README = Path(__file__).resolve().parents[2] / "README.md"
+FIGURES_START = "<!-- calibration figures: written by `make calibration` -->"
+FIGURES_END = "<!-- end of calibration figures -->"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class CalibrationError(RuntimeError):
@@ -109,10 +114,32 @@ def page(reports: dict[str, Report], found: list[tuple[str, Entry, Reason]]) -> 
     return "\n".join(lines) + "\n"
 
 
-def write(out: Path, runs: Path, jobs: int | None = None) -> Path:
+def table_deviation(reports: dict[str, Report], cell: str) -> float:
+    """The largest |kit's Liberty / checker - 1| of a cell's delay and transition
+    tables over the corners; CalibrationError when the checker judged none."""
+    ratios = [e.ratio for r in reports.values() for e in r.entries
+              if e.cell == cell and e.type in TABLES and e.ratio is not None]
+    if not ratios:
+        raise CalibrationError(f"the checker judged no delay or transition table of {cell}")
+    return max(abs(ratio - 1) for ratio in ratios)
+
+
+def readme_figures(reports: dict[str, Report]) -> str:
+    """The README's sentence of how closely the checker reproduces the kit's tables."""
+    within = [f"{100 * table_deviation(reports, cell):.1f} % for {cell}" for cell in CELLS]
+    text = (f"On the kit's own cells (`make calibration`, {' and '.join(reports)}) the checker reproduces "
+            f"the kit's delay and transition tables within {', '.join(within[:-1])} and {within[-1]} "
+            f"(the largest |kit / checker - 1| of each cell's tables).")
+    return paragraph(text)
+
+
+def write(out: Path, runs: Path, jobs: int | None = None, readme: Path = README) -> Path:
+    """docs/calibration.md at `out`, and the README's calibration figures."""
+    between(readme.read_text(), FIGURES_START, FIGURES_END)        # the markers, before any deck runs
     reports = run(runs, jobs)
     found, faults = match(reports, reasons())
     if faults:
         raise CalibrationError("\n".join(faults))
     out.write_text(page(reports, found))
+    rewrite(readme, FIGURES_START, FIGURES_END, readme_figures(reports))
     return out

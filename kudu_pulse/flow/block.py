@@ -29,6 +29,7 @@ from pathlib import Path
 
 from ..cells import laid_out
 from ..jobs import workers
+from ..markers import between, paragraph, rewrite
 from ..signoff.drc import run_drc
 from ..signoff.kit import pdk_root, stdcell
 from ..signoff.lvs import run_lvs
@@ -219,15 +220,16 @@ def used_masters(netlist: Path) -> dict[str, int]:
     return dict(Counter(m.group(1) for m in INSTANCE.finditer(body) if m.group(1) not in skip))
 
 
-def run_sta(out: Path, make: dict[str, list[str]]) -> dict[str, dict]:
+def run_sta(out: Path, make: dict[str, list[str]], sdc: Path | None = None) -> dict[str, dict]:
     """flow/sta.tcl in openroad on the routed block, once for each corner of the flow's
-    settings (`make`, from make_settings; one corner a session, see sta.tcl): corner ->
-    clocks, latch data pins with their setup/hold paths and slacks, unconstrained
-    endpoints, worst slacks, the wire capacitance timed with."""
+    settings (`make`, from make_settings; one corner a session, see sta.tcl), with the
+    flow's final SDC or `sdc`: corner -> clocks, latch data pins with their setup/hold
+    paths and slacks, unconstrained endpoints, limit violations, worst slacks, the
+    wire capacitance timed with."""
     r = results(out)
     sta = {}
     for corner, libs in corner_libs(make).items():
-        env = dict(os.environ, KP_ODB=str(r / "6_final.odb"), KP_SDC=str(r / "6_final.sdc"),
+        env = dict(os.environ, KP_ODB=str(r / "6_final.odb"), KP_SDC=str(sdc or r / "6_final.sdc"),
                    KP_SPEF=str(r / "6_final.spef"), KP_RC=rc_file(make), KP_CORNER=corner, KP_LIBS=" ".join(libs))
         proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")],
                               capture_output=True, text=True, env=env, cwd=out)
@@ -240,7 +242,8 @@ def run_sta(out: Path, make: dict[str, list[str]]) -> dict[str, dict]:
 
 
 def parse_sta(log: str) -> dict:
-    """The KP_STA lines of flow/sta.tcl; slacks in ns, capacitance in pF."""
+    """The KP_STA lines of flow/sta.tcl; slacks in ns, capacitance in pF, limits as
+    violation counts by kind (absent when the log has no limits line)."""
     sta = {"clocks": {}, "latches": {}, "latch_pins": {}, "check_setup": [], "worst": {}}
     inside = False
     for line in log.splitlines():
@@ -266,6 +269,8 @@ def parse_sta(log: str) -> dict:
             sta["latch_pins"][words[1]] = {k: (None if v == "none" else float(v)) for k, v in kv.items()}
         elif words[0] == "worst":
             sta["worst"][words[1]] = float(words[2])
+        elif words[0] == "limits":
+            sta["limits"] = {kind: int(n) for kind, n in zip(words[1::2], words[2::2])}
         elif words[0] == "wire_cap_pf":
             sta["wire_cap_pf"] = float(words[1])
     return sta
@@ -404,9 +409,14 @@ def problems(report: BlockReport) -> list[str]:
     return p
 
 
+# the limits OpenSTA counts violations of: the SDC's max_transition and max_fanout,
+# each Liberty pin's max_capacitance
+LIMITS = ("max_slew", "max_capacitance", "max_fanout")
+
+
 def sta_problems(sta: dict) -> list[str]:
     """What one corner's STA fails: no latch, an untimed latch input, a check_setup
-    finding, a negative worst slack."""
+    finding, a limit violated, a negative worst slack."""
     p = [] if sta["latches"] else ["found no latches"]
     unconstrained = [pin for pin, v in sta["latch_pins"].items() if not v["setup_paths"] or not v["hold_paths"]]
     if unconstrained:
@@ -415,7 +425,61 @@ def sta_problems(sta: dict) -> list[str]:
         p.append("check_setup: " + "; ".join(sta["check_setup"][:6]))
     if set(sta["worst"]) != {"setup", "hold"}:
         p.append(f"worst slacks not reported: {sta['worst']}")
+    limits = sta.get("limits", {})
+    if set(limits) != set(LIMITS):
+        p.append(f"limit violations not reported: {limits}")
+    p += [f"{n} {kind} violations" for kind, n in limits.items() if n]
     return p + [f"worst {kind} slack {slack:.3f} ns" for kind, slack in sta["worst"].items() if slack < 0]
+
+
+# ------------------------------------------------------------------ the README's figures
+
+README = REPO / "README.md"
+FIGURES_START = "<!-- block figures: written by `kudu-pulse block --publish` from its report.json -->"
+FIGURES_END = "<!-- end of block figures -->"
+
+
+def readme_figures(report: BlockReport) -> str:
+    """The README's paragraph of what the block gave, every figure read from the
+    report (no step times: those are the host's, in report.json).  FlowError when a
+    step did not run to its end: such a run has no figures to state."""
+    if report.errors or report.route_drc is None:
+        raise FlowError("the block did not run to its end, so it has no figures to publish: "
+                        + "; ".join(report.errors or ["the flow did not finish"]))
+    ours = {m: n for m, n in report.used.items() if m.startswith("kp_")}
+    kit = sum(n for m, n in report.used.items() if not m.startswith("kp_"))
+    cells = f"all {len(ours)} row cells" if not report.missing else (
+        f"{len(ours)} row cells (missing: {', '.join(report.missing)})")
+    parts = [f"{sum(ours.values())} kudu_pulse instances of {cells} and {kit} kit cell instances",
+             f"{report.route_drc} detailed-routing violations",
+             f"{report.drc['errors']} errors in the kit's DRC (--no_density) on the merged GDS",
+             "LVS match" if report.lvs["match"] else f"LVS mismatch ({report.lvs['message']})"]
+    parts += [_sta_figures(corner, sta) for corner, sta in report.sta.items()]
+    sims = " and ".join(f"the {name} {'passes' if report.sim[tag]['passed'] else 'fails'}"
+                        for tag, name in (("rtl", "RTL"), ("gate", "routed netlist")))
+    text = "; ".join(parts) + f"; {sims} `flow/tb_kp_block.v`."
+    return paragraph(text)
+
+
+def _sta_figures(corner: str, sta: dict) -> str:
+    """One corner's STA in words: latches timed, what is unconstrained or violated, worst slacks."""
+    loose = sum(1 for v in sta["latch_pins"].values() if not v["setup_paths"] or not v["hold_paths"])
+    limits = ", ".join(f"{sta['limits'][kind]} {kind}" for kind in LIMITS)
+    findings = f"{len(sta['check_setup'])} check_setup findings" if sta["check_setup"] else "check_setup clean"
+    return (f"OpenSTA at {corner} (with the derates): {len(sta['latches'])} latches timed, "
+            f"{loose} latch inputs unconstrained, {findings}, limit violations {limits}, "
+            f"worst setup / hold slack {sta['worst']['setup']:+.3f} / {sta['worst']['hold']:+.3f} ns")
+
+
+def publishable(readme: Path = README) -> None:
+    """MarkersMissing unless the README holds the block figures' markers (checked
+    before a run, so that a run is not lost at its end)."""
+    between(readme.read_text(), FIGURES_START, FIGURES_END)
+
+
+def publish(report: BlockReport, readme: Path = README) -> None:
+    """The README's block figures rewritten from this report (nothing else moved)."""
+    rewrite(readme, FIGURES_START, FIGURES_END, readme_figures(report))
 
 
 def summary(report: BlockReport) -> str:

@@ -69,6 +69,14 @@ release` refuses while any table holds a row. The status paragraph at the top is
 `kudu-pulse targets --publish`. Test time is measured by `make time`, never by
 a test.
 
+Every figure this README states that a command measures is written by that
+command between markers (the status, the cell table, and the extraction,
+calibration and block figures), and the test named for it in
+`tests/test_readme_figures.py` compares it with a fresh run of this commit.
+Every other number with a unit here is a setting, listed in
+`tests/cases/readme_settings.toml` with the file and the text that set it; a
+figure that is neither, or a setting its source no longer holds, fails the test.
+
 ## The flow a cell takes
 
 | stage | package | what |
@@ -142,7 +150,7 @@ The CDL netlist of an instance is written from its parameters, never extracted.
 Free-standing PCells draw their ties with the kit's ptap1/ntap1 recognition
 (the CDL lists them as `R... ptap1` / `ntap1`), so a tap strip is checked by LVS.
 
-The sweep of `tests/cases/pcell_sweep.toml` (43 instances), as `make cells` leaves it:
+The sweep of `tests/cases/pcell_sweep.toml`, as `make cells` leaves it:
 
 ![PCell sweep](docs/img/pcell_sweep.png)
 
@@ -251,11 +259,12 @@ rusage). Three things keep it down without other numbers:
 - The trials of a chain run in one ngspice process (`spice.Session`, pipe mode):
   the circuit is read once, each trial sets its PWL sources with `alter` and
   runs its own `tran`, and the waves are those of the deck run alone, bit for bit
-  (`tests/test_search.py`). The kit's model files take 0.15 s of CPU to read,
-  about a third of a one-copy constraint deck.
+  (`tests/test_search.py`), and the kit's model files are read once a chain,
+  not once a trial.
 - fmax first runs each clock for the warm-up and 4 output cycles: a run cut
   short takes the same steps as the whole run up to its last one, so a clock
-  that fails there fails, and only one that passes runs all 73 cycles.
+  that fails there fails, and only one that passes runs the warm-up and all 32
+  output cycles.
 
 `tests/test_same_numbers.py` compares the regenerated Liberty files, datasheets
 and cell table with those made before (tests/cases/char_before): every searched
@@ -273,19 +282,15 @@ substrate (VSS) and each coupling.
 Why: with `extract do resistance`, `extresist all` and `ext2spice extresist on`,
 Magic 8.3.629 moves each coupling capacitance onto the net's sub-nodes as
 capacitance to ground and still writes the coupling capacitors (Magic issue
-#550), so every signal net carried its coupling twice (kp_tspc_div2_x1's qbi:
-0.48 fF to ground in the `.ext`, 2.23 fF in that netlist, plus 1.75 fF of
-coupling). The resistance step is also unreliable on hierarchy (Magic issue
+#550), so every signal net carried its coupling twice (kp_tspc_div2_x1's QBI in
+the figures below). The resistance step is also unreliable on hierarchy (Magic issue
 #184), and `ext2spice hierarchy on`, which `ext2spice lvs` sets, moves a net's
 substrate capacitance onto other nets (Magic issue #557): hence the flat copy
 and `hierarchy off`.
 
 What it leaves out: wire and via resistance (the kit's Magic rules give GatPoly
-none at all). Inside a cell it is tens of ohms on a few femtofarads: klayout-pex
-with wire and via resistance makes the kit's `sg13g2_dlhq_1` D -> Q 3.5 ps
-(1.5 %) slower than without (docs/extraction.md). Counting each capacitance
-once moved kp_tspc_div2_x1's fmax at tt from 3.95 to 4.73 GHz (the cell
-unchanged) and kp_plat_x1's min pulse width at 10 fF from 249 to 230 ps.
+none at all). Inside a cell it is tens of ohms on a few femtofarads; what it
+adds to the kit's `sg13g2_dlhq_1` D -> Q is in the figures below.
 
 Checked in `make test` (`tests/test_extraction.py`): every net's capacitance to
 ground and every pair's coupling in each netlist the characterizer extracts
@@ -295,22 +300,32 @@ coupling capacitor also written to ground fails naming its net; a flattened
 abutment of kp_tspc_div2_x1 and kp_plat_x1 holds each net between its
 capacitance alone and that plus its coupling across the shared edge, within
 2 % (the lower bound is not the sum: a neighbour takes part of a net's fringe
-to ground, by up to 4.5 % here, Magic's fringe shielding).
+to ground, Magic's fringe shielding).
 
 A second extractor: klayout-pex (PyPI `klayout-pex`, in its own `.venv-pex`,
 made by `make`) with its 2.5D engine, nets named by its LVS against the
 schematic. `make extraction` (`kudu-pulse extraction --publish`) writes
 [docs/extraction.md](docs/extraction.md): per cell and net the total
 capacitance from both and their ratio, calibration lines, and the kit's
-`sg13g2_dlhq_1` D -> Q delay from each beside the kit's Liberty. The two agree
-on capacitance to ground within 2 % on plain lines, but Magic's sidewall
-coupling (the kit's `ihp-sg13g2-extract.tech`) is about twice klayout-pex's, so
+`sg13g2_dlhq_1` D -> Q delay from each beside the kit's Liberty. Magic's sidewall
+coupling (the kit's `ihp-sg13g2-extract.tech`) is larger than klayout-pex's, so
 klayout-pex's totals are lower on most nets; every net above 1 fF is within
 20 % or listed with that reason, and a net outside the range the calibration
-lines explain fails the test. The kit's latch D -> Q rise at tt (80 ps, 5 fF):
-245 ps on Magic's netlist, 227 ps on klayout-pex's, 215 ps in the kit's Liberty;
-the kit's cells and ours are extracted and measured alike, so the comparisons
-in the datasheets stand, but every delay of both carries Magic's coupling.
+lines explain fails the test. The kit's cells and ours are extracted and
+measured alike, so the comparisons in the datasheets stand, but every delay of
+both carries Magic's coupling. The figures, as `kudu-pulse extraction --publish`
+writes them (`tests/test_extraction.py` fails when a fresh comparison gives
+others):
+
+<!-- extraction figures: written by `kudu-pulse extraction --publish` -->
+What `kudu-pulse extraction` gives (docs/extraction.md has every net): on the
+calibration lines the two agree on capacitance to ground within 2.1 %, and Magic's
+sidewall coupling is 2.0 times klayout-pex's. kp_tspc_div2_x1's QBI in Magic's `.ext`:
+0.48 fF to ground and 1.75 fF of coupling (the coupling that the resistance step writes
+a second time, to ground). The kit's sg13g2_dlhq_1 D -> Q rise at tt (80 ps, 5 fF):
+252.3 ps on Magic's netlist, 235.2 ps on klayout-pex's, 214.9 ps in the kit's Liberty;
+klayout-pex with wire and via resistance makes it 2.6 ps (1.1 %) slower than without.
+<!-- end of extraction figures -->
 
 What a cell is for characterization is one line in `cells.toml` (`char = {kind =
 "latch", enable = "P", data = "D", data_b = "DB", q = "Q", qb = "QB"}`; the
@@ -324,8 +339,8 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   !DB"`, so that a timer takes both as latch data, not as a combinational path
   through every latch); the unbuffered latches' max_capacitance kept low (10 fF
   for kp_plat_x1, 20 fF for kp_plat_x2), since the load slows their write;
-  kp_cpg_n's max_capacitance 40 fF (its delay chain ends the pulse before a
-  CLK slower than 200 ps raises it into 60 fF at tt);
+  kp_cpg_n's max_capacitance 40 fF (with a slow CLK edge and a larger load its
+  delay chain ends the pulse before P reaches the supply);
   dividers as `ff`;
   TSPC resets with `recovery_rising` and `removal_falling` (their reset may only
   be released while CLK is low); the pulse generators as `combinational_rise`
@@ -336,8 +351,8 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   that names, for each cell, the figures where it is worse than its kit
   counterpart as the pages print them (two figures that print alike tie).
 
-`make test` re-extracts and re-characterizes (7.4 minutes of the run on
-2 cores: `make time` on cd3fff5) and checks: each extracted cell against its Verilog model at tt and ss
+`make test` re-extracts and re-characterizes (its share of the run: the
+durations `make test` prints) and checks: each extracted cell against its Verilog model at tt and ss
 (`tests/cases/schematic_vectors`, or `tests/cases/extracted_vectors` where the
 extracted timing needs other sample times; for each latch also the case of
 `tests/fixtures/c-02`: P held high while D and DB change, and pulses with
@@ -438,14 +453,20 @@ such removal there.
 disagree, and every type a cell carries is counted), and on damaged copies that
 must each be caught by name: a delay x2 and x0.5, cell_rise and cell_fall
 swapped, positive and negative unate swapped, setup_falling made setup_rising, a
-latch's min_pulse_width replaced by the smaller of its two write cases (no latch's
-two cases differ by more than 5 % here, 3 % at most, so 6 % below the larger), a
-leakage x10, a pin capacitance x0.5. Its time (both files, 2 cores) is `make bench-check`
+latch's min_pulse_width replaced by the smaller of its two write cases (or, where
+no latch's two cases differ by 6 %, 6 % below the larger case of the latch whose
+cases differ most), a leakage x10, a pin capacitance x0.5. Its time (both files, 2 cores) is `make bench-check`
 (docs/check-time.md, target `check_time`). Run on the kit's own sg13g2_dlhq_1,
-sg13g2_dfrbp_1 and sg13g2_inv_1 (`make calibration`), it reproduces the kit's
-delay and transition tables within 6 % (the inverter's fall within 18 %) and
-lists where the kit's decks differ from ours, each with its size and why:
-[docs/calibration.md](docs/calibration.md).
+sg13g2_dfrbp_1 and sg13g2_inv_1 (`make calibration`), it lists where the kit's
+decks differ from ours, each with its size and why:
+[docs/calibration.md](docs/calibration.md). How closely it reproduces the kit's
+tables (`tests/test_check_liberty.py` fails when a fresh run gives other figures):
+
+<!-- calibration figures: written by `make calibration` -->
+On the kit's own cells (`make calibration`, tt and ss) the checker reproduces the kit's
+delay and transition tables within 5.5 % for sg13g2_dlhq_1, 6.7 % for sg13g2_dfrbp_1 and
+18.2 % for sg13g2_inv_1 (the largest |kit / checker - 1| of each cell's tables).
+<!-- end of calibration figures -->
 
 `tests/test_unreadable.py` runs the damaged copies of `tests/fixtures/c-01`
 (each must be exit 2 naming its part), then misspells each kind of group and
@@ -521,7 +542,8 @@ make block      # = kudu-pulse block: everything under build/block, report.json
   violations (`5_route_drc.rpt`); OpenSTA on the routed block with the extracted
   parasitics at each corner, one OpenROAD session a corner (`flow/sta.tcl`:
   every latch data pin must have setup and hold paths, `check_setup` clean, no
-  negative slack; with both corners in one session OpenROAD 26Q2 times a
+  limit violated (the SDC's max_transition and max_fanout, each Liberty pin's
+  max_capacitance: OpenSTA's violation counts), no negative slack; with both corners in one session OpenROAD 26Q2 times a
   generated clock's propagated latency over both corners at once, so typ hold
   checks saw slow-corner capture clocks); the kit's `run_drc.py
   --no_density` on the merged `6_final.gds`; and the kit's `run_lvs.py` in deep
@@ -535,13 +557,20 @@ make block      # = kudu-pulse block: everything under build/block, report.json
   has a legal Via1 position.
 - `tests/test_block.py` asserts each of these, fails if a laid-out cell is
   missing from the routed netlist, checks that LVS catches a latch with D and DB
-  swapped, and prints each step's time.
+  swapped, and prints each step's time (report.json's `seconds`; they are the
+  host's, so no figure of them is stated here).
 
-Measured (December 2026, `kudu-pulse block -j 2` pinned to 2 cores: flow 77 s,
-kit DRC 43 s, LVS 8 s, pin check 16 s, STA 0.6 s for both corners): 22
-kudu_pulse instances of all 12 row cells and 7 kit cells; 0 detailed-routing
-violations; 0 errors in the kit's DRC (--no_density) on the merged GDS; LVS
-match; OpenSTA times all 8 latches with no unconstrained endpoint and no limit
-violated, worst setup / hold slack +1.480 / +0.137 ns at typ and +1.322 /
-+0.236 ns at slow (with the derates); the RTL and the routed netlist both pass
-`flow/tb_kp_block.v`.
+What the block gives, as `make block` (`kudu-pulse block --publish`) writes it
+from its report (`tests/test_block.py` fails when the suite's run of the block
+gives other figures; the flow is deterministic):
+
+<!-- block figures: written by `kudu-pulse block --publish` from its report.json -->
+22 kudu_pulse instances of all 12 row cells and 7 kit cell instances; 0 detailed-routing
+violations; 0 errors in the kit's DRC (--no_density) on the merged GDS; LVS match;
+OpenSTA at typ (with the derates): 8 latches timed, 0 latch inputs unconstrained,
+check_setup clean, limit violations 0 max_slew, 0 max_capacitance, 0 max_fanout, worst
+setup / hold slack +1.463 / +0.132 ns; OpenSTA at slow (with the derates): 8 latches
+timed, 0 latch inputs unconstrained, check_setup clean, limit violations 0 max_slew, 0
+max_capacitance, 0 max_fanout, worst setup / hold slack +1.332 / +0.227 ns; the RTL
+passes and the routed netlist passes `flow/tb_kp_block.v`.
+<!-- end of block figures -->

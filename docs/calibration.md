@@ -26,7 +26,7 @@ Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. 
 4. The kit's pulse widths are conservative: its cells still work at 0.95 times them (its criterion is not stated); ours are the narrowest pulse that works, to a 2 ps bracket.
 5. The kit's leakage is 10-53 % above the DC operating point of the same state on its own schematic and corner models; its characterizer's conditions are not stated.
 6. The kit's flip-flop setup, hold and removal come from its own criterion (a delay pushout, 4x4 slew tables): they are more than 10 ps from where the stored state changes, on either side.
-7. The kit's inverter is 10-18 % slower than the checker's linear-ramp deck at the same point on the fall delay and the transitions (its rise delay agrees); the kit's input waveform and its deck are not stated. The latch and flip-flop tables agree within 6 %.
+7. The kit's inverter is 10-18 % slower than the checker's linear-ramp deck at the same point on the fall delay and the transitions (its rise delay agrees); the kit's input waveform and its deck are not stated. The latch and flip-flop tables agree within the checker's 10 %.
 
 ## Where the kit's file and the checker disagree
 
