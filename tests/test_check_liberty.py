@@ -391,6 +391,8 @@ def test_the_kit_disagrees_exactly_where_calibration_md_says(request, runs):
     live = {(c, e.cell, e.type, e.what) for c, e, _ in found}
     assert live == listed_exceptions(CALIBRATION.read_text()), \
         "docs/calibration.md does not list what the checker finds: make calibration"
+    assert calibration.page(reports, found) == CALIBRATION.read_text(), \
+        "docs/calibration.md is not what this run writes (its counts or sizes): make calibration"
     fresh = calibration.readme_figures(reports)
     assert between(README.read_text(), calibration.FIGURES_START, calibration.FIGURES_END) == fresh, \
         f"README calibration figures are not this run's: make calibration\n{fresh}"
@@ -425,3 +427,12 @@ def test_calibration_without_a_judged_table_fails():
     reports["tt"].entries = [replace(e, type="capacitance") for e in reports["tt"].entries]
     with pytest.raises(calibration.CalibrationError, match="no delay or transition table of c"):
         calibration.table_deviation(reports, "c")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibration_reason_span_is_least_to_largest(order):
+    """Unequal ratios in both orders (and one entry without a ratio): least, then largest."""
+    entries = [Entry("c", "leakage_power", str(k), "1 nW", "1 nW", ratio, False)
+               for k, ratio in enumerate([1.3, None, 1.1, 1.52][::order])]
+    assert calibration.span(entries) == "(kit / checker 1.10 to 1.52, 4 entries)"
+    assert calibration.span([e for e in entries if e.ratio is None]) == "(1 entry)"

@@ -39,8 +39,9 @@ START = re.compile(r"^<!-- (?P<name>[\w ]+): written by (?P<by>.*) -->$", re.M)
 UNIT = (r"(?:ps|ns|us|s|GHz|MHz|kHz|fF|pF|fJ|pJ|nW|uW|nA|uA|mV|V|C|%|um|nm|times|cycles|minutes|ohms?"
         r"|instances|cells|latches|transistors|devices|violations|errors|entries|nets|copies|states)")
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
-# a number, or a list of them ("A / B", "A to B", "A and B", "A x B"), before its unit; or "xN"
-FIGURE = re.compile(rf"(?<![\w.]){NUMBER}(?:\s*(?:/|to|and|or|x|-)\s*{NUMBER})*\s*{UNIT}(?!\w)"
+# a number, or a list of them ("A / B", "A to B", "A and B", "A x B"), before its unit,
+# perhaps with one word between ("22 kudu_pulse instances", "32 output cycles"); or "xN"
+FIGURE = re.compile(rf"(?<![\w.]){NUMBER}(?:\s*(?:/|to|and|or|x|-)\s*{NUMBER})*\s*(?:[a-z_]+\s+)?{UNIT}(?!\w)"
                     rf"|(?<![\w.])x\s?{NUMBER}(?![\w.])")
 
 
@@ -133,7 +134,8 @@ def test_the_case_figures_are_no_longer_stated():
     ("Worst setup / hold slack +1.480 / +0.137 ns at typ.", ["+1.480 / +0.137 ns"]),
     ("Measured: flow 77 s, kit DRC 43 s.", ["77 s", "43 s"]),
     ("Magic's coupling is 2.0 times klayout-pex's.", ["2.0 times"]),
-    ("A leakage x10 of the kit's.", ["x10"])])
+    ("A leakage x10 of the kit's.", ["x10"]),
+    ("The block has 22 kudu_pulse instances.", ["22 kudu_pulse instances"])])
 def test_a_figure_added_to_the_prose_is_named(sentence, figures):
     text = README.read_text().replace("## The flow a cell takes", f"{sentence}\n\n## The flow a cell takes", 1)
     found = unaccounted(text, settings())

@@ -103,7 +103,8 @@ def page(reports: dict[str, Report], found: list[tuple[str, Entry, Reason]]) -> 
             lines.append(f"| {cell} | {len(mine)} | {sum(e.ok for e in mine)} |")
         lines.append("")
     used = list(dict.fromkeys(r for _, _, r in found))
-    lines += ["## Why they disagree", ""] + [f"{i}. {r.why}" for i, r in enumerate(used, 1)] + [""]
+    lines += ["## Why they disagree", ""] + [f"{i}. {r.why} {span([e for _, e, x in found if x is r])}"
+                                             for i, r in enumerate(used, 1)] + [""]
     lines += ["## Where the kit's file and the checker disagree", "",
               "| corner | cell | entry | which | kit's Liberty | checker | ratio | why |",
               "|---|---|---|---|---|---|---|---|"]
@@ -112,6 +113,14 @@ def page(reports: dict[str, Report], found: list[tuple[str, Entry, Reason]]) -> 
         lines.append(f"| {corner} | {e.cell} | {e.type} | {e.what} | {e.liberty} | {e.simulated} | {ratio} "
                      f"| {used.index(r) + 1} |")
     return "\n".join(lines) + "\n"
+
+
+def span(entries: list[Entry]) -> str:
+    """How many entries a reason covers and, where they have ratios, the least and
+    the largest kit / checker among them."""
+    ratios = [e.ratio for e in entries if e.ratio is not None]
+    size = f"kit / checker {min(ratios):.2f} to {max(ratios):.2f}, " if ratios else ""
+    return f"({size}{len(entries)} {'entry' if len(entries) == 1 else 'entries'})"
 
 
 def table_deviation(reports: dict[str, Report], cell: str) -> float:

@@ -75,6 +75,21 @@ source = "kudu_pulse/char/toggle.py"
 holds = ["EDGE_SLEW = SLEWS[0]"]
 
 [[setting]]
+readme = "divides by exactly 2 for 32 output cycles"
+source = "kudu_pulse/char/toggle.py"
+holds = ["OUTPUT_CYCLES = 32"]
+
+[[setting]]
+readme = "for the warm-up and 4 output cycles"
+source = "kudu_pulse/char/toggle.py"
+holds = ["SCREEN_CYCLES = 4"]
+
+[[setting]]
+readme = "runs the warm-up and all 32 output cycles"
+source = "kudu_pulse/char/toggle.py"
+holds = ["OUTPUT_CYCLES = 32"]
+
+[[setting]]
 readme = "to a 1 % bracket"
 source = "kudu_pulse/char/toggle.py"
 holds = ["REL_BRACKET = 0.01"]

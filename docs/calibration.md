@@ -20,13 +20,13 @@ Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. 
 
 ## Why they disagree
 
-1. The kit's internal power is its characterizer's own definition, not stated in its file: up to 4x ours for an output edge, either way where no output moves, and 0 or a value for states in which the edge moves an output (where the checker finds no quiet event). Ours: the supply's energy over the event, less the quiet current and the rising loads.
-2. The kit's pin capacitance differs from the charge our rule integrates (the input source's charge from the start of its ramp to one ramp past its 50 % point, over VDD, Miller charge included): 10-47 % below on most pins, 17-20 % above on the flip-flop's RESET_B; the kit does not state its rule.
-3. The kit gives its latch's setup and hold each with the other side generous (a delay pushout over 4x4 slew tables); the checker tries a latch's setup and hold as one data-valid window (the rule our Liberty header states) at +-10 ps, where the kit's pair does not write.
-4. The kit's pulse widths are conservative: its cells still work at 0.95 times them (its criterion is not stated); ours are the narrowest pulse that works, to a 2 ps bracket.
-5. The kit's leakage is 10-53 % above the DC operating point of the same state on its own schematic and corner models; its characterizer's conditions are not stated.
-6. The kit's flip-flop setup, hold and removal come from its own criterion (a delay pushout, 4x4 slew tables): they are more than 10 ps from where the stored state changes, on either side.
-7. The kit's inverter is 10-18 % slower than the checker's linear-ramp deck at the same point on the fall delay and the transitions (its rise delay agrees); the kit's input waveform and its deck are not stated. The latch and flip-flop tables agree within the checker's 10 %.
+1. The kit's internal power is its characterizer's own definition, not stated in its file: above or below ours, for an output edge and where no output moves, and 0 or a value for states in which the edge moves an output (where the checker finds no quiet event). Ours: the supply's energy over the event, less the quiet current and the rising loads. (kit / checker -2.94 to 7.47, 96 entries)
+2. The kit's pin capacitance differs from the charge our rule integrates (the input source's charge from the start of its ramp to one ramp past its 50 % point, over VDD, Miller charge included): below it on most pins, above it on the flip-flop's RESET_B; the kit does not state its rule. (kit / checker 0.53 to 1.20, 27 entries)
+3. The kit gives its latch's setup and hold each with the other side generous (a delay pushout over 4x4 slew tables); the checker tries a latch's setup and hold as one data-valid window (the rule our Liberty header states) at +-10 ps, where the kit's pair does not write. (12 entries)
+4. The kit's pulse widths are conservative: its cells still work at 0.95 times them (its criterion is not stated); ours are the narrowest pulse that works, to a 2 ps bracket. (7 entries)
+5. The kit's leakage is above the DC operating point of the same state on its own schematic and corner models; its characterizer's conditions are not stated. (kit / checker 1.10 to 1.52, 15 entries)
+6. The kit's flip-flop setup, hold and removal come from its own criterion (a delay pushout, 4x4 slew tables): they are more than 10 ps from where the stored state changes, on either side. (9 entries)
+7. The kit's inverter is slower than the checker's linear-ramp deck at the same point on the fall delay and the transitions (its rise delay agrees); the kit's input waveform and its deck are not stated. (kit / checker 1.12 to 1.18, 3 entries)
 
 ## Where the kit's file and the checker disagree
 
