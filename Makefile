@@ -74,7 +74,8 @@ bench-char: $(VENV)/.installed
 	taskset -c 0,1 $(BIN)/python -m kudu_pulse.char.benchtime build/bench-char \
 	  --commit $$(git rev-parse --short HEAD) --cores 2
 
-# check-liberty on the kit's own latch, flip-flop and inverter: docs/calibration.md
+# check-liberty on the kit's own latch, flip-flop and inverter: docs/calibration.md and the
+# README's calibration figures
 calibration: $(VENV)/.installed
 	$(BIN)/python -c "from pathlib import Path; from kudu_pulse.check.calibration import write; \
 	  print(write(Path('docs/calibration.md'), Path('build/calibration')))"
@@ -90,6 +91,7 @@ block: $(VENV)/.installed
 	$(BIN)/kudu-pulse block --publish
 
 # Magic beside klayout-pex on every cell that `make cells` characterized: docs/extraction.md
+# and the README's extraction figures
 extraction: $(VENV)/.installed $(PEX_VENV)/.installed
 	$(BIN)/kudu-pulse extraction --publish
 

@@ -5,7 +5,8 @@ the `.ext` file once, net by net; a flattened abutment holds each net's own
 capacitance and at most the coupling across the shared edge besides;
 klayout-pex, a second extractor, agrees within 20 % per net or the net is
 explained by the calibration lines; and docs/extraction.md and the README's
-extraction figures are what a fresh run writes (issue 43).  Each gate has its cases just past the limit on both sides.
+extraction figures are what a fresh run writes (issue 43).  Each gate has its
+cases just past the limit on both sides.
 """
 from __future__ import annotations
 
@@ -20,8 +21,8 @@ from conftest import kudu, run_folder
 from kudu_pulse.char.characterize import load_results
 from kudu_pulse.char.extraction import (DOC, FIGURES_END, FIGURES_START, README, NetRow, agree, calibration_span,
                                         ground_deviation, markdown, readme_figures, reason, sidewall_factor)
-from kudu_pulse.markers import between
 from kudu_pulse.char.spec import reference_specs, row_cell_specs
+from kudu_pulse.markers import between
 from kudu_pulse.signoff.extract import extract, extract_row_cell
 from kudu_pulse.signoff.parasitics import (UNNAMED, Capacitances, ParasiticsError, differences, read_ext,
                                            read_spice)
@@ -257,6 +258,13 @@ def test_a_delay_a_tenth_of_a_picosecond_off_is_another_readme_figure(comparison
     report = json.loads((comparison / "extraction.json").read_text())
     report["latch_delays"][name]["rise"] += 0.1
     assert readme_figures(report) != between(README.read_text(), FIGURES_START, FIGURES_END)
+
+
+def test_readme_extraction_figures_without_their_net_fail(comparison):
+    report = json.loads((comparison / "extraction.json").read_text())
+    report["nets"] = [n for n in report["nets"] if (n["cell"], n["net"]) != ("kp_tspc_div2_x1", "QBI")]
+    with pytest.raises(KeyError, match="no net QBI of kp_tspc_div2_x1"):
+        readme_figures(report)
 
 
 def calibration_lines(ground_ratios: list[float], coupling_ratios: list[float]) -> list[dict]:

@@ -30,11 +30,11 @@ naming the kit path and what is missing, writing nothing.
 ```sh
 make time       # make test on a clean clone of HEAD, pinned to 2 cores: docs/test-time.md
 make release    # tag v<version> with notes; refused while UNMET.md holds a row (any table)
-make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md
+make extraction # Magic beside klayout-pex on the characterized cells: docs/extraction.md, README figures
 make check-liberty  # every entry of both Liberty files against decks of its own (exit 1 naming any)
 make bench-check    # the same pinned to 2 cores from an empty run folder: docs/check-time.md
 make bench-char     # kudu-pulse char pinned to 2 cores, its CPU seconds by kind of job: docs/char-time.md
-make calibration    # check-liberty on the kit's latch, flip-flop and inverter: docs/calibration.md
+make calibration    # check-liberty on the kit's latch, flip-flop and inverter: docs/calibration.md, README figures
 ```
 
 Both need the machine's tools where they lie: KLayout, Magic, Netgen, ngspice, Icarus
@@ -506,7 +506,7 @@ flip-flop: clk/32), two counter bits `kp_cntbit` and a divide-by-2/3
 `kp_tspc_div23`.
 
 ```sh
-make block      # = kudu-pulse block: everything under build/block, report.json
+make block      # = kudu-pulse block --publish: everything under build/block, report.json; README figures
 ```
 
 - `flow/config.mk` is the ORFS design config (platform ihp-sg13g2, run in place
