@@ -25,3 +25,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-18 | 278d34b | 2 | 1487 | 24.8 | 721 passed |
 | 2026-12-18 | 878198d | 2 | 1641 | 27.4 | 721 passed |
 | 2026-12-18 | 64eb613 | 2 | 1698 | 28.3 | 769 passed |
+| 2026-12-18 | c45af35 | 2 | 1455 | 24.2 | 770 passed |
