@@ -99,6 +99,14 @@ def within(measured: float, reference: float, tolerance: float) -> bool:
     return abs(reference - measured) <= tolerance * abs(measured)
 
 
+def first_difference(committed: str, fresh: str) -> str:
+    """Where a committed text and the one this run wrote first part: the line, or the lengths."""
+    for n, (x, y) in enumerate(zip(committed.splitlines(), fresh.splitlines()), 1):
+        if x != y:
+            return f"line {n}: committed {x.strip()!r}, regenerated {y.strip()!r}"
+    return f"lengths {len(committed.splitlines())} and {len(fresh.splitlines())} lines"
+
+
 def run_folder(module: str, name: str) -> Path:
     """build/tests/<module>/<name>, emptied: the runs of one test or fixture alone."""
     folder = BUILD / "tests" / module.rpartition(".")[2] / re.sub(r"[^\w.-]+", "_", name).strip("_")

@@ -5,7 +5,7 @@ shared with test_constraints) feeds every test: ORFS from synthesis to merged GD
 the detailed router's violations, OpenSTA on the routed netlist at each corner, the
 kit's DRC (--no_density) and KLayout LVS on the merged GDS, and Icarus simulations
 of the RTL and of the routed netlist.  The times of each step are printed.  The
-README's block figures are this run's (issue 43), and OpenSTA's limit checks are
+README's block figures are this run's, and OpenSTA's limit checks are
 shown to count a violation of each kind.
 """
 from __future__ import annotations
@@ -106,7 +106,7 @@ def test_block_time_printed(request, block_report):
     assert "flow" in block_report.seconds
 
 
-# ------------------------------------------------------------------ limits (issue 43)
+# ------------------------------------------------------------------ limits
 
 # one limit of the SDC set past what the routed block meets, each alone
 TIGHT = {"max_slew": "set_max_transition 0.01 [current_design]",
@@ -153,7 +153,7 @@ def test_limits_not_reported_is_a_problem(limits):
     assert [p for p in blk.sta_problems(blk.parse_sta(sta_log(limits))) if "limit violations not reported" in p]
 
 
-# ------------------------------------------------------------------ the README's figures (issue 43)
+# ------------------------------------------------------------------ the README's figures
 
 def test_readme_block_figures_are_this_runs(block_report):
     """The README's block figures are this run's, as `make block` writes them."""

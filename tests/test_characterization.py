@@ -78,19 +78,12 @@ def test_swapped_latch_fails_after_extraction(functional, runs, corner):
     assert functional[("kp_plat_x1", vec.name, corner, True)] != vectors.verilog_samples(vec, runs)
 
 
-def _first_difference(a: str, b: str) -> str:
-    for n, (x, y) in enumerate(zip(a.splitlines(), b.splitlines()), 1):
-        if x != y:
-            return f"line {n}: committed {x.strip()!r}, regenerated {y.strip()!r}"
-    return f"lengths {len(a.splitlines())} and {len(b.splitlines())} lines"
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_equals_regenerated(library, corner):
     """The Liberty this run regenerated in its fresh folder is the committed one, byte for byte."""
     fresh = (library / f"{library_name(corner)}.lib").read_text()
     old = committed(corner).read_text()
-    assert fresh == old, _first_difference(old, fresh)
+    assert fresh == old, first_difference(old, fresh)
     cells = [n for kind, n, _ in parse(fresh)["groups"][0][2]["groups"] if kind == "cell"]
     assert cells == CELLS
 
@@ -101,10 +94,10 @@ def test_committed_datasheets_equal_regenerated(library):
     old = {p.name: p.read_text() for p in DOCS.glob("*.md")}
     assert sorted(fresh) == sorted(old)
     for name in fresh:
-        assert fresh[name] == old[name], f"{name}: {_first_difference(old[name], fresh[name])}"
+        assert fresh[name] == old[name], f"{name}: {first_difference(old[name], fresh[name])}"
     table = (library / CELL_TABLE).read_text()
     committed_table = between(README.read_text(), CELL_TABLE_START, CELL_TABLE_END)
-    assert committed_table == table, f"README.md cell table: {_first_difference(committed_table, table)}"
+    assert committed_table == table, f"README.md cell table: {first_difference(committed_table, table)}"
 
 
 def test_extraction_is_canonical(cells_dir):

@@ -5,7 +5,7 @@ the `.ext` file once, net by net; a flattened abutment holds each net's own
 capacitance and at most the coupling across the shared edge besides;
 klayout-pex, a second extractor, agrees within 20 % per net or the net is
 explained by the calibration lines; and docs/extraction.md and the README's
-extraction figures are what a fresh run writes (issue 43).  Each gate has its
+extraction figures are what a fresh run writes.  Each gate has its
 cases just past the limit on both sides.
 """
 from __future__ import annotations
@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import kudu, run_folder
+from conftest import first_difference, kudu, run_folder
 from kudu_pulse.char.characterize import load_results
 from kudu_pulse.char.extraction import (DOC, FIGURES_END, FIGURES_START, README, NetRow, agree, calibration_span,
                                         ground_deviation, markdown, readme_figures, reason, sidewall_factor)
@@ -240,13 +240,12 @@ def test_extraction_doc_is_regenerated(comparison):
     """docs/extraction.md is what this run wrote, byte for byte."""
     fresh = (comparison / "extraction.md").read_text()
     committed = DOC.read_text()
-    diff = next((f"line {k + 1}: committed {a!r}, fresh {b!r}" for k, (a, b)
-                 in enumerate(zip(committed.splitlines(), fresh.splitlines())) if a != b), "lengths differ")
-    assert fresh == committed, f"docs/extraction.md is not the regenerated one ({diff}): run `make extraction`"
+    assert fresh == committed, \
+        f"docs/extraction.md is not the regenerated one ({first_difference(committed, fresh)}): run `make extraction`"
 
 
 def test_readme_extraction_figures_are_this_runs(comparison):
-    """Issue 43: the README's extraction figures are what this run gives, as
+    """The README's extraction figures are what this run gives, as
     `kudu-pulse extraction --publish` writes them."""
     fresh = readme_figures(json.loads((comparison / "extraction.json").read_text()))
     assert between(README.read_text(), FIGURES_START, FIGURES_END) == fresh, \

@@ -1,12 +1,12 @@
-"""Issue 43 (case tests/fixtures/c-05): every figure the README states is one that
-this commit gives.  A figure a command makes lies between the markers of a block
-that command writes (`<!-- NAME: written by ... -->` ... `<!-- end of NAME -->`),
-and the test named for it in GENERATED compares the block with a fresh run.  Any
-other number with a unit in the README's prose must be a setting the product
-holds: tests/cases/readme_settings.toml gives the README's words for it, the
-file that sets it and the text there that does.  A number with a unit that is
-neither fails, named with its words around it, and so does a setting whose
-words or source text is gone.
+"""Every figure the README states is one that this commit gives (the case of
+tests/fixtures/c-05 among them). A figure a command makes lies between the markers
+of a block that command writes (`<!-- NAME: written by ... -->` ... `<!-- end of
+NAME -->`), and the test named for it in GENERATED compares the block with a fresh
+run. Any other number with a unit in the README's prose must be a setting the
+product holds: tests/cases/readme_settings.toml gives the README's words for it, the
+file that sets it and the text there that does. A number with a unit that is neither
+fails, named with its words around it, and so does a setting whose words or source
+text is gone.
 """
 from __future__ import annotations
 

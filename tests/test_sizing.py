@@ -1,5 +1,5 @@
-"""docs/sizing.md is what `python -m kudu_pulse.char.sizing` gives on this commit
-(issue 43: a page of figures a command makes is compared with a fresh run of it).
+"""docs/sizing.md is what `python -m kudu_pulse.char.sizing` gives on this commit: a
+page of figures a command makes is compared with a fresh run of it.
 The sizing runs once here, at every corner the page states, in a folder of its own.
 """
 from __future__ import annotations
@@ -8,7 +8,7 @@ import copy
 
 import pytest
 
-from conftest import run_folder
+from conftest import first_difference, run_folder
 from kudu_pulse.char import sizing
 
 
@@ -16,11 +16,6 @@ from kudu_pulse.char import sizing
 def fresh() -> dict:
     """Every sizing figure, measured now."""
     return sizing.measure(sizing.CORNER_NAMES, run_folder(__name__, "sizing"))
-
-
-def first_difference(committed: str, fresh: str) -> str:
-    return next((f"line {k + 1}: committed {a!r}, fresh {b!r}" for k, (a, b)
-                 in enumerate(zip(committed.splitlines(), fresh.splitlines())) if a != b), "lengths differ")
 
 
 def test_sizing_doc_is_this_commits(fresh):

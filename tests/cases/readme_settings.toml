@@ -1,4 +1,4 @@
-# The settings the README states (issue 43, tests/test_readme_figures.py): each
+# The settings the README states (tests/test_readme_figures.py): each
 # number with a unit in the README's prose outside a generated block lies in the
 # words of one of these.  readme: the README's words (as in a paragraph; each
 # said once), source: the file that sets it (in the repository, or the kit's
