@@ -84,9 +84,9 @@ figure that is neither, or a setting its source no longer holds, fails the test.
 | rules | `kudu_pulse/rules/sg13g2.toml` | every layer and every rule value, keyed by the kit's rule names (Act_a, Gat_b, Cnt_c, M1_b, V1_a, ...); row height 3.78, CoreSite 0.48, grid 0.005 |
 | solve | `kudu_pulse/solve/` | `place.py` CP-SAT finger order/flip (width, then channel density, wire length, N/P gate alignment); `maze.py` negotiated Steiner trees as a hint; `route.py` CP-SAT routing of GatPoly/Metal1/Metal2 with Cont/Via1, spacing as constraints; `fit.py` z3 track-count bound |
 | layout | `kudu_pulse/layout/` | the frame (diffusion, gates, straps, wells, ties, rails), terminals, pin labels |
-| pcells / cells | `kudu_pulse/pcells/`, `kudu_pulse/cells/` | five PCell specs; row cells = hand-written schematic (`schematics/*.cdl`) + Verilog model + one line in `cells.toml` |
+| pcells / cells | `kudu_pulse/pcells/`, `kudu_pulse/cells/` | five PCell specs; row cells = a schematic written from the circuit (`schematics/*.cdl`) + Verilog model + one line in `cells.toml` |
 | views | `kudu_pulse/views/` | GDS (no timestamps), LEF, placement JSON, PNG pictures |
-| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log); a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR against the kit's cells, abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
+| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log); a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR of Activ, GatPoly and Metal1 against every cell of the kit's GDS libraries (standard cells, I/O, primitives, SRAM), each of ours turned to all eight orientations and moved to the origin first, so a renamed, flipped or moved copy is found (a copy with one shape changed is not: the check is of equality, no likeness score), abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
 | check | `kudu_pulse/check/` | check-liberty: every Liberty entry and datasheet figure against ngspice decks of its own (nothing of `char`) |
