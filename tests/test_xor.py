@@ -29,8 +29,11 @@ TURNS = tuple(kdb.Trans(quarter_turns, mirrored, 0, 0)
               for mirrored in (False, True) for quarter_turns in range(4))
 
 
-def _kit_gds_files() -> list[Path]:
-    return sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref").glob("*/gds/*.gds"))
+KIT_LIBRARIES = ("sg13g2_stdcell", "sg13g2_io", "sg13g2_pr", "sg13g2_sram")   # libs.ref's GDS libraries
+
+
+def _kit_gds_files(library: str = "*") -> list[Path]:
+    return sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref").glob(f"{library}/gds/*.gds"))
 
 
 def _outline_area(layout: kdb.Layout, cell: kdb.Cell) -> float:
@@ -82,22 +85,25 @@ def test_case_c03_plain_and_mirrored_copies(tmp_path):
         assert equal_kit_cells(tmp_path / f"{name}.gds", name) == ["sg13g2_dlhq_1"], name
 
 
-@pytest.mark.parametrize("gds", _kit_gds_files(), ids=lambda p: p.stem)
-def test_every_row_sized_kit_cell_is_found_turned_every_way(gds):
+@pytest.mark.parametrize("library", KIT_LIBRARIES)
+def test_every_row_sized_kit_cell_is_found_turned_every_way(library):
     """Each kit cell of a row cell's size, instanced under another name in each of the eight
     orientations at an odd offset, is found by its own name."""
-    kit = kdb.Layout()
-    kit.read(str(gds))
-    names = [name for path, name in _row_sized_kit_cells() if path == gds]
-    missed = [(name, str(turn)) for name in names for turn in TURNS
-              if name not in kit_cells_equal_to(_placed_copy(kit, name, turn), "copy")]
+    missed = []
+    for gds in _kit_gds_files(library):
+        kit = kdb.Layout()
+        kit.read(str(gds))
+        names = [name for path, name in _row_sized_kit_cells() if path == gds]
+        missed += [(name, str(turn)) for name in names for turn in TURNS
+                   if name not in kit_cells_equal_to(_placed_copy(kit, name, turn), "copy")]
     assert missed == []
 
 
-def test_stdcells_and_their_sram_and_io_kin_are_all_tried():
-    """The row-sized list holds every kit stdcell and cells of every other kit library."""
+def test_every_kit_library_and_stdcell_is_tried():
+    """The row-sized list holds every kit stdcell and cells of every kit library."""
+    assert {gds.parent.parent.name for gds in _kit_gds_files()} == set(KIT_LIBRARIES)
     libraries = {gds.parent.parent.name for gds, _ in _row_sized_kit_cells()}
-    assert libraries == {"sg13g2_stdcell", "sg13g2_io", "sg13g2_pr", "sg13g2_sram"}
+    assert libraries == set(KIT_LIBRARIES)
     kit = kdb.Layout()
     kit.read(str(stdcell("gds")))
     stdcells = {c.name for c in kit.each_cell() if _outline_area(kit, c) > 0}
@@ -162,6 +168,14 @@ def test_missing_cell_is_an_error(tmp_path):
     copy.write(str(tmp_path / "copy.gds"))
     with pytest.raises(ValueError, match="no cell absent"):
         equal_kit_cells(tmp_path / "copy.gds", "absent")
+
+
+def test_garbled_gds_is_an_error(tmp_path):
+    _flattened_copy(kdb.Trans.R0).write(str(tmp_path / "copy.gds"))
+    data = (tmp_path / "copy.gds").read_bytes()
+    (tmp_path / "copy.gds").write_bytes(data[: len(data) // 2])
+    with pytest.raises(RuntimeError):
+        equal_kit_cells(tmp_path / "copy.gds", "copy")
 
 
 def test_cell_without_any_compared_layer_is_no_verdict():
