@@ -1,5 +1,5 @@
-"""Generated text inside a hand-written file (README.md): the lines between a start
-and an end marker, replaced by the code that measures them, nothing else moved.
+"""Generated text inside a file of prose (README.md): the lines between a start and
+an end marker, replaced by the code that measures them, nothing else moved.
 
 Standard library only: `make release` imports it without the venv.
 """

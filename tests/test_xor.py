@@ -65,6 +65,14 @@ def _row_sized_kit_cells() -> list[tuple[Path, str]]:
     return [(gds, name) for name, (gds, area) in cells.items() if area <= ROW_CELL_AREA * largest]
 
 
+@lru_cache(maxsize=1)
+def _stdcells() -> kdb.Layout:
+    """The kit's standard-cell GDS, read once (the copies are made from it, never into it)."""
+    kit = kdb.Layout()
+    kit.read(str(stdcell("gds")))
+    return kit
+
+
 def _placed_copy(kit: kdb.Layout, name: str, turn: kdb.Trans, dbu: float | None = None) -> kdb.Layout:
     """A layout whose cell `copy` instances the kit cell, renamed, turned by `turn` and
     moved off the origin by an odd offset."""
@@ -104,22 +112,19 @@ def test_every_kit_library_and_stdcell_is_tried():
     assert {gds.parent.parent.name for gds in _kit_gds_files()} == set(KIT_LIBRARIES)
     libraries = {gds.parent.parent.name for gds, _ in _row_sized_kit_cells()}
     assert libraries == set(KIT_LIBRARIES)
-    kit = kdb.Layout()
-    kit.read(str(stdcell("gds")))
+    kit = _stdcells()
     stdcells = {c.name for c in kit.each_cell() if _outline_area(kit, c) > 0}
     assert stdcells <= {name for _, name in _row_sized_kit_cells()}
 
 
 def test_copy_in_a_finer_database_unit_is_found():
-    kit = kdb.Layout()
-    kit.read(str(stdcell("gds")))
+    kit = _stdcells()
     copy = _placed_copy(kit, "sg13g2_dlhq_1", kdb.Trans.M90, dbu=kit.dbu / 2)
     assert kit_cells_equal_to(copy, "copy") == ["sg13g2_dlhq_1"]
 
 
 def _flattened_copy(turn: kdb.Trans) -> kdb.Layout:
-    kit = kdb.Layout()
-    kit.read(str(stdcell("gds")))
+    kit = _stdcells()
     copy = _placed_copy(kit, "sg13g2_dlhq_1", turn)
     copy.cell("copy").flatten(True)
     return copy

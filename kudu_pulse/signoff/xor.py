@@ -59,11 +59,12 @@ def oriented(shapes: Shapes) -> list[Shapes]:
             for turn in ORIENTATIONS]
 
 
-def kit_libraries() -> list[Path]:
-    """Every GDS under the kit's libs.ref; the standard cells must be among them."""
-    if not stdcell("gds").is_file():
+def kit_libraries(kit: Path) -> list[Path]:
+    """Every GDS under the libs.ref of the kit at `kit`; the standard cells must be among them."""
+    libraries = sorted(kit.glob("libs.ref/*/gds/*.gds"))
+    if stdcell("gds") not in libraries:
         raise KitMissing(f"no kit standard-cell GDS {stdcell('gds')}")
-    return sorted(pdk_root().glob("libs.ref/*/gds/*.gds"))
+    return libraries
 
 
 @lru_cache(maxsize=2)
@@ -72,7 +73,7 @@ def _kit_outlines(kit: str, layers: tuple, dbu: float) -> dict[Outline, list[tup
     of their joint bounding box in the rule table's dbu: read once per session and kit,
     and only cells of the same size as the one checked are XORed."""
     by_outline: dict[Outline, list[tuple[str, str]]] = {}
-    for gds in kit_libraries():
+    for gds in kit_libraries(Path(kit)):
         layout = kdb.Layout()
         layout.read(str(gds))
         indices = [i for i in (layout.find_layer(*layer) for layer in layers) if i is not None]
