@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, REPO, kudu, run_folder, stimuli, within
+from conftest import CASES, REPO, first_difference, kudu, run_folder, stimuli, within
 from kudu_pulse.cells import laid_out
 from kudu_pulse.char import spice, vectors
 from kudu_pulse.char.constraints import constraints, search, trial

@@ -154,7 +154,7 @@ Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. 
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise: Q fall, Q_N rise | 84.89 fJ | 20.94 fJ | 4.05 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall: Q fall, Q_N rise | 69.85 fJ | 27.34 fJ | 2.56 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise when (D * RESET_B * Q * !Q_N) (no output moves) | 8.61 fJ | 5.859 fJ | 1.47 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | CLK fall when (D * RESET_B * Q * !Q_N) (no output moves) | 17.47 fJ | 10.06 fJ | 1.74 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | CLK fall when (D * RESET_B * Q * !Q_N) (no output moves) | 17.47 fJ | 10.02 fJ | 1.74 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise when (D * RESET_B * !Q * Q_N) (no output moves) | 0 fJ | not seen | - | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise when (D * !RESET_B * !Q * Q_N) (no output moves) | 8.994 fJ | not seen | - | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK fall when (D * !RESET_B * !Q * Q_N) (no output moves) | 8.47 fJ | not seen | - | 1 |
@@ -165,26 +165,26 @@ Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. 
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise when (!D * !RESET_B * !Q * Q_N) (no output moves) | 8.88 fJ | not seen | - | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK fall when (!D * !RESET_B * !Q * Q_N) (no output moves) | 8.434 fJ | not seen | - | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | CLK rise (no output moves) | 8.61 fJ | 5.982 fJ (states 5.859..5.982) | 1.44 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | D rise when CLK (no output moves) | 1.361 fJ | 0.2823 fJ (states 0.2771..0.2823) | 4.82 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | D rise when CLK (no output moves) | 1.361 fJ | 0.278 fJ (states 0.2771..0.278) | 4.90 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D fall when CLK (no output moves) | 0.9919 fJ | 2.193 fJ (states 2.193..2.194) | 0.45 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D rise when (!CLK * RESET_B) (no output moves) | 9.443 fJ | 6.549 fJ (states 6.317..6.549) | 1.44 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D fall when (!CLK * RESET_B) (no output moves) | 7.069 fJ | 8.046 fJ (states 8.046..8.105) | 0.88 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D rise when (!CLK * !RESET_B) (no output moves) | -0.04968 fJ | not seen | - | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D fall when (!CLK * !RESET_B) (no output moves) | 0.04968 fJ | not seen | - | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | D rise (no output moves) | 1.361 fJ | 0.2823 fJ (states 0.2771..6.549) | 4.82 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | D rise (no output moves) | 1.361 fJ | 0.278 fJ (states 0.2771..6.549) | 4.90 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | D fall (no output moves) | 0.9919 fJ | 2.193 fJ (states 2.193..8.105) | 0.45 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise when (CLK * D * !Q * Q_N) (no output moves) | 2.765 fJ | -0.9395 fJ | -2.94 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall when (CLK * D * !Q * Q_N) (no output moves) | 23.64 fJ | 4.293 fJ | 5.51 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise when (CLK * !D * !Q * Q_N) (no output moves) | 0.9229 fJ | -1.929 fJ | -0.48 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall when (CLK * !D * !Q * Q_N) (no output moves) | -0.4926 fJ | 1.935 fJ | -0.25 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise when (!CLK * D * !Q * Q_N) (no output moves) | 11.08 fJ | 5.2 fJ | 2.13 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall when (!CLK * D * !Q * Q_N) (no output moves) | 7.258 fJ | 10.5 fJ | 0.69 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise when (!CLK * D * !Q * Q_N) (no output moves) | 11.08 fJ | 5.188 fJ | 2.14 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall when (!CLK * D * !Q * Q_N) (no output moves) | 7.258 fJ | 10.46 fJ | 0.69 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise when (!CLK * !D * !Q * Q_N) (no output moves) | 0.8859 fJ | -1.936 fJ | -0.46 | 1 |
 | ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall when (!CLK * !D * !Q * Q_N) (no output moves) | -0.6943 fJ | 1.939 fJ | -0.36 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise (no output moves) | 2.765 fJ | 5.2 fJ (states -1.936..5.2) | 0.53 | 1 |
-| ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall (no output moves) | 7.258 fJ | 4.293 fJ (states 1.935..10.5) | 1.69 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | RESET_B rise (no output moves) | 2.765 fJ | 5.188 fJ (states -1.936..5.188) | 0.53 | 1 |
+| ss | sg13g2_dfrbp_1 | internal_power | RESET_B fall (no output moves) | 7.258 fJ | 4.293 fJ (states 1.935..10.46) | 1.69 | 1 |
 | ss | sg13g2_dfrbp_1 | rise_capacitance | CLK | 2.786 fF | 3.498 fF (states 3.498..3.517) | 0.80 | 2 |
-| ss | sg13g2_dfrbp_1 | fall_capacitance | CLK | 2.355 fF | 3.435 fF (states 3.435..3.454) | 0.69 | 2 |
+| ss | sg13g2_dfrbp_1 | fall_capacitance | CLK | 2.355 fF | 3.435 fF (states 3.435..3.453) | 0.69 | 2 |
 | ss | sg13g2_dfrbp_1 | capacitance | CLK | 2.614 fF | 3.435 fF (states 3.435..3.517) | 0.76 | 2 |
 | ss | sg13g2_dfrbp_1 | rise_capacitance | RESET_B | 4.739 fF | 4.064 fF (states 3.546..4.064) | 1.17 | 2 |
 | ss | sg13g2_dfrbp_1 | min_pulse_width | CLK low pulse, 19 ps | 214.4 ps | after 0 pulse(s), 19 ps: passes at x1.05, passes at x0.95; after 1 pulse(s), 19 ps: passes at x1.05, passes at x0.95 | - | 4 |

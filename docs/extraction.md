@@ -25,9 +25,9 @@ Lines 10 um long at the rule table's minimum width, alone or in pairs; capacitan
 
 | netlist | rise (ps) | fall (ps) |
 |---|---|---|
-| Magic, capacitance only (the characterizer's) | 252.3 | 224.0 |
-| klayout-pex, capacitance only | 235.2 | 209.0 |
-| klayout-pex, with wire and via resistance | 237.8 | 211.9 |
+| Magic, capacitance only (the characterizer's) | 252.3 | 224.1 |
+| klayout-pex, capacitance only | 235.1 | 209.0 |
+| klayout-pex, with wire and via resistance | 237.8 | 212.0 |
 | the kit's Liberty (typ 1.20 V 25 C) | 214.9 | 192.5 |
 
 On these lines the two agree on the capacitance to ground; Magic's sidewall coupling is 2.0 times klayout-pex's. A cell's net mixes both, so its klayout-pex / Magic ratio lies between 0.51 and 1.02 where nothing else parts them.
