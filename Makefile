@@ -18,8 +18,9 @@ export PYTHONHASHSEED := 0
 # every host computes alike: glibc's libm picks exp, log, pow, sin... at load time by
 # the CPU, a fused multiply-add version where FMA (with AVX2) or FMA4 is found and an
 # SSE2 one elsewhere; they differ in the last bit, which moves ngspice's time steps
-# (a delay by up to 0.1 ps) and so the published figures from host to host. With both
-# features masked every x86-64 host takes the SSE2 code (no slower here).
+# (the kit latch's D -> Q in docs/extraction.md by 0.07 ps, a small internal power in
+# docs/calibration.md by 1.5 %) and so the published figures from host to host. With
+# both features masked every x86-64 host takes the SSE2 code (as fast here).
 export GLIBC_TUNABLES := glibc.cpu.hwcaps=-FMA,-FMA4
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 

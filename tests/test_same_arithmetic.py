@@ -1,7 +1,7 @@
 """Every host computes alike: glibc's libm picks its exp, log, pow and sin at load time
 by the CPU (a fused multiply-add version where FMA with AVX2, or FMA4, is found, SSE2
 code elsewhere), and the two differ in the last bit, which moves ngspice's time steps and
-so a published delay by up to 0.1 ps. The Makefile masks both features for every
+so a published figure in its last printed digit. The Makefile masks both features for every
 process it starts (GLIBC_TUNABLES); these tests check that the suite runs so, and that
 with the mask a host with fewer CPU features gets the same bits, in Python and in a
 simulated delay.
