@@ -28,7 +28,7 @@ from kudu_pulse.check.library import Table, read
 from kudu_pulse.check.logic import apply, differential_pair, evaluate, power_up, reachable_states
 from kudu_pulse.check.figures import divides_by_two
 from kudu_pulse.check.report import Entry, Report, in_range, within
-from kudu_pulse.check.spice import crossings, pwl, ramp
+from kudu_pulse.check.spice import _wrdata, crossings, pwl, ramp
 from kudu_pulse.markers import between
 from kudu_pulse.views.liberty import committed, parse
 
@@ -356,6 +356,28 @@ def test_divides_by_two_catches_four_jitter_and_swing():
     assert not divides_by_two(*square(2 * T, vdd, 0, stop, {10: 0.11 * T}), vdd, T, start)  # 5.5 % off
     assert not divides_by_two(*square(2 * T, 0.79 * vdd, 0, stop), vdd, T, start)  # short of 80 %
     assert not divides_by_two(*square(2 * T, vdd, 0.21 * vdd, stop), vdd, T, start)  # short of 20 %
+
+
+WAVES = "time v(a) v(b)\n 0 0 1.2\n 1e-09 0.6 0.6\n 2e-09 1.2 0\n"
+
+
+def test_a_waves_file_is_read_whole():
+    path = run_folder(__name__, "waves_read_whole") / "waves.txt"
+    path.write_text(WAVES)
+    assert _wrdata(path) == {"time": [0.0, 1e-09, 2e-09], "v(a)": [0.0, 0.6, 1.2], "v(b)": [1.2, 0.6, 0.0]}
+
+
+@pytest.mark.parametrize("old, new", [(" 0.6 0.6\n", " 0.6\n"), (" 0.6 0.6\n", " 0.6 0.6 0.6\n"),
+                                      (" 0.6 0.6\n", " 0.6 0.6\n\n"), (" 0.6 0.6\n", " 0.6 O.6\n"),
+                                      ("time v(a) v(b)\n", "\n")],
+                         ids=["a value taken out", "a value added", "a blank line", "a garbled number", "no header"])
+def test_a_garbled_waves_file_is_an_error(old, new):
+    """A value taken out (zip dropped that column from every line), one added, a blank
+    line, a garbled number and no header: each refused naming the file."""
+    path = run_folder(__name__, "waves_garbled") / "waves.txt"
+    path.write_text(WAVES.replace(old, new, 1))
+    with pytest.raises(RuntimeError, match=r"waves\.txt(, line \d+|: no header line)"):
+        _wrdata(path)
 
 
 def test_pwl_pulses_are_measured_at_50_percent_and_never_stretched():

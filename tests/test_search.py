@@ -247,6 +247,29 @@ def test_a_transient_short_of_its_end_gives_no_waves(runs):
     assert spice._waves(deck, dat, True, 0.0, "", 0.0).ok
 
 
+@pytest.mark.parametrize("damage", ["a value taken out", "a value added", "a blank line", "a garbled number",
+                                    "no header"])
+def test_a_garbled_waves_file_is_an_error(runs, damage):
+    """A .dat with one line damaged in its middle is refused naming the file, never read
+    as waves with that point left out."""
+    deck = _rc_deck("a", runs, 0.5e-9)
+    assert run_deck(deck).ok
+    dat = deck.dir / "a.dat"
+    lines = dat.read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    values = lines[middle].split()
+    lines[middle] = {"a value taken out": " ".join(values[:-1]) + "\n",
+                     "a value added": " ".join(values + values[-1:]) + "\n",
+                     "a blank line": lines[middle] + "\n",
+                     "a garbled number": lines[middle].replace("e", "x", 1),
+                     "no header": lines[middle]}[damage]
+    if damage == "no header":
+        lines = ["\n"] + lines[1:]
+    dat.write_text("".join(lines))
+    with pytest.raises(ValueError, match=r"a\.dat(, line \d+|: no header line)"):
+        spice._waves(deck, dat, True, 0.0, "", 0.0)
+
+
 def test_a_dead_session_gives_no_waves(runs):
     """ngspice killed under a session: the run after it has no waves (and no hang)."""
     with Sessions() as sessions:

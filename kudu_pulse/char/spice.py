@@ -204,15 +204,22 @@ def _env() -> dict[str, str]:
 
 
 def parse_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
+    """The time and the vectors of a `wrdata` file. A line without one number under
+    each column is an error: a garbled file is never read as waves with points left out."""
     with open(path) as f:
         header = f.readline().split()
+        if not header:
+            raise ValueError(f"{path}: no header line")
         cols: list[list[float]] = [[] for _ in header]
-        for line in f:
+        for n, line in enumerate(f, 2):
             vals = line.split()
             if len(vals) != len(header):
-                continue
-            for i, v in enumerate(vals):
-                cols[i].append(float(v))
+                raise ValueError(f"{path}, line {n}: {len(vals)} values under {len(header)} columns")
+            try:
+                for i, v in enumerate(vals):
+                    cols[i].append(float(v))
+            except ValueError as e:
+                raise ValueError(f"{path}, line {n}: {e}") from None
     names = [_vector_name(h) for h in header]
     return cols[0], {n: c for n, c in zip(names[1:], cols[1:])}
 

@@ -175,10 +175,22 @@ def run(deck: Deck, analysis: str, runs: Path, extra: tuple[str, ...] = ()) -> R
 
 
 def _wrdata(path: Path) -> dict[str, list[float]]:
+    """Each column of a `wrdata` file by its name. A line without one number under each
+    column is an error (zip would have dropped a column, or a value, without a word)."""
     lines = path.read_text().splitlines()
-    names = lines[0].split()
-    columns = list(zip(*[[float(x) for x in line.split()] for line in lines[1:] if line.strip()]))
-    return {name: list(col) for name, col in zip(names, columns)}
+    names = lines[0].split() if lines else []
+    if not names:
+        raise RuntimeError(f"{path}: no header line")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        values = line.split()
+        if len(values) != len(names):
+            raise RuntimeError(f"{path}, line {n}: {len(values)} values under {len(names)} columns")
+        try:
+            rows.append([float(x) for x in values])
+        except ValueError as e:
+            raise RuntimeError(f"{path}, line {n}: {e}") from None
+    return {name: list(col) for name, col in zip(names, zip(*rows))}
 
 
 def crossings(t: list[float], v: list[float], level: float, after: float = float("-inf"),
