@@ -52,10 +52,11 @@ mode crashes at random in the kit's maximal deck; one thread is no slower here).
 The same holds from host to host on x86-64 only through `make`: glibc's libm
 picks its exp, log and pow by the CPU, and its fused-multiply-add versions
 differ from the SSE2 ones in the last bit, enough to move a simulated delay by
-0.07 ps and a figure in its last printed digit; the Makefile exports `GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-FMA4` so
-that every process takes the SSE2 code (`tests/test_same_arithmetic.py`). A
-`kudu-pulse` command run outside `make` without it may give figures that differ
-in the last digit from the committed ones on a CPU with FMA.
+0.07 ps and a figure in its last printed digit; the Makefile exports
+`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-FMA4` so that every process takes the
+SSE2 code (`tests/test_same_arithmetic.py`). A `kudu-pulse` command run outside
+`make` without it may give figures that differ in the last digit from the
+committed ones on a CPU with FMA.
 
 ## Targets, the promises, and what is not met yet
 
