@@ -23,6 +23,7 @@ import klayout.db as kdb
 from ..circuit import spice_number
 from .kit import KIT, ToolMissing, pdk_root
 from .parasitics import UNNAMED, Capacitances, spice_ff
+from .relabel import canonical_netlist
 
 REPO = Path(__file__).resolve().parents[2]
 PEX_VENV = REPO / ".venv-pex"
@@ -156,9 +157,10 @@ def magic_names(caps: Capacitances, run: PexRun) -> dict[str, str]:
 
 
 def spice_netlist(run: PexRun, pins: list[str]) -> str:
-    """klayout-pex's netlist for ngspice, its subcircuit's ports in `pins` order."""
-    text = run.netlist.read_text()
-    header = re.search(rf"^\.SUBCKT {re.escape(run.cell)} (.*)$", text, re.M | re.I)
-    if not header or sorted(header.group(1).split()) != sorted(pins):
+    """klayout-pex's netlist for ngspice, its subcircuit's ports in `pins` order, in
+    relabel's canonical form (the same text whatever order this run's LVS gave)."""
+    text = canonical_netlist(run.netlist.read_text(), run.cell)
+    header, _, body = text.partition("\n")
+    if sorted(header.split()[2:]) != sorted(pins):
         raise PexError(f"{run.cell}: klayout-pex's ports differ from {pins}")
-    return text[:header.start()] + f".subckt {run.cell} {' '.join(pins)}" + text[header.end():]
+    return f".subckt {run.cell} {' '.join(pins)}\n{body}"

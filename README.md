@@ -49,14 +49,18 @@ Every run is deterministic: CP-SAT with one worker, a fixed seed and
 deterministic-time limits, `PYTHONHASHSEED=0`, `OR_SEED` in the flow; ngspice
 one thread a run, the kit's KLayout DRC on one thread (KLayout's threaded deep
 mode crashes at random in the kit's maximal deck; one thread is no slower here).
-The same holds from host to host on x86-64 only through `make`: glibc's libm
+The same holds from host to host on x86_64 only through `make`: glibc's libm
 picks its exp, log and pow by the CPU, and its fused-multiply-add versions
-differ from the SSE2 ones in the last bit, enough to move a simulated delay by
-0.07 ps and a figure in its last printed digit; the Makefile exports
+differ from the SSE2 ones in the last bit, enough to move a simulated delay and
+so a published figure in its last printed digit; the Makefile exports
 `GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-FMA4` so that every process takes the
 SSE2 code (`tests/test_same_arithmetic.py`). A `kudu-pulse` command run outside
 `make` without it may give figures that differ in the last digit from the
-committed ones on a CPU with FMA.
+committed ones on a CPU with FMA. KLayout's LVS under klayout-pex numbers a
+cell's devices and nets differently from run to run, and ngspice's result
+follows the order of the text it reads: klayout-pex's netlist is simulated in a
+canonical form, every inner node named by its place in the circuit and the
+lines sorted (`kudu_pulse/signoff/relabel.py`, `tests/test_relabel.py`).
 
 ## Targets, the promises, and what is not met yet
 
@@ -332,8 +336,8 @@ calibration lines the two agree on capacitance to ground within 2.1 %, and Magic
 sidewall coupling is 2.0 times klayout-pex's. kp_tspc_div2_x1's QBI in Magic's `.ext`:
 0.48 fF to ground and 1.75 fF of coupling (the coupling that the resistance step writes
 a second time, to ground). The kit's sg13g2_dlhq_1 D -> Q rise at tt (80 ps, 5 fF):
-252.3 ps on Magic's netlist, 235.1 ps on klayout-pex's, 214.9 ps in the kit's Liberty;
-klayout-pex with wire and via resistance makes it 2.8 ps (1.2 %) slower than without.
+252.3 ps on Magic's netlist, 235.2 ps on klayout-pex's, 214.9 ps in the kit's Liberty;
+klayout-pex with wire and via resistance makes it 2.6 ps (1.1 %) slower than without.
 <!-- end of extraction figures -->
 
 What a cell is for characterization is one line in `cells.toml` (`char = {kind =

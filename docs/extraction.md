@@ -26,7 +26,7 @@ Lines 10 um long at the rule table's minimum width, alone or in pairs; capacitan
 | netlist | rise (ps) | fall (ps) |
 |---|---|---|
 | Magic, capacitance only (the characterizer's) | 252.3 | 224.1 |
-| klayout-pex, capacitance only | 235.1 | 209.0 |
+| klayout-pex, capacitance only | 235.2 | 209.0 |
 | klayout-pex, with wire and via resistance | 237.8 | 212.0 |
 | the kit's Liberty (typ 1.20 V 25 C) | 214.9 | 192.5 |
 
