@@ -19,6 +19,9 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
+from kudu_pulse.char.extraction import DELAY_CELL, latch_delays
+from kudu_pulse.char.spec import reference_specs
+from kudu_pulse.signoff.kit import stdcell
 
 MAKEFILE = REPO / "Makefile"
 FEWER_FEATURES = ("AVX2", "AVX", "SSE4_1", "SSE4_2", "AVX512F")
@@ -114,9 +117,6 @@ def test_libm_same_on_a_host_with_fewer_features():
 def test_latch_delay_same_on_a_host_with_fewer_features(monkeypatch, runs):
     """The kit's sg13g2_dlhq_1 D -> Q at tt, 80 ps, 5 fF (the delay docs/extraction.md
     gives) on the kit's own netlist: to the last bit with more features masked."""
-    from kudu_pulse.char.extraction import DELAY_CELL, latch_delays
-    from kudu_pulse.char.spec import reference_specs
-    from kudu_pulse.signoff.kit import stdcell
     spec = next(s for s in reference_specs() if s.cell == DELAY_CELL)
     netlist = stdcell("spice").read_text()
 

@@ -7,7 +7,6 @@ found.
 """
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 from functools import lru_cache
@@ -17,12 +16,13 @@ import klayout.db as kdb
 import pytest
 
 from kudu_pulse.cells import laid_out
-from kudu_pulse.signoff.kit import KitMissing, stdcell
-from kudu_pulse.signoff.xor import equal_kit_cells, kit_cells_equal_to
+from kudu_pulse.rules import load
+from kudu_pulse.signoff.kit import KitMissing, pdk_root, stdcell
+from kudu_pulse.signoff.xor import XOR_LAYERS, equal_kit_cells, kit_cells_equal_to
 
 CASE = Path(__file__).parent / "fixtures" / "c-03"
 ROW_CELL_AREA = 10   # kit cells up to this many times the largest kit stdcell are tried turned every way
-LAYERS = ((1, 0), (5, 0), (8, 0))   # Activ, GatPoly, Metal1 as the kit's GDS numbers them
+LAYERS = tuple(load().layer(name) for name in XOR_LAYERS)   # Activ, GatPoly, Metal1 in the rule table
 # The plane's eight orientations, listed here apart from the check's own list: a row
 # cell takes R0, MX (FS), MY (FN) and R180 (S); a quarter-turned copy is a copy too.
 TURNS = tuple(kdb.Trans(quarter_turns, mirrored, 0, 0)
@@ -33,7 +33,7 @@ KIT_LIBRARIES = ("sg13g2_stdcell", "sg13g2_io", "sg13g2_pr", "sg13g2_sram")   # 
 
 
 def _kit_gds_files(library: str = "*") -> list[Path]:
-    return sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref").glob(f"{library}/gds/*.gds"))
+    return sorted((pdk_root() / "libs.ref").glob(f"{library}/gds/*.gds"))
 
 
 def _outline_area(layout: kdb.Layout, cell: kdb.Cell) -> float:
@@ -160,7 +160,7 @@ def _taken_away(shape: kdb.Shape) -> None:
 
 
 @pytest.mark.parametrize("turn", TURNS, ids=str)
-@pytest.mark.parametrize("layer", LAYERS, ids=("Activ", "GatPoly", "Metal1"))
+@pytest.mark.parametrize("layer", LAYERS, ids=XOR_LAYERS)
 @pytest.mark.parametrize("change", (_one_step_right, _taken_away), ids=("moved", "removed"))
 def test_copy_one_shape_off_is_not_equal(turn, layer, change):
     """Equal means equal: one shape of one layer moved by one database unit, or taken

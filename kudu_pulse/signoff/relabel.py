@@ -16,6 +16,7 @@ nor in any characterized cell's capacitance-only netlist.
 from __future__ import annotations
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
@@ -112,8 +113,8 @@ def canonical_netlist(text: str, cell: str) -> str:
     first = _first_colours(nodes, ports)
     order = {c: r for r, c in enumerate(sorted(set(first.values())))}
     colour = _refine({n: order[first[n]] for n in nodes}, elements)
-    while len(set(colour.values())) < len(nodes):
-        tied = min(c for c in set(colour.values()) if list(colour.values()).count(c) > 1)
+    while ties := [c for c, k in Counter(colour.values()).items() if k > 1]:
+        tied = min(ties)
         alone = min(n for n in nodes if colour[n] == tied)     # one of a tie, by its old name
         colour = _refine({n: 2 * c + (n == alone) for n, c in colour.items()}, elements)
     name = {n: n if n in ports else f"n{colour[n]}" for n in nodes}

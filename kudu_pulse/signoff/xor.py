@@ -4,8 +4,9 @@ Equal means equal in shape, wherever and however the file puts it: the cell is
 turned to each of the plane's eight orientations (a row cell is placed N, FS, FN
 or S; a copy turned a quarter is still a copy), and it and every kit cell are
 moved so that the lower-left corner of their shapes lies at the origin before the
-XOR.  A copy with one shape changed is not equal: this is no likeness score.  The kit's cells are those of every GDS library under libs.ref
-(standard cells, I/O, primitives, SRAM), not the standard cells alone.
+XOR.  A copy with one shape changed is not equal: this is no likeness score.  The
+kit's cells are those of every GDS library under libs.ref (standard cells, I/O,
+primitives, SRAM), not the standard cells alone.
 """
 from __future__ import annotations
 
