@@ -30,3 +30,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-18 | 51a9a23 | 2 | 1600 | 26.7 | 828 passed |
 | 2026-12-18 | a6c65e5 | 2 | 1591 | 26.5 | 828 passed |
 | 2026-12-18 | f7d45f5 | 2 | 1990 | 33.2 | 864 passed |
+| 2026-12-18 | 2f85819 | 2 | 1847 | 30.8 | 864 passed |
