@@ -3,7 +3,9 @@
   kudu-pulse pcell NAME key=value ... -o OUT.gds --netlist OUT.cdl [--rules TABLE]
   kudu-pulse pcell --list
   kudu-pulse drc FILE.gds [--cell NAME]
-  kudu-pulse lvs FILE.gds NETLIST.cdl [--cell NAME]
+  kudu-pulse lvs FILE.gds NETLIST.cdl [--cell NAME] [--ports "A B ..."]
+                                by pin name, then the cell instanced by position in
+                                its declared port order (a library cell's Verilog model)
   kudu-pulse sweep CASES.toml -o DIR [--rules TABLE]
   kudu-pulse cells [--list] [NAME ...] [-o DIR]
   kudu-pulse char [-o DIR] [--corners tt ss] [--publish]
@@ -92,10 +94,12 @@ def _parser() -> argparse.ArgumentParser:
     drc.add_argument("--run-dir", type=Path)
     drc.set_defaults(run=_drc)
 
-    lvs = sub.add_parser("lvs", help="the kit's KLayout LVS; exit 1 on mismatch")
+    lvs = sub.add_parser("lvs", help="the kit's KLayout LVS, by pin name and by position; exit 1 on mismatch")
     lvs.add_argument("gds", type=Path)
     lvs.add_argument("netlist", type=Path)
-    lvs.add_argument("--cell")
+    lvs.add_argument("--cell", help="the cell (default: the layout's one top cell)")
+    lvs.add_argument("--ports", help="the order the cell is instanced by, e.g. 'A B Y VDD VSS' "
+                                     "(default: a library cell's Verilog model)")
     lvs.add_argument("--run-dir", type=Path)
     lvs.set_defaults(run=_lvs)
 
@@ -217,11 +221,36 @@ def _drc(args) -> int:
 def _lvs(args) -> int:
     _readable(args.gds, args.netlist)
     pdk_root()
-    from .signoff.lvs import run_lvs
-    run_dir = args.run_dir or BUILD / "lvs" / (args.cell or args.gds.stem)
-    result = run_lvs(args.gds, args.netlist, run_dir, args.cell)
+    from .signoff.lvs import run_cell_lvs
+    cell = args.cell or _top_cell(args.gds)
+    ports = args.ports.replace(",", " ").split() if args.ports else _declared_ports(cell)
+    run_dir = args.run_dir or BUILD / "lvs" / cell
+    result = run_cell_lvs(args.gds, args.netlist, run_dir, cell, ports)
     print(f"{result.cell}: {'match' if result.match else 'MISMATCH'} ({result.message}; report in {run_dir})")
     return 0 if result.match else 1
+
+
+def _top_cell(gds: Path) -> str:
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise InputMissing(f"{gds} is no layout KLayout reads: {e}") from None
+    tops = [c.name for c in layout.top_cells()]
+    if len(tops) != 1:
+        raise InputMissing(f"{gds} has {len(tops)} top cells ({' '.join(tops)}): name one with --cell")
+    return tops[0]
+
+
+def _declared_ports(cell: str) -> list[str]:
+    """A library cell's port order; a cell of no library has none to be checked against."""
+    from .cells import catalog
+    declared = {e.name: e for e in catalog()}
+    if cell not in declared:
+        raise InputMissing(f"no declared port order for {cell}: it is no cell of the library "
+                           "(cells.toml); give --ports in the order the cell is instanced by")
+    return declared[cell].ports
 
 
 def _sweep(args) -> int:

@@ -89,6 +89,21 @@ def test_lvs_catches_swapped_latch_inputs(block_report):
     assert not result["match"]
 
 
+def test_lvs_catches_a_schematic_with_two_ports_exchanged(block_report, tmp_path):
+    """The block's netlist written again with kp_plat_x1's schematic holding D and P
+    exchanged in its .SUBCKT line (device lines unchanged) must not match: the routed
+    netlist instances each cell in its declared port order, not in its schematic's."""
+    _flow_ran(block_report)
+    out = BUILD / "block"
+    texts = {e.name: e.schematic.read_text() for e in laid_out()}
+    head = ".SUBCKT kp_plat_x1 D DB P Q QB VDD VSS"
+    assert head in texts["kp_plat_x1"]
+    texts["kp_plat_x1"] = texts["kp_plat_x1"].replace(head, ".SUBCKT kp_plat_x1 P DB D Q QB VDD VSS")
+    cdl = blk.write_cdl(out, texts, tmp_path)
+    result = blk.run_block_lvs(blk.results(out) / "6_final.gds", cdl, tmp_path / "run")
+    assert not result["match"], result
+
+
 def test_rtl_simulation(block_report):
     """The testbench's own reference agrees with the RTL (kit Verilog and our models)."""
     assert block_report.sim["rtl"]["passed"], block_report.sim["rtl"]["lines"]

@@ -1,5 +1,5 @@
 """Release 2 row cells: every cell is rebuilt, clean in the kit's DRC, matches its
-hand-written schematic in the kit's LVS, sits on the CoreSite row, and its committed
+schematic (written from the circuit) in the kit's LVS, sits on the CoreSite row, and its committed
 placement equals the regenerated one; damaged copies fail LVS."""
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from kudu_pulse.jobs import workers
 from kudu_pulse.layout.build import build_layout
 from kudu_pulse.rules import load
 from kudu_pulse.signoff.drc import run_drc
-from kudu_pulse.signoff.lvs import run_lvs, run_many
+from kudu_pulse.signoff.lvs import run_cell_lvs, run_lvs, run_many
 from kudu_pulse.views.gds import add_cell, new_layout, write_gds
 
 RULES = load()
@@ -49,8 +49,9 @@ def test_cells_drc_clean(cells_dir):
 
 
 def test_cells_lvs_against_schematics(cells_dir):
-    jobs = [(cells_dir / f"{n}.gds", entry(n).schematic, cells_dir / "lvs" / n, n) for n in CELLS]
-    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, workers()) if not r.match]
+    """By pin name and instanced by position in the cell's declared port order."""
+    jobs = [(cells_dir / f"{n}.gds", entry(n).schematic, cells_dir / "lvs" / n, n, entry(n).ports) for n in CELLS]
+    failed = [f"{r.cell}: {r.message}" for r in run_many(jobs, workers(), run_cell_lvs) if not r.match]
     assert not failed, "LVS mismatches:\n" + "\n".join(failed)
 
 

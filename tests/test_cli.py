@@ -121,24 +121,35 @@ def test_drc_of_a_file_that_is_not_gds_is_a_deck_failure(tmp_path):
     assert "DRC error(s)" not in proc.stdout, proc.stdout
 
 
+TINY_PORTS = ["--cell", "mos_stack", "--ports", "S D G VSS"]     # the order its CDL declares
+
+
 def test_lvs_of_a_file_that_is_not_gds_is_a_deck_failure(tiny, tmp_path):
     fake = tmp_path / "x.gds"
     fake.write_text("not a layout\n")
-    proc = kudu("lvs", fake, tiny["cdl"], "--run-dir", tmp_path / "lvs")
+    proc = kudu("lvs", fake, tiny["cdl"], *TINY_PORTS, "--run-dir", tmp_path / "lvs")
     _assert_clean_error(proc, lvs.DECK, fake)
     assert "MISMATCH" not in proc.stdout, proc.stdout
+
+
+def test_lvs_of_a_file_that_is_not_gds_without_a_cell_names_it(tiny, tmp_path):
+    """Without --cell the layout is read for its top cell first: the error names the file."""
+    fake = tmp_path / "x.gds"
+    fake.write_text("not a layout\n")
+    proc = kudu("lvs", fake, tiny["cdl"], "--run-dir", tmp_path / "lvs")
+    _assert_clean_error(proc, fake, "no layout KLayout reads")
 
 
 def test_lvs_of_an_unreadable_netlist_is_a_deck_failure(tiny, tmp_path):
     garbage = tmp_path / "x.cdl"
     garbage.write_text("garbage\n.SUBCKT\n")
-    proc = kudu("lvs", tiny["gds"], garbage, "--cell", "mos_stack", "--run-dir", tmp_path / "lvs")
+    proc = kudu("lvs", tiny["gds"], garbage, *TINY_PORTS, "--run-dir", tmp_path / "lvs")
     _assert_clean_error(proc, lvs.DECK, garbage)
     assert "MISMATCH" not in proc.stdout, proc.stdout
 
 
 def test_lvs_match_is_0_and_a_real_mismatch_stays_1(tiny, tmp_path):
-    args = ["--cell", "mos_stack", "--run-dir", tmp_path / "lvs"]
+    args = [*TINY_PORTS, "--run-dir", tmp_path / "lvs"]
     proc = kudu("lvs", tiny["gds"], tiny["cdl"], *args)
     assert proc.returncode == 0 and "mos_stack: match" in proc.stdout, proc.stdout + proc.stderr
     wider = tmp_path / "wider.cdl"

@@ -1,6 +1,6 @@
 """Schematic (ngspice, kit models) versus behavioural Verilog (Icarus).
 
-Every cell's hand-written CDL schematic and its Verilog model are driven
+Every cell's CDL schematic (written from the circuit) and its Verilog model are driven
 with the same stimuli (conftest.stimuli: tests/cases/schematic_vectors/<cell>.vec,
 and for the latches the case of tests/fixtures/c-02); outputs are sampled at the
 times listed there and the sequences must be identical at the typical (mos_tt,
@@ -70,8 +70,7 @@ def test_schematic_rules(cell):
     circuit = entry(cell).circuit()
     assert circuit.name == cell
     assert netlist.check_rules(circuit) == []
-    ports = vectors.model_ports(cell)
-    assert ports == circuit.pins, "model ports must equal schematic pins"
+    assert entry(cell).ports == circuit.pins, "model ports must equal schematic pins"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

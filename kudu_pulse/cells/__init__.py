@@ -1,6 +1,7 @@
-"""The library's standard cells: hand-written schematics plus one line of spec each."""
+"""The library's standard cells: schematics written from the circuit, Verilog models and one line of spec each."""
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +27,17 @@ class CellEntry:
     @property
     def verilog(self) -> Path:
         return HERE / "verilog" / f"{self.name}.v"
+
+    @property
+    def ports(self) -> list[str]:
+        """The port order of the cell's Verilog model: the order the library declares
+        the cell by, in which a netlist written from its Verilog or LEF instances it."""
+        header = re.search(rf"module\s+{re.escape(self.name)}\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);",
+                           self.verilog.read_text(), re.S)
+        if not header:
+            raise RuleError(f"{self.verilog}: no module {self.name}")
+        declarations = (re.sub(r"//.*", "", d).strip() for d in header.group(1).split(","))
+        return [d.split()[-1] for d in declarations if d]
 
     @property
     def placement(self) -> Path:

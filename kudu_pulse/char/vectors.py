@@ -134,7 +134,7 @@ def parse(path: Path | str) -> Vectors:
 def for_cell(case: Vectors, own: Vectors) -> Vectors:
     """The events and samples of ``case`` applied to the cell of ``own``, a cell with
     the same ports: with that cell's own loads, initial state and model parameters."""
-    if model_ports(case.cell) != model_ports(own.cell):
+    if entry(case.cell).ports != entry(own.cell).ports:
         raise ValueError(f"{case.path}: {own.cell}'s ports are not {case.cell}'s")
     return replace(case, cell=own.cell, loads=own.loads, ic=own.ic, vinit=own.vinit, params=own.params,
                    label=f"{case.path.parent.name}_{own.cell}")
@@ -275,27 +275,13 @@ def _simulate(vvp: str, folder: Path) -> list[str]:
     return lines
 
 
-def model_ports(cell: str) -> list[str]:
-    text = entry(cell).verilog.read_text()
-    m = re.search(r"module\s+" + re.escape(cell) + r"\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);",
-                  text, re.S)
-    if not m:
-        raise ValueError(f"no module {cell} in its model")
-    names = []
-    for decl in m.group(1).split(","):
-        decl = re.sub(r"//.*", "", decl).strip()
-        if decl:
-            names.append(decl.split()[-1])
-    return names
-
-
 def verilog_samples(vec: Vectors, runs: Path, model: Path | None = None) -> list[str]:
     """The samples of the cell's model (or of the model file ``model``, a copy with
     the cell's module), from an Icarus run in runs/verilog/<vectors>."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
     d = Path(runs) / "verilog" / vec.name
     d.mkdir(parents=True, exist_ok=True)
-    ports = model_ports(vec.cell)
+    ports = entry(vec.cell).ports
     (d / "tb.v").write_text(testbench(vec, ports))
     model = model or entry(vec.cell).verilog
     comp = subprocess.run([iverilog, "-g2012", "-o", str(d / "sim.vvp"), str(d / "tb.v"), str(model)],

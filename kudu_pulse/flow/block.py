@@ -276,17 +276,26 @@ def parse_sta(log: str) -> dict:
     return sta
 
 
-def write_cdl(out: Path) -> Path:
+def write_cdl(out: Path, schematics: dict[str, str] | None = None, lvs_dir: Path | None = None) -> Path:
     """The routed netlist as CDL (OpenROAD write_cdl, fillers included), preceded by the
-    kit's cell CDL and our schematics: one file for run_lvs.py."""
-    lvs_dir = Path(out) / "lvs"
+    kit's cell CDL and our schematics: one file for run_lvs.py, in `lvs_dir` (default
+    <out>/lvs).  write_cdl writes an instance's nets in the port order of its cell's
+    .SUBCKT in the masters it is given; ours are given as empty .SUBCKTs in each cell's
+    declared order (its Verilog model's), never the schematic's, so that a schematic
+    with two ports exchanged in its .SUBCKT line mismatches here.  `schematics`:
+    {cell: CDL text} in place of the committed schematics."""
+    lvs_dir = Path(lvs_dir or Path(out) / "lvs").resolve()
     lvs_dir.mkdir(parents=True, exist_ok=True)
+    cells = laid_out()
+    texts = schematics or {e.name: e.schematic.read_text() for e in cells}
     ours = lvs_dir / "kudu_pulse_cells.cdl"
-    ours.write_text("".join(e.schematic.read_text().rstrip() + "\n\n" for e in laid_out()))
+    ours.write_text("".join(texts[e.name].rstrip() + "\n\n" for e in cells))
+    declared = lvs_dir / "kudu_pulse_ports.cdl"
+    declared.write_text("".join(f".SUBCKT {e.name} {' '.join(e.ports)}\n.ENDS\n" for e in cells))
     top = lvs_dir / f"{DESIGN}_top.cdl"
     script = lvs_dir / "write_cdl.tcl"
-    script.write_text(f"read_db {results(out) / '6_final.odb'}\n"
-                      f"write_cdl -include_fillers -masters {{{stdcell('cdl')} {ours}}} {top}\n")
+    script.write_text(f"read_db {(results(out) / '6_final.odb').resolve()}\n"
+                      f"write_cdl -include_fillers -masters {{{stdcell('cdl')} {declared}}} {top}\n")
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                           capture_output=True, text=True, cwd=lvs_dir)
     if proc.returncode != 0 or not top.is_file():

@@ -98,7 +98,7 @@ figure that is neither, or a setting its source no longer holds, fails the test.
 | layout | `kudu_pulse/layout/` | the frame (diffusion, gates, straps, wells, ties, rails), terminals, pin labels |
 | pcells / cells | `kudu_pulse/pcells/`, `kudu_pulse/cells/` | five PCell specs; row cells = a schematic written from the circuit (`schematics/*.cdl`) + Verilog model + one line in `cells.toml` |
 | views | `kudu_pulse/views/` | GDS (no timestamps), LEF, placement JSON, PNG pictures |
-| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log); a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR of Activ, GatPoly and Metal1 against every cell of the kit's GDS libraries (standard cells, I/O, primitives, SRAM), each of ours turned to all eight orientations and moved to the origin first, so a renamed, flipped or moved copy is found (a copy with one shape changed is not: the check is of equality, no likeness score), abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
+| signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log), run twice on a cell: as the deck is, which matches a flat cell's pins by name, then on a wrapper that instances the cell by position in its declared port order (a library cell's Verilog model), so two ports exchanged in the schematic's `.SUBCKT` line mismatch; MOS W and L are compared exactly, so one grid step off mismatches; a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR of Activ, GatPoly and Metal1 against every cell of the kit's GDS libraries (standard cells, I/O, primitives, SRAM), each of ours turned to all eight orientations and moved to the origin first, so a renamed, flipped or moved copy is found (a copy with one shape changed is not: the check is of equality, no likeness score), abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
 | check | `kudu_pulse/check/` | check-liberty: every Liberty entry and datasheet figure against ngspice decks of its own (nothing of `char`) |
@@ -113,7 +113,8 @@ The chosen placement of every built cell is written beside it as
 kudu-pulse pcell --list                       # each PCell and its parameters (JSON)
 kudu-pulse pcell mos_stack type=pmos w=2u ng=2 nser=2 -o build/x.gds --netlist build/x.cdl
 kudu-pulse drc build/x.gds                    # per-rule counts, exit 1 on any error, 2 if a deck did not finish
-kudu-pulse lvs build/x.gds build/x.cdl --cell mos_stack   # exit 1 on mismatch, 2 if the deck did not finish
+kudu-pulse lvs build/x.gds build/x.cdl --cell mos_stack --ports "S D G VSS"   # exit 1 on mismatch, 2 if the deck did not finish
+kudu-pulse lvs build/cells/kp_plat_x1.gds kudu_pulse/cells/schematics/kp_plat_x1.cdl   # a library cell: ports by its Verilog model
 kudu-pulse sweep tests/cases/pcell_sweep.toml -o build/pcells
 kudu-pulse cells [NAME ...] -o build/cells    # row cells: GDS, LEF, placement
 kudu-pulse cells --list [NAME ...]            # one JSON object per row cell (or per named cell)
@@ -143,6 +144,19 @@ GDS, a report missing or cut short) is exit 2 naming the deck, never counted as
 a violation or a mismatch; `block` exits 2 when any of its steps did not run to
 its end. Every file the library writes has mode 0644.
 
+`kudu-pulse lvs` runs the kit's deck twice on a cell: as the deck is, which
+matches a flat cell's pins by name, then on a top cell that instances the cell
+by position in its declared port order, so a `.SUBCKT` line with two ports
+exchanged mismatches. A library cell's order is its Verilog model's (the order
+its LEF and a netlist written from its Verilog take); any other cell's is given
+with `--ports`, and without it the command exits 2. A PCell's netlist is written
+from the same parameters as its layout and declares its order itself, so the
+PCell sweep's LVS (`tests/test_pcells.py`) matches pins by name only.
+`tests/test_lvs_damage.py` damages the schematic of every laid-out cell six
+ways (its first device's W, then its L, one grid step up and one down; its first
+two ports, then its two supplies, exchanged in the `.SUBCKT` line), and LVS must
+fail each copy; case c-04 (`tests/fixtures/c-04`) runs through the CLI.
+
 ## PCells (Release 1)
 
 Library `kudu_pulse` in KLayout. Open it in the GUI with `make klayout` (that is
@@ -171,7 +185,7 @@ The sweep of `tests/cases/pcell_sweep.toml`, as `make cells` leaves it:
 Height 3.78 um, width a multiple of the 0.48 um CoreSite, origin (0,0),
 prBoundary drawn, Metal1 rails 0.44 um centred on y=0 and y=3.78, wells and ties
 drawn as the kit's cells do, so they abut `sg13g2_stdcell`. Pins are Metal1 with
-labels. Each cell is its hand-written schematic
+labels. Each cell is its schematic, written from the circuit
 (`kudu_pulse/cells/schematics/<cell>.cdl`), its Verilog model
 (`kudu_pulse/cells/verilog/<cell>.v`) and one entry in `cells.toml`; its committed
 views are `kudu_pulse/cells/placement/<cell>.placement.json` and
@@ -560,7 +574,9 @@ make block      # = kudu-pulse block --publish: everything under build/block, re
   generated clock's propagated latency over both corners at once, so typ hold
   checks saw slow-corner capture clocks); the kit's `run_drc.py
   --no_density` on the merged `6_final.gds`; and the kit's `run_lvs.py` in deep
-  mode against the routed netlist written as CDL (kit CDL and our schematics).
+  mode against the routed netlist written as CDL (kit CDL and our schematics;
+  OpenROAD's write_cdl instances our cells in their Verilog models' port order,
+  not in their schematics', so a schematic with two ports exchanged mismatches).
   Flat mode merges the cells' pin labels into top-level net names and fails the
   deck's strict port check. Last, `flow/tb_kp_block.v` runs in Icarus, first on
   the RTL, then on the routed netlist with the kit's Verilog and our models. It
@@ -570,8 +586,9 @@ make block      # = kudu-pulse block --publish: everything under build/block, re
   has a legal Via1 position.
 - `tests/test_block.py` asserts each of these, fails if a laid-out cell is
   missing from the routed netlist, checks that LVS catches a latch with D and DB
-  swapped, and prints each step's time (report.json's `seconds`; they are the
-  host's, so no figure of them is stated here).
+  swapped and a latch schematic with D and P exchanged in its `.SUBCKT` line,
+  and prints each step's time (report.json's `seconds`; they are the host's, so
+  no figure of them is stated here).
 
 What the block gives, as `make block` (`kudu-pulse block --publish`) writes it
 from its report (`tests/test_block.py` fails when the suite's run of the block
