@@ -31,3 +31,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-18 | a6c65e5 | 2 | 1591 | 26.5 | 828 passed |
 | 2026-12-18 | f7d45f5 | 2 | 1990 | 33.2 | 864 passed |
 | 2026-12-18 | 2f85819 | 2 | 1847 | 30.8 | 864 passed |
+| 2026-12-18 | 3cbc893 | 2 | 1677 | 27.9 | 953 passed |
