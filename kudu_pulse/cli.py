@@ -148,7 +148,9 @@ def _parser() -> argparse.ArgumentParser:
     cc.add_argument("--datasheets", type=Path, help="also check these datasheets' pulse widths and fmax")
     cc.add_argument("--cells", nargs="+", metavar="CELL",
                     help="only these cells (without it, against --library, the file must hold every cell of cells.toml)")
-    cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check", help="run folders (default build/check)")
+    cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check",
+                    help="run folders (default build/check); a deck run there before on the same text and files"
+                         " is read back")
     cc.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: the CPUs this process may use)")
     cc.set_defaults(run=_check_liberty)
 

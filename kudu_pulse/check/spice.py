@@ -2,13 +2,14 @@
 supply source, input sources and output loads; `.meas` statements for the
 figures, `wrdata` for the waves that pass/fail benches read.
 
-Each deck runs once in a folder named after the hash of its text (a deck
-already run there is read back, so a damaged copy of a Liberty file re-runs only
-the decks its damage changes), with the kit's .spiceinit and one thread.
+Each deck runs once in a folder named after the hash of its text and of every file
+the run reads (the cell's netlist, the kit's model files, the simulator: reads.py);
+a deck run there before on the same files is read back, so a damaged copy of a
+Liberty file re-runs only the decks its damage changes, and a changed netlist
+re-runs every deck that includes it.  The kit's .spiceinit, one thread.
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import os
 import re
@@ -17,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..signoff.kit import pdk_root, tool
+from . import reads
 
 SPAN = 0.6               # a 20-80 % slew is 0.6 of a linear 0-100 % ramp
 
@@ -145,20 +147,24 @@ MEAS_LINE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.M)
 
 
 def run(deck: Deck, analysis: str, runs: Path, extra: tuple[str, ...] = ()) -> Result:
-    """Run the deck (or read back the run of the same text) in runs/<title>_<hash>;
-    `extra`: wrdata files the analysis writes."""
+    """Run the deck in runs/<title>_<key>, or read back the result stored there: the key
+    covers the deck's text and every file the run reads (reads.key); `extra`: wrdata
+    files the analysis writes."""
     text = deck.text(analysis)
-    folder = Path(runs) / f"{deck.title}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
-    done = folder / "result.json"
-    if done.exists():
-        data = json.loads(done.read_text())
-        return Result(data["meas"], data["waves"], folder, data["files"])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
-                                       + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
+    spiceinit = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent), OMP_NUM_THREADS="1")
-    proc = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    simulator = tool("ngspice")
+    digest, inputs = reads.key(text, spiceinit, simulator, env)
+    folder = Path(runs) / f"{deck.title}_{digest[:16]}"
+    done = folder / "result.json"
+    stored = _stored(done)
+    if stored is not None:
+        return stored
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "deck.sp").write_text(text)
+    (folder / "reads.json").write_text(json.dumps(inputs, indent=1, sort_keys=True))
+    proc = subprocess.run([simulator, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)
     wanted = (["waves.txt"] if deck.waves else []) + list(extra)
@@ -170,8 +176,20 @@ def run(deck: Deck, analysis: str, runs: Path, extra: tuple[str, ...] = ()) -> R
     meas = {m.group(1).lower(): float(m.group(2)) for m in MEAS_LINE.finditer(proc.stdout)}
     files = {f: _wrdata(folder / f) for f in extra}
     waves = _wrdata(folder / "waves.txt") if deck.waves else {}
-    done.write_text(json.dumps({"meas": meas, "waves": waves, "files": files}))
+    part = folder / "result.json.part"     # whole or not at all: a run cut short stores nothing
+    part.write_text(json.dumps({"meas": meas, "waves": waves, "files": files}))
+    part.replace(done)
     return Result(meas, waves, folder, files)
+
+
+def _stored(done: Path) -> Result | None:
+    """The result stored in `done`, or None when there is none or it cannot be read whole
+    (then the deck runs again and stores it anew)."""
+    try:
+        data = json.loads(done.read_text())
+        return Result(data["meas"], data["waves"], done.parent, data["files"])
+    except (FileNotFoundError, ValueError, KeyError, TypeError):
+        return None
 
 
 def _wrdata(path: Path) -> dict[str, list[float]]:

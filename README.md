@@ -422,8 +422,15 @@ schematics with `--spice FILE`) with ngspice decks of its own: `kudu_pulse/check
 imports nothing of `kudu_pulse.char`. It plans each stimulus from the file's own
 logic (the ff / latch group and the pin functions; a differential latch's D = DB = 0
 holds and D = DB = 1 is never applied), one thread a run, each deck in a folder
-named after the hash of its text (`-o`, default `build/check`: a deck already run
-is read back), progress on stderr; it prints a table of every entry (Liberty,
+(`-o`, default `build/check`) named after a hash of its text and of every file the
+run reads: the cell's netlist and each file it includes, the kit's model files
+followed through their `.include`s, the OSDI models the kit's `.spiceinit` loads,
+and ngspice itself (the folder's `reads.json` lists them). A deck already run on
+the same text and files is read back; one whose netlist or model file has changed
+since runs again, and a stored result that cannot be read whole is run again too
+(`kudu_pulse/check/reads.py`). The hash does not cover the shared libraries
+ngspice loads or its own start-up files: after a change to those, give an empty
+`-o` folder. Progress goes to stderr; it prints a table of every entry (Liberty,
 simulated, ratio, verdict) and exits 1 naming each that disagrees.
 
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
