@@ -64,11 +64,12 @@ def cells_dir() -> Path:
 
 @pytest.fixture(scope="session")
 def library(cells_dir) -> Path:
-    """build/library (`kudu-pulse char`): extracted netlists, Liberty per corner, datasheets."""
+    """build/library (`kudu-pulse char`): extracted netlists, Liberty per corner (ours and the kit's
+    reference cells'), datasheets."""
     from kudu_pulse.char.library import CORNERS
-    from kudu_pulse.views.liberty import library_name
+    from kudu_pulse.views.liberty import library_name, reference_name
     out = BUILD / "library"
-    if not all((out / f"{library_name(c)}.lib").exists() for c in CORNERS):
+    if not all((out / f"{name(c)}.lib").exists() for c in CORNERS for name in (library_name, reference_name)):
         start = time.monotonic()
         kudu("char", "--cells", cells_dir, "-o", out, check=True)
         print(f"\n[characterized into {out.relative_to(REPO)} in {time.monotonic() - start:.0f} s]")

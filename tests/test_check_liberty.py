@@ -98,7 +98,8 @@ def test_every_entry_of_the_committed_file_agrees(reports, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_entry_type_a_cell_carries_is_checked(reports, corner):
     """A count of checked entries per cell and type, non-zero for each type the cell
-    carries (and the datasheets' pulse widths and fmax where they give them)."""
+    carries (and the datasheets' pulse widths and fmax where they give them, and every
+    page's figures)."""
     lib = parse(committed(corner).read_text())["groups"][0][2]
     counts = reports[corner].counts()
     missing = []
@@ -107,6 +108,7 @@ def test_every_entry_type_a_cell_carries_is_checked(reports, corner):
         sheet = (DATASHEETS / f"{e.name}.md").read_text()
         want |= {"pulse_width"} if "| output pulse width" in sheet else set()
         want |= {"fmax"} if "| maximum toggle frequency" in sheet else set()
+        want.add("datasheet")         # every other figure of its page, against the file's entries
         missing += [f"{e.name} {t}" for t in sorted(want) if not counts[(e.name, t)]]
     assert not missing, f"entry types carried but not checked: {missing}"
 

@@ -1,7 +1,8 @@
 """From built cells to Liberty and datasheets: extract every laid-out row cell
 (and the kit's reference latch and flip-flop, read in place), characterize them
-at each corner, write one Liberty file per corner, one datasheet per cell and the
-README's cell table; `publish` also writes the committed copies
+at each corner, write one Liberty file per corner (and one of the kit's reference
+cells: the numbers of the datasheets' comparison columns), one datasheet per cell
+and the README's cell table; `publish` also writes the committed copies
 (kudu_pulse/cells/liberty, docs/datasheets, the table in README.md).
 
 Everything goes under the output folder: extract/ (Magic), runs/ (ngspice decks),
@@ -21,7 +22,7 @@ from ..signoff.kit import require, stdcell
 from ..views.gds import write_text
 from ..views.datasheet import (CELL_TABLE, CELL_TABLE_END, CELL_TABLE_START, DOCS, README, cell_table,
                                write_datasheets)
-from ..views.liberty import committed, library_name, liberty_text
+from ..views.liberty import committed, library_name, liberty_text, reference_name
 from ..jobs import log
 from .characterize import CellChar, characterize
 from .spec import CharSpec, reference_specs, row_cell_specs
@@ -69,10 +70,12 @@ def build_library(cells_dir: Path, out_dir: Path, corners: list[str] = CORNERS,
     results = characterize(ours + kit, netlists, corners, out_dir / "runs", out_dir / "results")
     areas = {s.cell: area(s) for s in ours + kit}
     for corner in corners:
-        text = liberty_text(corner, [(s, results[(s.cell, corner)], areas[s.cell]) for s in ours])
+        measured = lambda specs: [(s, results[(s.cell, corner)], areas[s.cell]) for s in specs]
+        text = liberty_text(corner, measured(ours))
         write_text(out_dir / f"{library_name(corner)}.lib", text)
         if publish:
             write_text(committed(corner), text)
+        write_text(out_dir / f"{reference_name(corner)}.lib", liberty_text(corner, measured(kit), reference=True))
     descriptions = {s.cell: entry(s.cell).description for s in ours}
     for target in [out_dir / "datasheets"] + ([DOCS] if publish else []):
         write_datasheets(ours, kit, descriptions, results, areas, corners, target)

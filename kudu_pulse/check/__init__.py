@@ -7,7 +7,9 @@ each cell's stimuli from the file's own logic (logic.py), writes its decks with
 transition tables between their grid points, timing_sense and timing_type,
 setup / hold / recovery / removal at +-10 ps, a latch's data-valid window,
 min_pulse_width at 1.05 / 0.95 times, pin capacitance, internal energy,
-leakage per `when`, and the datasheets' pulse widths and fmax.
+leakage per `when`; and the datasheets: their pulse widths and fmax simulated,
+every other figure they give for the file's cells derived from the file's entries
+by the page's own rule and compared with the printed text (datasheet.py).
 """
 from __future__ import annotations
 
@@ -15,11 +17,11 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
-from . import arcs, constraints, figures, leakage
+from . import arcs, constraints, datasheet, figures, leakage
 from .library import Cell, Library, LibertyError, gaps, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
@@ -60,6 +62,9 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
     results = _run(work, jobs, log)
     for job in work:
         report.entries += results[id(job)]
+    if datasheets:
+        checked = replace(lib, cells={name: lib.cells[name] for name in netlists})
+        report.entries += datasheet.check(checked, datasheets, corner)
     return report
 
 

@@ -21,20 +21,24 @@ WARMUP, COUNTED = 4, 32           # output cycles
 DELAY = 0.5e-9                    # the clock's first 50 % point
 
 
-def datasheet_rows(path: Path) -> dict[str, dict[str, str]]:
-    """A datasheet's table of figures: figure -> column head ("unit", "<cell> tt", ...) -> text."""
+def markdown_table(path: Path, first_head: str) -> list[dict[str, str]]:
+    """The rows (column head -> text) of a page's first table whose first column is `first_head`."""
     lines = path.read_text().splitlines()
-    start = next((i for i, line in enumerate(lines) if line.startswith("| figure |")), None)
+    start = next((i for i, line in enumerate(lines) if line.startswith(f"| {first_head} |")), None)
     if start is None:
-        return {}
+        return []
     heads = [c.strip() for c in lines[start].strip("|").split("|")]
-    table = {}
+    rows = []
     for line in lines[start + 2:]:
         if not line.startswith("|"):
             break
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        table[cells[0]] = dict(zip(heads, cells))
-    return table
+        rows.append(dict(zip(heads, (c.strip() for c in line.strip("|").split("|")))))
+    return rows
+
+
+def datasheet_rows(path: Path) -> dict[str, dict[str, str]]:
+    """A datasheet's table of figures: figure -> column head ("unit", "<cell> tt", ...) -> text."""
+    return {row["figure"]: row for row in markdown_table(path, "figure")}
 
 
 def claims(path: Path, cell: str, corner: str) -> dict[str, float]:

@@ -111,6 +111,7 @@ class Cell:
     leakages: list[tuple[str, float]]          # (when, value)
     logic: Logic
     beyond: tuple[str, ...] = ()               # behaviour it carries that the checker does not judge
+    area: float | None = None                  # um^2: no entry check-liberty simulates (the datasheets give it)
 
     @property
     def inputs(self) -> list[str]:
@@ -217,7 +218,9 @@ def _cell(name: str, body: dict, templates: dict, beyond: tuple[str, ...] = ()) 
             powers.append(Power(pname, _attr(p, "related_pin"), _attr(p, "when"),
                                 _tables(p, templates, POWER_TABLES)))
     leakages = [(_attr(b, "when"), float(_attr(b, "value"))) for _, b in _groups(body, "leakage_power")]
-    return Cell(name, pins, arcs, constraints, powers, leakages, _logic(body, pins, constraints), beyond)
+    area = _attr(body, "area")
+    return Cell(name, pins, arcs, constraints, powers, leakages, _logic(body, pins, constraints), beyond,
+                float(area) if area else None)
 
 
 def read(path: Path) -> Library:

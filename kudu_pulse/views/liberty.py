@@ -37,6 +37,11 @@ def library_name(corner: str) -> str:
     return CORNER_LIBS[corner]
 
 
+def reference_name(corner: str) -> str:
+    """The library of the kit's reference cells as the same benches measure them."""
+    return CORNER_LIBS[corner].replace("kudu_pulse_", "kudu_pulse_kit_reference_", 1)
+
+
 def committed(corner: str) -> Path:
     return LIB_DIR / f"{library_name(corner)}.lib"
 
@@ -218,13 +223,19 @@ def _cell(spec: CharSpec, r: CellChar, area: float) -> list[str]:
     return lines + ["  }"]
 
 
-def _header(name: str, corner: str) -> str:
+def _header(name: str, corner: str, reference: bool = False) -> str:
     """The file's opening comment: where the numbers come from and the rule behind each kind
     of number, so that a reader can re-measure it (the characterizer's own constants)."""
     c = CORNERS[corner]
     ps = lambda seconds: f"{seconds * 1e12:g} ps"
     nominal = f"{ps(SLEWS[NOMINAL[0]])} input slew and {FIXED_LOADS[NOMINAL[1]] * 1e15:g} fF"
-    intro = (f"{name}: kudu-pulse cells for IHP SG13G2, characterized in ngspice on their Magic extraction "
+    cells = "kudu-pulse cells for IHP SG13G2,"
+    if reference:
+        cells = ("the kit's reference cells, the datasheets' comparison columns, measured by kudu-pulse's "
+                 f"benches on the kit's layout: setup and hold at {nominal}, min_pulse_width at "
+                 f"{ps(SLEWS[NOMINAL[0]])} input slew only, no recovery or removal (a record of the "
+                 "comparison, not a library to time with);")
+    intro = (f"{name}: {cells} characterized in ngspice on their Magic extraction "
              f"(each capacitance once, no wire resistance) at {c.lib}, {c.vdd:g} V, {c.temp:g} C.  Written by "
              "kudu_pulse.views.liberty (`make cells`); do not edit.  The rule behind each number "
              "(kudu_pulse/char):")
@@ -271,12 +282,13 @@ def _wrapped(text: str, first: str, rest: str) -> list[str]:
             textwrap.wrap(glued, 96, initial_indent=first, subsequent_indent=rest, break_on_hyphens=False)]
 
 
-def liberty_text(corner: str, cells: list[tuple[CharSpec, CellChar, float]]) -> str:
-    """One library: (spec, measured numbers, area in um^2) per cell, in order."""
+def liberty_text(corner: str, cells: list[tuple[CharSpec, CellChar, float]], reference: bool = False) -> str:
+    """One library: (spec, measured numbers, area in um^2) per cell, in order (`reference`:
+    the kit's reference cells)."""
     c = CORNERS[corner]
-    name = library_name(corner)
+    name = reference_name(corner) if reference else library_name(corner)
     t = max((r.tables for _, r, _ in cells), key=lambda tables: len(tables.loads))   # the templates' index
-    head = _header(name, corner) + f"""
+    head = _header(name, corner, reference) + f"""
 library ({name}) {{
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

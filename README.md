@@ -10,7 +10,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 1 fault(s) found and not fixed (leakage_states). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
+**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 2 fault(s) found and not fixed (leakage_states, kit_columns_not_simulated). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
 <!-- end of status -->
 
 ```sh
@@ -101,7 +101,7 @@ figure that is neither, or a setting its source no longer holds, fails the test.
 | signoff | `kudu_pulse/signoff/` | the kit's `run_drc.py --no_density` (errors counted from the merged lyrdb of both its decks, main and sg13g2_maximal), the kit's KLayout LVS (outcome read from the deck's log), run twice on a cell: as the deck is, which matches a flat cell's pins by name, then on a wrapper that instances the cell by position in its declared port order (a library cell's Verilog model), so two ports exchanged in the schematic's `.SUBCKT` line mismatch; MOS W and L are compared exactly, so one grid step off mismatches; a deck that does not run to its end is an error naming it, never a violation or a mismatch; XOR of Activ, GatPoly and Metal1 against every cell of the kit's GDS libraries (standard cells, I/O, primitives, SRAM), each of ours turned to all eight orientations and moved to the origin first, so a renamed, flipped or moved copy is found (a copy with one shape changed is not: the check is of equality, no likeness score), abutment arrays, Magic extraction (each capacitance once), klayout-pex beside it |
 | char | `kudu_pulse/char/` | ngspice benches on the schematics (`docs/sizing.md`) and on the extracted cells (delay, power, constraints, toggle frequency) |
 | views (timing) | `kudu_pulse/views/liberty.py`, `datasheet.py` | Liberty per corner, datasheets beside the kit's latch and flip-flop |
-| check | `kudu_pulse/check/` | check-liberty: every Liberty entry and datasheet figure against ngspice decks of its own (nothing of `char`) |
+| check | `kudu_pulse/check/` | check-liberty: every Liberty entry against ngspice decks of its own (nothing of `char`); every datasheet figure against a deck of its own or the entries it is made of |
 
 `--rules FILE` (CLI) or `rules=` (API) selects another rule table.
 The chosen placement of every built cell is written beside it as
@@ -377,6 +377,13 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   beside the kit's latch and flip-flop) and [a summary](docs/datasheets/README.md)
   that names, for each cell, the figures where it is worse than its kit
   counterpart as the pages print them (two figures that print alike tie).
+  Every figure is checked without the numbers of before: `check-liberty
+  --datasheets` derives each of a cell's figures from the Liberty entries it
+  judges, by the page's own rule (see below); the kit's columns are the same
+  benches' measurements of the kit's cells, written beside ours as
+  `build/library/kudu_pulse_kit_reference_*.lib` and compared with the pages
+  the same way, but no check simulates that file (UNMET.md,
+  `kit_columns_not_simulated`).
 
 `make test` re-extracts and re-characterizes (its share of the run: the
 durations `make test` prints) and checks: each extracted cell against its Verilog model at tt and ss
@@ -433,6 +440,16 @@ ngspice loads or its own start-up files: after a change to those, give an empty
 `-o` folder. Progress goes to stderr; it prints a table of every entry (Liberty,
 simulated, ratio, verdict) and exits 1 naming each that disagrees.
 
+With `--datasheets DIR` it also checks the pages there (`kudu_pulse/check/datasheet.py`):
+a pulse generator's pulse width and a divider's fmax on decks of their own, and every
+figure a page or the summary gives for a cell of the file at the corner, in any
+column, derived from the file's entries at the nominal point by the rule the page
+states (an entry, a mean, a difference, or the worst of several: the largest setup,
+hold, data-valid window or minimum pulse width over the data edges and cases) and
+compared with the printed text at its last digit (rounded down where the page rounds
+down). A row or column the check does not know, a cell of the file no page gives,
+or a missing summary disagrees.
+
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
 Each group and attribute it knows is listed there under the group that may hold
 it, as used (judged, or read to plan the stimuli), as read and not judged (each
@@ -481,7 +498,7 @@ such removal there.
 | min_pulse_width | writes (a latch, each value) or toggles (a flip-flop, from each state, as the header says) at 1.05 times, misses one at 0.95 times; a latch at 80 ps also at 1.00 and 0.97 times |
 | capacitance, internal_power | each input edge in every working state the file's logic reaches; a value the file gives for all states (no `when`) must be within 10 % of one of them; an event's energy against the sum of the tables a timer would add |
 | leakage_power | a DC operating point of each `when` (the TSPC cells' gate nets held), the state kept, within 10 % |
-| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times |
+| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times; every other figure of the pages and the summary: the file's entries by the page's rule, within the page's rounding |
 
 `tests/test_check_liberty.py` runs it on both committed files (no entry may
 disagree, and every type a cell carries is counted), and on damaged copies that
