@@ -147,7 +147,8 @@ def _parser() -> argparse.ArgumentParser:
     where.add_argument("--spice", type=Path, help="one SPICE file with every cell's .subckt (a kit's schematics)")
     cc.add_argument("--datasheets", type=Path,
                     help="also check these datasheets: pulse widths and fmax simulated, every other figure given for "
-                         "the file's cells against the file's entries by the page's rule")
+                         "the file's cells against the file's entries by the page's rule, the lists 'worse than the "
+                         "kit' against the pages' tables")
     cc.add_argument("--cells", nargs="+", metavar="CELL",
                     help="only these cells (without it, against --library, the file must hold every cell of cells.toml)")
     cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check",

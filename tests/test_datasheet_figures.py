@@ -52,6 +52,12 @@ PLANTS = {
     "pulse": ('["delay"][i][j] - arcs[(pin, "rise", spec.q, "rise")]["delay"][i][j]',
               '["delay"][i][j] - 0 * arcs[(pin, "rise", spec.q, "rise")]["delay"][i][j]'),
 }
+# the verdicts "worse than the kit": each a fault of the writer's comparison alone
+VERDICT_PLANTS = {
+    "sense": ("and (a > b) == lower_better:", "and (a < b) == lower_better:"),
+    "setup_left_out": ("        if not bad:\n            continue", "        if not bad or key == \"setup\":\n            continue"),
+    "summary_corners": ("f\" ({', '.join(c for c, *_ in bad)})\"", "f\" ({', '.join(corners)})\""),
+}
 
 
 # ------------------------------------------------------------------ the files and the pages
@@ -78,7 +84,7 @@ def writer_copy(folder: Path, figure: str | None):
     text = WRITER.read_text()
     head = "# A copy of kudu_pulse/views/datasheet.py for a test.\n"
     if figure:
-        old, new = PLANTS[figure]
+        old, new = {**PLANTS, **VERDICT_PLANTS}[figure]
         assert text.count(old) == 1, f"the writer no longer holds {old!r}"
         text = text.replace(old, new)
         head = (f"# A deliberate test bug (tests/test_datasheet_figures.py): the {figure} figure is "
@@ -111,8 +117,10 @@ def pages(folder: Path, library: Path, figure: str | None) -> Path:
 
 
 def figure_of(entry) -> str:
-    """The figure key of a failing entry ("setup (kp_cntbit.md)" -> "setup")."""
+    """The figure key of a failing entry ("setup (kp_cntbit.md)" -> "setup"; a verdict: "verdict")."""
     short = entry.what.rsplit(" (", 1)[0]
+    if short.startswith(("verdict", "worse than the kit")):
+        return "verdict"
     return next(k for k, f in check.FIGURES.items() if f.short == short)
 
 
@@ -154,6 +162,27 @@ def test_a_figure_aggregated_wrong_is_caught_on_that_figure(library, tmp_path, f
     found = failures(pages(tmp_path, library, figure), library)
     assert found, f"{figure} planted wrong, and every page agrees with the files"
     assert {figure_of(e) for e in found} == {figure}, sorted(e.name for e in found)
+
+
+@pytest.mark.parametrize("plant", sorted(VERDICT_PLANTS))
+def test_a_verdict_made_wrong_is_caught_as_a_verdict(library, tmp_path, plant):
+    """The writer's "worse than the kit" with its sense swapped, the setup left out, or the
+    summary naming every corner: the lists disagree with the pages' own tables (or the
+    summary with the pages), and no figure does."""
+    found = failures(pages(tmp_path, library, plant), library)
+    assert found and {figure_of(e) for e in found} == {"verdict"}, sorted(e.name for e in found)
+
+
+def test_a_verdict_line_removed_or_added_disagrees(tmp_path):
+    text = (DATASHEETS / "kp_cntbit.md").read_text()
+    line = "- setup (worst data edge) at tt: 146 ps against 135 ps (sg13g2_dfrbp_1)\n"
+    assert line in text
+    for changed in (text.replace(line, ""), text.replace(line, line + line.replace("at tt", "at ss"))):
+        (tmp_path / "kp_cntbit.md").write_text(changed)
+        entry = check.page_verdict(tmp_path / "kp_cntbit.md", "kp_cntbit")
+        assert not entry.ok, entry
+    (tmp_path / "kp_cntbit.md").write_text(text)
+    assert check.page_verdict(tmp_path / "kp_cntbit.md", "kp_cntbit").ok
 
 
 def test_a_row_the_check_does_not_know_disagrees(tmp_path):

@@ -14,6 +14,9 @@ The worst of several is the largest: the data edge that needs the longest setup,
 hold or data-valid window, the widest minimum pulse of any case.  A row the check
 does not know is a disagreement, so a figure added to the pages is never passed over.
 fmax is no Liberty entry: check-liberty simulates it (figures.py).
+
+Each page's list of where its cell is worse than the kit's counterpart is checked
+against the page's own table, and the summary's list against the page's.
 """
 from __future__ import annotations
 
@@ -33,11 +36,12 @@ LIBERTY_DIGITS = 1e-4          # a Liberty value is written to 5 significant dig
 
 @dataclass(frozen=True)
 class Figure:
-    """A row of the pages: its label there, its short label in the summary, whether the
-    page rounds it down (a figure better when higher), and its rule on the file."""
+    """A row of the pages: its label there, its short label in the summary, whether it is
+    better when higher (and so rounded down on the page, which never claims more), and its
+    rule on the file."""
     label: str
     short: str
-    rounded_down: bool
+    higher_better: bool
     rule: Callable[[Cell, Library], float | None] | None      # None: simulated, not read from the file
 
 
@@ -245,7 +249,7 @@ def compare(cell: Cell, lib: Library, figure: Figure, unit: str, printed: str, w
         ok = scaled is None and printed == "-"
         return Entry(cell.name, "datasheet", what, shown, page, None, ok,
                      "" if ok else "the page and the file disagree on whether the cell has this figure")
-    ok = _number(printed) and agrees(printed, scaled, figure.rounded_down)
+    ok = _number(printed) and agrees(printed, scaled, figure.higher_better)
     ratio = float(printed) / scaled if _number(printed) and scaled else None
     return Entry(cell.name, "datasheet", what, shown, page, ratio, ok,
                  "" if ok else "the page's figure is not the file's at the page's rounding")
@@ -281,7 +285,7 @@ def summary_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
     area without a corner."""
     out = []
     for row in summary_rows(path):
-        name = re.sub(r"^\[(.*)\]\(.*\)$", r"\1", row["cell"])
+        name = _summary_cell(row)
         if name not in lib.cells:
             continue
         for head, printed in row.items():
@@ -297,8 +301,76 @@ def summary_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
     return out
 
 
+def _summary_cell(row: dict[str, str]) -> str:
+    """A summary row's cell, its link taken off."""
+    return re.sub(r"^\[(.*)\]\(.*\)$", r"\1", row["cell"])
+
+
 def summary_rows(path: Path) -> list[dict[str, str]]:
     return markdown_table(path, "cell")
+
+
+# ------------------------------------------------------------------ the verdicts: worse than the kit
+
+STATEMENT = re.compile(r"^- (?P<label>.+?)(?: at (?P<corner>\w+))?: (?P<ours>\S+) (?P<unit>\S+) against "
+                       r"(?P<theirs>\S+) (?P=unit) \((?P<other>\S+)\)$")
+
+
+def worse_rows(rows: dict[str, dict[str, str]], cell: str, other: str, corners: list[str]) -> list[str]:
+    """The statements a page's own table makes of `cell` against `other`: each figure, at
+    each corner (area at the first), where both are printed, print apart, and `cell`'s is
+    on the worse side."""
+    out = []
+    for label, row in rows.items():
+        figure = BY_LABEL.get(label)
+        for corner in corners[:1] if label == "area" else corners:
+            ours, theirs = row.get(f"{cell} {corner}", "-"), row.get(f"{other} {corner}", "-")
+            if figure and _number(ours) and _number(theirs) and ours != theirs \
+                    and (float(ours) < float(theirs)) == figure.higher_better:
+                at = "" if label == "area" else f" at {corner}"
+                out.append(f"- {label}{at}: {ours} {row['unit']} against {theirs} {row['unit']} ({other})")
+    return out
+
+
+def page_verdict(path: Path, cell: str) -> Entry:
+    """The page's list of where its cell is worse than the kit's counterpart it names,
+    against its own table."""
+    text, rows = path.read_text(), datasheet_rows(path)
+    corners = list(dict.fromkeys(h.rpartition(" ")[2] for row in rows.values() for h in row
+                                 if h.startswith(f"{cell} ")))
+    head = re.search(rf"^Where {re.escape(cell)} is worse than (\S+):\n((?:- .*\n?)*)", text, re.M)
+    clean = re.search(rf"^{re.escape(cell)} is no worse than (\S+) in any figure below\.$", text, re.M)
+    if not head and not clean:
+        ok = "The kit has no counterpart" in text
+        return Entry(cell, "datasheet", f"verdict ({path.name})", "-", "no counterpart" if ok else "no verdict",
+                     None, ok, "" if ok else "the page says neither where the cell is worse nor that it is not")
+    other = (head or clean).group(1)
+    claimed = head.group(2).splitlines() if head else []
+    expected = worse_rows(rows, cell, other, corners)
+    ok = claimed == expected
+    return Entry(cell, "datasheet", f"verdict against {other} ({path.name})", f"{len(expected)} worse",
+                 f"{len(claimed)} listed", None, ok,
+                 "" if ok else "the page's list is not its table's: " + ("; ".join(
+                     [f"missing {x}" for x in expected if x not in claimed]
+                     + [f"not in the table {x}" for x in claimed if x not in expected]) or "another order"))
+
+
+def summary_verdict(row: dict[str, str], page: Path, cell: str) -> Entry:
+    """The summary's "worse than the kit in" for a cell: its page's list, as short labels
+    with their corners ("-" where the page lists none, "no kit counterpart" where the page
+    says the kit has none)."""
+    text = page.read_text()
+    by_figure: dict[str, list[str]] = {}
+    for m in filter(None, map(STATEMENT.match, text.splitlines())):
+        if m["label"] in BY_LABEL:
+            by_figure.setdefault(m["label"], []).append(m["corner"] or "")
+    expected = "; ".join(BY_LABEL[label].short + (f" ({', '.join(c)})" if c != [""] else "")
+                         for label, c in by_figure.items())
+    expected = expected or ("no kit counterpart" if "The kit has no counterpart" in text else "-")
+    given = row.get("worse than the kit in", "")
+    ok = given == expected
+    return Entry(cell, "datasheet", f"worse than the kit in ({SUMMARY})", expected, given, None, ok,
+                 "" if ok else f"the summary's list is not the one of {page.name}")
 
 
 def check(lib: Library, folder: Path, corner: str) -> list[Entry]:
@@ -308,10 +380,14 @@ def check(lib: Library, folder: Path, corner: str) -> list[Entry]:
     out = []
     for path in sorted(p for p in folder.glob("*.md") if p.name != SUMMARY):
         out += page_entries(lib, path, corner)
+        if path.stem in lib.cells:
+            out.append(page_verdict(path, path.stem))
     paged = {e.cell for e in out}
     summary = folder / SUMMARY
     if summary.is_file():
         out += summary_entries(lib, summary, corner)
+        out += [summary_verdict(row, folder / f"{name}.md", name) for row in summary_rows(summary)
+                if (name := _summary_cell(row)) in lib.cells and (folder / f"{name}.md").is_file()]
         if not summary_rows(summary):
             out.append(Entry("-", "datasheet", SUMMARY, "-", "no table", None, False, "the summary has no table"))
     else:

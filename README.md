@@ -447,8 +447,10 @@ column, derived from the file's entries at the nominal point by the rule the pag
 states (an entry, a mean, a difference, or the worst of several: the largest setup,
 hold, data-valid window or minimum pulse width over the data edges and cases) and
 compared with the printed text at its last digit (rounded down where the page rounds
-down). A row or column the check does not know, a cell of the file no page gives,
-or a missing summary disagrees.
+down). Each page's list of the figures where its cell is worse than the kit's
+counterpart must be the one its own table gives, and the summary's for that cell
+the one its page gives. A row or column the check does not know, a cell of the file
+no page gives, or a missing summary disagrees.
 
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
 Each group and attribute it knows is listed there under the group that may hold
@@ -498,7 +500,7 @@ such removal there.
 | min_pulse_width | writes (a latch, each value) or toggles (a flip-flop, from each state, as the header says) at 1.05 times, misses one at 0.95 times; a latch at 80 ps also at 1.00 and 0.97 times |
 | capacitance, internal_power | each input edge in every working state the file's logic reaches; a value the file gives for all states (no `when`) must be within 10 % of one of them; an event's energy against the sum of the tables a timer would add |
 | leakage_power | a DC operating point of each `when` (the TSPC cells' gate nets held), the state kept, within 10 % |
-| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times; every other figure of the pages and the summary: the file's entries by the page's rule, within the page's rounding |
+| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times; every other figure of the pages and the summary: the file's entries by the page's rule, within the page's rounding; the lists "worse than the kit" against the pages' tables |
 
 `tests/test_check_liberty.py` runs it on both committed files (no entry may
 disagree, and every type a cell carries is counted), and on damaged copies that
