@@ -80,15 +80,14 @@ def failures(folder: Path, library: Path) -> list:
 
 def writer_copy(folder: Path, figure: str | None):
     """A copy of views/datasheet.py, loaded as a module of its package; with `figure`
-    planted wrong (PLANTS), its first line saying so."""
+    (PLANTS, VERDICT_PLANTS) planted wrong, its first line saying so."""
     text = WRITER.read_text()
     head = "# A copy of kudu_pulse/views/datasheet.py for a test.\n"
     if figure:
         old, new = {**PLANTS, **VERDICT_PLANTS}[figure]
         assert text.count(old) == 1, f"the writer no longer holds {old!r}"
         text = text.replace(old, new)
-        head = (f"# A deliberate test bug (tests/test_datasheet_figures.py): the {figure} figure is "
-                "aggregated wrong in this copy.\n")
+        head = f"# A deliberate test bug (tests/test_datasheet_figures.py): {figure} made wrong in this copy.\n"
     path = folder / "datasheet_copy.py"
     path.write_text(head + text)
     spec = importlib.util.spec_from_file_location("kudu_pulse.views.datasheet_copy", path)
