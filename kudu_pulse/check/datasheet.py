@@ -236,9 +236,6 @@ def agrees(printed: str, derived: float, rounded_down: bool) -> bool:
 def compare(cell: Cell, lib: Library, figure: Figure, unit: str, printed: str, where: str) -> Entry:
     """One printed figure against its rule on the file ("-": the file has no such figure)."""
     what = f"{figure.short} ({where})"
-    if figure.rule is None:
-        return Entry(cell.name, "datasheet", what, "no entry", printed, None, False,
-                     "simulated by check-liberty, not read from the file")
     if unit not in UNITS:
         return Entry(cell.name, "datasheet", what, "-", f"{printed} {unit}", None, False, f"unit {unit!r} unknown")
     derived = figure.rule(cell, lib)
