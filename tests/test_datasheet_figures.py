@@ -24,6 +24,7 @@ import pytest
 
 from conftest import REPO
 from kudu_pulse.check import datasheet as check
+from kudu_pulse.char.timing import NOMINAL
 from kudu_pulse.check.library import Table, read
 from kudu_pulse.views.liberty import committed, reference_name
 
@@ -200,6 +201,20 @@ def test_a_missing_page_or_summary_disagrees(tmp_path):
     assert sorted((e.cell, e.what) for e in found) == [("-", "README.md"), ("kp_cntbit", "page")], found
 
 
+def test_a_garbled_page_or_summary_disagrees(tmp_path):
+    """A page and the summary without their tables (the header line cut): each named (the
+    page's list of verdicts then has no table to stand on either)."""
+    for p in DATASHEETS.glob("*.md"):
+        (tmp_path / p.name).write_text(p.read_text())
+    for name, head in (("kp_cntbit.md", "| figure |"), ("README.md", "| cell |")):
+        path = tmp_path / name
+        path.write_text(path.read_text().replace(head, "| garbled |"))
+    found = [e for e in check.check(ours("tt"), tmp_path, "tt") if not e.ok]
+    notes = {e.note for e in found}
+    assert {"the page has no table of figures", "the summary has no table"} <= notes, found
+    assert {e.cell for e in found} == {"kp_cntbit", "-"}, found
+
+
 # ------------------------------------------------------------------ the rounding a page may do
 
 @pytest.mark.parametrize("printed, derived, rounded_down, ok", [
@@ -270,7 +285,6 @@ def set_arcs(field: str, pin_of, values: list[float], assigned: list[float]):
     """The nominal point of `field` of the delay row's arcs (a latch's data arcs: from
     pin_of(spec)) set to values in turn."""
     def edit(spec, r):
-        from kudu_pulse.char.timing import NOMINAL
         i, j = NOMINAL
         arcs = [t for (p, e, o, _), t in sorted(r.tables.arcs.items()) if p == pin_of(spec) and o == spec.q
                 and (e == "rise" or p == spec.data)]
@@ -316,7 +330,6 @@ def test_the_writer_energy_is_the_mean_event_and_the_clock_fall(library, order):
     a, b = [LOW * 1e-3, HIGH * 1e-3][::order]         # J: any two unequal values
 
     def edit(spec, r):
-        from kudu_pulse.char.timing import NOMINAL
         i, j = NOMINAL
         for t, v in zip([t for (p, e, o, _), t in sorted(r.tables.arcs.items())
                          if p == spec.clock and e == "rise" and o == spec.q], (a, b)):

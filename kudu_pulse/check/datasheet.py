@@ -25,7 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from .figures import LOAD, PULSE_SLEW as SLEW, datasheet_rows, markdown_table
+from .figures import FMAX_ROW, LOAD, PULSE_ROW, PULSE_SLEW as SLEW, datasheet_rows, markdown_table
 from .library import Arc, Cell, Library, Table
 from .report import Entry
 
@@ -196,7 +196,7 @@ FIGURES = {
     "area": Figure("area", "area", False, area),
     "clk_q": Figure("clock/enable -> output delay (mean of rise, fall; a pulse: its rise)", "delay", False, delay),
     "d_q": Figure("data -> Q through the open latch (mean)", "D->Q", False, data_to_q),
-    "pulse": Figure("output pulse width (50 % to 50 %)", "pulse width", True, pulse_width),
+    "pulse": Figure(PULSE_ROW, "pulse width", True, pulse_width),
     "slew": Figure("output transition 20-80 % (mean)", "output slew", False, output_slew),
     "energy": Figure("energy per operation (one output edge + clock fall, internal)", "energy", False, energy),
     "leakage": Figure("leakage (mean over the states in the Liberty)", "leakage", False, leakage),
@@ -208,7 +208,7 @@ FIGURES = {
                        False, pulse_width_limit("rise_constraint")),
     "mpw_low": Figure("minimum pulse width, low (80 ps slew, outputs at max_capacitance)", "min pulse low",
                       False, pulse_width_limit("fall_constraint")),
-    "fmax": Figure("maximum toggle frequency (divide by 2)", "fmax", True, None),
+    "fmax": Figure(FMAX_ROW, "fmax", True, None),
 }
 BY_LABEL = {f.label: f for f in FIGURES.values()}
 BY_SHORT = {f.short: f for f in FIGURES.values()}
@@ -277,11 +277,11 @@ def page_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
     return out
 
 
-def summary_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
+def summary_entries(lib: Library, rows: list[dict[str, str]], corner: str) -> list[Entry]:
     """Every figure of the summary's rows of the file's cells: "<short> (<unit>) <corner>",
     area without a corner."""
     out = []
-    for row in summary_rows(path):
+    for row in rows:
         name = _summary_cell(row)
         if name not in lib.cells:
             continue
@@ -291,10 +291,10 @@ def summary_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
                 continue
             figure = BY_SHORT.get(m.group(1))
             if figure is None:
-                out.append(Entry(name, "datasheet", f"{head} ({path.name})", "-", printed, None, False,
+                out.append(Entry(name, "datasheet", f"{head} ({SUMMARY})", "-", printed, None, False,
                                  "a column the check does not know"))
             elif figure.rule is not None:
-                out.append(compare(lib.cells[name], lib, figure, m.group(2), printed, path.name))
+                out.append(compare(lib.cells[name], lib, figure, m.group(2), printed, SUMMARY))
     return out
 
 
@@ -382,10 +382,11 @@ def check(lib: Library, folder: Path, corner: str) -> list[Entry]:
     paged = {e.cell for e in out}
     summary = folder / SUMMARY
     if summary.is_file():
-        out += summary_entries(lib, summary, corner)
-        out += [summary_verdict(row, folder / f"{name}.md", name) for row in summary_rows(summary)
+        rows = summary_rows(summary)
+        out += summary_entries(lib, rows, corner)
+        out += [summary_verdict(row, folder / f"{name}.md", name) for row in rows
                 if (name := _summary_cell(row)) in lib.cells and (folder / f"{name}.md").is_file()]
-        if not summary_rows(summary):
+        if not rows:
             out.append(Entry("-", "datasheet", SUMMARY, "-", "no table", None, False, "the summary has no table"))
     else:
         out.append(Entry("-", "datasheet", SUMMARY, "-", "missing", None, False, f"no {SUMMARY} in {folder}"))
