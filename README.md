@@ -10,7 +10,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 7 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 2 fault(s) found and not fixed (leakage_states, kit_columns_not_simulated). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
+**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 2 fault(s) found and not fixed (leakage_states, kit_columns_not_simulated). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
 <!-- end of status -->
 
 ```sh
