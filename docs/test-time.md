@@ -37,3 +37,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-18 | 4573a37 | 2 | 1725 | 28.8 | 971 passed |
 | 2026-12-18 | 14d8f6c | 2 | 1732 | 28.9 | 1040 passed |
 | 2026-12-18 | 8d1ca92 | 2 | 1920 | 32.0 | 1041 passed |
+| 2026-12-19 | 5296c4b | 2 | 1934 | 32.2 | 1041 passed |
