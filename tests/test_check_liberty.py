@@ -1,7 +1,7 @@
-"""Figures you can trust (issue 13): `kudu-pulse check-liberty` checks every entry
+"""Figures you can trust: `kudu-pulse check-liberty` checks every entry
 type of both committed Liberty files against ngspice decks of its own (the
 package kudu_pulse/check, which imports nothing of kudu_pulse.char), the damaged
-copies of the issue are each caught by name, and the checker run on the kit's own
+copies are each caught by name, and the checker run on the kit's own
 cells disagrees with the kit's file exactly where docs/calibration.md says.
 
 The clean check runs once for both corners (a module fixture) into one run
@@ -71,7 +71,8 @@ def carried(lib: dict, cell: str) -> set[str]:
     for kind, _, pin in body["groups"]:
         if kind != "pin":
             continue
-        types |= {a for a in ("capacitance", "rise_capacitance", "fall_capacitance") if a in pin["attrs"]}
+        types |= {a for a in ("capacitance", "rise_capacitance", "fall_capacitance", "function")
+                  if a in pin["attrs"]}
         for k, _, group in pin["groups"]:
             if k == "internal_power":
                 types.add("internal_power")
@@ -110,7 +111,11 @@ def test_every_entry_type_a_cell_carries_is_checked(reports, corner):
         want |= {"fmax"} if "| maximum toggle frequency" in sheet else set()
         want.add("datasheet")         # every other figure of its page, against the file's entries
         missing += [f"{e.name} {t}" for t in sorted(want) if not counts[(e.name, t)]]
-    assert not missing, f"entry types carried but not checked: {missing}"
+    header = {a for a in ("nom_voltage", "nom_temperature") if a in lib["attrs"]} | {
+        a for k, _, b in lib["groups"] if k == "operating_conditions" for a in ("voltage", "temperature")
+        if a in b["attrs"]}
+    missing += [f"header {t}" for t in sorted(header) if not counts[(reports[corner].library, t)]]
+    assert header and not missing, f"entry types carried but not checked: {missing}"
 
 
 # ------------------------------------------------------------------ damaged copies
@@ -234,6 +239,88 @@ def test_a_damaged_copy_is_caught_by_name(reports, library, runs, tmp_path, name
     summary = proc.stdout[proc.stdout.find("entries checked"):]
     assert proc.returncode == 1, proc.stdout[-3000:] + proc.stderr[-2000:]
     assert re.search(rf"DISAGREES: {cell} {re.escape(named)}", summary), summary
+
+
+# ------------------------------------------------------------------ what the file says the cell and corner are
+
+def replaced(*pairs: tuple[str, str]):
+    """Each `old` of the cell's text written `new`, all at once (so two may swap)."""
+    def edit(cell: str) -> str:
+        marks = [f"\0{i}\0" for i in range(len(pairs))]
+        for (old, _), mark in zip(pairs, marks):
+            assert cell.count(old) == 1, old
+            cell = cell.replace(old, mark)
+        for (_, new), mark in zip(pairs, marks):
+            cell = cell.replace(mark, new)
+        return cell
+    return edit
+
+
+FUNCTIONS = {
+    # name: (corner, cell, edit, exit, what must be named): exit 1, the outputs whose function must
+    # disagree (no other output's may); exit 2, where the function makes the file's own arcs
+    # impossible (a regex of the refusal)
+    "buffer_made_inverter_ss": ("ss", "kp_pdly", replaced(('function : "A";', 'function : "!A";')), 1, {"Y"}),
+    "inverter_with_its_sense": ("tt", "kp_pdly", replaced(('function : "A";', 'function : "!A";'),
+                                                          ("positive_unate", "negative_unate")), 1, {"Y"}),
+    "carry_of_the_other_state": ("tt", "kp_cntbit", replaced(('"CI & IQ"', '"CI & IQN"')), 2,
+                                 "kp_cntbit: CO rises when RN moves"),
+    "latch_q_inverted": ("tt", "kp_plat_x1", replaced(('function : "IQ";', 'function : "IQN";')), 2,
+                         "kp_plat_x1: Q falls when D moves"),
+    "latch_qb_not_inverted": ("ss", "kp_tlat_x1", replaced(('function : "IQN";', 'function : "IQ";')), 2,
+                              "kp_tlat_x1: QB rises when D moves"),
+    "carry_or_for_and": ("tt", "kp_cntbit", replaced(('"CI & IQ"', '"CI | IQ"')), 2,
+                         "kp_cntbit: the arc CLK -> CO gives cell_fall, which the cell's logic never shows"),
+    "divider_outputs_swapped": ("tt", "kp_tspc_div2r_x1", replaced(('function : "IQ";', 'function : "IQN";'),
+                                                                    ('function : "IQN";', 'function : "IQ";')),
+                                2, "kp_tspc_div2r_x1: Q rises when RN moves"),
+}
+
+
+@pytest.mark.parametrize("name", FUNCTIONS)
+def test_a_function_other_than_the_netlist_s_is_named(reports, library, runs, tmp_path, name):
+    """One output's function changed (or two swapped): refused where the file's own arcs then
+    contradict it, else that output's function entry disagrees and the others agree."""
+    corner, cell, edit, code, named = FUNCTIONS[name]
+    path = damaged(tmp_path, corner, cell, edit)
+    proc = kudu("check-liberty", path, "--corner", corner, "--library", library, "--cells", cell,
+                "-o", runs)
+    assert proc.returncode == code, proc.stdout[-3000:] + proc.stderr[-2000:]
+    if code == 2:
+        assert re.search(named, proc.stderr), proc.stderr
+        return
+    disagree = set(re.findall(rf"DISAGREES: {cell} function (\w+)", proc.stdout))
+    checked = set(re.findall(rf"^{cell} +function +(\w+)", proc.stdout, re.M))
+    assert disagree == named, proc.stdout[-3000:]
+    assert checked == {e.what for e in reports[corner].entries if e.cell == cell and e.type == "function"}, checked
+
+
+def case_c09(tmp: Path) -> Path:
+    """The three copies of case c-09, written by its own script (run from the project's root)."""
+    subprocess.run([sys.executable, REPO / "tests" / "fixtures" / "c-09" / "make_copies.py", tmp], cwd=REPO,
+                   check=True)
+    return tmp
+
+
+def test_case_c09_each_copy_is_refused_or_disagrees(reports, library, runs, tmp_path):
+    """The function of a buffer written as an inverter's, the header of the slow corner on the typical
+    tables, an index out of order: each named (exit 1 by entry, exit 2 by line)."""
+    copies = case_c09(tmp_path)
+    check = {c: kudu("check-liberty", copies / c, "--corner", "tt", "--library", library, "--cells", "kp_pdly",
+                     "-o", runs) for c in ("function_inverted.lib", "header_other_corner.lib",
+                                           "index_not_increasing.lib")}
+    proc = check["function_inverted.lib"]
+    assert proc.returncode == 1 and "DISAGREES: kp_pdly function Y" in proc.stdout, proc.stdout[-3000:]
+    proc = check["header_other_corner.lib"]
+    named = re.findall(r"DISAGREES: kudu_pulse_typ_1p20V_25C (\w+) (\w+)", proc.stdout)
+    assert proc.returncode == 1 and sorted(named) == [("nom_temperature", "library"), ("nom_voltage", "library"),
+                                                     ("temperature", "operating_conditions"),
+                                                     ("voltage", "operating_conditions")], proc.stdout[-3000:]
+    assert len(re.findall("  DISAGREES: ", proc.stdout)) == len(named), "a table disagrees: the decks ran elsewhere"
+    proc, text = check["index_not_increasing.lib"], (copies / "index_not_increasing.lib").read_text()
+    line = text[:text.index('index_1 ("0.02, 0.3, 0.08, 0.9")')].count("\n") + 1
+    assert proc.returncode == 2 and re.search(rf"line {line}, .*index_1 does not increase \(0.3 then 0.08\)",
+                                              proc.stderr), proc.stderr[-2000:]
 
 
 def test_an_unknown_corner_and_a_missing_netlist_exit_2(tmp_path, library):

@@ -7,7 +7,9 @@ each cell's stimuli from the file's own logic (logic.py), writes its decks with
 transition tables between their grid points, timing_sense and timing_type,
 setup / hold / recovery / removal at +-10 ps, a latch's data-valid window,
 min_pulse_width at 1.05 / 0.95 times, pin capacitance, internal energy,
-leakage per `when`; and the datasheets: their pulse widths and fmax simulated,
+leakage per `when`, each output's function against the levels the decks show
+(function.py), the header's voltages and temperatures against the corner the
+decks run at (conditions.py); and the datasheets: their pulse widths and fmax simulated,
 every other figure they give for the file's cells derived from the file's entries
 by the page's own rule and compared with the printed text (datasheet.py).
 """
@@ -21,7 +23,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
-from . import arcs, constraints, datasheet, figures, leakage
+from . import arcs, conditions, constraints, datasheet, figures, leakage
 from .library import Cell, Library, LibertyError, gaps, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
@@ -58,7 +60,7 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
     work = []
     for name, cell_netlist in netlists.items():
         work += _jobs(lib, lib.cells[name], corner, cell_netlist, Path(runs), name in dynamic, datasheets)
-    report = Report(lib.name, corner, not_judged=lib.not_judged)
+    report = Report(lib.name, corner, conditions.judge(lib, CORNERS[corner]), lib.not_judged)
     results = _run(work, jobs, log)
     for job in work:
         report.entries += results[id(job)]

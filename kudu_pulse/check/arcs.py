@@ -1,7 +1,8 @@
-"""Delay arcs, their sense and type, internal energy and pin capacitance, from one
-deck per cell: a copy per (arc, output edge) at a point between the table's grid
-points, and a tour of each input edge through the cell's working states at the
-point where the file's header says capacitance is measured (80 ps, 5 fF).
+"""Delay arcs, their sense and type, internal energy, pin capacitance and each
+output's function (function.py, on the tours), from one deck per cell: a copy per
+(arc, output edge) at a point between the table's grid points, and a tour of each
+input edge through the cell's working states at the point where the file's header
+says capacitance is measured (80 ps, 5 fF).
 
 An arc's input edge follows from its sense (positive_unate: the output's edge;
 negative_unate: the other; non_unate: either), or from its type (rising_edge,
@@ -18,6 +19,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from . import function
 from .library import Arc, Cell, Library, Power
 from .logic import evaluate, functional, move, output, reachable_states
 from .report import Entry, in_range
@@ -198,6 +200,7 @@ def judge(cell: Cell, lib: Library, meas: dict, vdd: float, copies: list[ArcCopy
         what = f"{pin} {edge}: " + ", ".join(f"{x} {k}" for x, k in moved)
         out.append(in_range(cell.name, "internal_power", what, liberty, [simulated], "fJ", 1e-15))
     toured = [(t, seen_events(meas, t.k, cell, t.events, vdd, CAP_LOAD, CAP_SLEW)) for t in tours]
+    out += function.judge(cell, [seen for _, seen in toured])
     out += _passive(cell, lib, toured)
     out += _capacitance(cell, lib, vdd, toured)
     return out

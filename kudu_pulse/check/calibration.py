@@ -98,9 +98,10 @@ def page(reports: dict[str, Report], found: list[tuple[str, Entry, Reason]]) -> 
         ok = len(report.entries) - len(report.failed)
         lines += [f"## {corner}: {ok} of {len(report.entries)} entries agree", "",
                   "| cell | entries | agree |", "|---|---|---|"]
-        for cell in CELLS:
+        for cell in (report.library, *CELLS):          # the header's entries are the library's
             mine = [e for e in report.entries if e.cell == cell]
-            lines.append(f"| {cell} | {len(mine)} | {sum(e.ok for e in mine)} |")
+            name = f"{cell} (header)" if cell == report.library else cell
+            lines.append(f"| {name} | {len(mine)} | {sum(e.ok for e in mine)} |")
         lines.append("")
     used = list(dict.fromkeys(r for _, _, r in found))
     lines += ["## Why they disagree", ""] + [f"{i}. {r.why} {span([e for _, e, x in found if x is r])}"

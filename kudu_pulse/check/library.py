@@ -123,14 +123,22 @@ class Cell:
 
 
 @dataclass(frozen=True)
+class Condition:
+    """A voltage or temperature the file's header gives for its tables."""
+    group: str           # `library` or `operating_conditions (name)`
+    attribute: str       # nom_voltage, nom_temperature, voltage, temperature
+    value: float
+    line: int
+
+
+@dataclass(frozen=True)
 class Library:
     name: str
     path: Path
     time: float          # seconds per time unit
     cap: float           # farad per capacitance unit
     leakage: float       # watt per leakage unit
-    voltage: float
-    temperature: float
+    conditions: tuple[Condition, ...]
     cells: dict[str, Cell]
     not_judged: dict[str, str] = field(default_factory=dict)   # read and passed over: name -> why
 
@@ -239,15 +247,24 @@ def read(path: Path) -> Library:
     templates = _templates(lib)
     cap_args = lib["attrs"]["capacitive_load_unit"][0]
     cap = float(cap_args[0]) * _unit("1" + cap_args[1])
-    conditions = _groups(lib, "operating_conditions")
-    cond = conditions[0][1] if conditions else lib
-    voltage, temperature = _attr(cond, "voltage") or _attr(lib, "nom_voltage"), \
-        _attr(cond, "temperature") or _attr(lib, "nom_temperature")
-    if voltage is None or temperature is None:
+    conditions = _conditions(lib)
+    kinds = {c.attribute.removeprefix("nom_") for c in conditions}
+    if kinds != {"voltage", "temperature"}:
         raise LibertyError(f"{path}: neither operating_conditions nor nom_voltage and nom_temperature")
     cells = {n: _cell(n, b, templates, tuple(found.beyond.get(n, ()))) for n, b in _groups(lib, "cell")}
     return Library(name, path, _unit(_attr(lib, "time_unit")), cap, _unit(_attr(lib, "leakage_power_unit")),
-                   float(voltage), float(temperature), cells, found.not_judged)
+                   conditions, cells, found.not_judged)
+
+
+def _conditions(lib: dict) -> tuple[Condition, ...]:
+    """Every voltage and temperature of the header: nom_voltage, nom_temperature and
+    each operating_conditions group's (the schema has them numbers)."""
+    places = [("library", "nom_", lib)] + [(f"operating_conditions ({n})", "", b)
+                                          for n, b in _groups(lib, "operating_conditions")]
+    found = [Condition(group, prefix + kind, float(value), line)
+             for group, prefix, body in places for kind in ("voltage", "temperature")
+             for value, line in zip(body["attrs"].get(prefix + kind, []), body["attr_lines"].get(prefix + kind, []))]
+    return tuple(sorted(found, key=lambda c: c.line))
 
 
 # ------------------------------------------------------------------ what a cell's logic says it must hold

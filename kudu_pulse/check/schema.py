@@ -14,7 +14,8 @@ hold it, in one of three kinds:
 `problems` walks a parsed file and names, with its line and place, every group
 or attribute that is none of these, every value outside its kind, every part a
 group must hold and does not, every name an expression or related_pin gives that
-is no pin of its cell, and every table whose numbers do not fit its axes.  The
+is no pin of its cell, and every table whose numbers do not fit its axes or
+whose index does not increase.  The
 file is refused (exit 2) on any of them: a part the checker cannot read is never
 passed over.  What Liberty lets a file leave out, and so no reader can miss, is
 MAY_BE_LEFT_OUT (the README names it).
@@ -194,9 +195,14 @@ def problems(top: dict) -> Found:
     kind, name, lib = top["groups"][0]
     templates = {n: b for k, n, b in lib["groups"] if k in TEMPLATES}
     _walk("library", lib, [f"library {name}"], found, None)
+    for attr in ("nom_voltage", "nom_temperature"):
+        _number(lib, attr, f"library {name}", found)
     for k, n, b in lib["groups"]:
         if k in TEMPLATES:
             _template(b, [f"{k} {n}"], found)
+        elif k == "operating_conditions":
+            for attr in ("voltage", "temperature"):
+                _number(b, attr, f"operating_conditions {n}", found)
         elif k == "cell":
             _cell(n, b, templates, found)
     return found
@@ -281,16 +287,24 @@ def _template(body: dict, path: list[str], found: Found) -> None:
 
 
 def _numbers_of(body: dict, key: str, path: list[str], found: Found) -> list[float] | None:
-    """The numbers of an index attribute (one string), or a problem."""
+    """The numbers of an index attribute (one string), increasing; or a problem.  A
+    timer finds a point's row by the index's order: an index out of order reads
+    each row at another point than the one it was measured at."""
     args = body["attrs"][key][0]
     line = body["attr_lines"][key][0]
     try:
         if len(args) != 1:
             raise ValueError(f"{len(args)} strings")
-        return [float(x) for x in args[0].replace(",", " ").split()]
+        numbers = [float(x) for x in args[0].replace(",", " ").split()]
     except ValueError as e:
         found.problems.append(f"line {line}, {_place(path)}: {key} is not one string of numbers ({e})")
         return None
+    falls = [(a, b) for a, b in zip(numbers, numbers[1:]) if not b > a]
+    if falls:
+        found.problems.append(f"line {line}, {_place(path)}: {key} does not increase "
+                              f"({', '.join(f'{a:g} then {b:g}' for a, b in falls)})")
+        return None
+    return numbers
 
 
 def _cell(name: str, body: dict, templates: dict, found: Found) -> None:

@@ -72,9 +72,10 @@ def copy_of(cell: Cell, events: list[Event], slew: float, load: float) -> Copy:
 
 def measure_events(deck: Deck, k: int, cell: Cell, events: list[Event]) -> None:
     """`.meas` of every event of copy k: each output's first 20/50/80 % crossings of
-    either direction after it, its level just before, the supply's charge over
-    the gap and in its quiet end, the moving input's charge over its ramp and one
-    ramp more."""
+    either direction after it, its level just before (and after the last event, at
+    the end of its gap: every other event's level after is the next one's before),
+    the supply's charge over the gap and in its quiet end, the moving input's charge
+    over its ramp and one ramp more."""
     vdd, r = deck.corner.vdd, ramp(deck.copies[k].slew)
     for i, e in enumerate(events):
         tag, start, end = f"e{k}_{i}", e.t - r / 2, e.t + GAP - r / 2
@@ -86,6 +87,8 @@ def measure_events(deck: Deck, k: int, cell: Cell, events: list[Event]) -> None:
                     deck.meas.append(f"meas tran {name}_{edge[0]}{pct} when {v}={pct / 100 * vdd:.6g} "
                                      f"td={e.t:.6e} {edge}=1")
             deck.meas.append(f"meas tran {name}_pre find {v} at={start:.6e}")
+            if i == len(events) - 1:
+                deck.meas.append(f"meas tran {name}_post find {v} at={end:.6e}")
         deck.meas.append(f"meas tran {tag}_q integ i(vvdd_{k}) from={start:.6e} to={end:.6e}")
         deck.meas.append(f"meas tran {tag}_ql integ i(vvdd_{k}) from={end - 0.1 * GAP:.6e} to={end:.6e}")
         for pin, _ in e.change:
@@ -105,9 +108,15 @@ class Seen:
     """What one event did in the simulation."""
     event: Event
     edges: dict[str, dict[str, Edge]]    # output -> rise/fall -> its first such edge in the gap
-    before: dict[str, int | None]        # output -> level before the event
+    before: dict[str, int | None]        # output -> level before the event (None: neither)
+    after: dict[str, int | None]         # output -> level at the end of its gap
     energy: float                        # J, less the quiet current and the rising loads
     input_charge: dict[str, float]       # C, of each moving input's source (positive)
+
+
+def _level(v: float | None, vdd: float) -> int | None:
+    """A logic level: above 70 % of VDD, below 30 %; else (or not measured) None."""
+    return None if v is None else 1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None
 
 
 def seen_events(meas: dict[str, float], k: int, cell: Cell, events: list[Event], vdd: float,
@@ -116,11 +125,12 @@ def seen_events(meas: dict[str, float], k: int, cell: Cell, events: list[Event],
     out = []
     for i, e in enumerate(events):
         tag = f"e{k}_{i}"
-        edges, before = {}, {}
+        edges, before, after = {}, {}, {}
+        ends = f"e{k}_{i + 1}" if i + 1 < len(events) else None
         for o in cell.outputs:
             name = f"{tag}_{o.lower()}"
-            pre = meas.get(f"{name}_pre")
-            before[o] = None if pre is None else 1 if pre > 0.7 * vdd else 0 if pre < 0.3 * vdd else None
+            before[o] = _level(meas.get(f"{name}_pre"), vdd)
+            after[o] = _level(meas.get(f"{ends}_{o.lower()}_pre" if ends else f"{name}_post"), vdd)
             for edge, lo, hi in (("rise", 20, 80), ("fall", 80, 20)):
                 t50 = meas.get(f"{name}_{edge[0]}50")
                 if t50 is not None and t50 < e.t + GAP - r / 2:
@@ -132,7 +142,7 @@ def seen_events(meas: dict[str, float], k: int, cell: Cell, events: list[Event],
         rising = sum(1 for found in edges.values() if "rise" in found)
         energy = (charge - quiet * GAP) * vdd - load * vdd * vdd * rising
         charges = {p: abs(meas[f"{tag}_qin_{p.lower()}"]) for p, _ in e.change}
-        out.append(Seen(e, edges, before, energy, charges))
+        out.append(Seen(e, edges, before, after, energy, charges))
     return out
 
 

@@ -465,7 +465,7 @@ it does not know; text that is not Liberty syntax; an attribute given twice; a
 value outside its kind (`timing_type`, `timing_sense`, `direction`, a threshold
 other than the 50 % and 20-80 % its decks measure at); a name that is no pin of
 the cell; a part a group must hold (a table's own index for each variable of its
-template and values that fit them, a delay and a transition for each edge an arc
+template, increasing, and values that fit them, a delay and a transition for each edge an arc
 gives, both tables of a setup or hold, the `timing_sense` of a combinational,
 clear or preset arc, an input's capacitance). For each cell it checks, the cell's
 own logic says what else the file must hold, and a part missing is exit 2 as
@@ -500,6 +500,8 @@ such removal there.
 | min_pulse_width | writes (a latch, each value) or toggles (a flip-flop, from each state, as the header says) at 1.05 times, misses one at 0.95 times; a latch at 80 ps also at 1.00 and 0.97 times |
 | capacitance, internal_power | each input edge in every working state the file's logic reaches; a value the file gives for all states (no `when`) must be within 10 % of one of them; an event's energy against the sum of the tables a timer would add |
 | leakage_power | a DC operating point of each `when` (the TSPC cells' gate nets held), the state kept, within 10 % |
+| function (and the ff / latch group it reads) | each output at the level its function gives before and after every move of the tours (each input edge through every working state the file's logic reaches), wherever the file's logic gives one; a state power-up leaves unknown is judged from the move that makes it known (a latch's first write), or, where no move does (a divider without reset), followed from the value each copy shows |
+| nom_voltage, nom_temperature, operating_conditions' voltage and temperature | each the supply and temperature of the corner the decks run at (`--corner`): a header of another corner disagrees |
 | datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times; every other figure of the pages and the summary: the file's entries by the page's rule, within the page's rounding; the lists "worse than the kit" against the pages' tables |
 
 `tests/test_check_liberty.py` runs it on both committed files (no entry may
@@ -508,7 +510,17 @@ must each be caught by name: a delay x2 and x0.5, cell_rise and cell_fall
 swapped, positive and negative unate swapped, setup_falling made setup_rising, a
 latch's min_pulse_width replaced by the smaller of its two write cases (or, where
 no latch's two cases differ by 6 %, 6 % below the larger case of the latch whose
-cases differ most), a leakage x10, a pin capacitance x0.5. Its time (both files, 2 cores) is `make bench-check`
+cases differ most), a leakage x10, a pin capacitance x0.5; one output's function
+changed: refused (exit 2) where the file's own arcs then contradict it (a latch's
+Q or QB inverted, a counter's carry written as an OR or read from the other
+state, a divider's Q and QB swapped), else naming that output's function and no
+other's (a buffer's written as an inverter's, with and without its sense); and the three copies
+of case c-09: a buffer's function written as an inverter's, the slow corner's
+header on the typical tables (its four values named, no table), an index out of
+order (exit 2 naming its line). `tests/test_liberty_describes.py` takes each
+header value a part in ten million past the corner on either side, and indexes
+of templates, delay, power and constraint tables out of order or with two equal
+points. The check's time (both files, 2 cores) is `make bench-check`
 (docs/check-time.md, target `check_time`). Run on the kit's own sg13g2_dlhq_1,
 sg13g2_dfrbp_1 and sg13g2_inv_1 (`make calibration`), it lists where the kit's
 decks differ from ours, each with its size and why:
