@@ -38,3 +38,5 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-18 | 14d8f6c | 2 | 1732 | 28.9 | 1040 passed |
 | 2026-12-18 | 8d1ca92 | 2 | 1920 | 32.0 | 1041 passed |
 | 2026-12-19 | 5296c4b | 2 | 1934 | 32.2 | 1041 passed |
+| 2026-12-20 | 950fe02 | 2 | 3865 | 64.4 | 1 failed, 1093 passed |
+| 2026-12-20 | 95ddeca | 2 | 4115 | 68.6 | 1094 passed |
