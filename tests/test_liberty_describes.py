@@ -32,7 +32,8 @@ def edited(tmp: Path, corner: str, old: str, new: str, count: int = 1) -> Path:
 
 
 def line_of(path: Path, text: str) -> int:
-    return path.read_text()[:path.read_text().index(text)].count("\n") + 1
+    whole = path.read_text()
+    return whole[:whole.index(text)].count("\n") + 1
 
 
 def failed(entries) -> list[str]:

@@ -57,7 +57,7 @@ def levels(logic: Logic, outputs: list[str], run: list[Seen], start: State) -> l
     out, s = [], start
     for seen in run:
         e = seen.event
-        moves = " and ".join(f"{p} {'rise' if lvl else 'fall'}" for p, lvl in e.change)
+        moves = " and ".join(f"{p} {e.edge_of(p)}" for p, _ in e.change)
         after = apply(logic, s, e.change)
         for state, found, when in ((s, seen.before, "before"), (after, seen.after, "after")):
             if state is None:
