@@ -12,8 +12,9 @@
                                 extract, characterize; Liberty and datasheets
   kudu-pulse extraction [--cells DIR] [--library DIR] [-o DIR] [--publish]
                                 Magic beside klayout-pex on every characterized cell
-  kudu-pulse check-liberty FILE.lib --corner tt|ss [--library DIR | --spice FILE] [--datasheets DIR]
-                                [--cells CELL ...]  every entry against ngspice decks of its own
+  kudu-pulse check-liberty FILE.lib --corner tt|ss [--library DIR | --spice FILE] [--gds FILE]
+                                [--datasheets DIR] [--readme FILE] [--cells CELL ...]
+                                every entry against ngspice decks of its own, areas against the layout
   kudu-pulse targets [--library DIR] [-o FILE] [--targets TABLE] [--publish]
                                 measure targets.toml on the characterized library, find the
                                 promises of the specification not built yet: UNMET.md
@@ -145,10 +146,18 @@ def _parser() -> argparse.ArgumentParser:
     where.add_argument("--library", type=Path, default=BUILD / "library",
                        help="`char` output: the extracted netlists under DIR/extract (default build/library)")
     where.add_argument("--spice", type=Path, help="one SPICE file with every cell's .subckt (a kit's schematics)")
+    cc.add_argument("--gds", type=Path, help="one GDS with every cell, whose boundaries the areas are judged against "
+                                             "(default against --library: each cell's extracted layout; with --spice, "
+                                             "without it, every area disagrees)")
+    cc.add_argument("--schematics", type=Path,
+                    help="the cells' schematics (<cell>.cdl), which the datasheets' transistor counts and descriptions "
+                         "are judged against (default: the library's own)")
     cc.add_argument("--datasheets", type=Path,
                     help="also check these datasheets: pulse widths and fmax simulated, every other figure given for "
                          "the file's cells against the file's entries by the page's rule, the lists 'worse than the "
-                         "kit' against the pages' tables")
+                         "kit' against the pages' tables, every other line against the layout, the schematic, the "
+                         "judged entries and the check's own benches")
+    cc.add_argument("--readme", type=Path, help="also check this README's cell table (figures at the corner)")
     cc.add_argument("--cells", nargs="+", metavar="CELL",
                     help="only these cells (without it, against --library, the file must hold every cell of cells.toml)")
     cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check",
@@ -313,18 +322,25 @@ def _extraction(args) -> int:
 def _check_liberty(args) -> int:
     from .cells import laid_out
     from .check import CheckError, check_liberty
+    from dataclasses import replace
+    from .check.views import SCHEMATICS, Views, library_views
     pdk_root()
-    _readable(args.liberty, args.spice)
+    _readable(args.liberty, args.spice, args.gds, args.readme)
+    schematics = args.schematics or SCHEMATICS
     if args.spice:
         netlist = lambda cell: args.spice
+        views = Views(None, lambda cell: schematics / f"{cell}.cdl")
     else:
         netlist = lambda cell: args.library / "extract" / cell / f"{cell}.spice"
+        views = library_views(args.library, schematics)
+    if args.gds:
+        views = replace(views, layout=lambda cell: args.gds)
     dynamic = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}
     # a file checked whole against the library must hold every cell the library characterized
     expected = [] if args.spice or args.cells else [e.name for e in laid_out() if e.char]
     try:
         report = check_liberty(args.liberty, args.corner, netlist, args.runs, args.cells, dynamic,
-                               args.datasheets, args.jobs, expected=expected)
+                               args.datasheets, args.jobs, expected=expected, views=views, readme=args.readme)
     except CheckError as e:
         raise InputMissing(str(e)) from None
     print(report.table())

@@ -29,6 +29,7 @@ from kudu_pulse.check.logic import apply, differential_pair, evaluate, power_up,
 from kudu_pulse.check.figures import divides_by_two
 from kudu_pulse.check.report import Entry, Report, in_range, within
 from kudu_pulse.check.spice import _wrdata, crossings, pwl, ramp
+from kudu_pulse.check.views import library_views
 from kudu_pulse.markers import between
 from kudu_pulse.views.liberty import committed, parse
 
@@ -52,8 +53,8 @@ def runs() -> Path:
 @pytest.fixture(scope="module")
 def reports(request, library, runs) -> dict:
     """corner -> the check of the committed Liberty file, every cell."""
-    out = {c: check_liberty(committed(c), c, extracted(library), runs, dynamic=DYNAMIC, datasheets=DATASHEETS)
-           for c in CORNERS}
+    out = {c: check_liberty(committed(c), c, extracted(library), runs, dynamic=DYNAMIC, datasheets=DATASHEETS,
+                            views=library_views(library), readme=README) for c in CORNERS}
     show(request, "\n\n".join(r.table() + "\n" + r.summary() for r in out.values()))
     return out
 
@@ -63,7 +64,7 @@ def reports(request, library, runs) -> dict:
 def carried(lib: dict, cell: str) -> set[str]:
     """The entry types a cell carries, read with the views' parser (not the checker's)."""
     body = next(b for k, n, b in lib["groups"] if k == "cell" and n == cell)
-    types = set()
+    types = {"area"} if "area" in body["attrs"] else set()
     if any(k == "leakage_power" for k, _, _ in body["groups"]):
         types.add("leakage_power")
     if any(k == "latch" for k, _, _ in body["groups"]):
@@ -321,6 +322,41 @@ def test_case_c09_each_copy_is_refused_or_disagrees(reports, library, runs, tmp_
     line = text[:text.index('index_1 ("0.02, 0.3, 0.08, 0.9")')].count("\n") + 1
     assert proc.returncode == 2 and re.search(rf"line {line}, .*index_1 does not increase \(0.3 then 0.08\)",
                                               proc.stderr), proc.stderr[-2000:]
+
+
+# copy of case c-10 -> (the datasheets it is checked with, the entries that must disagree)
+C10 = {
+    "area_one_site_short.lib": (None, ["kp_plat_x1 area boundary"]),
+    "area_doubled.lib": (None, ["kp_plat_x1 area boundary"]),
+    "datasheets_one_site_short": ("area_one_site_short.lib", [
+        "kp_plat_x1 area boundary", "kp_plat_x1 datasheet area (kp_plat_x1.md)",
+        "kp_plat_x1 datasheet area (sentence) (kp_plat_x1.md)", "kp_plat_x1 datasheet area (README.md)"]),
+    "datasheets_sentence_changed": ("", ["kp_plat_x1 datasheet width in sites (kp_plat_x1.md)",
+                                         "kp_plat_x1 datasheet area (sentence) (kp_plat_x1.md)"]),
+    "datasheets_pin_capacitance": ("", ["kp_plat_x1 datasheet pin P capacitance (kp_plat_x1.md)"]),
+    "datasheets_pin_function": ("", ["kp_plat_x1 datasheet pin Q function (kp_plat_x1.md)"]),
+    "datasheets_transistors": ("", ["kp_plat_x1 datasheet description (kp_plat_x1.md)",
+                                    "kp_plat_x1 datasheet transistors (kp_plat_x1.md)"]),
+    "datasheets_bench": ("", ["kp_plat_x1 datasheet 40 ps input slew, 5 fF load (kp_plat_x1.md)"]),
+}
+
+
+@pytest.mark.parametrize("copy", sorted(C10))
+def test_case_c10_each_copy_disagrees_by_name(reports, library, runs, tmp_path, copy):
+    """Case c-10's commands: kp_plat_x1's Liberty area one site short or doubled, and its page
+    with the area, the size sentence, a pin capacitance, a function, the transistor count or
+    the bench changed; each exits 1 naming exactly the figures that are not the cell's."""
+    subprocess.run([sys.executable, REPO / "tests" / "fixtures" / "c-10" / "make_copies.py", tmp_path], cwd=REPO,
+                   check=True)
+    lib, named = C10[copy]
+    if lib is None:
+        liberty, pages = tmp_path / copy, []
+    else:
+        liberty, pages = (tmp_path / lib if lib else committed("tt")), ["--datasheets", tmp_path / copy]
+    proc = kudu("check-liberty", liberty, "--corner", "tt", "--library", library, "--cells", "kp_plat_x1",
+                *pages, "-o", runs)
+    disagree = re.findall(r"^  DISAGREES: (.+?): Liberty", proc.stdout, re.M)
+    assert proc.returncode == 1 and sorted(disagree) == sorted(named), proc.stdout[-3000:] + proc.stderr[-2000:]
 
 
 def test_an_unknown_corner_and_a_missing_netlist_exit_2(tmp_path, library):

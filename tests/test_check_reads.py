@@ -65,8 +65,8 @@ def verdict(proc) -> str:
 def test_case_c06_a_changed_netlist_runs_again(library, tmp_path):
     copy, runs = own_library(library, tmp_path / "copy"), tmp_path / "runs"
     first = check(copy, runs)
-    # the case's 15 entries, with Y's function and the header's four voltages and temperatures
-    assert first.returncode == 0 and "20 entries checked, 0 disagree" in first.stdout, verdict(first)
+    # the case's 15 entries, with Y's function, the header's four voltages and temperatures and the area
+    assert first.returncode == 0 and "21 entries checked, 0 disagree" in first.stdout, verdict(first)
     stored = {p.name for p in runs.iterdir()}
     add_before_ends(netlist(copy), added_line())
     again = check(copy, runs)

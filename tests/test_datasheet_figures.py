@@ -26,6 +26,7 @@ from conftest import REPO
 from kudu_pulse.check import datasheet as check
 from kudu_pulse.char.timing import NOMINAL
 from kudu_pulse.check.library import Table, read
+from kudu_pulse.check.views import library_views
 from kudu_pulse.views.liberty import committed, reference_name
 
 CORNERS = ["tt", "ss"]
@@ -34,7 +35,8 @@ WRITER = REPO / "kudu_pulse" / "views" / "datasheet.py"
 CASE = REPO / "tests" / "fixtures" / "c-07"
 PS = 1e-12
 
-# figure -> (the writer's text, the planted text): each a fault of the aggregation alone
+# figure -> (the writer's text, the planted text): each a fault of the aggregation alone (the area: of
+# its source, one site short of the layout)
 PLANTS = {
     "setup": ('"setup": max((x["value"] for x in r.limits if x["kind"] == "setup"), default=None)',
               '"setup": min((x["value"] for x in r.limits if x["kind"] == "setup"), default=None)'),
@@ -50,6 +52,7 @@ PLANTS = {
     "energy": ('(_mean(energies) or 0.0)', '(min(energies) or 0.0)'),
     "leakage": ('"leakage": _mean(list(t.leakage.values()))', '"leakage": min(list(t.leakage.values()))'),
     "cap_clock": ('"cap_clock": _mean(caps)', '"cap_clock": min(caps)'),
+    "area": ('"area": area,', '"area": area - 0.48 * 3.78,'),     # one site short: the layout is the reference
     "pulse": ('["delay"][i][j] - arcs[(pin, "rise", spec.q, "rise")]["delay"][i][j]',
               '["delay"][i][j] - 0 * arcs[(pin, "rise", spec.q, "rise")]["delay"][i][j]'),
 }
@@ -76,7 +79,7 @@ def kit_file(folder: Path, corner: str):
 def failures(folder: Path, library: Path) -> list:
     """Every figure of the pages in `folder` that disagrees with its file, both corners."""
     return [e for c in CORNERS for lib in (ours(c), kit_file(library, c))
-            for e in check.check(lib, folder, c) if not e.ok]
+            for e in check.check(lib, folder, c, library_views(library)) if not e.ok]
 
 
 def writer_copy(folder: Path, figure: str | None):
@@ -131,7 +134,7 @@ def test_the_kit_columns_are_the_reference_files(library, corner):
     """The kit's cells beside every page and in the summary, against the Liberty file of
     their measurement by the same benches (our cells' columns: test_check_liberty.py, where
     check-liberty runs with --datasheets)."""
-    found = check.check(kit_file(library, corner), DATASHEETS, corner)
+    found = check.check(kit_file(library, corner), DATASHEETS, corner, library_views(library))
     assert found and not [e for e in found if not e.ok], [e.name for e in found if not e.ok]
     assert {e.cell for e in found} == set(kit_file(library, corner).cells)
 
@@ -185,23 +188,23 @@ def test_a_verdict_line_removed_or_added_disagrees(tmp_path):
     assert check.page_verdict(tmp_path / "kp_cntbit.md", "kp_cntbit").ok
 
 
-def test_a_row_the_check_does_not_know_disagrees(tmp_path):
+def test_a_row_the_check_does_not_know_disagrees(library, tmp_path):
     page = tmp_path / "kp_cntbit.md"
     page.write_text((DATASHEETS / "kp_cntbit.md").read_text().replace("| setup (worst data edge) |",
                                                                          "| setup (best data edge) |"))
-    found = [e for e in check.page_entries(ours("tt"), page, "tt") if not e.ok]
+    found = [e for e in check.page_entries(ours("tt"), page, "tt", library_views(library)) if not e.ok]
     assert [e.note for e in found] == ["a row the check does not know"], found
 
 
-def test_a_missing_page_or_summary_disagrees(tmp_path):
+def test_a_missing_page_or_summary_disagrees(library, tmp_path):
     for p in DATASHEETS.glob("*.md"):
         if p.name not in ("kp_cntbit.md", "README.md"):
             (tmp_path / p.name).write_text(p.read_text())
-    found = [e for e in check.check(ours("tt"), tmp_path, "tt") if not e.ok]
+    found = [e for e in check.check(ours("tt"), tmp_path, "tt", library_views(library)) if not e.ok]
     assert sorted((e.cell, e.what) for e in found) == [("-", "README.md"), ("kp_cntbit", "page")], found
 
 
-def test_a_garbled_page_or_summary_disagrees(tmp_path):
+def test_a_garbled_page_or_summary_disagrees(library, tmp_path):
     """A page and the summary without their tables (the header line cut): each named (the
     page's list of verdicts then has no table to stand on either)."""
     for p in DATASHEETS.glob("*.md"):
@@ -209,7 +212,7 @@ def test_a_garbled_page_or_summary_disagrees(tmp_path):
     for name, head in (("kp_cntbit.md", "| figure |"), ("README.md", "| cell |")):
         path = tmp_path / name
         path.write_text(path.read_text().replace(head, "| garbled |"))
-    found = [e for e in check.check(ours("tt"), tmp_path, "tt") if not e.ok]
+    found = [e for e in check.check(ours("tt"), tmp_path, "tt", library_views(library)) if not e.ok]
     notes = {e.note for e in found}
     assert {"the page has no table of figures", "the summary has no table"} <= notes, found
     assert {e.cell for e in found} == {"kp_cntbit", "-"}, found

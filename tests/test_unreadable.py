@@ -322,9 +322,9 @@ def test_a_kit_cell_the_checker_cannot_judge_whole_is_refused(cell, named):
 
 
 def test_the_summary_names_what_it_read_and_did_not_judge():
-    report = Report("lib", "tt", not_judged={"area": "a layout figure, not simulated",
+    report = Report("lib", "tt", not_judged={"cell_footprint": "a name or note, no behaviour",
                                              "sdf_cond": "an SDF annotation, no behaviour"})
-    assert "read, not judged: area (a layout figure, not simulated); sdf_cond (an SDF annotation" \
+    assert "read, not judged: cell_footprint (a name or note, no behaviour); sdf_cond (an SDF annotation" \
         in report.summary()
 
 

@@ -9,9 +9,12 @@ setup / hold / recovery / removal at +-10 ps, a latch's data-valid window,
 min_pulse_width at 1.05 / 0.95 times, pin capacitance, internal energy,
 leakage per `when`, each output's function against the levels the decks show
 (function.py), the header's voltages and temperatures against the corner the
-decks run at (conditions.py); and the datasheets: their pulse widths and fmax simulated,
-every other figure they give for the file's cells derived from the file's entries
-by the page's own rule and compared with the printed text (datasheet.py).
+decks run at (conditions.py), each cell's area against its layout's boundary (area.py);
+and the datasheets: their pulse widths and fmax simulated, every other figure of their
+tables derived from the file's entries (the area from the layout) by the page's own rule
+and compared with the printed text (datasheet.py), and every other line of a page, the
+summary and the README's cell table against the cell's layout, schematic and judged
+entries, and the values the check's own decks use (page.py).
 """
 from __future__ import annotations
 
@@ -23,10 +26,11 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
-from . import arcs, conditions, constraints, datasheet, figures, leakage
+from . import area, arcs, conditions, constraints, datasheet, figures, leakage, page
 from .library import Cell, Library, LibertyError, gaps, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
+from .views import Views
 
 # The arcs' and leakage walks' step follows the waves' curvature (a tight truncation-error
 # tolerance) rather than a small fixed bound: within 0.6 % of a 10 ps bound, in half
@@ -53,20 +57,25 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
                   cells: list[str] | None = None, dynamic: set[str] = frozenset(),
                   datasheets: Path | None = None, jobs: int | None = None,
                   log: Callable[[str], None] = lambda m: print(m, file=sys.stderr, flush=True),
-                  expected: list[str] = ()) -> Report:
-    """Every entry of the file's cells (or of `cells`) against simulation at `corner`;
-    a file without each of `expected` (the cells its library characterized) is refused."""
+                  expected: list[str] = (), views: Views = Views(), readme: Path | None = None) -> Report:
+    """Every entry of the file's cells (or of `cells`) against simulation at `corner`, the
+    areas against `views`' layouts; a file without each of `expected` (the cells its library
+    characterized) is refused.  `readme`: also its cell table."""
     lib, netlists = readable(path, corner, netlist, cells, expected)
     work = []
     for name, cell_netlist in netlists.items():
         work += _jobs(lib, lib.cells[name], corner, cell_netlist, Path(runs), name in dynamic, datasheets)
     report = Report(lib.name, corner, conditions.judge(lib, CORNERS[corner]), lib.not_judged)
+    report.entries += [area.judge(lib.cells[name], views) for name in netlists]
     results = _run(work, jobs, log)
     for job in work:
         report.entries += results[id(job)]
+    checked = replace(lib, cells={name: lib.cells[name] for name in netlists})
     if datasheets:
-        checked = replace(lib, cells={name: lib.cells[name] for name in netlists})
-        report.entries += datasheet.check(checked, datasheets, corner)
+        report.entries += datasheet.check(checked, datasheets, corner, views)
+        report.entries += page.check(checked, datasheets, corner, views)
+    if readme:
+        report.entries += page.readme_entries(page.Page(Path(readme), None, checked, corner, views), datasheets)
     return report
 
 

@@ -19,6 +19,7 @@ from pathlib import Path
 from ..markers import between, paragraph, rewrite
 from ..signoff.kit import pdk_root
 from . import check_liberty
+from .views import Views
 from .report import Entry, Report
 
 CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_1", "sg13g2_inv_1"]
@@ -56,6 +57,10 @@ def kit_spice() -> Path:
     return pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def kit_gds() -> Path:
+    return pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
 def reasons(path: Path = REASONS) -> list[Reason]:
     with path.open("rb") as f:
         rows = tomllib.load(f).get("exception", [])
@@ -64,8 +69,9 @@ def reasons(path: Path = REASONS) -> list[Reason]:
 
 def run(runs: Path, jobs: int | None = None) -> dict[str, Report]:
     """corner -> the checker's report on the kit's cells."""
+    views = Views(layout=lambda _: kit_gds())
     return {corner: check_liberty(kit_liberty(corner), corner, lambda _: kit_spice(), runs, CELLS,
-                                  jobs=jobs) for corner in LIBERTY}
+                                  jobs=jobs, views=views) for corner in LIBERTY}
 
 
 def match(reports: dict[str, Report], listed: list[Reason]) -> tuple[list[tuple[str, Entry, Reason]], list[str]]:

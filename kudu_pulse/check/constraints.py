@@ -42,6 +42,9 @@ PERIOD = 1.5e-9                  # the running clock where the state is not desc
 CANDIDATES = (2, 3)              # its rising edges tried as the main edge
 SAMPLES = 2                      # then outputs read late in each of this many cycles
 PUSHOUT = 0.10                   # recovery: the output's edge at most 10 % later than the safe reference's
+BRACKET = 2e-12                  # the search the file's header states for setup, hold and pulse widths
+                                 # (bisection, the passing side written): NARROWER and LATCH_MPW's
+                                 # near factor lie past it
 NARROWER = 5e-12                 # a latch's data-valid window this much narrower on one side must not write
 LATCH_MPW = {"exact": 1.00, "near": 0.97}   # at 80 ps a latch's width (a 2 ps search) must write at 1.00 x
                                             # and miss at 0.97 x

@@ -10,6 +10,9 @@ of the file at the file's corner is compared (the kit's reference cells beside o
 included, from the file of the same benches' measurements of them), and every row
 of the summary (README.md in the same folder).
 
+The area is the layout's: its boundary's width times its height (views.py), never
+the file's `area`, which check-liberty judges against the same boundary.
+
 The worst of several is the largest: the data edge that needs the longest setup,
 hold or data-valid window, the widest minimum pulse of any case.  A row the check
 does not know is a disagreement, so a figure added to the pages is never passed over.
@@ -28,6 +31,7 @@ from typing import Callable
 from .figures import FMAX_ROW, LOAD, PULSE_ROW, PULSE_SLEW as SLEW, datasheet_rows, markdown_table
 from .library import Arc, Cell, Library, Table
 from .report import Entry
+from .views import ViewMissing, Views
 
 SUMMARY = "README.md"
 UNITS = {"ps": 1e-12, "fF": 1e-15, "fJ": 1e-15, "nW": 1e-9, "um^2": 1.0, "GHz": 1e9}
@@ -38,11 +42,12 @@ LIBERTY_DIGITS = 1e-4          # a Liberty value is written to 5 significant dig
 class Figure:
     """A row of the pages: its label there, its short label in the summary, whether it is
     better when higher (and so rounded down on the page, which never claims more), and its
-    rule on the file."""
+    rule on the file (None: the layout's or a simulation's, not the file's)."""
     label: str
     short: str
     higher_better: bool
-    rule: Callable[[Cell, Library], float | None] | None      # None: simulated, not read from the file
+    rule: Callable[[Cell, Library], float | None] | None
+    source: str = "file"          # "file", "layout" (the boundary's area) or "simulated" (check-liberty's decks)
 
 
 # ------------------------------------------------------------------ the cell's pins and arcs
@@ -188,12 +193,8 @@ def pulse_width_limit(table: str) -> Callable[[Cell, Library], float | None]:
     return rule
 
 
-def area(cell: Cell, lib: Library) -> float | None:
-    return cell.area
-
-
 FIGURES = {
-    "area": Figure("area", "area", False, area),
+    "area": Figure("area", "area", False, None, "layout"),
     "clk_q": Figure("clock/enable -> output delay (mean of rise, fall; a pulse: its rise)", "delay", False, delay),
     "d_q": Figure("data -> Q through the open latch (mean)", "D->Q", False, data_to_q),
     "pulse": Figure(PULSE_ROW, "pulse width", True, pulse_width),
@@ -208,7 +209,7 @@ FIGURES = {
                        False, pulse_width_limit("rise_constraint")),
     "mpw_low": Figure("minimum pulse width, low (80 ps slew, outputs at max_capacitance)", "min pulse low",
                       False, pulse_width_limit("fall_constraint")),
-    "fmax": Figure(FMAX_ROW, "fmax", True, None),
+    "fmax": Figure(FMAX_ROW, "fmax", True, None, "simulated"),
 }
 BY_LABEL = {f.label: f for f in FIGURES.values()}
 BY_SHORT = {f.short: f for f in FIGURES.values()}
@@ -233,12 +234,23 @@ def agrees(printed: str, derived: float, rounded_down: bool) -> bool:
     return abs(derived - value) <= unit / 2 + slack
 
 
-def compare(cell: Cell, lib: Library, figure: Figure, unit: str, printed: str, where: str) -> Entry:
-    """One printed figure against its rule on the file ("-": the file has no such figure)."""
+def rule_value(figure: Figure, cell: Cell, lib: Library, views: Views) -> float | None:
+    """A figure's value by its rule: the area the layout's boundary (ViewMissing where the
+    check has no layout of the cell), every other figure the file's."""
+    if figure.source == "layout":
+        return views.outline(cell.name).area
+    return figure.rule(cell, lib)
+
+
+def compare(cell: Cell, lib: Library, figure: Figure, unit: str, printed: str, where: str, views: Views) -> Entry:
+    """One printed figure against its rule ("-": the cell has no such figure)."""
     what = f"{figure.short} ({where})"
     if unit not in UNITS:
         return Entry(cell.name, "datasheet", what, "-", f"{printed} {unit}", None, False, f"unit {unit!r} unknown")
-    derived = figure.rule(cell, lib)
+    try:
+        derived = rule_value(figure, cell, lib, views)
+    except ViewMissing as e:
+        return Entry(cell.name, "datasheet", what, "no layout", f"{printed} {unit}", None, False, str(e))
     scaled = None if derived is None else derived / UNITS[unit]
     shown = "-" if scaled is None else f"{scaled:.5g} {unit}"
     page = printed if printed == "-" else f"{printed} {unit}"
@@ -256,7 +268,7 @@ def _number(text: str) -> bool:
     return bool(re.fullmatch(r"-?\d+(\.\d+)?", text))
 
 
-def page_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
+def page_entries(lib: Library, path: Path, corner: str, views: Views) -> list[Entry]:
     """Every figure of a page's table in a column of one of the file's cells at `corner`."""
     out = []
     rows = datasheet_rows(path)
@@ -272,12 +284,12 @@ def page_entries(lib: Library, path: Path, corner: str) -> list[Entry]:
             if figure is None:
                 out.append(Entry(name, "datasheet", f"{label} ({path.name})", "-", printed, None, False,
                                  "a row the check does not know"))
-            elif figure.rule is not None:
-                out.append(compare(lib.cells[name], lib, figure, row.get("unit", ""), printed, path.name))
+            elif figure.source != "simulated":
+                out.append(compare(lib.cells[name], lib, figure, row.get("unit", ""), printed, path.name, views))
     return out
 
 
-def summary_entries(lib: Library, rows: list[dict[str, str]], corner: str) -> list[Entry]:
+def summary_entries(lib: Library, rows: list[dict[str, str]], corner: str, views: Views) -> list[Entry]:
     """Every figure of the summary's rows of the file's cells: "<short> (<unit>) <corner>",
     area without a corner."""
     out = []
@@ -293,8 +305,8 @@ def summary_entries(lib: Library, rows: list[dict[str, str]], corner: str) -> li
             if figure is None:
                 out.append(Entry(name, "datasheet", f"{head} ({SUMMARY})", "-", printed, None, False,
                                  "a column the check does not know"))
-            elif figure.rule is not None:
-                out.append(compare(lib.cells[name], lib, figure, m.group(2), printed, SUMMARY))
+            elif figure.source != "simulated":
+                out.append(compare(lib.cells[name], lib, figure, m.group(2), printed, SUMMARY, views))
     return out
 
 
@@ -370,20 +382,20 @@ def summary_verdict(row: dict[str, str], page: Path, cell: str) -> Entry:
                  "" if ok else f"the summary's list is not the one of {page.name}")
 
 
-def check(lib: Library, folder: Path, corner: str) -> list[Entry]:
+def check(lib: Library, folder: Path, corner: str, views: Views) -> list[Entry]:
     """Every figure of the folder's pages and summary given for the file's cells at `corner`;
     a cell of the file whose own page is missing, or a missing summary, disagrees."""
     folder = Path(folder)
     out = []
     for path in sorted(p for p in folder.glob("*.md") if p.name != SUMMARY):
-        out += page_entries(lib, path, corner)
+        out += page_entries(lib, path, corner, views)
         if path.stem in lib.cells:
             out.append(page_verdict(path, path.stem))
     paged = {e.cell for e in out}
     summary = folder / SUMMARY
     if summary.is_file():
         rows = summary_rows(summary)
-        out += summary_entries(lib, rows, corner)
+        out += summary_entries(lib, rows, corner, views)
         out += [summary_verdict(row, folder / f"{name}.md", name) for row in rows
                 if (name := _summary_cell(row)) in lib.cells and (folder / f"{name}.md").is_file()]
         if not rows:

@@ -2,7 +2,7 @@
 output pulse width (CLK rising, 80 ps slew, 5 fF: P's fall at 50 % minus its rise,
 within 10 %), and a divider's maximum toggle frequency (20 ps edges, 5 fF on
 every output: it divides by exactly 2 over 32 output cycles at its fmax, and no
-longer at 1.03 times it, the resolution of the search that found it)."""
+longer 1 % faster, the bracket of the search the page says found it)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,8 +16,12 @@ PULSE_ROW = "output pulse width (50 % to 50 %)"
 FMAX_ROW = "maximum toggle frequency (divide by 2)"
 PULSE_SLEW, LOAD = 80e-12, 5e-15
 FMAX_SLEW = 20e-12
-FMAX_FACTORS = (1.0, 1.03)
+FMAX_BRACKET = 0.01               # the page's search: its fmax divides, 1 % faster does not
+FMAX_FACTORS = (1.0, 1.0 + FMAX_BRACKET)
 WARMUP, COUNTED = 4, 32           # output cycles
+DIVISION = 2                      # input periods per output period
+PERIOD_TOLERANCE = 0.05           # of an output period
+SWING = (0.2, 0.8)                # of VDD: Q below the first and above the second in every output period
 DELAY = 0.5e-9                    # the clock's first 50 % point
 
 
@@ -59,7 +63,7 @@ def clock(period: float, vdd: float) -> str:
 
 
 def window_start(period: float) -> float:
-    return DELAY + 2 * WARMUP * period
+    return DELAY + DIVISION * WARMUP * period
 
 
 def add(deck: Deck, cell: Cell, wanted: dict[str, float]) -> dict:
@@ -86,7 +90,7 @@ def fmax_deck(deck: Deck, cell: Cell, fmax: float) -> tuple[float, float, list[t
                           sources={clk: clock(period, deck.corner.vdd)}))
         deck.waves.append(f"v({deck.node(q, k)})")
         periods.append((period, k))
-    stop = max(window_start(T) + 2 * (COUNTED + 1) * T for T, _ in periods)
+    stop = max(window_start(T) + DIVISION * (COUNTED + 1) * T for T, _ in periods)
     # Q's low level near fmax moves by 0.1 % of VDD from T/40 to T/100 steps (fmax by 0.2 %)
     return stop, min(T for T, _ in periods) / 50, periods
 
@@ -108,7 +112,7 @@ def division(t: list[float], q: list[float], vdd: float, period: float, start: f
     there, and per Q period (the one leading in included) its length in input
     periods and its highest and lowest voltage over VDD."""
     rises = [x for x, up in crossings(t, q, vdd / 2) if up]
-    inside = [r for r in rises if start <= r < start + 2 * cycles * period]
+    inside = [r for r in rises if start <= r < start + DIVISION * cycles * period]
     marks = [r for r in rises if r < start][-1:] + inside
     spans = []
     for a, b in zip(marks, marks[1:]):
@@ -122,8 +126,10 @@ def divides_by_two(t: list[float], q: list[float], vdd: float, period: float, st
     """Exactly `cycles` rising Q edges in 2*cycles input periods from `start`, every
     Q period 2 input periods within 5 %, Q past 80 % and 20 % of VDD in each."""
     seen = division(t, q, vdd, period, start, cycles)
+    low_swing, high_swing = SWING
     return (seen["rises"] == cycles and seen["led_in"]
-            and all(abs(n - 2) <= 0.05 * 2 and high >= 0.8 and low <= 0.2 for n, high, low in seen["spans"]))
+            and all(abs(n - DIVISION) <= PERIOD_TOLERANCE * DIVISION and high >= high_swing and low <= low_swing
+                    for n, high, low in seen["spans"]))
 
 
 def pulse_entry(cell: Cell, waves: dict, deck: Deck, k: int, claimed: float) -> Entry:
@@ -145,4 +151,4 @@ def fmax_entry(cell: Cell, waves: dict, deck: Deck, periods: list, fmax: float) 
     text = (f"{'divides' if ok_at[1.0] else 'does NOT divide'} by 2 at fmax, "
             f"{'still divides' if ok_at[FMAX_FACTORS[1]] else 'fails'} at {FMAX_FACTORS[1]} x")
     return Entry(cell.name, "fmax", f"{q} / 2 (datasheet)", f"{fmax / 1e9:.4g} GHz", text, None, ok,
-                 "" if ok else "the datasheet's fmax is wrong by more than the search's 3 %")
+                 "" if ok else f"the datasheet's fmax is wrong by more than the search's {FMAX_BRACKET:.0%}")

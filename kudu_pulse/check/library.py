@@ -111,7 +111,7 @@ class Cell:
     leakages: list[tuple[str, float]]          # (when, value)
     logic: Logic
     beyond: tuple[str, ...] = ()               # behaviour it carries that the checker does not judge
-    area: float | None = None                  # um^2: no entry check-liberty simulates (the datasheets give it)
+    area: float | None = None                  # um^2: judged against the layout's boundary (area.py)
 
     @property
     def inputs(self) -> list[str]:

@@ -112,12 +112,13 @@ RULES: dict[str, Rule] = {
     "lu_table_template": Rule(used=("variable_1", "variable_2", "variable_3", "index_1", "index_2", "index_3"),
                               values={f"variable_{i}": VARIABLES for i in (1, 2, 3)}),
     "cell": Rule(
-        used=("pin", "ff", "latch", "leakage_power"),
-        not_judged={"area": "a layout figure, not simulated", "cell_footprint": NAME,
+        used=("area", "pin", "ff", "latch", "leakage_power"),
+        not_judged={"cell_footprint": NAME,
                     "cell_leakage_power": AVERAGE,
                     **_all(("dont_use", "dont_touch", "is_filler_cell", "is_decap_cell"), SYNTHESIS)},
         beyond={"statetable": "a state table (the checker plans from ff and latch groups)",
-                "test_cell": "scan behaviour", "clock_gating_integrated_cell": "clock gating"}),
+                "test_cell": "scan behaviour", "clock_gating_integrated_cell": "clock gating"},
+        needs=("area",)),
     "pin": Rule(
         used=("direction", "function", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
               "max_capacitance", "timing", "internal_power"),

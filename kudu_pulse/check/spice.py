@@ -21,6 +21,7 @@ from ..signoff.kit import pdk_root, tool
 from . import reads
 
 SPAN = 0.6               # a 20-80 % slew is 0.6 of a linear 0-100 % ramp
+HELD_SOURCE = 0.0        # V: a held net's source, to its supply or to ground
 
 
 @dataclass(frozen=True)
@@ -118,7 +119,7 @@ class Deck:
             for pin, cap in cp.loads.items():
                 lines.append(f"c{net(pin, k)} {net(pin, k)} 0 {cap:.4e}")
             lines.append(f"x{k} " + " ".join(self.node(p, k) for p in self.ports) + f" {self.cell}")
-            lines += [f"vheld{j}_{k} {f'vdd_{k}' if high else 0} x{k}.{n} 0"
+            lines += [f"vheld{j}_{k} {f'vdd_{k}' if high else 0} x{k}.{n} {HELD_SOURCE:g}"
                       for j, (n, high) in enumerate(cp.held.items())]
         lines += [f".nodeset v({n})={v:.6g}" for n, v in self.nodesets.items()]
         control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", analysis, *self.meas]

@@ -200,9 +200,24 @@ source = "kudu_pulse/check/report.py"
 holds = ["TOLERANCE = 0.10"]
 
 [[setting]]
-readme = "divides by 2 over 32 cycles at it, not at 1.03 times"
+readme = "divides by 2 over 32 cycles at it, not at 1.01 times"
 source = "kudu_pulse/check/figures.py"
-holds = ["WARMUP, COUNTED = 4, 32", "FMAX_FACTORS = (1.0, 1.03)"]
+holds = ["WARMUP, COUNTED = 4, 32", "FMAX_BRACKET = 0.01", "FMAX_FACTORS = (1.0, 1.0 + FMAX_BRACKET)"]
+
+[[setting]]
+readme = "never coarser than 0.001 um^2"
+source = "kudu_pulse/check/layout.py"
+holds = ["SIZE_FLOOR = 0.0005"]
+
+[[setting]]
+readme = "the latch's 1.5 ns pulse, the 2 ps search bracket"
+source = "kudu_pulse/check/constraints.py"
+holds = ["LONG = 1.5e-9", "BRACKET = 2e-12"]
+
+[[setting]]
+readme = "swing, load and 1 % bracket"
+source = "kudu_pulse/check/figures.py"
+holds = ["FMAX_BRACKET = 0.01"]
 
 [[setting]]
 readme = "a delay x2 and x0.5"

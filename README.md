@@ -10,7 +10,7 @@ CP-SAT (z3 for yes/no track-count bounds) from one rule table the project owns,
 deterministically (fixed seed, one worker, deterministic-time limits).
 
 <!-- status: written by `kudu-pulse targets --publish` from UNMET.md -->
-**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 2 fault(s) found and not fixed (leakage_states, kit_columns_not_simulated). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
+**Status.** Built and proved: Release 1, Release 2. Open: 8 target figure(s) not met (plat_mpw_tt, plat_mpw_ss, plat_clock_cap_tt, plat_area, div2_fmax_tt, div2_fmax_ss, shift_rate_k4_tt, test_time) and 19 promise(s) of the specification not built yet (Release 3: r3_double_site, r3_slice4, r3_dpg4, r3_presc45, r3_liberty, r3_datasheets, r3_proof_chain_patterns, r3_proof_ratios, r3_fault_forward_order, r3_fault_swapped_latch; Release 4: r4_shuttle_block, r4_fill, r4_equation2; the next release: next_bidir_latch, next_presc89; the other papers: other_tg_pulsed_latch, other_counter_decoder_pulses, other_register_n512, other_cbs_ip_flipflop), and 3 fault(s) found and not fixed (leakage_states, kit_columns_not_simulated, description_words). [UNMET.md](UNMET.md) lists each with its goal, the tests that will prove it, or why it is not fixed.
 <!-- end of status -->
 
 ```sh
@@ -121,8 +121,9 @@ kudu-pulse cells --list [NAME ...]            # one JSON object per row cell (or
 kudu-pulse char [--corners tt ss] [--publish] # extract, characterize: Liberty, datasheets, README cell table
 kudu-pulse extraction [--publish]             # Magic beside klayout-pex: build/extraction (and docs/extraction.md)
 kudu-pulse targets [--publish]                # measure targets.toml: build/UNMET.md (and UNMET.md)
-kudu-pulse check-liberty FILE.lib --corner tt [--datasheets docs/datasheets] [--cells CELL ...]
-                                              # every entry against decks of its own: exit 1 naming each that disagrees
+kudu-pulse check-liberty FILE.lib --corner tt [--datasheets docs/datasheets] [--readme README.md] [--cells CELL ...]
+                                              # every entry against decks of its own, the area against the layout:
+                                              # exit 1 naming each that disagrees
 ```
 
 Every command writes only under its own output folder (`-o`, `--run-dir`):
@@ -379,7 +380,11 @@ kinds and keys are listed in `kudu_pulse/char/spec.py`). The outputs, committed:
   counterpart as the pages print them (two figures that print alike tie).
   Every figure is checked without the numbers of before: `check-liberty
   --datasheets` derives each of a cell's figures from the Liberty entries it
-  judges, by the page's own rule (see below); the kit's columns are the same
+  judges, by the page's own rule, the area from the layout's boundary, and reads
+  every other number a page prints (size, transistors, pins, bench, conditions)
+  against the layout, the schematic, the judged entries or its own decks' values
+  (see below; a description's words beyond its transistor count are compared with
+  the schematic's words only: UNMET.md, `description_words`); the kit's columns are the same
   benches' measurements of the kit's cells, written beside ours as
   `build/library/kudu_pulse_kit_reference_*.lib` and compared with the pages
   the same way, but no check simulates that file (UNMET.md,
@@ -440,23 +445,50 @@ ngspice loads or its own start-up files: after a change to those, give an empty
 `-o` folder. Progress goes to stderr; it prints a table of every entry (Liberty,
 simulated, ratio, verdict) and exits 1 naming each that disagrees.
 
+Each cell's `area` is judged against its layout (`kudu_pulse/check/area.py`): the
+width times the height of the prBoundary of the GDS the netlist was extracted from
+(`build/library/extract/<cell>/<cell>.flat.gds`), or the cell in the GDS given by
+`--gds` (with `--spice` there is no other), to the file's 5 significant digits and never coarser than
+0.001 um^2. No layout, a file klayout cannot read, or a cell without prBoundary
+disagrees; a cell without `area` is refused.
+
 With `--datasheets DIR` it also checks the pages there (`kudu_pulse/check/datasheet.py`):
 a pulse generator's pulse width and a divider's fmax on decks of their own, and every
-figure a page or the summary gives for a cell of the file at the corner, in any
+figure a page's table or the summary gives for a cell of the file at the corner, in any
 column, derived from the file's entries at the nominal point by the rule the page
 states (an entry, a mean, a difference, or the worst of several: the largest setup,
-hold, data-valid window or minimum pulse width over the data edges and cases) and
-compared with the printed text at its last digit (rounded down where the page rounds
-down). Each page's list of the figures where its cell is worse than the kit's
-counterpart must be the one its own table gives, and the summary's for that cell
-the one its page gives. A row or column the check does not know, a cell of the file
-no page gives, or a missing summary disagrees.
+hold, data-valid window or minimum pulse width over the data edges and cases; the area
+from the layout's boundary, never from the file's `area`) and compared with the printed
+text at its last digit (rounded down where the page rounds down). Each page's list of
+the figures where its cell is worse than the kit's counterpart must be the one its own
+table gives, and the summary's for that cell the one its page gives. A row or column
+the check does not know, a cell of the file no page gives, or a missing summary
+disagrees. Every other line of a page and of the summary is read too
+(`kudu_pulse/check/page.py`): the title; the description, which must be the words of the
+first line of the cell's schematic (`--schematics DIR`, default the library's
+`kudu_pulse/cells/schematics`), and its leading transistor count that schematic's
+devices; the size sentence (the kit's CoreSite from its LEF, the boundary's width in
+those sites, its area); the pin table (each of the file's pins once with the file's
+direction, its function, or for an input its role: the clock, the pulse generator's
+clock, an active-low clear, or the level the check's decks hold it at where the file
+describes no state; the capacitances against the file's at the corner the table's head
+names); and every number of every other line, each against the phrase it stands in: the
+bench's slew and load, each corner's models, supply and temperature, the header's
+thresholds, the outputs' max_capacitance, the min_pulse_width tables' slews, and the
+values the check's own decks use (the latch's 1.5 ns pulse, the 2 ps search bracket, the
+recovery pushout, fmax's edges, cycles, warm-up, period tolerance, swing, load and
+1 % bracket). A number on such a line that no phrase knows disagrees. A description's
+words beyond its transistor count ("D=1 writes Q=1 while P=1", "divides by 3") are
+compared with the schematic's own words only, not with the circuit. With
+`--readme FILE` it reads the README's cell table the same way: each cell's transistors
+(the schematic), width in sites (the layout) and key figures at the corner (the file's
+entries by the pages' rules; fmax the page's, which the same run simulates).
 
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
 Each group and attribute it knows is listed there under the group that may hold
 it, as used (judged, or read to plan the stimuli), as read and not judged (each
 with its reason: names and notes, limits the designer sets such as
-`max_transition`, synthesis and SDF annotations, wire-load models, `area`,
+`max_transition`, synthesis and SDF annotations, wire-load models,
 `cell_leakage_power`; the summary lists those the file carries), or as beyond its
 decks (state tables, scan, clock gating, three-state and bus-hold pins,
 state-dependent arcs, a leakage state that is not a product of pin levels). It
@@ -502,7 +534,8 @@ such removal there.
 | leakage_power | a DC operating point of each `when` (the TSPC cells' gate nets held), the state kept, within 10 % |
 | function (and the ff / latch group it reads) | each output at the level its function gives before and after every move of the tours (each input edge through every working state the file's logic reaches), wherever the file's logic gives one; a state power-up leaves unknown is judged from the move that makes it known (a latch's first write), or, where no move does (a divider without reset), followed from the value each copy shows |
 | nom_voltage, nom_temperature, operating_conditions' voltage and temperature | each the supply and temperature of the corner the decks run at (`--corner`): a header of another corner disagrees |
-| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.03 times; every other figure of the pages and the summary: the file's entries by the page's rule, within the page's rounding; the lists "worse than the kit" against the pages' tables |
+| datasheet figures | a pulse generator's pulse width within 10 %; a divider's fmax: divides by 2 over 32 cycles at it, not at 1.01 times; every other figure of the pages' tables and the summary: the file's entries by the page's rule (the area the layout's), within the page's rounding; the lists "worse than the kit" against the pages' tables; every other line of a page, the summary and the README's cell table against the schematic, the layout, the judged entries and the check's own bench values |
+| area | the width times the height of the cell's prBoundary in its layout, to 5 significant digits |
 
 `tests/test_check_liberty.py` runs it on both committed files (no entry may
 disagree, and every type a cell carries is counted), and on damaged copies that

@@ -50,3 +50,4 @@ holds a row.
 |---|---|---|
 | leakage_states | both Liberty files give leakage_power only for the states the timing sequence passes through (kudu_pulse/char/leakage.py), not for every state a cell reaches: kp_plat_x1, kp_plat_x2 and kp_tlat_x1 have none for P low with D = DB = 0 (the latch holding between pulses, where a shift register's latches stay), kp_tspc_div2r_x1 and _x2 none for RN low with CLK high, kp_cntbit five of its states | seen while making check-liberty read a file whole (its logic lists each state a cell reaches); measuring the other states changes the characterizer, both Liberty files and the datasheets, which that change does not touch |
 | kit_columns_not_simulated | the datasheets' columns of the kit's sg13g2_dlhq_1 and sg13g2_dfrbp_1 (their figures on our benches, beside which every verdict "worse than the kit" stands) are compared with the Liberty file of those measurements (build/library/kudu_pulse_kit_reference_*.lib), and no check simulates that file's entries: check-liberty refuses it whole, as the benches measure no recovery or removal of the flip-flop's RESET_B and no pulse width at 20 ps for the kit's cells; the kit flip-flop's fmax on the pages is compared with nothing | a trial characterization of the kit's two cells in full (every constraint, as for ours; not kept) gave a file check-liberty reads whole and disagrees with in 5 entries at tt and 7 at ss. Leakage: its DC operating point of a state is seeded only on the nets whose names lack '#', and the kit's extracted cells name their inner nets as Magic does (a_626_193#), so the static latch and flip-flop settle in the other state; seeded on every net of the subcircuit, all agree. The flip-flop's RESET_B-fall internal power (no `when`): the benches measure it with D low, the checker's two states both have D high (28 fJ against 43 fJ at tt), and the file does not say which state its one value stands for. Each is a fault of its own to mend before the file can be checked whole |
+| description_words | a datasheet's description under its title is judged only as the words of its schematic's first line and by its leading transistor count: the rest of what it says of the circuit ("D=1 writes Q=1 while P=1", "MC=1 divides by 3", "9T true single-phase clock flip-flop", "3 long-L inverters (L=0.30u)", "all devices 2x of kp_plat_x1") is compared with no device, function or simulation | each statement reads the circuit in free words; judging them asks a rule per kind of statement (a logic claim against the file's function, a device count of a part of the schematic, a width ratio between two cells), which kudu_pulse/check/page.py does not have |

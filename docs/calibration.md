@@ -2,23 +2,23 @@
 
 Written by `make calibration` (`kudu_pulse/check/calibration.py`); do not edit. The checker (`kudu-pulse check-liberty`) run on the kit's Liberty files, read in place, for `sg13g2_dlhq_1`, `sg13g2_dfrbp_1`, `sg13g2_inv_1`, on the kit's schematic netlists (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): what its numbers are worth. The kit's decks are not ours (other stimuli, thresholds, loads and states), so an entry the checker does not reproduce within 10 % (10 ps for a constraint) is listed below with its size and why; `tests/test_check_liberty.py` asserts that exactly these disagree.
 
-## tt: 69 of 161 entries agree
+## tt: 72 of 164 entries agree
 
 | cell | entries | agree |
 |---|---|---|
 | sg13g2_stdcell_typ_1p20V_25C (header) | 4 | 4 |
-| sg13g2_dlhq_1 | 50 | 20 |
-| sg13g2_dfrbp_1 | 91 | 37 |
-| sg13g2_inv_1 | 16 | 8 |
+| sg13g2_dlhq_1 | 51 | 21 |
+| sg13g2_dfrbp_1 | 92 | 38 |
+| sg13g2_inv_1 | 17 | 9 |
 
-## ss: 84 of 161 entries agree
+## ss: 87 of 164 entries agree
 
 | cell | entries | agree |
 |---|---|---|
 | sg13g2_stdcell_slow_1p08V_125C (header) | 4 | 4 |
-| sg13g2_dlhq_1 | 50 | 24 |
-| sg13g2_dfrbp_1 | 91 | 46 |
-| sg13g2_inv_1 | 16 | 10 |
+| sg13g2_dlhq_1 | 51 | 25 |
+| sg13g2_dfrbp_1 | 92 | 47 |
+| sg13g2_inv_1 | 17 | 11 |
 
 ## Why they disagree
 
