@@ -21,7 +21,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import arcs, constraints, figures, spice
-from .datasheet import BY_SHORT, STATEMENT, SUMMARY, UNITS, agrees, clock, is_pulse, rule_value
+from .datasheet import BY_SHORT, SUMMARY, UNITS, agrees, clock, is_pulse, rule_value
 from .figures import markdown_table
 from .layout import SIZE_FLOOR, LayoutError, Outline, kit_site
 from .library import Cell, Library
@@ -30,7 +30,7 @@ from .schema import MEASURED_AT
 from .views import ViewMissing, Views
 
 NUMBER = re.compile(r"(?<![\w.^])-?\d+(?:\.\d+)?")
-SCALE = {"ps": 1e-12, "ns": 1e-9, "fF": 1e-15, "%": 1e-2, "V": 1.0, "C": 1.0, "": 1.0}
+SCALE = {**UNITS, "ns": 1e-9, "%": 1e-2, "V": 1.0, "C": 1.0, "": 1.0}     # a number's unit -> SI
 SUPPLY_ROW = "VDD, VSS"
 
 
@@ -141,7 +141,6 @@ PHRASES: list[tuple[str, dict[str, tuple[str, Reference]]]] = [
 CORNER_PHRASE = re.compile(r"(?P<corner>\w+) = (?P<models>\w+) (?P<vdd>\S+) V (?P<temp>\S+) C")
 SLEW_LIST = re.compile(r"the Liberty at (?P<list>(?:\S+ ps(?:, | and )?)+)")
 LEVELS = re.compile(r"\((?P<list>\w+ = -?\d+(?:, \w+ = -?\d+)*)\)")
-MODE = re.compile(r"^mode \(tables measured at (?P<list>\w+ = -?\d+(?:, \w+ = -?\d+)*)\)$")
 
 
 def _same(printed: str, unit: str, reference: float | None) -> bool:
@@ -263,7 +262,7 @@ def description_entries(page: Page, line: str) -> list[Entry]:
         return [_entry(page, "description", line, "no schematic", False, str(e))]
     out = [_entry(page, "description", line, drawn.title, line == drawn.title,
                   "the page's description is not the schematic's")]
-    m = re.match(r"(\S+)T\b", line)
+    m = re.match(r"(\d+)T\b", line)
     if m:
         out.append(_entry(page, "transistors", f"{m[1]}T", f"{drawn.devices}T", m[1] == str(drawn.devices),
                           "the schematic has another number of devices"))
@@ -309,14 +308,8 @@ def _pin_row(page: Page, cell: Cell, pin: str, row: dict[str, str], cap_head: st
     out = [_entry(page, f"pin {pin} direction", row.get("direction", ""), direction,
                   row.get("direction") == direction, "the file gives the pin another direction")]
     said = row.get("function", "")
-    if direction == "input":
-        want = input_role(page, cell, pin)
-        mode = MODE.match(said)
-        ok = said == want if not mode or not want.startswith("mode") else _levels_agree(page, mode["list"])
-    else:
-        want = output_function(cell, pin)
-        ok = said == want
-    out.append(_entry(page, f"pin {pin} {'role' if direction == 'input' else 'function'}", said, want, ok,
+    want = input_role(page, cell, pin) if direction == "input" else output_function(cell, pin)
+    out.append(_entry(page, f"pin {pin} {'role' if direction == 'input' else 'function'}", said, want, said == want,
                       "the file says otherwise"))
     caps = row.get(cap_head, "")
     if direction == "input" and at == page.corner:
@@ -356,9 +349,10 @@ def _capacitance_entry(page: Page, cell: Cell, pin: str, printed: str) -> Entry:
     caps = cell.pins[pin].capacitance
     want = [caps.get(k, caps.get("capacitance")) for k in ("rise_capacitance", "fall_capacitance")]
     parts = [p.strip() for p in printed.split("/")]
+    fF = page.lib.cap / UNITS["fF"]
     ok = len(parts) == 2 and None not in want and all(
-        NUMBER.fullmatch(p) is not None and agrees(p, w * page.lib.cap / 1e-15, False) for p, w in zip(parts, want))
-    shown = " / ".join("-" if w is None else f"{w * page.lib.cap / 1e-15:.5g}" for w in want)
+        NUMBER.fullmatch(p) is not None and agrees(p, w * fF, False) for p, w in zip(parts, want))
+    shown = " / ".join("-" if w is None else f"{w * fF:.5g}" for w in want)
     return _entry(page, f"pin {pin} capacitance", printed, shown + " fF", ok,
                   "the page's capacitance is not the file's")
 
@@ -366,12 +360,16 @@ def _capacitance_entry(page: Page, cell: Cell, pin: str, printed: str) -> Entry:
 # ------------------------------------------------------------------ the page, the summary, the README
 
 def verdict_lines(lines: list[str]) -> set[int]:
-    """The lines datasheet.page_verdict reads: the statement of where the cell is worse and its list."""
+    """The lines datasheet.page_verdict reads: the statement of where the cell is worse and
+    the list right under it."""
     out = set()
     for i, line in enumerate(lines):
-        if re.match(r"^(Where \S+ is worse than \S+:|\S+ is no worse than \S+ in any figure below\.|The kit has no "
-                    r"counterpart)", line) or STATEMENT.match(line):
+        if re.match(r"^(\S+ is no worse than \S+ in any figure below\.|The kit has no counterpart)", line):
             out.add(i)
+        if re.match(r"^Where \S+ is worse than \S+:$", line):
+            out.add(i)
+            out |= set(range(i + 1, next((j for j in range(i + 1, len(lines)) if not lines[j].startswith("- ")),
+                                         len(lines))))
     return out
 
 
@@ -469,7 +467,7 @@ def _key_figure(page: Page, part: str, at: int, folder: Path | None) -> Entry:
         return _entry(page, f"{page.cell.name} key figure", part, "-", False, "a figure the check does not know")
     values = m["values"].split(" / ")
     printed = values[at] if at < len(values) else "-"
-    if figure.rule is None:         # simulated: the page's figure, which check-liberty judges by simulation
+    if figure.source == "simulated":      # the page's figure, which the same run simulates
         sheet = figures.claims(folder / f"{page.cell.name}.md", page.cell.name, page.corner) if folder else {}
         want = sheet.get("fmax")
         ok = want is not None and NUMBER.fullmatch(printed) is not None and _same(printed, "", want / 1e9)
