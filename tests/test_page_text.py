@@ -323,3 +323,17 @@ def test_the_areas_the_targets_take_are_the_layouts(cells_dir):
     kit = {s.cell for s in reference_specs()} | {"sg13g2_dfrbpq_1"}
     for name in sorted(kit):
         assert abs(kit_area(name) - outline(kit_gds(), name).area) <= SIZE_FLOOR, name
+
+
+def test_the_cli_judges_a_kit_file_against_the_gds_given(tmp_path):
+    """check-liberty --spice (the kit's schematics): without --gds every area disagrees (no
+    layout), with the kit's GDS the inverter's area is its boundary's."""
+    from conftest import kudu
+    from kudu_pulse.check.calibration import kit_gds, kit_liberty, kit_spice
+    runs = tmp_path / "runs"
+    args = ("check-liberty", kit_liberty("tt"), "--corner", "tt", "--spice", kit_spice(), "--cells", "sg13g2_inv_1",
+            "-o", runs)
+    without, given = kudu(*args), kudu(*args, "--gds", kit_gds())
+    assert "DISAGREES: sg13g2_inv_1 area boundary" in without.stdout and "no layout given" in without.stdout, \
+        without.stdout[-2000:] + without.stderr[-2000:]
+    assert re.search(r"^sg13g2_inv_1 +area +boundary .* ok$", given.stdout, re.M), given.stdout[-2000:]
