@@ -323,16 +323,15 @@ def _check_liberty(args) -> int:
     from .cells import laid_out
     from .check import CheckError, check_liberty
     from dataclasses import replace
-    from .check.views import SCHEMATICS, Views, library_views
+    from .check.views import SCHEMATICS, library_views
     pdk_root()
     _readable(args.liberty, args.spice, args.gds, args.readme)
-    schematics = args.schematics or SCHEMATICS
+    views = library_views(args.library, args.schematics or SCHEMATICS)
     if args.spice:
         netlist = lambda cell: args.spice
-        views = Views(None, lambda cell: schematics / f"{cell}.cdl")
+        views = replace(views, layout=None)         # a schematic has no extracted layout beside it
     else:
         netlist = lambda cell: args.library / "extract" / cell / f"{cell}.spice"
-        views = library_views(args.library, schematics)
     if args.gds:
         views = replace(views, layout=lambda cell: args.gds)
     dynamic = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}

@@ -315,25 +315,26 @@ def test_the_areas_the_targets_take_are_the_layouts(cells_dir):
     from kudu_pulse.char.library import kit_area
     from kudu_pulse.char.library import area as written_area
     from kudu_pulse.char.spec import reference_specs, row_cell_specs
-    from kudu_pulse.check.calibration import kit_gds
+    from kudu_pulse.signoff.kit import stdcell
     for spec in row_cell_specs():
         drawn = outline(cells_dir / f"{spec.cell}.gds", spec.cell).area
         assert abs(written_area(spec) - drawn) <= SIZE_FLOOR, spec.cell
     assert {e.name for e in laid_out() if e.char} <= {s.cell for s in row_cell_specs()}
     kit = {s.cell for s in reference_specs()} | {"sg13g2_dfrbpq_1"}
     for name in sorted(kit):
-        assert abs(kit_area(name) - outline(kit_gds(), name).area) <= SIZE_FLOOR, name
+        assert abs(kit_area(name) - outline(stdcell("gds"), name).area) <= SIZE_FLOOR, name
 
 
 def test_the_cli_judges_a_kit_file_against_the_gds_given(tmp_path):
     """check-liberty --spice (the kit's schematics): without --gds every area disagrees (no
     layout), with the kit's GDS the inverter's area is its boundary's."""
     from conftest import kudu
-    from kudu_pulse.check.calibration import kit_gds, kit_liberty, kit_spice
+    from kudu_pulse.check.calibration import kit_liberty, kit_spice
+    from kudu_pulse.signoff.kit import stdcell
     runs = tmp_path / "runs"
     args = ("check-liberty", kit_liberty("tt"), "--corner", "tt", "--spice", kit_spice(), "--cells", "sg13g2_inv_1",
             "-o", runs)
-    without, given = kudu(*args), kudu(*args, "--gds", kit_gds())
+    without, given = kudu(*args), kudu(*args, "--gds", stdcell("gds"))
     assert "DISAGREES: sg13g2_inv_1 area boundary" in without.stdout and "no layout given" in without.stdout, \
         without.stdout[-2000:] + without.stderr[-2000:]
     assert re.search(r"^sg13g2_inv_1 +area +boundary .* ok$", given.stdout, re.M), given.stdout[-2000:]

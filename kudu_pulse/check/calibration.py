@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..markers import between, paragraph, rewrite
-from ..signoff.kit import pdk_root
+from ..signoff.kit import pdk_root, stdcell
 from . import check_liberty
 from .views import Views
 from .report import Entry, Report
@@ -54,11 +54,7 @@ def kit_liberty(corner: str) -> Path:
 
 
 def kit_spice() -> Path:
-    return pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-def kit_gds() -> Path:
-    return pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    return stdcell("spice")
 
 
 def reasons(path: Path = REASONS) -> list[Reason]:
@@ -69,7 +65,7 @@ def reasons(path: Path = REASONS) -> list[Reason]:
 
 def run(runs: Path, jobs: int | None = None) -> dict[str, Report]:
     """corner -> the checker's report on the kit's cells."""
-    views = Views(layout=lambda _: kit_gds())
+    views = Views(layout=lambda _: stdcell("gds"))
     return {corner: check_liberty(kit_liberty(corner), corner, lambda _: kit_spice(), runs, CELLS,
                                   jobs=jobs, views=views) for corner in LIBERTY}
 
