@@ -57,18 +57,22 @@ time:
 	$(PYTHON) -m kudu_pulse.targets record-time $$log --commit $$(git rev-parse --short HEAD) --cores 2; \
 	exit $$rc
 
-# check-liberty on both committed Liberty files (exit 1 naming each entry that disagrees)
+# check-liberty on both committed Liberty files, with the datasheets, the README's cell table and
+# (typical) the Verilog models (exit 1 naming each entry that disagrees)
 LIB_tt := kudu_pulse/cells/liberty/kudu_pulse_typ_1p20V_25C.lib
 LIB_ss := kudu_pulse/cells/liberty/kudu_pulse_slow_1p08V_125C.lib
+# the Verilog models carry the typical file's delays
+MODELS_tt := --models kudu_pulse/cells/verilog
 check-liberty: $(VENV)/.installed
 	@rc=0; $(foreach c,tt ss,$(BIN)/kudu-pulse check-liberty $(LIB_$(c)) --corner $(c) \
-	  --datasheets docs/datasheets --readme README.md || rc=1;) exit $$rc
+	  --datasheets docs/datasheets --readme README.md $(MODELS_$(c)) || rc=1;) exit $$rc
 
 # the same from an empty run folder, pinned to 2 cores: its time into docs/check-time.md (target check_time)
 bench-check: $(VENV)/.installed
 	@rm -rf build/bench-check; mkdir -p build/bench-check; start=$$(date +%s); rc=0; \
 	$(foreach c,tt ss,taskset -c 0,1 $(BIN)/kudu-pulse check-liberty $(LIB_$(c)) --corner $(c) \
-	  --datasheets docs/datasheets --readme README.md -o build/bench-check/runs > build/bench-check/$(c).txt || rc=1; \
+	  --datasheets docs/datasheets --readme README.md $(MODELS_$(c)) -o build/bench-check/runs \
+	  > build/bench-check/$(c).txt || rc=1; \
 	  tail -n 1 build/bench-check/$(c).txt;) \
 	outcome=$$( [ $$rc = 0 ] && echo "every entry agrees" || echo "disagreements: build/bench-check"); \
 	$(PYTHON) -m kudu_pulse.targets record-check $$(( $$(date +%s) - start )) "$$outcome" \

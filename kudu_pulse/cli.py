@@ -13,8 +13,9 @@
   kudu-pulse extraction [--cells DIR] [--library DIR] [-o DIR] [--publish]
                                 Magic beside klayout-pex on every characterized cell
   kudu-pulse check-liberty FILE.lib --corner tt|ss [--library DIR | --spice FILE] [--gds FILE]
-                                [--datasheets DIR] [--readme FILE] [--cells CELL ...]
-                                every entry against ngspice decks of its own, areas against the layout
+                                [--datasheets DIR] [--readme FILE] [--models DIR] [--cells CELL ...]
+                                every entry against ngspice decks of its own, areas against the layout,
+                                the Verilog models' delays against the file in Icarus
   kudu-pulse targets [--library DIR] [-o FILE] [--targets TABLE] [--publish]
                                 measure targets.toml on the characterized library, find the
                                 promises of the specification not built yet: UNMET.md
@@ -158,6 +159,10 @@ def _parser() -> argparse.ArgumentParser:
                          "kit' against the pages' tables, every other line against the layout, the schematic, the "
                          "judged entries and the check's own benches")
     cc.add_argument("--readme", type=Path, help="also check this README's cell table (figures at the corner)")
+    cc.add_argument("--models", type=Path, metavar="DIR",
+                    help="also check the Verilog models DIR/<cell>.v in Icarus: each delay of a cell whose arcs are "
+                         "all combinational against the file's at 80 ps, 5 fF (the typical file), and that any "
+                         "other cell's model carries no delay")
     cc.add_argument("--cells", nargs="+", metavar="CELL",
                     help="only these cells (without it, against --library, the file must hold every cell of cells.toml)")
     cc.add_argument("-o", "--runs", type=Path, default=BUILD / "check",
@@ -326,6 +331,8 @@ def _check_liberty(args) -> int:
     from .check.views import SCHEMATICS, library_views
     pdk_root()
     _readable(args.liberty, args.spice, args.gds, args.readme)
+    if args.models and not args.models.is_dir():
+        raise InputMissing(f"{args.models} is not a folder of models")
     views = library_views(args.library, args.schematics or SCHEMATICS)
     if args.spice:
         netlist = lambda cell: args.spice
@@ -339,7 +346,8 @@ def _check_liberty(args) -> int:
     expected = [] if args.spice or args.cells else [e.name for e in laid_out() if e.char]
     try:
         report = check_liberty(args.liberty, args.corner, netlist, args.runs, args.cells, dynamic,
-                               args.datasheets, args.jobs, expected=expected, views=views, readme=args.readme)
+                               args.datasheets, args.jobs, expected=expected, views=views, readme=args.readme,
+                               models=args.models)
     except CheckError as e:
         raise InputMissing(str(e)) from None
     print(report.table())

@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, REPO, first_difference, kudu, run_folder, stimuli, within
-from kudu_pulse.cells import laid_out
+from kudu_pulse.cells import entry, laid_out
 from kudu_pulse.char import spice, vectors
 from kudu_pulse.char.constraints import constraints, search, trial
 from kudu_pulse.char.leakage import leakage
@@ -29,6 +29,7 @@ from kudu_pulse.signoff.extract import canonical, extract_row_cell
 from kudu_pulse.signoff.kit import pdk_root, stdcell, tool
 from kudu_pulse.views.datasheet import CELL_TABLE, CELL_TABLE_END, CELL_TABLE_START, DOCS, README
 from kudu_pulse.views.liberty import committed, library_name, parse
+from kudu_pulse.views.verilog import delay_parameters
 
 CORNERS = ["tt", "ss"]
 CELLS = [e.name for e in laid_out()]
@@ -86,6 +87,15 @@ def test_committed_liberty_equals_regenerated(library, corner):
     assert fresh == old, first_difference(old, fresh)
     cells = [n for kind, n, _ in parse(fresh)["groups"][0][2]["groups"] if kind == "cell"]
     assert cells == CELLS
+
+
+def test_committed_models_equal_regenerated(library):
+    """The models that carry delays, as this run wrote them from its typical Liberty file."""
+    fresh = {p.stem: p.read_text() for p in (library / "verilog").glob("*.v")}
+    assert sorted(fresh) == [e.name for e in laid_out() if delay_parameters(e.verilog.read_text())] != []
+    for cell, text in fresh.items():
+        old = entry(cell).verilog.read_text()
+        assert text == old, f"{cell}.v: {first_difference(old, text)}"
 
 
 def test_committed_datasheets_equal_regenerated(library):

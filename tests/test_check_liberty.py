@@ -39,6 +39,7 @@ CHECK = REPO / "kudu_pulse" / "check"
 DYNAMIC = {e.name for e in laid_out() if e.char and e.char.get("dynamic")}
 CALIBRATION = REPO / "docs" / "calibration.md"
 README = REPO / "README.md"
+MODELS = REPO / "kudu_pulse" / "cells" / "verilog"      # they carry the typical file's delays
 
 
 def extracted(library: Path):
@@ -54,7 +55,8 @@ def runs() -> Path:
 def reports(request, library, runs) -> dict:
     """corner -> the check of the committed Liberty file, every cell."""
     out = {c: check_liberty(committed(c), c, extracted(library), runs, dynamic=DYNAMIC, datasheets=DATASHEETS,
-                            views=library_views(library), readme=README) for c in CORNERS}
+                            views=library_views(library), readme=README, models=MODELS if c == "tt" else None)
+           for c in CORNERS}
     show(request, "\n\n".join(r.table() + "\n" + r.summary() for r in out.values()))
     return out
 
@@ -111,6 +113,7 @@ def test_every_entry_type_a_cell_carries_is_checked(reports, corner):
         want |= {"pulse_width"} if "| output pulse width" in sheet else set()
         want |= {"fmax"} if "| maximum toggle frequency" in sheet else set()
         want.add("datasheet")         # every other figure of its page, against the file's entries
+        want |= {"model_delay"} if corner == "tt" else set()     # its Verilog model
         missing += [f"{e.name} {t}" for t in sorted(want) if not counts[(e.name, t)]]
     header = {a for a in ("nom_voltage", "nom_temperature") if a in lib["attrs"]} | {
         a for k, _, b in lib["groups"] if k == "operating_conditions" for a in ("voltage", "temperature")
@@ -357,6 +360,23 @@ def test_case_c10_each_copy_disagrees_by_name(reports, library, runs, tmp_path, 
                 *pages, "-o", runs)
     disagree = re.findall(r"^  DISAGREES: (.+?): Liberty", proc.stdout, re.M)
     assert proc.returncode == 1 and sorted(disagree) == sorted(named), proc.stdout[-3000:] + proc.stderr[-2000:]
+
+
+def test_case_c11_each_model_delay_of_before_disagrees_by_name(reports, library, runs):
+    """Case c-11: the models as committed at 6a7318b (the schematic numbers) against the
+    committed typical file: exit 1 naming both delays of each of the three models."""
+    old = REPO / "tests" / "fixtures" / "c-11" / "models_6a7318b"
+    cells = sorted(p.stem for p in old.glob("*.v"))
+    proc = kudu("check-liberty", committed("tt"), "--corner", "tt", "--library", library, "--cells", *cells,
+                "--models", old, "-o", runs)
+    disagree = re.findall(r"^  DISAGREES: (.+?): Liberty", proc.stdout, re.M)
+    named = [f"{c} model_delay {arc} ({c}.v)" for c in cells
+             for arc in (["A -> Y cell_rise", "A -> Y cell_fall"] if c == "kp_pdly" else
+                         ["CLK -> P cell_fall", "CLK -> P cell_rise"])]
+    assert proc.returncode == 1 and sorted(disagree) == sorted(named), proc.stdout[-3000:] + proc.stderr[-2000:]
+    proc = kudu("check-liberty", committed("tt"), "--corner", "tt", "--library", library, "--cells", *cells,
+                "--models", old / "README.md", "-o", runs)
+    assert proc.returncode == 2 and "not a folder of models" in proc.stderr, proc.stderr
 
 
 def test_an_unknown_corner_and_a_missing_netlist_exit_2(tmp_path, library):

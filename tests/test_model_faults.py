@@ -7,8 +7,11 @@ fault of the catalogue (kudu_pulse/char/mutants.py, the same rules for every
 model) and every planted fault of tests/cases/model_faults.toml (a stated
 behaviour made wrong in more than one token) is put in a copy of the model; on
 the stimuli of each view (conftest.stimuli) the copy must give other samples
-than the model, or never settle.  Icarus only: the netlists' samples equal the
-model's by the tests above.
+than the model, or never settle; a copy of a model that carries delays may
+instead give other delays than the typical Liberty file's, which the model's
+are (check-liberty --models, tests/test_model_delays.py): no sample valid at
+both corners can pin a delay down.  Icarus only: the netlists' samples equal
+the model's by the tests above.
 
 Control cases first: a copy that changes nothing is told apart by nothing; the
 case of tests/fixtures/c-02 gives the samples its README states; without it the
@@ -20,27 +23,24 @@ from __future__ import annotations
 import dataclasses
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, LATCH_CASE, REPO, VIEWS, run_folder, stimuli
+from conftest import CASES, LATCH_CASE, VIEWS, run_folder, stimuli
 from kudu_pulse.cells import catalog, entry
 from kudu_pulse.char import spice, vectors
-from kudu_pulse.char.mutants import OPERATORS, Mutant, MutantError, judge, mutants, unmet
+from kudu_pulse.char.mutants import OPERATORS, Judgement, Mutant, MutantError, judge, mutants, unmet
+from kudu_pulse.check import models
+from kudu_pulse.check.library import read
+from kudu_pulse.views.liberty import committed
 
 CELLS = [e.name for e in catalog()]
 LATCHES = [e.name for e in catalog() if e.char["kind"] == "latch"]
 PLANTED = CASES / "model_faults.toml"
 CASE_Q = "0 0 1 0 1 1 1 1"          # tests/fixtures/c-02/README.md: Q at the eight samples
-SIZING = REPO / "docs" / "sizing.md"
-# Each delay parameter of a model and the typical-corner column of docs/sizing.md it
-# states (the models' comments: "the typical-corner schematic numbers from docs/sizing.md").
-MODEL_DELAYS = {
-    "kp_cpg_n": {"WIDTH": "pulse width (ps)", "DELAY": "CLK->P (ps)"},
-    "kp_cpg_w": {"WIDTH": "pulse width (ps)", "DELAY": "CLK->P (ps)"},
-    "kp_pdly": {"DELAY": "A->Y rise (ps)"},
-}
+TYPICAL = read(committed("tt"))
 
 
 def planted(cell: str, path: Path = PLANTED) -> list[Mutant]:
@@ -189,75 +189,25 @@ def test_only_unknowns_are_left_as_written(cell):
     assert untouched == (LATCH_UNKNOWNS if cell in LATCHES else [])
 
 
+def by_delays(verdict: Judgement, folder: Path) -> Judgement:
+    """A fault the stimuli do not tell apart, judged by the models' delay check against
+    the typical Liberty file (which the model agrees with: tests/test_model_delays.py)."""
+    if verdict.told_apart_by or verdict.broken or not models.carries_delays(TYPICAL.cells[verdict.mutant.cell]):
+        return verdict
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{verdict.mutant.cell}.v").write_text(verdict.mutant.apply(entry(verdict.mutant.cell).verilog.read_text()))
+    off = [e for e in models.check(TYPICAL, folder, [verdict.mutant.cell], folder) if not e.ok]
+    return replace(verdict, told_apart_by=f"the Liberty's delays: {off[0].what} {off[0].simulated}") if off else verdict
+
+
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_fault_is_told_apart(cell, view):
+    """By the view's stimuli, or (a model that carries delays) by its delays against the file."""
     verdicts = judged(cell, faults(cell), stimuli(cell, view), f"{cell}_{view}")
+    delays = run_folder(__name__, f"{cell}_{view}_delays")
+    verdicts = [by_delays(v, delays / f"f{n:03d}") for n, v in enumerate(verdicts)]
     assert len(verdicts) >= 5
     problems = unmet(verdicts)
     assert not problems, f"{cell}, {view} stimuli: {len(problems)} of {len(verdicts)} faults pass:\n" + \
         "\n".join(problems)
-
-
-# ------------------------------------------------------------------ what stimuli cannot judge
-
-def sizing_value(column: str, cell: str) -> float:
-    """The typical-corner number of docs/sizing.md in `column` for the cell (a table
-    with a cell column), or in the table under the cell's own heading."""
-    text = SIZING.read_text()
-    for table in re.findall(r"(?:^\|.*\|\n)+", text, re.M):
-        rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in table.splitlines()]
-        header, data = rows[0], rows[2:]
-        if column not in header:
-            continue
-        heading = text[:text.index(table)].rsplit("###", 1)[-1]
-        for row in data:
-            if "corner" in header and row[header.index("corner")] != "tt":
-                continue
-            if ("cell" in header and row[header.index("cell")] == cell) or ("cell" not in header and cell in heading):
-                return float(row[header.index(column)])
-    raise AssertionError(f"docs/sizing.md has no typical {column!r} for {cell}")
-
-
-def model_delays(text: str) -> dict[str, float]:
-    return {name: float(v) for name, v in re.findall(r"parameter\s+real\s+(\w+)\s*=\s*([\d.]+)", text)}
-
-
-def delays_off_sizing(cell: str, text: str) -> list[str]:
-    """Each delay of the model text that is not its docs/sizing.md number to the ps,
-    each delay parameter with no sizing column, and each delay in a statement that
-    is not one parameter."""
-    delays, columns = model_delays(text), MODEL_DELAYS.get(cell, {})
-    off = [f"{name} has no sizing column" for name in delays if name not in columns]
-    body = text[re.search(r"^\s*\)\s*;", text, re.M).end():]
-    off += [f"a delay #{d} that is no parameter" for d in re.findall(r"#\s*(\([^()]*\)|[\w.]+)", body)
-            if d.strip("()").strip() not in delays]
-    for name, column in columns.items():
-        if name not in delays:
-            off.append(f"no parameter {name}")
-        elif round(delays[name] * 1000) != sizing_value(column, cell):
-            off.append(f"{name} = {delays[name]} ns, docs/sizing.md {column} {sizing_value(column, cell)}")
-    return off
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_model_delays_are_the_typical_schematic_numbers(cell):
-    """The stimuli judge the models' logic; their delays (the typical schematic numbers,
-    which no sample valid at tt and at ss can pin down) are compared with docs/sizing.md."""
-    assert delays_off_sizing(cell, entry(cell).verilog.read_text()) == []
-
-
-@pytest.mark.parametrize("change", [("0.424", "0.848"), ("0.424", "0.425"), ("0.424", "0.423"),
-                                    ("parameter real DELAY", "parameter real DELAY_NS"),
-                                    ("#(DELAY) A", "#(DELAY + 0.5) A"), ("#(DELAY) A", "#0.424 A"),
-                                    ("    parameter real DELAY = 0.424", "    parameter real DELAY = 0.424,\n"
-                                                                          "    parameter real SKEW = 0.0")])
-def test_a_model_delay_off_its_sizing_number_is_caught(change):
-    text = entry("kp_pdly").verilog.read_text()
-    assert change[0] in text
-    assert delays_off_sizing("kp_pdly", text.replace(*change))
-
-
-def test_a_sizing_table_without_the_column_fails():
-    with pytest.raises(AssertionError, match="no typical"):
-        sizing_value("A->Y rise (ns)", "kp_pdly")

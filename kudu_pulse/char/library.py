@@ -1,12 +1,15 @@
 """From built cells to Liberty and datasheets: extract every laid-out row cell
 (and the kit's reference latch and flip-flop, read in place), characterize them
 at each corner, write one Liberty file per corner (and one of the kit's reference
-cells: the numbers of the datasheets' comparison columns), one datasheet per cell
+cells: the numbers of the datasheets' comparison columns), the delays of the
+Verilog models that carry them (from the typical file), one datasheet per cell
 and the README's cell table; `publish` also writes the committed copies
-(kudu_pulse/cells/liberty, docs/datasheets, the table in README.md).
+(kudu_pulse/cells/liberty, kudu_pulse/cells/verilog, docs/datasheets, the table
+in README.md).
 
 Everything goes under the output folder: extract/ (Magic), runs/ (ngspice decks),
-results/<corner>/<cell>.json, the Liberty files, datasheets/ and cell-table.md.
+results/<corner>/<cell>.json, the Liberty files, verilog/, datasheets/ and
+cell-table.md.
 """
 from __future__ import annotations
 
@@ -22,13 +25,15 @@ from ..signoff.kit import require, stdcell
 from ..views.gds import write_text
 from ..views.datasheet import (CELL_TABLE, CELL_TABLE_END, CELL_TABLE_START, DOCS, README, cell_table,
                                write_datasheets)
-from ..views.liberty import committed, library_name, liberty_text, reference_name
+from ..views.liberty import committed, library_name, liberty_text, parse, reference_name
+from ..views.verilog import write_models
 from ..jobs import log
 from .characterize import CellChar, characterize
 from .spec import CharSpec, reference_specs, row_cell_specs
 from .spice import workers
 
 CORNERS = ["tt", "ss"]
+MODEL_CORNER = "tt"         # the Verilog models' delays are the typical file's
 
 
 def extract_all(cells_dir: Path, out_dir: Path, specs: list[CharSpec]) -> dict[str, Path]:
@@ -38,6 +43,14 @@ def extract_all(cells_dir: Path, out_dir: Path, specs: list[CharSpec]) -> dict[s
     paths = extract_many(jobs, workers())
     log(f"extracted {len(specs)} cells with Magic in {time.monotonic() - start:.0f} s")
     return {s.cell: p for s, p in zip(specs, paths)}
+
+
+def _write_model_delays(lib: dict, cells: list[str], out_dir: Path, publish: bool) -> None:
+    """The models that carry delays, with the Liberty's: out_dir/verilog (and the
+    committed models when publishing)."""
+    for written in write_models(lib, cells, out_dir / "verilog"):
+        if publish:
+            write_text(entry(written.stem).verilog, written.read_text())
 
 
 def kit_area(cell: str) -> float:
@@ -76,6 +89,8 @@ def build_library(cells_dir: Path, out_dir: Path, corners: list[str] = CORNERS,
         if publish:
             write_text(committed(corner), text)
         write_text(out_dir / f"{reference_name(corner)}.lib", liberty_text(corner, measured(kit), reference=True))
+        if corner == MODEL_CORNER:
+            _write_model_delays(parse(text), [s.cell for s in ours], out_dir, publish)
     descriptions = {s.cell: entry(s.cell).description for s in ours}
     for target in [out_dir / "datasheets"] + ([DOCS] if publish else []):
         write_datasheets(ours, kit, descriptions, results, areas, corners, target)

@@ -28,7 +28,8 @@ The catalogue (``OPERATORS``):
 Left as written, because no vector can tell them apart from the model: the
 port list and declarations, ``initial`` blocks (power-up values the silicon
 does not have; a vector file sets the state it starts from), the parameters
-(the model's delays; they are compared with docs/sizing.md), and assignments
+(the model's delays: the typical Liberty file's, which `check-liberty --models`
+judges the model against), and assignments
 of an unknown together with a branch that gives nothing but unknowns (the
 model states no function there: D = DB = 1 during a pulse, an input at x).
 """

@@ -14,7 +14,7 @@ SPICE suffixes n/p, e.g. 1.5n, 250p):
                                 name starting with '.' is a node inside the
                                 cell (e.g. '.qbi' -> v(xdut.qbi))
     vinit q 0                   Verilog: dut.q = 0 at time 0
-    param WIDTH 0.4             Verilog: a parameter of the model (its timing)
+    param CLK_P_FALL 0.6        Verilog: a parameter of the model (its timing)
     set   0 D=1 DB=0 P=0        input levels from a time on
     pulse P 1n 250p             P goes 1 at 1n and back to 0 at 1n+250p
     clock CLK 1n 800p 48        CLK rises at 1n + k*800p (k < 48), falls half a
@@ -201,8 +201,9 @@ def spice_samples(vec: Vectors, corner: str, runs: Path, swap: dict[str, str] | 
 # -------------------------------------------------------------- verilog side
 
 def testbench(vec: Vectors, ports: list[str]) -> str:
-    """Icarus testbench text (timescale 1ps) for the model of vec.cell."""
-    lines = ["`timescale 1ps / 1ps", "module tb;"]
+    """Icarus testbench text for the model of vec.cell: times in ps to the fs, so a
+    sample can fall between two of a model's picoseconds."""
+    lines = ["`timescale 1ps / 1fs", "module tb;"]
     inputs = list(vec.events)
     for s in inputs:
         lines.append(f"    reg {s};")
@@ -215,14 +216,14 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
     lines.append(f"    {vec.cell} {'#(' + params + ') ' if params else ''}dut ({conn});")
     lines += _watchdog(vec)
     # stimulus: all events merged in time order
-    allev = sorted((round(t * 1e12), s, v) for s, ev in vec.events.items() for t, v in ev)
+    allev = sorted((round(t * 1e15), s, v) for s, ev in vec.events.items() for t, v in ev)
     lines.append("    initial begin")
     for r, v in vec.vinit.items():
         lines.append(f"        dut.{r} = 1'b{v};")
     now = 0
     for t, s, v in allev:
         if t > now:
-            lines.append(f"        #{t - now};")
+            lines.append(f"        #{_ps(t - now)};")
             now = t
         lines.append(f"        {s} = 1'b{v};")
     lines.append("    end")
@@ -230,13 +231,19 @@ def testbench(vec: Vectors, ports: list[str]) -> str:
     now = 0
     fmt_ = "".join("%b" for _ in vec.outputs)
     for t in vec.samples:
-        tp = round(t * 1e12)
-        lines.append(f"        #{tp - now} $display(\"S {fmt_}\", {', '.join(vec.outputs)});")
-        now = tp
+        tf = round(t * 1e15)
+        lines.append(f"        #{_ps(tf - now)} $display(\"S {fmt_}\", {', '.join(vec.outputs)});")
+        now = tf
     lines.append("        $finish;")
     lines.append("    end")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def _ps(femtoseconds: int) -> str:
+    """A testbench delay in ps, exact to the fs."""
+    whole, fs = divmod(femtoseconds, 1000)
+    return f"{whole}.{fs:03d}" if fs else str(whole)
 
 
 def _watchdog(vec: Vectors) -> list[str]:

@@ -14,7 +14,8 @@ and the datasheets: their pulse widths and fmax simulated, every other figure of
 tables derived from the file's entries (the area from the layout) by the page's own rule
 and compared with the printed text (datasheet.py), and every other line of a page, the
 summary and the README's cell table against the cell's layout, schematic and judged
-entries, and the values the check's own decks use (page.py).
+entries, and the values the check's own decks use (page.py); and the cells' Verilog
+models in Icarus: each delay a model carries against the file's (models.py).
 """
 from __future__ import annotations
 
@@ -27,6 +28,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import area, arcs, conditions, constraints, datasheet, figures, leakage, page
+from . import models as verilog_models
 from .library import Cell, Library, LibertyError, gaps, read
 from .report import Entry, Report
 from .spice import CORNERS, Deck, ports, run
@@ -57,10 +59,12 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
                   cells: list[str] | None = None, dynamic: set[str] = frozenset(),
                   datasheets: Path | None = None, jobs: int | None = None,
                   log: Callable[[str], None] = lambda m: print(m, file=sys.stderr, flush=True),
-                  expected: list[str] = (), views: Views = Views(), readme: Path | None = None) -> Report:
+                  expected: list[str] = (), views: Views = Views(), readme: Path | None = None,
+                  models: Path | None = None) -> Report:
     """Every entry of the file's cells (or of `cells`) against simulation at `corner`, the
     areas against `views`' layouts; a file without each of `expected` (the cells its library
-    characterized) is refused.  `readme`: also its cell table."""
+    characterized) is refused.  `readme`: also its cell table; `models`: also the cells'
+    Verilog models in that folder."""
     lib, netlists = readable(path, corner, netlist, cells, expected)
     work = []
     for name, cell_netlist in netlists.items():
@@ -76,6 +80,8 @@ def check_liberty(path: Path, corner: str, netlist: Callable[[str], Path], runs:
         report.entries += page.check(checked, datasheets, corner, views)
     if readme:
         report.entries += page.readme_entries(page.Page(Path(readme), None, checked, corner, views), datasheets)
+    if models:
+        report.entries += verilog_models.check(lib, models, list(netlists), Path(runs))
     return report
 
 

@@ -9,14 +9,14 @@
 [[fault]]
 cell = "kp_cpg_n"
 behaviour = "P pulses on CLK rising only (datasheet: pulse on CLK rising); this copy pulses on both edges"
-line = "    always @(CLK or clk_dly) P <= #(DELAY) (CLK & ~clk_dly);"
-becomes = "    always @(CLK or clk_dly) P <= #(DELAY) (CLK ^ clk_dly);"
+line = "    assign P = clk_rise & ~clk_fall;"
+becomes = "    assign P = clk_rise ^ clk_fall;"
 
 [[fault]]
 cell = "kp_cpg_w"
 behaviour = "P pulses on CLK rising only (datasheet: pulse on CLK rising); this copy pulses on both edges"
-line = "    always @(CLK or clk_dly) P <= #(DELAY) (CLK & ~clk_dly);"
-becomes = "    always @(CLK or clk_dly) P <= #(DELAY) (CLK ^ clk_dly);"
+line = "    assign P = clk_rise & ~clk_fall;"
+becomes = "    assign P = clk_rise ^ clk_fall;"
 
 [[fault]]
 cell = "kp_tspc_div2r_x1"

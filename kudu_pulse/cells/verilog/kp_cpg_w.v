@@ -1,25 +1,27 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 // Behavioural model; supplies VDD/VSS are inout ports with no function
 // (present on every kudu_pulse cell model so the port list equals the
 // schematic pin list).
-// kp_cpg_w: clock-pulse generator, P = CLK and not(CLK delayed by WIDTH),
-// P follows CLK rising after DELAY.  WIDTH and DELAY are the typical-corner
-// schematic numbers from docs/sizing.md (transport delays, so short
-// pulses are not swallowed).
+// kp_cpg_w: clock-pulse generator, P = CLK and not(CLK delayed): P rises
+// CLK_P_RISE after CLK rises and falls CLK_P_FALL after it, the typical
+// Liberty's CLK -> P cell_rise and cell_fall at 80 ps, 5 fF, which `make cells`
+// writes here (1 fs precision, so the model keeps the Liberty's digits).
+// Transport delays, so short pulses are not swallowed.
 module kp_cpg_w #(
-    parameter real WIDTH = 0.310,
-    parameter real DELAY = 0.120
+    parameter real CLK_P_RISE = 0.14041,
+    parameter real CLK_P_FALL = 0.57277
 ) (
     input  wire CLK,
-    output reg  P,
+    output wire P,
     inout  wire VDD,
     inout  wire VSS
 );
-    reg clk_dly;
+    reg clk_rise, clk_fall;     // CLK as it reaches P's rising edge and P's falling edge
     initial begin
-        clk_dly = 1'b0;
-        P = 1'b0;
+        clk_rise = 1'b0;
+        clk_fall = 1'b0;
     end
-    always @(CLK) clk_dly <= #(WIDTH) CLK;
-    always @(CLK or clk_dly) P <= #(DELAY) (CLK & ~clk_dly);
+    always @(CLK) clk_rise <= #(CLK_P_RISE) CLK;
+    always @(CLK) clk_fall <= #(CLK_P_FALL) CLK;
+    assign P = clk_rise & ~clk_fall;
 endmodule

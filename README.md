@@ -417,13 +417,31 @@ stimuli of the schematic test and, by themselves, on those of the extracted test
 So a model that hides a latch's transparency while P=1 or its hold through a
 pulse with D = DB = 0, a divider that moves on CLK falling, or a reset that waits
 for the clock fails `make test`; the same test checks that every line of a model
-that assigns or decides a known value has faults of its own. What the stimuli do
-not judge: the models' delays (kp_cpg_*'s WIDTH and DELAY, kp_pdly's DELAY, the
-typical schematic numbers, which no sample valid at both tt and ss can pin down;
-the same test holds them to docs/sizing.md's tt rows to the picosecond), a latch
-given D = DB = 1 during a pulse and any input at x (the models give x there, and
-the catalogue leaves those branches as written), and the models' power-up values
-(each vector file sets the state it starts from).
+that assigns or decides a known value has faults of its own. No sample valid at
+both tt and ss can pin a delay down, so a fault of a model that carries delays
+may instead be told apart by its delays against the typical Liberty file
+(`check-liberty --models`, below): a pulse generator whose P rises with CLK
+itself, or a delay cell whose Y is the AND of its two delayed copies of A (or
+one of them alone), fails that way. What neither judges: a latch given D = DB = 1 during a pulse and
+any input at x (the models give x there, and the catalogue leaves those branches
+as written), and the models' power-up values (each vector file sets the state it
+starts from).
+
+The models carry delays only where the cell's function is a delay: kp_cpg_n and
+kp_cpg_w (P rises `CLK_P_RISE` after CLK rises and falls `CLK_P_FALL` after it)
+and kp_pdly (Y rises `A_Y_RISE` after A rises and falls `A_Y_FALL` after A
+falls). Each is named after the Liberty arc it is, and `make cells` writes its
+value from the typical file it has just written, at the nominal point of the
+datasheets (`kudu_pulse/views/verilog.py`); the tests check the committed models
+equal that, digit for digit, and `check-liberty --models` judges them in
+Icarus. kp_pdly's model (Y the OR of A delayed each way) holds while its rise is
+the shorter delay, as in both committed files; from a file with the rise longer
+the build writes a model that check fails on both edges. Every other model is
+functional, with no delay: the latches', the dividers' and the counter bit's
+arcs are timed by the Liberty file (OpenSTA), not by their models, and the
+check fails a delay written in one. The models hold the typical delays at one
+load and slew; a block's own loads and the slow corner are the Liberty's and
+OpenSTA's to time.
 
 ### check-liberty: every entry against decks of its own
 
@@ -483,6 +501,20 @@ compared with the schematic's own words only, not with the circuit. With
 `--readme FILE` it reads the README's cell table the same way: each cell's transistors
 (the schematic), width in sites (the layout) and key figures at the corner (the file's
 entries by the pages' rules; fmax the page's, which the same run simulates).
+
+With `--models DIR` it also runs the cells' Verilog models (`DIR/<cell>.v`) in
+Icarus (`kudu_pulse/check/models.py`). For a cell whose every arc is combinational
+each delay table is one entry: the related pin takes the level its edge goes to,
+then the other, then makes the edge that moves the pin as the table says
+(`timing_sense`: positive_unate the same edge, negative_unate the other), other
+inputs held low, and the time from that edge to the pin's first change to its
+new level must be the file's value at the datasheets' nominal point (a grid
+point of the table, never an interpolation) within half a unit of the last digit
+the file gives. A model that does not compile, never settles, or whose pin never
+gets there, a missing model, an arc whose sense does not say which edge moves it,
+and a table without the nominal point each disagree. Any other cell's model must
+hold no delay. The models carry the typical file's delays, so `make check-liberty`
+gives `--models` at tt only.
 
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
 Each group and attribute it knows is listed there under the group that may hold
@@ -652,7 +684,10 @@ make block      # = kudu-pulse block --publish: everything under build/block, re
   deck's strict port check. Last, `flow/tb_kp_block.v` runs in Icarus, first on
   the RTL, then on the routed netlist with the kit's Verilog and our models. It
   checks every latch after every sclk cycle, the divider chain and counter after
-  every clk cycle, and the 2/3 periods.
+  every clk cycle, and the 2/3 periods. No SDF is annotated: the pulse chain
+  runs on the models' delays (the typical Liberty's at the nominal point), every
+  other cell with none, so the simulation shows the order of the pulses and the
+  function, and OpenSTA the timing at each corner.
   `kudu_pulse/flow/pins.py` checks, from each cell's LEF, that every signal pin
   has a legal Via1 position.
 - `tests/test_block.py` asserts each of these, fails if a laid-out cell is

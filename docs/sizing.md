@@ -141,10 +141,11 @@ Reset rule (by construction, not a measured number): RN pulls the internal node 
   corner, but CLK must keep running for the state to be kept.
 - **Verilog models** (`kudu_pulse/cells/verilog/`): module and port names equal
   the schematic's, VDD and VSS included as `inout` ports without function.
-  Latches are transparent while P=1; kp_cpg_* and kp_pdly carry the typical
-  (tt) pulse width / delays measured here as parameters (transport delays;
-  tests/test_model_faults.py holds them to the tt rows above). Cells without
-  reset start at X; tests set the state by hierarchical assignment.
+  Latches are transparent while P=1; kp_cpg_* and kp_pdly carry delays as
+  parameters (transport delays): the typical Liberty file's, from the extracted
+  cells, not the schematic numbers above (`make cells` writes them; see the
+  README). Cells without reset start at X; tests set the state by hierarchical
+  assignment.
 
 ## Devices
 
