@@ -23,7 +23,6 @@ from __future__ import annotations
 import dataclasses
 import re
 import tomllib
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -192,12 +191,15 @@ def test_only_unknowns_are_left_as_written(cell):
 def by_delays(verdict: Judgement, folder: Path) -> Judgement:
     """A fault the stimuli do not tell apart, judged by the models' delay check against
     the typical Liberty file (which the model agrees with: tests/test_model_delays.py)."""
-    if verdict.told_apart_by or verdict.broken or not models.carries_delays(TYPICAL.cells[verdict.mutant.cell]):
+    cell = verdict.mutant.cell
+    if verdict.told_apart_by or verdict.broken or not models.carries_delays(TYPICAL.cells[cell]):
         return verdict
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{verdict.mutant.cell}.v").write_text(verdict.mutant.apply(entry(verdict.mutant.cell).verilog.read_text()))
-    off = [e for e in models.check(TYPICAL, folder, [verdict.mutant.cell], folder) if not e.ok]
-    return replace(verdict, told_apart_by=f"the Liberty's delays: {off[0].what} {off[0].simulated}") if off else verdict
+    (folder / f"{cell}.v").write_text(verdict.mutant.apply(entry(cell).verilog.read_text()))
+    off = [e for e in models.check(TYPICAL, folder, [cell], folder) if not e.ok]
+    if not off:
+        return verdict
+    return dataclasses.replace(verdict, told_apart_by=f"the Liberty's delays: {off[0].what} {off[0].simulated}")
 
 
 @pytest.mark.parametrize("view", VIEWS)
