@@ -1,7 +1,7 @@
 # ORFS design config of kp_block (flow/kp_block.v) for the ihp-sg13g2 platform.
 # Run in place from $FLOW_HOME; `make block` (kudu_pulse.flow) passes WORK_HOME
 # (build/block/orfs), NUM_CORES (nproc), KP_CELLS_DIR (the built cell GDS) and
-# KP_CELLS (kudu_pulse.cells.laid_out()); by hand:
+# KP_CELLS (kudu_pulse.cells.laid_out()); the same run from the shell:
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/block/orfs
 KP_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 KP_REPO := $(abspath $(KP_FLOW)/..)
@@ -26,7 +26,7 @@ export ADDITIONAL_SLOW_LIBS = $(KP_REPO)/kudu_pulse/cells/liberty/kudu_pulse_slo
 # define_corners and reads <CORNER>_LIB_FILES (kit + ours) for each; every step
 # then sources the platform's setRC.tcl unscaled, for all corners alike
 export CORNERS = typ slow
-# never inferred or used by repair: only the hand instances, kept by keep.tcl
+# never inferred or used by repair: only kp_block.v's own instances, kept by keep.tcl
 export DONT_USE_CELLS += kp_*
 export PRE_FLOORPLAN_TCL = $(KP_FLOW)/keep.tcl
 export PRE_CTS_TCL = $(KP_FLOW)/cts.tcl

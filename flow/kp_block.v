@@ -1,7 +1,8 @@
-// kp_block: the test block of issue 5, a small design that uses every laid-out
+// kp_block: the library's test block, a small design that uses every laid-out
 // kudu_pulse row cell next to kit cells (sg13g2_stdcell), for OpenROAD.
 //
-// Shift register (paper 000_8b2780913f0045c9.txt, Figs. 5 and 6): N = 6 bits in
+// Shift register ("Low-Power and Area-Efficient Shift Register Using Digital
+// Pulsed Latches", Section II.A, Figs. 5 and 6): N = 6 bits in
 // two K = 3 sub-registers, each of K pulsed latches plus one temporary latch,
 // clocked by K + 1 = 4 pulses fired in the reverse order of the latches:
 //   pulse  tap                      latches
@@ -22,8 +23,8 @@
 // Counter: two counter bits on clk (cnt = cycles since reset, mod 4).
 // Prescaler: divide-by-2/3 on clk, mc = 1 divides by 3.
 //
-// All kudu_pulse cells are instantiated by hand, kept (keep here, dont_touch in
-// the flow) and never inferred.
+// Every kudu_pulse cell is an instance written out one by one below, kept (keep
+// here, dont_touch in the flow) and never inferred by synthesis.
 `timescale 1ns / 1ps
 
 module kp_block (

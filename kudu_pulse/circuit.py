@@ -1,7 +1,7 @@
 """Circuits as the generator sees them: sized devices, nets and pins.
 
-A Circuit is written by hand (a cell's CDL schematic) or built from PCell
-parameters; the layout is generated from it and its CDL is written from it,
+A Circuit is read from a cell's CDL schematic (written from the circuit as
+text) or built from PCell parameters; the layout is generated from it and its CDL is written from it,
 never extracted from geometry.
 """
 from __future__ import annotations
@@ -135,7 +135,7 @@ class Circuit:
 
 
 def read_cdl(path: Path | str, dbu_um: float = 0.001) -> Circuit:
-    """Read the single .SUBCKT of a hand-written CDL schematic."""
+    """Read the single .SUBCKT of a CDL schematic written as text (not extracted)."""
     text = Path(path).read_text()
     circuit: Circuit | None = None
     for raw in _join_continuations(text.splitlines()):

@@ -26,7 +26,7 @@ VIEWS = ("schematic", "extracted")
 
 def kudu(*args, cwd: Path = REPO, check: bool = False,
          env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
-    """Run the CLI in a fresh interpreter (as a user would) and return the finished process;
+    """Run the CLI in a fresh interpreter (as the README's commands run it) and return the finished process;
     `env` replaces the environment (default: this one)."""
     proc = subprocess.run([sys.executable, "-m", "kudu_pulse.cli", *map(str, args)],
                           cwd=cwd, capture_output=True, text=True, env=env)

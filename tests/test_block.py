@@ -1,4 +1,4 @@
-"""Issue 5: every laid-out row cell in a real block (flow/kp_block.v).
+"""Every laid-out row cell in a real block (flow/kp_block.v).
 
 One run of kudu_pulse.flow.block (what `make block` does; conftest's block_report,
 shared with test_constraints) feeds every test: ORFS from synthesis to merged GDS,

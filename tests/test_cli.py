@@ -1,4 +1,4 @@
-"""The CLI fails cleanly (issue 22): a missing or unreadable input stops every command
+"""The CLI fails cleanly: a missing or unreadable input stops every command
 with exit 2 before anything is written; a DRC or LVS deck that does not run to its
 end is exit 2 naming the deck, never a violation or a mismatch; an unknown PCell or
 cell name lists the known ones; lengths take KLayout's `um`/`nm`; written files are 0644.

@@ -1,4 +1,4 @@
-"""Issue 11: the test block runs with the constraints of targets.toml [block].
+"""The test block runs with the constraints of targets.toml [block].
 
 The SDC is read the way the flow reads it: OpenROAD (the flow's own OpenSTA)
 links the block's RTL with the typical Liberty, sources the SDC and writes back

@@ -1,4 +1,4 @@
-"""Extraction that counts every capacitance once (issue 29).
+"""Extraction that counts every capacitance once.
 
 Magic's netlists, as the characterizer extracts them, hold each capacitance of
 the `.ext` file once, net by net; a flattened abutment holds each net's own

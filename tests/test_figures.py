@@ -1,5 +1,5 @@
-"""Figures you can trust (issue 12), what remains of it beside check-liberty
-(issue 13, tests/test_check_liberty.py, which re-simulates every Liberty entry on
+"""Figures you can trust, what remains of it beside check-liberty
+(tests/test_check_liberty.py, which re-simulates every Liberty entry on
 decks of its own: leakage, a latch's data-valid window, pulse widths, fmax): the
 committed Liberty files and datasheets read as they are.
 

@@ -43,7 +43,7 @@ def platform_tech_lef():
 
 @pytest.mark.parametrize("cell", ROW_CELLS)
 def test_every_signal_pin_reachable(cells_dir, platform_tech_lef, cell):
-    """Issue 3: signal pins reachable by a router.  Each signal pin of the built cell has a
+    """Signal pins reachable by a router.  Each signal pin of the built cell has a
     Via1 position of the platform (kudu_pulse.flow.pins) whose Metal2 keeps M2_b from the
     cell's Metal2 and whose Metal1 is on the pin or keeps M1_b (else DRT-0073)."""
     access = pin_access(cells_dir / f"{cell}.lef", platform_tech_lef)

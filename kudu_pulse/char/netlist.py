@@ -1,4 +1,4 @@
-"""Turn a cell's Circuit (its hand-written CDL schematic) into ngspice text,
+"""Turn a cell's Circuit (read from its CDL schematic) into ngspice text,
 and check it against the row cell's sizing limits.
 
 The CDL files keep the form KLayout LVS wants (``M`` device lines with

@@ -169,7 +169,7 @@ class Deck:
         d.mkdir(parents=True, exist_ok=True)
         # the kit's .spiceinit (OSDI models), plus one OpenMP thread: ngspice
         # defaults to 2 spinning threads, which crawl when the CPUs are shared
-        # with the other decks we run side by side
+        # with the other decks running side by side
         init = spiceinit().read_text()
         (d / ".spiceinit").write_text(init + "\n* added by kudu_pulse.char\nset num_threads=1\n")
         p = d / f"{self.name}.sp"

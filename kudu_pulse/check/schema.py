@@ -4,8 +4,8 @@ Every group and attribute the checker knows is listed under the group that may
 hold it, in one of three kinds:
 
 - used: read by the checker, to judge an entry or to plan its stimuli;
-- not judged: read and passed over, each with the reason (a name, a limit the
-  designer sets, a synthesis or SDF annotation, a wire-load model, a default the
+- not judged: read and passed over, each with the reason (a name, a design-rule
+  limit the file states, a synthesis or SDF annotation, a wire-load model, a default the
   file does not rely on); the report lists those the file carries;
 - beyond: behaviour the checker's decks do not judge (state tables, scan, clock
   gating, three-state, state-dependent arcs); a cell carrying one is refused
@@ -28,7 +28,7 @@ from dataclasses import dataclass, field
 from .logic import ExpressionError, evaluate
 
 NAME = "a name or note, no behaviour"
-LIMIT = "a limit the designer sets, not a measured figure"
+LIMIT = "a design-rule limit the file states, not a measured figure"
 SYNTHESIS = "for synthesis and placement, no behaviour of the cell"
 SDF = "an SDF annotation, no behaviour"
 DEFAULT = "a default for entries a file leaves out; an input pin without its capacitance is refused"

@@ -188,7 +188,7 @@ class Grid:
 
     def _side_contacts(self, y: int) -> None:
         """Gate contacts whose poly pad sits against the gate's poly, landing on the Metal1
-        node of the diffusion column beside it (as hand layouts put them)."""
+        node of the diffusion column beside it."""
         d, xs = self.d, self.frame.xs
         offset = d.poly_width // 2 + d.cont_in_poly + d.cont // 2
         reach = (d.cont + 2 * d.m1_cont_endcap + d.m1_width) // 2

@@ -12,7 +12,7 @@ import klayout.db as kdb
 from ..layout.build import CellLayout
 from ..layout.draw import draw
 
-FILE_MODE = 0o644     # mkstemp makes 0600 files; views are read by other users and tools
+FILE_MODE = 0o644     # mkstemp makes 0600 files; views are read by other accounts and tools
 
 
 def new_layout(rules) -> kdb.Layout:

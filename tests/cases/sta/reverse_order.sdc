@@ -1,4 +1,5 @@
-# The paper's reverse order (000_8b2780913f0045c9.txt): the downstream latch u2
+# The reverse order of "Low-Power and Area-Efficient Shift Register Using Digital
+# Pulsed Latches", Section II.A: the downstream latch u2
 # fires first (P2, 0-300 ps), u1 after it (P1, 500-800 ps), so u2 has closed
 # before u1's output moves: the race is gone and u2 takes u1's bit a period later.
 create_clock -name p2 -period 4 -waveform {0 0.3} [get_ports P2]

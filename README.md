@@ -89,6 +89,21 @@ Every other number with a unit here is a setting, listed in
 `tests/cases/readme_settings.toml` with the file and the text that set it; a
 figure that is neither, or a setting its source no longer holds, fails the test.
 
+No project file credits its work to anyone (`tests/test_doer_words.py`): none
+holds words that give a schematic, a layout, a size or an instance a doer (a
+pronoun that speaks for the writer, a role, a reader of the files) or a manner
+of work other than the files' own. What such a line would mean is said as a
+property of the file: each schematic is written from its circuit as text, never
+derived from the layout; the test block's cells are instances written out one by
+one in `flow/kp_block.v`, never inferred by synthesis. The words, each with
+texts it must find and texts like them it must not, are
+`tests/cases/doer_words.toml`; every file of the project is read (a Python
+file's comments, strings and, for the words of a manner of work, identifiers; a
+PNG's text chunks; any other file whole) but for `tests/fixtures` and that list,
+and a file it cannot read or of a kind it does not know is an error. It reads
+words, not meaning: a sentence that credits the work without any word on the
+list passes.
+
 ## The flow a cell takes
 
 | stage | package | what |
@@ -519,7 +534,7 @@ gives `--models` at tt only.
 It reads every part of the file before any deck runs (`kudu_pulse/check/schema.py`).
 Each group and attribute it knows is listed there under the group that may hold
 it, as used (judged, or read to plan the stimuli), as read and not judged (each
-with its reason: names and notes, limits the designer sets such as
+with its reason: names and notes, design-rule limits the file states such as
 `max_transition`, synthesis and SDF annotations, wire-load models,
 `cell_leakage_power`; the summary lists those the file carries), or as beyond its
 decks (state tables, scan, clock gating, three-state and bus-hold pins,
