@@ -4,8 +4,9 @@ from run to run, and ngspice's delay on the same circuit written in another orde
 by a few hundredths of a picosecond, enough to change docs/extraction.md.
 
 On the kit's sg13g2_dlhq_1 extracted by klayout-pex with wire resistance: the netlist
-written again with its lines shuffled, every inner net and node renamed and drains and
-sources swapped gives the same canonical text; one value, one node, one W or a drain
+written again with its lines shuffled, every inner net and node renamed (a node may
+take any name of its net's, the bare net name among them) and drains and sources
+swapped gives the same canonical text; one value, one node, one W or a drain
 swapped without its area changed gives another; a line it cannot read is refused."""
 from __future__ import annotations
 
@@ -40,30 +41,23 @@ def body(text: str) -> tuple[str, list[str], list[str]]:
 
 def renamed(text: str, seed: int) -> str:
     """The same circuit as another LVS run may write it: lines shuffled and renumbered, the
-    inner nets ($N) permuted, each net's numbered nodes ($k, Pk) permuted, and half of the
-    devices with drain and source (and their as/ad, ps/pd) swapped."""
+    inner nets ($N) permuted, each net's nodes given one another's names (the net's bare
+    name, `$13`, among them, as `$13.P1.pSD` may take it; a port keeps its own), and half
+    of the devices with drain and source (and their as/ad, ps/pd) swapped."""
     rng = random.Random(seed)
     header, elements, ports = body(text)
     nodes = sorted({w for line in elements for w in line.split()[1:] if "=" not in w and not re.match(
         r"^(sg13_|[-+\d.])", w)} - set(ports))
     nets = sorted({n.partition(".")[0] for n in nodes if n.startswith("\\$")})
     net_map = dict(zip(nets, rng.sample(nets, len(nets))))
-    groups: dict[tuple, list[str]] = {}
+    by_net: dict[str, list[str]] = {}
     for n in nodes:
-        parts = n.split(".")
-        if len(parts) == 3:
-            groups.setdefault((parts[0], parts[1][0], parts[2]), []).append(parts[1][1:])
-    index_map = {g: dict(zip(ks, rng.sample(ks, len(ks)))) for g, ks in groups.items()}
+        by_net.setdefault(n.partition(".")[0], []).append(n)
+    node_map = {old: net_map.get(net, net) + new[len(net):]
+                for net, names in by_net.items() for old, new in zip(names, rng.sample(names, len(names)))}
 
     def rename(n: str) -> str:
-        if n in ports:
-            return n
-        parts = n.split(".")
-        net = net_map.get(parts[0], parts[0])
-        if len(parts) == 3:
-            kind = parts[1][0]
-            return f"{net}.{kind}{index_map[(parts[0], kind, parts[2])][parts[1][1:]]}.{parts[2]}"
-        return ".".join([net] + parts[1:])
+        return n if n in ports else node_map[n]
 
     out = []
     for line in elements:
@@ -89,6 +83,23 @@ def renamed(text: str, seed: int) -> str:
 @pytest.mark.parametrize("seed", SEEDS)
 def test_the_same_circuit_in_another_order_is_the_same_text(extracted, seed):
     again = renamed(extracted, seed)
+    assert again != extracted
+    assert canonical_netlist(again, CELL) == canonical_netlist(extracted, CELL)
+
+
+def test_a_net_bare_name_on_another_node_is_the_same_text(extracted):
+    """Two runs of klayout-pex on the kit latch: one gave a net's bare name `$13` to one of
+    its nodes and `$13.P1.pSD` to another, the next the other way round.  Here the same
+    exchange on every net that has a bare node and a diffusion node, in place (no other
+    change)."""
+    _, elements, _ = body(extracted)
+    words = sorted({w for line in elements for w in line.split()[1:]})
+    pairs = {bare: next(w for w in words if w.startswith(bare + ".") and w.endswith("SD"))
+             for bare in words if re.fullmatch(r"\\\$\d+", bare)
+             and any(w.startswith(bare + ".") and w.endswith("SD") for w in words)}
+    assert pairs, "no net with a bare node and a diffusion node"
+    exchange = {**pairs, **{diff: bare for bare, diff in pairs.items()}}
+    again = "\n".join(" ".join(exchange.get(w, w) for w in line.split(" ")) for line in extracted.splitlines())
     assert again != extracted
     assert canonical_netlist(again, CELL) == canonical_netlist(extracted, CELL)
 

@@ -3,11 +3,13 @@
 KLayout's LVS, under klayout-pex, numbers a cell's devices and nets differently from run
 to run (the same layout, one thread, no address randomization: three orders in ten
 runs), so klayout-pex names the same node `$8.P3.GatPoly` in one run and `$9.P2.GatPoly`
-in the next and writes its lines in another order; ngspice, whose matrix follows the
-order of the text, then gives a delay a few hundredths of a picosecond apart. Here every
-node is named by where it sits in the circuit instead: colour refinement (each node's
-colour is refined by the elements on it and the colours at their other ends, until no
-colour class splits), the ports keeping their names, the lines sorted in those names.
+in the next, or `$13` in one and `$13.P1.pSD` in the next, and writes its lines in
+another order; ngspice, whose matrix follows the order of the text, then gives a delay
+a few hundredths of a picosecond apart. Here every node is named by where it sits in
+the circuit instead: colour refinement (each node starts from its port, or the port's
+net it lies on, and nothing else of its name; its colour is refined by the elements on
+it and the colours at their other ends, until no colour class splits), the ports
+keeping their names, the lines sorted in those names.
 Nodes that refinement cannot tell apart are told apart one at a time in the order of
 their old names, which gives the same text whatever those names only where the tied
 nodes are symmetric; no tie is left in the kit's sg13g2_dlhq_1 with wire resistance,
@@ -74,12 +76,14 @@ def read(text: str, cell: str) -> tuple[list[str], list[Element]]:
 
 def _first_colours(nodes: list[str], ports: list[str]) -> dict[str, tuple]:
     """A port by its name; any other node by its port's name when it lies on a port's net
-    (`Q.$6.Metal1`) and by its layer (the last part of its name)."""
+    (`Q.$6.Metal1`), else alike.  Nothing else of a node's name is used: klayout-pex gives
+    a net's bare name (`$13`) to one of its nodes in one run and to another in the next,
+    which then bears a layer's (`$13.P1.pSD`)."""
     def colour(node: str) -> tuple:
         if node in ports:
             return ("port", node)
-        net, _, rest = node.partition(".")
-        return ("node", net if net in ports else "", rest.rpartition(".")[2])
+        net = node.partition(".")[0]
+        return ("node", net if net in ports else "")
     return {n: colour(n) for n in nodes}
 
 

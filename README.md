@@ -57,10 +57,12 @@ so a published figure in its last printed digit; the Makefile exports
 SSE2 code (`tests/test_same_arithmetic.py`). A `kudu-pulse` command run outside
 `make` without it may give figures that differ in the last digit from the
 committed ones on a CPU with FMA. KLayout's LVS under klayout-pex numbers a
-cell's devices and nets differently from run to run, and ngspice's result
-follows the order of the text it reads: klayout-pex's netlist is simulated in a
-canonical form, every inner node named by its place in the circuit and the
-lines sorted (`kudu_pulse/signoff/relabel.py`, `tests/test_relabel.py`).
+cell's devices and nets differently from run to run (and gives a net's bare
+name to one of its nodes or another), and ngspice's result follows the order of
+the text it reads: klayout-pex's netlist is simulated in a canonical form, every
+inner node named by its place in the circuit (nothing of its old name used but
+the port or port's net it lies on) and the lines sorted
+(`kudu_pulse/signoff/relabel.py`, `tests/test_relabel.py`).
 
 ## Targets, the promises, and what is not met yet
 
