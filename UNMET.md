@@ -18,7 +18,7 @@ holds a row.
 | div2_fmax_tt | kp_tspc_div2_x1 fmax after extraction, tt | at least 8 GHz | 4.73 GHz | `kudu-pulse char && kudu-pulse targets` |
 | div2_fmax_ss | kp_tspc_div2_x1 fmax after extraction, ss | at least 4.5 GHz | 2.931 GHz | `kudu-pulse char && kudu-pulse targets` |
 | shift_rate_k4_tt | shift rate of the K=4 register of Low-Power and Area-Efficient Shift Register Using Digital Pulsed Latches (Section II.A), from the Liberty, 1 / (Tcp + 4 x Tdelay + Tcq), tt | at least 1.2 GHz | 0.3672 GHz | `kudu-pulse char && kudu-pulse targets` |
-| test_time | make test pinned to 2 cores (taskset -c 0,1) | at most 30 min | 45.38 min | `make time` |
+| test_time | make test pinned to 2 cores (taskset -c 0,1) | at most 30 min | 44.92 min | `make time` |
 
 ## Promised, not built yet
 

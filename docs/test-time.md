@@ -45,3 +45,4 @@ the seconds `make test` itself reported. The target `test_time` of
 | 2026-12-21 | c3fe3ff | 2 | 2927 | 48.8 | 1185 passed |
 | 2026-12-21 | 0f041cc | 2 | 2683 | 44.7 | 1185 passed |
 | 2026-12-21 | dd0471a | 2 | 2723 | 45.4 | 1257 passed |
+| 2026-12-21 | 9185038 | 2 | 2695 | 44.9 | 1257 passed |
