@@ -246,10 +246,15 @@ CASE_LINES = {("kudu_pulse/cells/cells.toml", 1), ("kudu_pulse/circuit.py", 3), 
               ("kudu_pulse/char/netlist.py", 1), ("flow/kp_block.v", 25), ("flow/config.mk", 4)}
 
 
+def case_files() -> list[str]:
+    """The case's files, by their paths in the project."""
+    return sorted(str(p.relative_to(CASE)) for p in CASE.rglob("*") if p.is_file())
+
+
 def test_case_c59_each_of_the_six_lines_is_found():
     """The case's five files as they were at 6a7318b: the six lines it names are found, and
     config.mk's line 29 beside them (the same words as its line 4's); nothing else."""
-    paths = sorted(str(p.relative_to(CASE)) for p in CASE.rglob("*") if p.is_file())
+    paths = case_files()
     assert len(paths) == 5, paths
     found = {(f.path, f.line) for f in scan(CASE, paths, load_phrases())}
     assert found == CASE_LINES | {("flow/config.mk", 29)}
@@ -257,8 +262,7 @@ def test_case_c59_each_of_the_six_lines_is_found():
 
 def test_case_c59_files_are_mended_in_the_project():
     """The same five files as committed now: the same words are found in none of them."""
-    paths = sorted(str(p.relative_to(CASE)) for p in CASE.rglob("*") if p.is_file())
-    assert scan(REPO, paths, load_phrases()) == []
+    assert scan(REPO, case_files(), load_phrases()) == []
 
 
 # --- the words: each phrase on its own texts, each near miss on every phrase ---------
@@ -327,28 +331,33 @@ def planted_text(number: int) -> str:
     return phrase.found[number // len(PHRASES) % len(phrase.found)]
 
 
-def project_file(where: str) -> str:
-    """`where` if it is a file of the project, else the first one ending in it."""
-    return where if (REPO / where).is_file() else next(p for p in project_files(REPO) if p.endswith(where))
+@dataclass(frozen=True)
+class Copy:
+    root: Path
+    paths: list[str]        # the project's files, as listed when the copy was made
+
+    def file(self, where: str) -> str:
+        """`where` if it is one of the files, else the first one ending in it."""
+        return where if where in self.paths else next(p for p in self.paths if p.endswith(where))
 
 
 @pytest.fixture(scope="module")
-def project_copy(tmp_path_factory):
+def project_copy(tmp_path_factory) -> Copy:
     """The files of the project, copied as they are."""
-    root = tmp_path_factory.mktemp("doer_words")
-    for path in project_files(REPO):
-        (root / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(REPO / path, root / path)
-    return root
+    copy = Copy(tmp_path_factory.mktemp("doer_words"), project_files(REPO))
+    for path in copy.paths:
+        (copy.root / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(REPO / path, copy.root / path)
+    return copy
 
 
-def scan_with(root: Path, path: str, damaged: bytes) -> list[Finding]:
+def scan_with(copy: Copy, path: str, damaged: bytes) -> list[Finding]:
     """The whole copy scanned with one file's bytes replaced; the file is put back after."""
-    target = root / path
+    target = copy.root / path
     before = target.read_bytes()
     try:
         target.write_bytes(damaged)
-        return scan(root, project_files(REPO), PHRASES)
+        return scan(copy.root, copy.paths, PHRASES)
     finally:
         target.write_bytes(before)
 
@@ -356,8 +365,8 @@ def scan_with(root: Path, path: str, damaged: bytes) -> list[Finding]:
 @pytest.mark.parametrize("place", sorted(PLANTS))
 def test_planted_line_is_found_alone(project_copy, place):
     where, form = PLANTS[place]
-    path, words = project_file(where), planted_text(sorted(PLANTS).index(place))
-    damaged = (project_copy / path).read_bytes() + b"\n" + form.format(words).encode() + b"\n"
+    path, words = project_copy.file(where), planted_text(sorted(PLANTS).index(place))
+    damaged = (project_copy.root / path).read_bytes() + b"\n" + form.format(words).encode() + b"\n"
     found = scan_with(project_copy, path, damaged)
     last = len(damaged.decode().splitlines())
     assert {(f.path, f.line) for f in found} == {(path, last)}, "\n".join(map(str, found))
@@ -366,7 +375,7 @@ def test_planted_line_is_found_alone(project_copy, place):
 def test_planted_identifier_is_found_alone(project_copy):
     path = "kudu_pulse/jobs.py"
     for statement in load_identifiers()["found"]:
-        damaged = (project_copy / path).read_bytes() + b"\n" + statement.encode() + b"\n"
+        damaged = (project_copy.root / path).read_bytes() + b"\n" + statement.encode() + b"\n"
         found = scan_with(project_copy, path, damaged)
         assert [(f.path, f.line) for f in found] == [(path, len(damaged.decode().splitlines()))], statement
 
@@ -385,8 +394,8 @@ def png_text_chunk(kind_: bytes, words: str) -> bytes:
 
 @pytest.mark.parametrize("kind_", [b"tEXt", b"zTXt", b"iTXt"], ids=lambda k: k.decode())
 def test_planted_png_text_is_found_alone(project_copy, kind_):
-    path, words = project_file(".png"), planted_text(len(PLANTS) + [b"tEXt", b"zTXt", b"iTXt"].index(kind_))
-    before = (project_copy / path).read_bytes()
+    path, words = project_copy.file(".png"), planted_text(len(PLANTS) + [b"tEXt", b"zTXt", b"iTXt"].index(kind_))
+    before = (project_copy.root / path).read_bytes()
     signature = len(PNG_SIGNATURE)
     found = scan_with(project_copy, path, before[:signature] + png_text_chunk(kind_, words) + before[signature:])
     assert [(f.path, f.line) for f in found] == [(path, 1)], "\n".join(map(str, found))
